@@ -1,0 +1,90 @@
+"""Figures of the transistor loop runs, from the controller's cycle log and the analog edges."""
+
+import numpy as np
+
+from model.waveform import MeasureError
+
+
+def read_cycle_log(path):
+    """Parse the co-simulation log into reference-cycle records and divider edge times (ps)."""
+    cycles, divider_edges = [], []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields and fields[0] == "ref" and len(fields) == 8:
+                time, word, fine, track, code, carry, restart = fields[1:]
+                cycles.append(dict(time=float(time), word=int(word), fine=int(fine), track=int(track),
+                                   code=int(code), carry=int(carry), restart=int(restart)))
+                continue
+            if fields and fields[0] == "div" and len(fields) == 2:
+                divider_edges.append(float(fields[1]))
+                continue
+        except ValueError:
+            pass
+        raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
+    if not cycles:
+        raise MeasureError(f"{path}: no reference cycles logged")
+    return cycles, np.array(divider_edges)
+
+
+def locked(words, window=64):
+    """1 when abs(w) <= 1 over the last `window` words, else 0."""
+    words = np.asarray(words)
+    if words.size < window:
+        raise MeasureError(f"only {words.size} words, {window} needed")
+    return int(np.all(np.abs(words[-window:]) <= 1))
+
+
+def settling_cycles(words):
+    """Words before the last one with abs(w) > 1, so the length of the settling trajectory."""
+    words = np.asarray(words)
+    outside = np.nonzero(np.abs(words) > 1)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def divider_counts(clock_rises, divider_rises):
+    """Clock rising edges in each interval between successive divider rising edges."""
+    clock_rises = np.asarray(clock_rises)
+    divider_rises = np.asarray(divider_rises)
+    if divider_rises.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    if np.any(np.diff(divider_rises) <= 0):
+        raise MeasureError("divider edges out of order")
+    return np.diff(np.searchsorted(clock_rises, divider_rises))
+
+
+def corrections_right(words, fine_counts, track_counts, fine_preset, ki):
+    """Per cycle, whether the proportional correction opposes the word.
+
+    The word of cycle m sets the fine count of cycle m + 1. The integral path is rebuilt from the
+    words (a tracking step moves it by 32 fine codes), and the count less the integral must have the
+    sign opposite to the word: a positive word means the DCO is slow, and a lower count raises its
+    frequency. Zero words are not judged.
+    """
+    words = np.asarray(words)
+    fine_counts = np.asarray(fine_counts)
+    track_counts = np.asarray(track_counts)
+    if not (words.size == fine_counts.size == track_counts.size) or words.size < 2:
+        raise MeasureError("words, fine and tracking counts differ in length or are too short")
+    integral = float(fine_preset)
+    right = []
+    for cycle in range(words.size - 1):
+        integral -= ki * words[cycle]
+        integral -= 32 * (track_counts[cycle + 1] - track_counts[cycle])
+        if words[cycle] != 0:
+            right.append(np.sign(fine_counts[cycle + 1] - integral) == -np.sign(words[cycle]))
+    return np.array(right, dtype=bool)
+
+
+def average_power_mw(time, current, voltage, start, stop):
+    """Mean supply power over [start, stop] from the supply's current (into the circuit) and voltage."""
+    time = np.asarray(time)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[0] > start or time[-1] < stop:
+        raise MeasureError("power window lies outside the waveform")
+    power = np.asarray(current)[inside] * np.asarray(voltage)[inside]
+    return 1e3 * np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0])

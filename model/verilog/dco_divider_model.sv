@@ -1,0 +1,70 @@
+`timescale 1ps/1fs
+// Behavioural DCO and divider of the settling run: one phase integrator that emits only div_o.
+module dco_divider_model #(
+  parameter real F_CENTER_GHZ = 2.4,    // at the preset coarse and tracking codes, fine FINE_CENTER
+  parameter real FINE_CENTER = 32.0,
+  parameter real TRACK_CENTER = 8.0,
+  parameter real K_FINE_MHZ = -0.05,    // per fine count
+  parameter real K_TRACK_MHZ = -1.6,    // per tracking count
+  parameter real DIV_DELAY_PS = 50.0,   // last counted DCO edge to div_o
+  parameter real START_PHASE = 0.0      // DCO cycles already counted when the divider is released
+) (
+  input  logic        ref_clk,
+  input  logic        restart,
+  input  logic [15:0] track,
+  input  logic [63:0] fine,
+  input  logic [3:0]  p,
+  input  logic        carry,
+  output logic        div_o
+);
+
+  real phase;        // DCO cycles since the last divider edge
+  real updated_at;   // time of the last phase update, ps
+  real cycles_per_ps;
+  real wait_ps;
+  integer modulus;
+  integer edges;
+  logic fired;
+
+  function automatic real frequency_ghz(input logic [15:0] t, input logic [63:0] f);
+    frequency_ghz = F_CENTER_GHZ
+                  + 1e-3 * K_TRACK_MHZ * ($countones(t) - TRACK_CENTER)
+                  + 1e-3 * K_FINE_MHZ * ($countones(f) - FINE_CENTER);
+  endfunction
+
+  initial begin
+    div_o = 1'b0;
+    edges = 0;
+
+    // released on the first ref edge after restart falls
+    wait (restart === 1'b1);
+    wait (restart === 1'b0);
+    @(posedge ref_clk);
+    phase = START_PHASE;
+    updated_at = $realtime;
+    modulus = 16 + p + carry;
+    cycles_per_ps = 1e-3 * frequency_ghz(track, fine);
+
+    forever begin
+      fired = 1'b0;
+      wait_ps = (modulus - phase) / cycles_per_ps;
+      fork
+        begin #(wait_ps); fired = 1'b1; end
+        @(track or fine);
+      join_any
+      disable fork;
+
+      phase = phase + ($realtime - updated_at) * cycles_per_ps;
+      updated_at = $realtime;
+      if (fired) begin
+        phase = 0.0;
+        edges = edges + 1;
+        div_o <= #(DIV_DELAY_PS) 1'b1;
+        div_o <= #(DIV_DELAY_PS + 2000.0) 1'b0;
+        modulus = 16 + p + carry;
+      end
+      cycles_per_ps = 1e-3 * frequency_ghz(track, fine);
+    end
+  end
+
+endmodule

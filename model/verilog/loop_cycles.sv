@@ -1,0 +1,41 @@
+`timescale 1ps/1fs
+// Co-simulated controller of the ten-cycle run, every analog block as transistors.
+module loop_cycles (
+  input  logic [16:0] din,    // {ref, sign, q[14:0]}
+  output logic [98:0] dout    // {dtc_code[7:0], fine[63:0], track[15:0], coarse[4:0], p[3:0], carry, restart}
+);
+
+  `include "loop_params.vh"
+
+  logic        ref_clk, sign, rst_n, carry, restart;
+  logic [14:0] q;
+  logic [4:0]  coarse;
+  logic [15:0] track;
+  logic [63:0] fine;
+  logic [7:0]  dtc_code;
+  logic [3:0]  p;
+  logic signed [5:0] word;
+
+  assign {ref_clk, sign, q} = din;
+  assign dout = {dtc_code, fine, track, coarse, p, carry, restart};
+
+  initial begin
+    rst_n = 1'b0;
+    #(RESET_PS) rst_n = 1'b1;
+  end
+
+  orislope_ctrl controller (
+    .ref_clk(ref_clk), .rst_n(rst_n), .channel(CHANNEL), .kp(KP), .ki(KI), .k_gain(K_GAIN),
+    .coarse_preset(COARSE_PRESET), .track_preset(TRACK_PRESET), .fine_preset(FINE_PRESET),
+    .q(q), .sign(sign), .coarse(coarse), .track(track), .fine(fine), .dtc_code(dtc_code),
+    .p(p), .carry(carry), .restart(restart), .word(word)
+  );
+
+  // CYCLE LOG
+  integer log_file;
+  initial log_file = $fopen("loop_log.txt", "w");
+  always @(posedge ref_clk)
+    $fwrite(log_file, "ref %.3f %0d %0d %0d %0d %0d %0d\n", $realtime, word, $countones(fine),
+            $countones(track), dtc_code, carry, restart);
+
+endmodule
