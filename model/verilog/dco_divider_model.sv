@@ -24,6 +24,7 @@ module dco_divider_model #(
   real wait_ps;
   integer modulus;
   integer edges;
+  logic carry_flop, word_carry;   // the divider's carry flop and the carry bit of its word register
   logic fired;
 
   function automatic real frequency_ghz(input logic [15:0] t, input logic [63:0] f);
@@ -42,7 +43,9 @@ module dco_divider_model #(
     @(posedge ref_clk);
     phase = START_PHASE;
     updated_at = $realtime;
-    modulus = 16 + p + carry;
+    carry_flop = 1'b0;
+    word_carry = 1'b0;
+    modulus = 16 + p;
     cycles_per_ps = 1e-3 * frequency_ghz(track, fine);
 
     forever begin
@@ -61,7 +64,11 @@ module dco_divider_model #(
         edges = edges + 1;
         div_o <= #(DIV_DELAY_PS) 1'b1;
         div_o <= #(DIV_DELAY_PS + 2000.0) 1'b0;
-        modulus = 16 + p + carry;
+
+        // carry sampled on one edge sets the period that starts two edges later
+        modulus = 16 + p + word_carry;
+        word_carry = carry_flop;
+        carry_flop = carry;
       end
       cycles_per_ps = 1e-3 * frequency_ghz(track, fine);
     end

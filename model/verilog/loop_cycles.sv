@@ -25,8 +25,8 @@ module loop_cycles (
   end
 
   orislope_ctrl controller (
-    .ref_clk(ref_clk), .rst_n(rst_n), .channel(CHANNEL), .kp(KP), .ki(KI), .k_gain(K_GAIN),
-    .coarse_preset(COARSE_PRESET), .track_preset(TRACK_PRESET), .fine_preset(FINE_PRESET),
+    .ref_clk(ref_clk), .rst_n(rst_n), .channel(7'(CHANNEL)), .kp(6'(KP)), .ki(6'(KI)), .k_gain(16'(K_GAIN)),
+    .coarse_preset(5'(COARSE_PRESET)), .track_preset(5'(TRACK_PRESET)), .fine_preset(7'(FINE_PRESET)),
     .q(q), .sign(sign), .coarse(coarse), .track(track), .fine(fine), .dtc_code(dtc_code),
     .p(p), .carry(carry), .restart(restart), .word(word)
   );

@@ -2,7 +2,7 @@
 // Co-simulated digital side of the settling run: controller and behavioural DCO with divider.
 module loop_settle (
   input  logic [16:0] din,    // {ref, sign, q[14:0]}
-  output logic [8:0]  dout    // {div_o, dtc_code[7:0]}
+  output logic [9:0]  dout    // {div_o, restart, dtc_code[7:0]}
 );
 
   `include "loop_params.vh"
@@ -17,7 +17,7 @@ module loop_settle (
   logic signed [5:0] word;
 
   assign {ref_clk, sign, q} = din;
-  assign dout = {div_o, dtc_code};
+  assign dout = {div_o, restart, dtc_code};
 
   initial begin
     rst_n = 1'b0;
@@ -25,8 +25,8 @@ module loop_settle (
   end
 
   orislope_ctrl controller (
-    .ref_clk(ref_clk), .rst_n(rst_n), .channel(CHANNEL), .kp(KP), .ki(KI), .k_gain(K_GAIN),
-    .coarse_preset(COARSE_PRESET), .track_preset(TRACK_PRESET), .fine_preset(FINE_PRESET),
+    .ref_clk(ref_clk), .rst_n(rst_n), .channel(7'(CHANNEL)), .kp(6'(KP)), .ki(6'(KI)), .k_gain(16'(K_GAIN)),
+    .coarse_preset(5'(COARSE_PRESET)), .track_preset(5'(TRACK_PRESET)), .fine_preset(7'(FINE_PRESET)),
     .q(q), .sign(sign), .coarse(coarse), .track(track), .fine(fine), .dtc_code(dtc_code),
     .p(p), .carry(carry), .restart(restart), .word(word)
   );

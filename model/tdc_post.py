@@ -1,0 +1,172 @@
+"""Vernier TDC figures from the tdc bench's sweep of dt = t(div_o) - t(ref_d)."""
+
+import os
+
+import numpy as np
+
+from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir
+
+STAGES = 15
+SAMPLE_DELAY = 3e-9  # after the later input edge
+PAIR_WINDOW = 2e-9  # largest |dt| taken as one comparison
+UNDECIDED = 0.2  # share of the swing either side of mid-rail
+
+
+def edges(time, ref_d, div_o):
+    """Rising edges of ref_d and div_o paired into comparisons, as (t_ref, t_div)."""
+    pairs = []
+    for name, value in (("ref_d", ref_d), ("div_o", div_o)):
+        if np.ptp(value) <= 0:
+            raise MeasureError(f"{name} never switches")
+    level_ref = 0.5 * (np.min(ref_d) + np.max(ref_d))
+    level_div = 0.5 * (np.min(div_o) + np.max(div_o))
+    ref_rises = crossings(time, ref_d, level_ref, "rise")
+    div_rises = crossings(time, div_o, level_div, "rise")
+    if len(ref_rises) == 0 or len(div_rises) == 0:
+        raise MeasureError("no rising edge on ref_d or div_o")
+    for t_ref in ref_rises:
+        nearest = div_rises[np.argmin(np.abs(div_rises - t_ref))]
+        if abs(nearest - t_ref) > PAIR_WINDOW:
+            raise MeasureError(f"ref_d edge at {t_ref * 1e9:.3f} ns has no div_o edge within {PAIR_WINDOW * 1e9:g} ns")
+        pairs.append((t_ref, nearest))
+    pairs = np.array(pairs)
+    if len(np.unique(pairs[:, 1])) != len(pairs):
+        raise MeasureError("one div_o edge pairs with two ref_d edges")
+    return pairs[:, 0], pairs[:, 1]
+
+
+def sample_bits(time, outputs, instants, high):
+    """Logic levels of each output at each instant; a level near mid-rail is an error."""
+    if instants[-1] > time[-1]:
+        raise MeasureError(f"the outputs end at {time[-1] * 1e9:.3f} ns, before the last sample at {instants[-1] * 1e9:.3f} ns")
+    bits = np.zeros((len(instants), len(outputs)), dtype=int)
+    for column, (name, value) in enumerate(outputs):
+        level = np.interp(instants, time, value) / high
+        undecided = np.abs(level - 0.5) < UNDECIDED
+        if np.any(undecided):
+            first = np.nonzero(undecided)[0][0]
+            raise MeasureError(f"{name} at {level[first] * high:.3f} V at {instants[first] * 1e9:.3f} ns is neither 0 nor 1")
+        bits[:, column] = level > 0.5
+    return bits
+
+
+def count_and_bubbles(thermometer):
+    """Count = the number of stages that report the leading edge still ahead.
+
+    thermometer[:, 0] is q0, the first stage. A bubble is a 1 above a 0; it is counted as the 1 it is, so
+    the count does not depend on where a bubble sits, and the bubbles are reported beside it.
+    """
+    thermometer = np.asarray(thermometer, dtype=int)
+    count = thermometer.sum(axis=1)
+    ideal = np.arange(thermometer.shape[1])[None, :] < count[:, None]
+    bubbles = np.count_nonzero(np.any(thermometer != ideal, axis=1))
+    return count, bubbles
+
+
+def transitions(dt, count, stages=STAGES):
+    """dt_k where the count first reaches k, k = 1..stages, from the points at dt >= 0 in rising order."""
+    order = np.argsort(dt)
+    dt = np.asarray(dt, dtype=float)[order]
+    count = np.asarray(count)[order]
+    keep = dt >= 0
+    dt, count = dt[keep], count[keep]
+    if len(dt) < 2:
+        raise MeasureError("fewer than two sweep points at dt >= 0")
+    points = []
+    for k in range(1, stages + 1):
+        reached = np.nonzero(count >= k)[0]
+        if len(reached) == 0:
+            raise MeasureError(f"the count never reaches {k}: the sweep ends at {dt[-1] * 1e12:.1f} ps")
+        first = reached[0]
+        if first == 0:
+            raise MeasureError(f"the count is already {count[0]} at the first point, dt = {dt[0] * 1e12:.2f} ps")
+        points.append(0.5 * (dt[first - 1] + dt[first]))
+    return np.array(points)
+
+
+def step_and_range(points):
+    """Mean step (dt_15 - dt_1) / 14, and the range as the span of the transitions plus one step.
+
+    The range is therefore 15 mean steps, taken from the first transition so that an offset of the
+    first step does not enter it; the offset is reported on its own.
+    """
+    points = np.asarray(points, dtype=float)
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    if step <= 0:
+        raise MeasureError(f"the transitions do not rise: dt_1 {points[0] * 1e12:.2f} ps, dt_last {points[-1] * 1e12:.2f} ps")
+    return step, points[-1] - points[0] + step
+
+
+def missing_codes(count, stages=STAGES):
+    return sum(1 for code in range(stages + 1) if code not in set(np.asarray(count).tolist()))
+
+
+def words(sign, count):
+    """Mid-riser word in half steps, w = sign * (2 * count + 1), sign +1 when ref_d came first."""
+    return np.where(np.asarray(sign) > 0, 1, -1) * (2 * np.asarray(count) + 1)
+
+
+def word_zero(dt, word):
+    """dt where the word changes sign, which must happen exactly once across the sweep."""
+    order = np.argsort(dt)
+    dt = np.asarray(dt, dtype=float)[order]
+    positive = np.asarray(word)[order] > 0
+    changes = np.nonzero(positive[1:] != positive[:-1])[0]
+    if len(changes) != 1 or positive[0] or not positive[-1]:
+        where = ", ".join(f"{0.5 * (dt[i] + dt[i + 1]) * 1e12:.2f}" for i in changes)
+        raise MeasureError(f"the word must go from negative to positive once across the sweep; it changes sign at [{where}] ps")
+    index = changes[0]
+    return 0.5 * (dt[index] + dt[index + 1])
+
+
+def sign_errors(dt, word):
+    """Sweep points whose word has the opposite sign to dt."""
+    return int(np.count_nonzero(np.sign(np.asarray(word)) != np.sign(np.asarray(dt))))
+
+
+def measure(folder):
+    time_in, (ref_d, div_o) = read_wrdata(os.path.join(folder, "tdc_inputs.dat"), 2)
+    time_out, outputs = read_wrdata(os.path.join(folder, "tdc_outputs.dat"), STAGES + 1)
+    t_ref, t_div = edges(time_in, ref_d, div_o)
+    dt = t_div - t_ref
+    instants = np.maximum(t_ref, t_div) + SAMPLE_DELAY
+    if len(instants) > 1 and np.any(instants[:-1] >= t_ref[1:]):
+        raise MeasureError("a sample falls after the next comparison")
+    high = np.max(ref_d)
+    names = [f"q{k}" for k in range(STAGES - 1, -1, -1)] + ["sign"]
+    bits = sample_bits(time_out, list(zip(names, outputs)), instants, high)
+    thermometer = bits[:, STAGES - 1::-1]
+    count, bubbles = count_and_bubbles(thermometer)
+    sign = bits[:, STAGES]
+    points = transitions(dt, count)
+    step, span = step_and_range(points)
+    word = words(sign, count)
+    try:
+        zero = word_zero(dt, word) * 1e12
+    except MeasureError as error:
+        zero = None
+        print(f"tdc.word_zero_ps not measured: {error}")
+    figures = {
+        "range_ps": span * 1e12,
+        "step_ps": step * 1e12,
+        "missing_codes": missing_codes(count),
+        "offset_ps": (points[0] - step) * 1e12,
+        "bubbles": bubbles,
+        "sign_errors": sign_errors(dt, word),
+        "points": len(dt),
+    }
+    if zero is not None:
+        figures["word_zero_ps"] = zero
+    return figures, dt, count, sign, points
+
+
+def main():
+    figures, dt, count, sign, points = measure(run_dir())
+    for k, point in enumerate(points, start=1):
+        print(f"dt_{k} {point * 1e12:.2f} ps")
+    for name, value in figures.items():
+        figure(f"tdc.{name}", value)
+
+
+if __name__ == "__main__":
+    main()
