@@ -1,14 +1,20 @@
 PYTHON ?= python3
+RTL := $(wildcard rtl/*.sv)
 
-.PHONY: tables
+.PHONY: all tables test pytest rtl-lint rtl-test loop signoff
 
+all: tables test
+
+# SIZING TABLES
 tables:
 	$(PYTHON) -m sizing.gmid
 	$(PYTHON) -m sizing.delay
 
-RTL := $(wildcard rtl/*.sv)
+# TESTS
+test: pytest rtl-lint rtl-test
 
-.PHONY: rtl-lint rtl-test
+pytest:
+	$(PYTHON) -m pytest -q tests
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module orislope_ctrl $(RTL)
@@ -20,3 +26,12 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_ctrl.vvp $(RTL) rtl/tb/tb_ctrl.sv
 	vvp -n build/rtl/tb_ctrl.vvp
+
+# TYPICAL-CORNER LOOP
+loop:
+	signoff sim signoff/pll.toml loop --corner tt
+	signoff sim signoff/pll.toml cycles --corner tt
+
+# SIGN-OFF
+signoff:
+	signoff run signoff/pll.toml

@@ -16,6 +16,14 @@ Bias
 - Loose tolerances with 2 ns steps left the switched capacitor's charge unresolved, and ib_tdc read 12.8 uA instead of 18.4 uA. The bench keeps the default tolerances.
 - An average over a window past the end of a run returned 0 without failing. A late sample feeds every figure, so a short run shows as failed.
 
+DCO and coil
+------------
+
+- The RF varactors stopped the transient with "timestep too small" when fine bits switched, because fast edges drove a 0.2 fF node. Each varactor node has 1 fF of wire and drivers of L 0.5 um.
+- ck_out swung only 53% of vdd at ss and 125 C in the lowest band, with a tank swing of 0.16 V a side. A second inverter follows each self-biased clock stage.
+- A kick of 0.1 V across the tank drove 75 mA into the coil. The benches kick the tank with 20 mV, or with 10 fC of charge, after which the swing settles within 6 ns.
+- The fine step measures 30 to 134 kHz over corners against 50 kHz planned, because the RF varactor model adds 0.48 um of charge width even at the least width. The loop benches scale kp and ki to the fine step they measure.
+
 Divider
 -------
 
@@ -33,8 +41,15 @@ Controller
 - Icarus warned that constant part selects in ``always_*`` blocks are not fully supported. The combinational selects were moved into continuous assignments.
 - Icarus prints its own "Time: ... Scope:" line after ``$fatal``, so on a failure the bench's count line is carried inside the ``$fatal`` message.
 
-Co-simulation
--------------
+Co-simulation and loop benches
+------------------------------
 
 - d_cosim adds 1 ns to every output by default, which moved every divider edge of the settling run by one nanosecond. Its ``delay`` is set to 1 ps, the least it accepts, and the loop script counts that picosecond.
 - An adc_bridge with ``in_low`` below ``in_high`` passes through an unknown state, and Verilog takes both 0 to X and X to 1 as rising edges, so one reference edge clocked the controller twice. Both thresholds are set to vdd/2.
+- The Icarus shim reports "time reversal" when ngspice rejects a step that ended past a controller event, once at each behavioural divider edge. The shim then waits for ngspice to catch up. Every divider edge in the controller's log was found in the analog waveform, 24 ps later as the bridge's delay and edge give, so the loop scripts do not count that message as a failure.
+- With ngspice's transient step tied to its print step (2 ps), the settling run took 20 ms of simulated time a minute. The print step is 200 ps, which leaves the step to the truncation error and the sources' breakpoints.
+- The bias's switched-capacitor reference takes about 2 us to reach its current from the DC operating point, and for those 2 us the TDC read nearly zero current and gave no usable word. The loop scripts run the bias alone for 3 us first and start every deck from its inner node voltages.
+- The DCO's operating point did not converge with the first bias. With the bias held at its settled state it does, and a 10 fC kick across the tank starts the oscillation.
+- KLU was tried for the settling run and stopped with "timestep too small" in the first DTC edge, so the sparse solver stays.
+- The TDC's PFD was released with restart, one reference edge before the divider starts, so the first ref_d found no div_o and stayed in the PFD. If the first div_o then came before its own ref_d, every later comparison would pair a divider edge with the reference edge before it. The PFD is now held until two falling edges of ref_d have passed after restart.
+- After restart the divider's carry registers are empty, so its first two periods have no carry while the accumulator already runs. Those two comparisons carry a residue step of frac T_dco each (680 ps on channel 1), which through kp moved the fine count to its end. The controller ignores the captures until its third divider edge, and rtl/tb/tb_ctrl.sv checks that the word is held for them.

@@ -9,8 +9,10 @@ CODES = 256
 TARGET_FULL_SCALE = 500e-12
 SUPPLY_CODES = [0, 64, 128, 192, 255]
 # Code at each ref edge. The code sources of benches/dtc.sp are written from this list, so edit both together.
-SEQUENCE = [128, 0, 255] + list(range(CODES)) + SUPPLY_CODES + [128] * 10 + SUPPLY_CODES
-SWEEP_START = 3
+# Edges 2 and 3 serve the trim search; the 40 edges at code 128 let the bias's vref settle before the sweep.
+WARMUP = 40
+SEQUENCE = [128, 0, 255, 0] + [128] * WARMUP + list(range(CODES)) + SUPPLY_CODES + [128] * 10 + SUPPLY_CODES
+SWEEP_START = 4 + WARMUP
 SUPPLY_BEFORE = SWEEP_START + CODES
 SUPPLY_AFTER = len(SEQUENCE) - len(SUPPLY_CODES)
 WINDOW = 3e-9
@@ -144,6 +146,8 @@ def main():
             raise MeasureError(f"comparator output crosses {len(inside)} times after ref edge at {start:.4e} s")
         trips.append(np.interp(inside[0], time, ramp))
 
+    rail = np.interp(starts[SWEEP_START:SUPPLY_BEFORE], time, vdd_dtc)
+
     window = (time >= starts[SWEEP_START]) & (time < starts[SUPPLY_BEFORE])
     power = np.trapezoid((current * vdd)[window], time[window]) / (time[window][-1] - time[window][0])
 
@@ -163,6 +167,8 @@ def main():
     figure("preset255_v", preset[SWEEP_START + CODES - 1])
     figure("trip_v", float(np.median(trips)))
     figure("dtc_power_mw", power * 1e3)
+    figure("vdd_dtc_v", float(np.median(rail)))
+    figure("vdd_dtc_span_mv", float(np.ptp(rail)) * 1e3)
     for index, value in enumerate(search_full_scale):
         figure(f"full_scale_trim{index}_ps", value * 1e12)
 

@@ -20,14 +20,15 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
-KP = 0b01_1001          # 2.5: mantissa 1, shift 9
-KI = 0b00_0100          # 1/16: mantissa 0, shift 4
-KI_VALUE = 1 / 16
+KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
+KI_NOMINAL = 1 / 16
+FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 100.0
 SETTLE_CYCLES = 200
 LOCK_WINDOW = 64
 CYCLES_RUN = 10
 LOGIC_EDGE_PS = 40.0    # controller output cells
+RESET_PS = 1000.0       # reset released before the first reference edge, restart falls on the fourth
 REF_EDGE_PS = 100.0     # crystal oscillator buffer
 
 
@@ -45,6 +46,24 @@ def wrapped(words, indent="+ "):
     if line:
         lines.append(indent + " ".join(line))
     return "\n".join(lines)
+
+
+def gain_register(gain):
+    """Nearest gain of the form (4 + mantissa) / 4 * 2^(shift - 8), as the register's 6 bits and its value."""
+    best = None
+    for shift in range(16):
+        for mantissa in range(4):
+            value = (4 + mantissa) / 4 * 2.0 ** (shift - 8)
+            error = abs(np.log(value / gain))
+            if best is None or error < best[0]:
+                best = (error, (mantissa << 4) | shift, value)
+    return best[1], best[2]
+
+
+def loop_gains(fine_hz):
+    """PI gains scaled so the loop keeps its nominal bandwidth with the measured fine step."""
+    scale = FINE_STEP_NOMINAL_HZ / abs(fine_hz)
+    return gain_register(KP_NOMINAL * scale), gain_register(KI_NOMINAL * scale)
 
 
 def channel_plan(channel):
@@ -89,6 +108,13 @@ class Simulator:
         self.corner = corner
         self.points = {}
         self.minutes = {}
+        self.bias = None
+
+    def bias_ic(self, prefix=""):
+        """Initial conditions of the bias's nets, from one settling run of the bias a bench."""
+        if self.bias is None:
+            self.bias = bias_state(self)
+        return initial_conditions(self.bias, prefix)
 
     def run(self, name, body, timeout_minutes=28):
         folder = self.corner.folder / name
@@ -150,56 +176,176 @@ def dco_bits(coarse, track, fine):
     return bits
 
 
+# BIAS STATE
+
+BIAS_SETTLE_PS = 3_000_000.0    # whole reference periods, so the reference phase matches t = 0
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4}
+
+
+def subckt_nets(path, name):
+    """Nets named on the element lines of a subcircuit, its nested subcircuits left out."""
+    lines, joined = [], ""
+    for raw in Path(path).read_text().splitlines():
+        line = re.split(r"\s[;$]", raw.split("$")[0] if raw.lstrip().startswith("$") else raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined += " " + line[1:]
+            continue
+        if joined:
+            lines.append(joined)
+        joined = line
+    lines.append(joined)
+    nets, depth, inside = [], 0, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            inside = inside or (depth == 1 and words[1] == name)
+            if depth == 1 and words[1] == name:
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            depth -= 1
+            if depth == 0:
+                inside = False
+            continue
+        if not inside or depth != 1 or keyword.startswith("."):
+            continue
+        kind = keyword[0]
+        if kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            nodes = plain[:-1]
+        elif kind in ELEMENT_NODES:
+            nodes = words[1:1 + ELEMENT_NODES[kind]]
+        else:
+            raise MeasureError(f"{path}: element {words[0]} not understood")
+        for node in nodes:
+            if node not in nets:
+                nets.append(node)
+    internal = [net for net in nets if net not in ports and net != "0"]
+    return ports, internal
+
+
+def bias_state(sim):
+    """Voltages of the bias's inner nets after it has settled with its loads. Its outputs are
+    left free, because the blocks of a deck load them differently from these stand-ins."""
+    corner = sim.corner
+    ports, internal = subckt_nets(ROOT / "spice" / "bias.sp", "bias")
+    probes = [f"xbias.{net}" for net in internal]
+    body = f"""
+vdd vdd vss {corner.vdd}
+vss vss 0 0
+ven en vss {corner.vdd}
+{reference_source(corner)}
+xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
+xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u
+xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u
+xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
+.tran 1n {BIAS_SETTLE_PS}p 0 1n
+.control
+run
+wrdata bias.dat {' '.join(f'v({probe})' for probe in probes)}
+.endc
+"""
+    folder = sim.run("bias_state", body, timeout_minutes=10)
+    _, values = read_wrdata(folder / "bias.dat", len(probes))
+    return {probe: float(value[-1]) for probe, value in zip(probes, values)}
+
+
+def initial_conditions(state, prefix=""):
+    """.ic lines that start a deck's bias from its settled state."""
+    return ".ic " + " ".join(f"v({prefix}{probe})={value:.6g}" for probe, value in state.items())
+
+
 # DCO AROUND ITS BAND
 
-def dco_frequency(sim, coarse, track, fine, tag):
-    """Frequency of ck_div with the DCO, coil, bias and their loads as transistors."""
-    bits = dco_bits(coarse, track, fine)
-    sources = "\n".join(logic_source(f"b_{node}", node, level, sim.corner) for node, level in bits.items())
+# The tank's operating point is balanced, so a 10 fC kick across it starts the oscillation.
+KICK = "ikick {prefix}lp {prefix}ln pwl(0 0 1p 1m 11p 1m 12p 0)"
+
+def stepped_bits(settings, hold_ps, start_ps, vdd):
+    """PWL sources that hold each (coarse, track, fine) setting for hold_ps, with logic edges."""
     names = bus("coarse", 5) + bus("track", 16) + bus("fine", 64)
+    levels = {name: [] for name in names}
+    for coarse, track, fine in settings:
+        bits = dco_bits(coarse, track, fine)
+        for name in names:
+            levels[name].append(vdd * bits[name])
+    lines = []
+    for name in names:
+        points = [f"0 {levels[name][0]}"]
+        for index in range(1, len(settings)):
+            edge = start_ps + index * hold_ps
+            points += [f"{edge}p {levels[name][index - 1]}", f"{edge + LOGIC_EDGE_PS}p {levels[name][index]}"]
+        lines.append(f"v_{name} {name}_d vss pwl({' '.join(points)})\nr_{name} {name}_d {name} 1k")
+    return "\n".join(lines)
+
+
+def dco_frequencies(sim, settings, hold_ps, measure_ps, tag):
+    """Tank frequency at each setting, held in turn in one transient of the DCO with its bias and loads.
+
+    ck_div drives a 5 fF capacitor for the divider's input (its self-biased buffer keeps that
+    load off the tank).
+    """
+    corner = sim.corner
+    start_ps = 6000.0     # the swing takes about 6 ns to build up from the kick
+    names = bus("coarse", 5) + bus("track", 16) + bus("fine", 64)
+    stop_ps = start_ps + len(settings) * hold_ps
     body = f"""
-vdd vdd vss {sim.corner.vdd}
+vdd vdd vss {corner.vdd}
 vss vss 0 0
-ven en vss {sim.corner.vdd}
-{reference_source(sim.corner)}
+ven en vss {corner.vdd}
+{reference_source(corner)}
 xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
 xcoil lp ln vdd coil
 xdco vdd vss lp ln ib_dco
 {wrapped(names + ["ck_div", "ck_out", "dco"])}
 xbuf vdd vss ck_out out outbuf
 cout out vss 50f
-xdiv vdd vss ck_div vss vdd vdd vdd vss vss ref div_o divider
-cw_div div_o vss 5f
+xck_div_load ck_div vss cap_cmim w=1.8u l=1.8u
 xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u
 xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
-{sources}
-.ic v(lp)=0.9 v(ln)=1.5
-.tran 0.4p 14n 0 8p
+{stepped_bits(settings, hold_ps, start_ps, corner.vdd)}
+{sim.bias_ic()}
+{KICK.format(prefix="")}
+.tran 8p {stop_ps}p 0 8p
 .control
 run
-wrdata ck_div.dat v(ck_div)
+let tank = v(lp) - v(ln)
+wrdata tank.dat tank
 .endc
 """
     folder = sim.run(f"dco_{tag}", body, timeout_minutes=10)
-    time_s, (wave,) = read_wrdata(folder / "ck_div.dat", 1)
-    rises = crossings(time_s, wave, sim.corner.vdd / 2, "rise")
-    rises = rises[rises > 6e-9]
-    if rises.size < 10:
-        raise MeasureError(f"dco_{tag}: ck_div does not oscillate")
-    return (rises.size - 1) / (rises[-1] - rises[0])
+    time_s, (tank,) = read_wrdata(folder / "tank.dat", 1)
+    rises = crossings(time_s, tank, 0.0, "rise")
+    frequencies = []
+    for index in range(len(settings)):
+        end = 1e-12 * (start_ps + (index + 1) * hold_ps)
+        window = rises[(rises > end - 1e-12 * measure_ps) & (rises < end)]
+        if window.size < 3:
+            raise MeasureError(f"dco_{tag}: the tank does not oscillate at setting {settings[index]}")
+        # period from a straight-line fit of the crossing times
+        slope = np.polyfit(np.arange(window.size), window, 1)[0]
+        frequencies.append(1.0 / slope)
+    return np.array(frequencies)
 
 
 def fit_dco(sim, target_hz):
-    """Coarse band by binary search at mid tracking, then the tracking and fine slopes there."""
-    coarse = 0
-    for bit in range(4, -1, -1):
-        trial = coarse | (1 << bit)
-        if dco_frequency(sim, trial, 8, 32, f"c{trial}") >= target_hz:
-            coarse = trial
-    centre = dco_frequency(sim, coarse, 8, 32, f"c{coarse}") if coarse else dco_frequency(sim, 0, 8, 32, "c0")
-    low_fine = dco_frequency(sim, coarse, 8, 0, f"c{coarse}_f0")
-    high_fine = dco_frequency(sim, coarse, 8, 64, f"c{coarse}_f64")
-    next_track = dco_frequency(sim, coarse, 9, 32, f"c{coarse}_t9")
+    """Coarse band nearest the target at mid tracking, then the tracking and fine steps there.
+
+    A first run spans the bands, a second measures the five bands around the one that the
+    first predicts, and a third holds the fine and tracking steps long enough to resolve them.
+    """
+    spread = [0, 8, 16, 24, 31]
+    wide = dco_frequencies(sim, [(coarse, 8, 32) for coarse in spread], 2000.0, 1400.0, "span")
+    order = np.argsort(wide)
+    guess = int(round(np.interp(target_hz, wide[order], np.array(spread)[order])))
+    near = [coarse for coarse in range(guess - 2, guess + 3) if 0 <= coarse <= 31]
+    bands = dco_frequencies(sim, [(coarse, 8, 32) for coarse in near], 2000.0, 1400.0, "bands")
+    coarse = near[int(np.argmin(np.abs(bands - target_hz)))]
+    settings = [(coarse, 8, 0), (coarse, 8, 32), (coarse, 8, 64), (coarse, 9, 32)]
+    low_fine, centre, high_fine, next_track = dco_frequencies(sim, settings, 6000.0, 5000.0, "steps")
     return dict(coarse=coarse, track=8, centre_hz=centre, fine_hz=(high_fine - low_fine) / 64,
                 track_hz=next_track - centre)
 
@@ -207,7 +353,8 @@ def fit_dco(sim, target_hz):
 # DTC AT THE CHANNEL'S CODES
 
 def dtc_delays(sim, codes):
-    """Delay from ref to ref_d at each code, one code a reference cycle, with bias and TDC load."""
+    """Delay from ref to ref_d at each code, one code a reference cycle. ref_d drives a 5 fF
+    capacitor for the TDC's input, which keeps this run short."""
     steps = []
     for bit in range(8):
         pwl = []
@@ -229,10 +376,10 @@ xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d 
 {logic_source('trim1', 'trim1', 0, sim.corner)}
 {logic_source('trim0', 'trim0', 0, sim.corner)}
 {chr(10).join(steps)}
-xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign vss tdc
-vdiv div_o_d vss 0
-rdiv div_o_d div_o 1k
-.tran 1p {stop}p 0 5p
+xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
+xref_d_load ref_d vss cap_cmim w=1.8u l=1.8u
+{sim.bias_ic()}
+.tran 10p {stop}p 0 10p
 .control
 run
 wrdata dtc.dat v(ref) v(ref_d)
@@ -290,32 +437,59 @@ adac [{' '.join(digital_out)}] [{' '.join(f'{name}_d' for name in outputs)}] dac
 """
 
 
-def settling_run(sim, channel):
-    corner = sim.corner
+def prepare(sim, channel):
+    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs."""
     integer_part, p, fraction = channel_plan(channel)
     target = (integer_part + fraction / 100) * F_REF
     dco = fit_dco(sim, target)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-
-    delays = dtc_delays(sim, [0, 255, 128])
+    delays = dtc_delays(sim, [0, 255])
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
-    first_code = min(255, int(np.floor(k_gain / 256 + 0.5)))
-    first_delay_ps = 1e12 * (delays[0] + first_code * lsb)
+    (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
+    code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
+    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, lsb=lsb, tau0=delays[0],
+                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, ki=ki, ki_value=ki_value)
 
-    # The divider's two carry registers and the controller's two held residues are
-    # cleared at restart, so the first two comparisons carry a frac * T_dco step each.
-    # The start phase puts the third and every later edge PHASE_STEP_PS late.
-    reset_ps = 3 * T_REF_PS
-    period_ps = 1e12 / target
-    third_edge_ps = 3 * T_REF_PS + first_delay_ps + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
-    start_phase = 3 * (16 + p) - third_edge_ps / period_ps
+
+def controller_params(plan, reset_ps):
+    return dict(CHANNEL=plan["channel"], KP=plan["kp"], KI=plan["ki"], K_GAIN=plan["k_gain"],
+                COARSE_PRESET=plan["dco"]["coarse"], TRACK_PRESET=plan["dco"]["track"],
+                FINE_PRESET=plan["fine"], RESET_PS=float(reset_ps))
+
+
+def release_index(cycles):
+    """Index of the first logged reference edge after restart fell, where the divider starts."""
+    for index, cycle in enumerate(cycles):
+        if index and cycles[index - 1]["restart"] and not cycle["restart"]:
+            return index
+    raise MeasureError("restart never fell")
+
+
+# Comparison j (j >= 1) meets divider edge j with the reference edge j after the divider's
+# start. Its word is logged two edges later and the fine count it sets three edges later.
+# The divider's carry registers are cleared at restart, so its first two periods have no
+# carry, and the controller ignores those comparisons. Comparison FIRST_VALID is the first
+# whose error carries no residue step.
+FIRST_VALID = 3
+
+
+def settling_run(sim, channel):
+    corner = sim.corner
+    plan = prepare(sim, channel)
+
+    # The start phase puts divider edge FIRST_VALID, and with it every later edge before
+    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps.
+    release_ps = 2000 + 4 * T_REF_PS
+    period_ps = 1e12 / plan["target"]
+    edge_ps = FIRST_VALID * T_REF_PS + 1e12 * plan["tau_k"] + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
+    start_phase = FIRST_VALID * (16 + plan["p"]) - edge_ps / period_ps
 
     folder = corner.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
+    dco = plan["dco"]
     write_params(folder, dict(
-        CHANNEL=channel, KP=KP, KI=KI, K_GAIN=k_gain, COARSE_PRESET=dco["coarse"],
-        TRACK_PRESET=dco["track"], FINE_PRESET=fine, RESET_PS=float(reset_ps) + 2000.0,
+        controller_params(plan, RESET_PS),
         F_CENTER_GHZ=dco["centre_hz"] / 1e9, FINE_CENTER=32.0, TRACK_CENTER=float(dco["track"]),
         K_FINE_MHZ=dco["fine_hz"] / 1e6, K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
         START_PHASE=float(start_phase)))
@@ -323,7 +497,7 @@ def settling_run(sim, channel):
 
     inputs = ["ref", "sign"] + bus("q", 15)
     outputs = ["div_o", "restart"] + bus("code", 8)
-    stop_ps = 2000 + reset_ps + (SETTLE_CYCLES + 4) * T_REF_PS
+    stop_ps = release_ps + (FIRST_VALID + SETTLE_CYCLES + 2) * T_REF_PS
     body = f"""
 vdd vdd vss {corner.vdd}
 vss vss 0 0
@@ -336,8 +510,13 @@ xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d 
 {logic_source('trim1', 'trim1', 0, corner)}
 {logic_source('trim0', 'trim0', 0, corner)}
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
+{chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
 {cosim_block("loop_settle", inputs, outputs, corner)}
+{sim.bias_ic()}
+* A relative tolerance of 3e-3 cuts the time points by a third, and left the first words
+* of a 17-cycle run unchanged against the default 1e-3.
+.option reltol=3e-3
 .tran 200p {stop_ps}p 0 200p
 .control
 run
@@ -347,54 +526,41 @@ wrdata settle.dat v(div_o) v(ref_d)
 """
     sim_folder = sim.run("settle", body, timeout_minutes=28)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    words = [cycle["word"] for cycle in cycles if not cycle["restart"]]
-    words = words[2:2 + SETTLE_CYCLES]
+    first = release_index(cycles) + 1 + FIRST_VALID
+    words = [cycle["word"] for cycle in cycles[first:first + SETTLE_CYCLES]]
     if len(words) < SETTLE_CYCLES:
-        raise MeasureError(f"settle: only {len(words)} cycles logged")
+        raise MeasureError(f"settle: only {len(words)} comparisons logged")
     figure("locked", loop_check.locked(words, LOCK_WINDOW))
     figure("settle_cycles", loop_check.settling_cycles(words))
     figure("cycles_run", len(words))
     figure("time_points", sim.points.get("settle", np.nan))
-    figure("k_gain", k_gain)
-    figure("fine_preset", fine)
+    figure("k_gain", plan["k_gain"])
+    figure("fine_preset", plan["fine"])
     figure("coarse_preset", dco["coarse"])
+    print("# words " + " ".join(map(str, words)))
 
 
 # TEN CYCLES ON TRANSISTORS
 
-def ten_cycles(sim, channel):
+def cycles_deck(sim, plan, ref_delay_ps, stop_ps, tag):
     corner = sim.corner
-    integer_part, p, fraction = channel_plan(channel)
-    target = (integer_part + fraction / 100) * F_REF
-    dco = fit_dco(sim, target)
-    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-    delays = dtc_delays(sim, [0, 255])
-    lsb = (delays[1] - delays[0]) / 255
-    k_gain = int(round(256 / target / lsb))
-
-    folder = corner.folder / "cycles"
+    if "nodesets" not in plan:
+        plan["nodesets"] = loop_nodesets(sim, plan)
+    folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
-    write_params(folder, dict(
-        CHANNEL=channel, KP=KP, KI=KI, K_GAIN=k_gain, COARSE_PRESET=dco["coarse"],
-        TRACK_PRESET=dco["track"], FINE_PRESET=fine, RESET_PS=3000.0))
+    write_params(folder, controller_params(plan, RESET_PS))
     compile_verilog(folder, "loop_cycles")
-
     inputs = ["ref", "sign"] + bus("q", 15)
     outputs = bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4) + ["carry", "restart"]
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
-    # Restart falls on the fourth reference edge after reset and the divider starts on
-    # the next. Its first two periods carry no carry, so the judged cycles start at the
-    # third divider edge, and one more closes the last period.
-    release_ps = 2000 + 5 * T_REF_PS
-    first_ps = release_ps + 3 * T_REF_PS
-    stop_ps = first_ps + (CYCLES_RUN + 1) * T_REF_PS + 2000
     body = f"""
 vdd vdd vss {corner.vdd}
 vss vss 0 0
 ven en vss {corner.vdd}
-{reference_source(corner)}
-xpll {wrapped(pll_ports + ["pll"])}
+{reference_source(corner, ref_delay_ps)}
+xpll
+{wrapped(pll_ports + ["pll"])}
 cout out vss 50f
 {logic_source('trim2', 'trim2', 1, corner)}
 {logic_source('trim1', 'trim1', 0, corner)}
@@ -402,53 +568,151 @@ cout out vss 50f
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {cosim_block("loop_cycles", inputs, outputs, corner)}
-.ic v(xpll.lp)=0.9 v(xpll.ln)=1.5
-.tran 0.4p {stop_ps}p 0 8p
+{sim.bias_ic("xpll.")}
+{plan["nodesets"]}
+{KICK.format(prefix="xpll.")}
+.tran 8p {stop_ps}p 0 8p
 .control
 run
 rusage totiter tranpoints
 wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
 .endc
 """
-    sim_folder = sim.run("cycles", body, timeout_minutes=28)
+    sim_folder = sim.run(tag, body, timeout_minutes=28)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
     time_s, (ck_div, div_o, ref, ref_d, current) = read_wrdata(sim_folder / "cycles.dat", 5)
     level = corner.vdd / 2
-    ref_rises = crossings(time_s, ref, level, "rise")
-    div_rises = crossings(time_s, div_o, level, "rise")
-    ck_rises = crossings(time_s, ck_div, level, "rise")
-    refd_rises = crossings(time_s, ref_d, level, "rise")
+    edges = dict(ref=crossings(time_s, ref, level, "rise"), div=crossings(time_s, div_o, level, "rise"),
+                 ck=crossings(time_s, ck_div, level, "rise"), ref_d=crossings(time_s, ref_d, level, "rise"))
+    return cycles, edges, time_s, -current
 
-    # the ten judged cycles start at the first reference edge after restart
-    judged = [cycle for cycle in cycles if 1e-12 * cycle["time"] >= first_ps * 1e-12 - 1e-9][:CYCLES_RUN + 1]
-    if len(judged) < CYCLES_RUN + 1:
-        raise MeasureError(f"cycles: only {len(judged)} cycles logged")
-    edges = [ref_rises[np.argmin(np.abs(ref_rises - 1e-12 * cycle["time"]))] for cycle in judged]
-    counts, expected, errors = [], [], []
-    for index in range(CYCLES_RUN):
-        start = div_rises[(div_rises > edges[index] - 1e-9) & (div_rises < edges[index + 1] - 1e-9)]
-        stop = div_rises[(div_rises > edges[index + 1] - 1e-9) & (div_rises < edges[index + 1] + 9e-9)]
-        if start.size != 1 or stop.size != 1:
-            raise MeasureError(f"cycles: no single divider edge in reference cycle {index}")
-        counts.append(int(loop_check.divider_counts(ck_rises, [start[0], stop[0]])[0]))
-        expected.append(16 + p + judged[index]["carry"])
-        near = refd_rises[np.abs(refd_rises - start[0]) < 1e-9]
-        if near.size:
-            errors.append(1e12 * (start[0] - near[0]))
-    words = [cycle["word"] for cycle in judged]
-    right = loop_check.corrections_right(words, [cycle["fine"] for cycle in judged],
-                                         [cycle["track"] for cycle in judged], judged[0]["fine"], KI_VALUE)
-    counts_right = counts == expected
-    figure("correct", int(counts_right and right.size > 0 and bool(np.all(right))))
-    figure("power_mw", loop_check.average_power_mw(time_s, -current, np.full_like(time_s, corner.vdd),
-                                                  edges[2], edges[CYCLES_RUN]))
+
+def comparisons(cycles, edges, count):
+    """Divider edges 1..count after the start with the reference and ref_d edges they meet."""
+    start = release_index(cycles)
+    release = edges["ref"][np.argmin(np.abs(edges["ref"] - 1e-12 * cycles[start]["time"]))]
+    ref_after = edges["ref"][edges["ref"] > release - 1e-12]
+    divider = edges["div"][edges["div"] > release]
+    if divider.size < count or ref_after.size < count + 1:
+        raise MeasureError(f"only {divider.size} divider edges after the start")
+    pairs = []
+    for j in range(1, count + 1):
+        reference = ref_after[j]
+        near = edges["ref_d"][(edges["ref_d"] > reference) & (edges["ref_d"] < reference + 3e-9)]
+        if near.size != 1:
+            raise MeasureError(f"no single ref_d edge after reference edge {j}")
+        pairs.append((divider[j - 1], near[0], reference))
+    return release, pairs
+
+
+# The whole loop's operating point does not converge from ngspice's own start, while the
+# oscillator with the divider and the DTC with the TDC each converge in seconds once the bias
+# is held at its settled state. Their node voltages then guide the whole loop's.
+PLL_NETS = ["lp", "ln", "ck_div", "ck_out", "div_o", "ref_d", "ib_dtc", "ib_dco", "ib_tdc", "vref"]
+PLL_BLOCKS = ("xbias.", "xcoil.", "xdco.", "xbuf.", "xdiv.", "xdtc.", "xtdc.")
+
+
+def operating_point(sim, body, tag):
+    folder = sim.run(tag, body + "\n.control\nop\nprint all\n.endc\n", timeout_minutes=5)
+    values = {}
+    for line in (folder / f"{tag}.log").read_text(errors="replace").splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match and "#" not in match.group(1):
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    if not values:
+        raise MeasureError(f"{tag}: no node voltages printed")
+    return values
+
+
+def loop_nodesets(sim, plan):
+    """.nodeset lines for the ten-cycle deck, from the operating points of its two halves."""
+    corner = sim.corner
+    dco = plan["dco"]
+    bits = dco_bits(dco["coarse"], dco["track"], plan["fine"])
+    controls = "\n".join(logic_source(f"b_{node}", node, level, corner) for node, level in bits.items())
+    common = f"""
+vdd vdd vss {corner.vdd}
+vss vss 0 0
+ven en vss {corner.vdd}
+{reference_source(corner)}
+xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
+{sim.bias_ic()}
+"""
+    oscillator = operating_point(sim, common + f"""
+xcoil lp ln vdd coil
+xdco vdd vss lp ln ib_dco
+{wrapped(bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["ck_div", "ck_out", "dco"])}
+xbuf vdd vss ck_out out outbuf
+xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
+{controls}
+{chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry', 'restart'])}
+""", "op_oscillator")
+    converter = operating_point(sim, common + f"""
+xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
+xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
+{chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['trim1', 'trim0', 'div_o', 'restart'])}
+{logic_source('trim2', 'trim2', 1, corner)}
+""", "op_converter")
+    values = {}
+    for name, value in {**converter, **oscillator}.items():
+        if name.startswith(PLL_BLOCKS) or name in PLL_NETS:
+            values[f"xpll.{name}"] = value
+    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+    return "\n".join(".nodeset " + " ".join(items[start:start + 40]) for start in range(0, len(items), 40))
+
+
+def ten_cycles(sim, channel):
+    corner = sim.corner
+    plan = prepare(sim, channel)
+    release_ps = 2000 + 4 * T_REF_PS
+    last = FIRST_VALID + CYCLES_RUN
+    period_ps = 1e12 / plan["target"]
+
+    # Alignment run up to the first comparison. The first two divider periods after the
+    # start have no carry, so comparison FIRST_VALID sees the first error less 2 frac T_dco.
+    # Moving the reference moves ref_d with it but the divider's edges by whole DCO periods
+    # only, so the move that brings that error nearest zero starts the ten cycles in lock.
+    cycles, edges, _, _ = cycles_deck(sim, plan, 0.0, release_ps + 1.5 * T_REF_PS, "align")
+    _, pairs = comparisons(cycles, edges, 1)
+    fraction = (plan["target"] / F_REF) % 1
+    error_ps = 1e12 * (pairs[0][0] - pairs[0][1]) - 2 * fraction * period_ps
+    shift_ps = error_ps - period_ps * round(error_ps / period_ps)
+
+    stop_ps = release_ps + (last + 1) * T_REF_PS + 2000
+    cycles, edges, time_s, current = cycles_deck(sim, plan, shift_ps, stop_ps, "cycles")
+    release, pairs = comparisons(cycles, edges, last)
+    start = release_index(cycles)
+
+    # counts of periods FIRST_VALID + 1 .. last against the carries the controller launched
+    counts, expected = [], []
+    for j in range(FIRST_VALID + 1, last + 1):
+        counts.append(int(loop_check.divider_counts(edges["ck"], [pairs[j - 2][0], pairs[j - 1][0]])[0]))
+        carry_step = j - 3
+        carry = cycles[start + carry_step]["carry"] if carry_step >= 1 else 0
+        expected.append(16 + plan["p"] + carry)
+
+    # words of comparisons FIRST_VALID .. last - 1 and the fine counts they set
+    window = cycles[start + 1 + FIRST_VALID:start + 2 + last]
+    words = [cycle["word"] for cycle in window]
+    right = loop_check.corrections_right(words, [cycle["fine"] for cycle in window],
+                                         [cycle["track"] for cycle in window], plan["fine"], plan["ki_value"])
+    errors = [1e12 * (divider - reference_d) for divider, reference_d, _ in pairs[FIRST_VALID - 1:]]
+
+    judged_edges = [reference for _, _, reference in pairs[FIRST_VALID - 1:]]
+    figure("correct", int(counts == expected and right.size > 0 and bool(np.all(right))))
+    figure("power_mw", loop_check.average_power_mw(time_s, current, np.full_like(time_s, corner.vdd),
+                                                  judged_edges[2], judged_edges[-1]))
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
-    if errors:
-        figure("first_error_ps", errors[0])
+    figure("align_shift_ps", shift_ps)
+    figure("first_error_ps", errors[0])
     print("# counts " + " ".join(map(str, counts)) + " expected " + " ".join(map(str, expected)))
     print("# words " + " ".join(map(str, words)))
+    print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
     figure("time_points", sim.points.get("cycles", np.nan))
 
 

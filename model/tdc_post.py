@@ -7,7 +7,9 @@ import numpy as np
 from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir
 
 STAGES = 15
+HOLD = 2  # comparisons inside the restart hold, not read
 SAMPLE_DELAY = 3e-9  # after the later input edge
+IDLE_WINDOW = 200e-9  # before the first comparison, bias activity only
 PAIR_WINDOW = 2e-9  # largest |dt| taken as one comparison
 UNDECIDED = 0.2  # share of the swing either side of mid-rail
 
@@ -124,10 +126,34 @@ def sign_errors(dt, word):
     return int(np.count_nonzero(np.sign(np.asarray(word)) != np.sign(np.asarray(dt))))
 
 
+def time_points(time, t_ref, hold=HOLD):
+    """Simulator time points per comparison over the read sweep, and per 5 ns before it (bias only)."""
+    time = np.asarray(time, dtype=float)
+    if len(t_ref) <= hold + 1:
+        raise MeasureError(f"{len(t_ref)} comparisons leave none after the {hold} in the restart hold")
+    period = (t_ref[-1] - t_ref[hold]) / (len(t_ref) - 1 - hold)
+    start, stop = t_ref[hold] - period / 2, t_ref[-1] + period / 2
+    per_comparison = np.count_nonzero((time >= start) & (time < stop)) / (len(t_ref) - hold)
+    idle_start = t_ref[0] - period / 2 - IDLE_WINDOW
+    if idle_start < time[0]:
+        raise MeasureError(f"less than {IDLE_WINDOW * 1e9:g} ns of idle run before the first comparison")
+    idle = np.count_nonzero((time >= idle_start) & (time < t_ref[0] - period / 2)) * 5e-9 / IDLE_WINDOW
+    return per_comparison, idle
+
+
+def bias_drift(time, pin, t_ref, hold=HOLD):
+    """Change of the ib_tdc pin voltage from the first read comparison to the last."""
+    return np.interp(t_ref[-1], time, pin) - np.interp(t_ref[hold], time, pin)
+
+
 def measure(folder):
     time_in, (ref_d, div_o) = read_wrdata(os.path.join(folder, "tdc_inputs.dat"), 2)
     time_out, outputs = read_wrdata(os.path.join(folder, "tdc_outputs.dat"), STAGES + 1)
+    time_bias, (pin, _) = read_wrdata(os.path.join(folder, "tdc_bias.dat"), 2)
     t_ref, t_div = edges(time_in, ref_d, div_o)
+    per_comparison, idle = time_points(time_in, t_ref)
+    drift = bias_drift(time_bias, pin, t_ref)
+    t_ref, t_div = t_ref[HOLD:], t_div[HOLD:]
     dt = t_div - t_ref
     instants = np.maximum(t_ref, t_div) + SAMPLE_DELAY
     if len(instants) > 1 and np.any(instants[:-1] >= t_ref[1:]):
@@ -154,6 +180,9 @@ def measure(folder):
         "bubbles": bubbles,
         "sign_errors": sign_errors(dt, word),
         "points": len(dt),
+        "time_points_per_comparison": per_comparison,
+        "idle_time_points_per_5ns": idle,
+        "ib_pin_drift_mv": drift * 1e3,
     }
     if zero is not None:
         figures["word_zero_ps"] = zero

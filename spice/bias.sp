@@ -74,6 +74,8 @@ XMl2b g2 o2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.
 XMq2 sc g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ 2 fingers, 20 uA
 XCc2 g2 z2 cap_cmim w=36.5u l=36.5u $ 2 pF Miller
 XRz2 z2 sc vss rppd w=0.5u l=19u $ 10 kOhm, cancels the right-half-plane zero
+* The switches never overlap, so sc has no DC path through Csw: XRsc gives it one at the operating point.
+XRsc sc vsc vss rppd w=0.5u l=385u $ 200 kOhm, carries only the OTA offset once ref runs
 XCx sc vss cap_cmim w=57.7u l=57.7u $ 5 pF, 40 mV ripple
 
 * SWITCHED CAPACITOR

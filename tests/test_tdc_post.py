@@ -5,7 +5,7 @@ from model import tdc_post
 from model.waveform import MeasureError
 
 PERIOD = 10e-9
-FIRST = 1e-9
+FIRST = 300e-9
 EDGE = 40e-12
 HIGH = 1.2
 
@@ -21,9 +21,15 @@ def pulse_corners(rises):
     return corners
 
 
-def write_sweep(folder, dt, count, sign):
-    """Bench files for a sweep: input edges, and a thermometer and sign that switch 1 ns after each comparison."""
-    dt = np.asarray(dt, dtype=float)
+def write_sweep(folder, dt, count, sign, held=(7, 15), drift=0.0):
+    """Bench files for a sweep: input edges, and a thermometer and sign that switch 1 ns after each comparison.
+
+    The sweep is preceded by comparisons inside the restart hold, whose outputs read the codes in held.
+    """
+    held = list(held)
+    dt = np.concatenate([np.full(len(held), -5e-12), np.asarray(dt, dtype=float)])
+    count = np.concatenate([held, count])
+    sign = np.concatenate([np.zeros(len(held), dtype=int), sign])
     t_ref = FIRST + PERIOD * np.arange(len(dt))
     t_div = t_ref + dt
     ref_corners = pulse_corners(t_ref)
@@ -43,6 +49,8 @@ def write_sweep(folder, dt, count, sign):
     bit = np.where(index >= 0, np.asarray(sign)[np.maximum(index, 0)] > 0, False)
     columns += [grid, HIGH * bit]
     np.savetxt(folder / "tdc_outputs.dat", np.column_stack(columns))
+    pin = 0.6 + drift * (grid - t_ref[2]) / (t_ref[-1] - t_ref[2])
+    np.savetxt(folder / "tdc_bias.dat", np.column_stack([grid, pin, grid, 0.7 + 0 * grid]))
 
 
 def sweep(step, start=-13.75e-12, stop=220e-12, spacing=2.5e-12):
@@ -212,3 +220,30 @@ def test_unpaired_edge_raises(tmp_path):
     write_sweep(tmp_path, dt, count, sign)
     with pytest.raises(MeasureError):
         tdc_post.measure(str(tmp_path))
+
+
+def test_hold_comparisons_are_not_read(tmp_path):
+    dt, count, sign = sweep(11.5e-12)
+    write_sweep(tmp_path, dt, count, sign, held=(15, 15))
+    figures, measured_dt, measured_count, _, _ = tdc_post.measure(str(tmp_path))
+    assert len(measured_dt) == len(dt)
+    assert list(measured_count) == list(count)
+    assert figures["missing_codes"] == 0
+
+
+def test_time_points_per_comparison():
+    t_ref = 300e-9 + 5e-9 * np.arange(12)
+    idle = np.arange(0, t_ref[0] - 2.5e-9, 0.5e-9)
+    busy = np.concatenate([t_ref[2:, None] - 2.5e-9 + np.linspace(0, 5e-9, 40, endpoint=False)[None, :]]).ravel()
+    per_comparison, per_idle = tdc_post.time_points(np.concatenate([idle, busy]), t_ref)
+    assert per_comparison == pytest.approx(40)
+    assert per_idle == pytest.approx(10, rel=0.01)
+    with pytest.raises(MeasureError, match="idle"):
+        tdc_post.time_points(busy, t_ref)
+
+
+def test_bias_drift_from_first_read_comparison(tmp_path):
+    dt, count, sign = sweep(11.5e-12)
+    write_sweep(tmp_path, dt, count, sign, drift=-4e-3)
+    figures = tdc_post.measure(str(tmp_path))[0]
+    assert figures["ib_pin_drift_mv"] == pytest.approx(-4.0, abs=0.01)

@@ -1,0 +1,536 @@
+.subckt dtc vdd vss ref ib_dtc vref code7 code6 code5 code4 code3 code2 code1 code0 trim2 trim1 trim0 ref_d
+
+* RAMP CURRENT MIRROR
+Xmin ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u  $ 50 uA at 2.5 uA/um (L 1)
+Xmbase nsrc ib_dtc vdd vdd sg13_lv_pmos w=336u l=1u ng=168 as=114.2p ad=114.2p ps=786.2u pd=786.2u  $ 16.8x, ramp floor at trim 0; L 1 holds the current within 0.2% over the presets
+Xmtrim0 nsrc gtrim0 vdd vdd sg13_lv_pmos w=28u l=1u ng=14 as=9.52p ad=9.52p ps=65.52u pd=65.52u  $ 1.4x, 6.3% step at trim 4
+Xmtrim1 nsrc gtrim1 vdd vdd sg13_lv_pmos w=56u l=1u ng=28 as=19.04p ad=19.04p ps=131u pd=131u
+Xmtrim2 nsrc gtrim2 vdd vdd sg13_lv_pmos w=112u l=1u ng=56 as=38.08p ad=38.08p ps=262.1u pd=262.1u
+Cwib_dtc ib_dtc vss 4f  $ wire
+Cwnsrc nsrc vss 8f  $ wire
+Xcgate ib_dtc vdd cap_cmim w=18u l=18u  $ 0.5 pF holds the gate on vdd
+
+* TRIM SWITCHES
+Xtrimpass0 gtrim0 trim0 ib_dtc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtrimoff0 gtrim0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwgtrim0 gtrim0 vss 2f  $ wire
+Xtrimpass1 gtrim1 trim1 ib_dtc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtrimoff1 gtrim1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwgtrim1 gtrim1 vss 2f  $ wire
+Xtrimpass2 gtrim2 trim2 ib_dtc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtrimoff2 gtrim2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwgtrim2 gtrim2 vss 2f  $ wire
+
+* CASCODE AND REGULATOR BIAS
+Xmcopy nbias ib_dtc vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+Xmnbias nbias nbias vss vss sg13_lv_nmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u  $ 50 uA at 14.5 uA/um, vgs 0.55 (L 1)
+Xmncas vcas nbias vss vss sg13_lv_nmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+Xmpcas vcas vcas vdd vdd sg13_lv_pmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ |vgs| near 1 V sets 0.33 V across mbase
+Xcvcas vcas vdd cap_cmim w=18u l=18u
+Cwnbias nbias vss 2f  $ wire
+Cwvcas vcas vss 4f  $ wire
+
+* CURRENT STEERING
+* The switches sit below the cascode, so the mirror always carries its current and the ramp sees only
+* an off PMOS while it holds its preset.
+Xmcasramp ncas vcas nsrc vdd sg13_lv_pmos w=100u l=0.26u ng=20 as=34p ad=34p ps=213.6u pd=213.6u  $ 1.1 mA at 11 uA/um, current within 0.2% from 0.1 to 0.5 V
+Xmsteer ramp steer_ramp ncas vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u  $ gate on vss, ncas settles near 0.7 V
+Xmdump vss steer_dump ncas vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u  $ same as msteer, so ncas holds its level across the switch-over
+Cwncas ncas vss 4f  $ wire
+
+* SUPPLY REGULATOR
+Xmtail tail nbias vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u  $ 40 uA
+Xminfb mirror vdd_dtc tail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ 20 uA at 1.25 uA/um, weak inversion, vgs 0.4
+Xminref gate_pass vref tail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+Xmmirror mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ weak inversion keeps minfb saturated
+Xmmirrorout gate_pass mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+Xmsink gate_pass nbias vss vss sg13_lv_nmos w=0.7u l=1u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ 10 uA through mdiode
+Xmdiode gate_pass gate_pass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gate pole above the loop crossover
+Xmpass vdd_dtc gate_pass vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u  $ 40x mdiode
+Xmbleed vdd_dtc nbias vss vss sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  $ 100 uA keeps the pass device on
+* The preset draws the same 1.9 pC from vdd_dtc at every code; the decoupling holds the dip and the
+* loop recovers it before the ramp.
+Xcdec0 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec1 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec2 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec3 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec4 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec5 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec6 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Xcdec7 vdd_dtc vss cap_cmim w=57.7u l=57.7u  $ 5 pF
+Cwtail tail vss 1f  $ wire
+Cwmirror mirror vss 1f  $ wire
+Cwgate_pass gate_pass vss 1f  $ wire
+Cwvdd_dtc vdd_dtc vss 10f  $ wire
+
+* REFERENCE BUFFERS
+Xrefn ref_n ref vdd vss sg13g2_inv_1
+Xrefp ref_p ref_n vdd vss sg13g2_inv_2
+Xrefpn ref_pn ref_p vdd vss sg13g2_inv_2
+* The ramp stops once the comparator fires, so the mirror never collapses and never kicks ib_dtc
+Xsteer steer ref_p fired_b vdd vss sg13g2_nand2_2
+Xsteerb steer_b steer vdd vss sg13g2_inv_2
+Xsteerr steer_ramp steer_b vdd vss sg13g2_inv_8
+Xsteerd steer_dump steer vdd vss sg13g2_inv_8
+Cwref_n ref_n vss 2f  $ wire
+Cwref_p ref_p vss 2f  $ wire
+Cwref_pn ref_pn vss 2f  $ wire
+Cwsteer steer vss 2f  $ wire
+Cwsteer_b steer_b vss 2f  $ wire
+Cwsteer_ramp steer_ramp vss 3f  $ wire
+Cwsteer_dump steer_dump vss 3f  $ wire
+
+Xcompen comp_en ref_pn vdd vss sg13g2_inv_1
+Cwcomp_en comp_en vss 2f  $ wire
+
+* PHASE TIMING
+Xslow1p slow1 ref_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xslow1n slow1 ref_n vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow fall sets the clear width
+Xcslow1 slow1 vss cap_cmim w=2.6u l=2.6u
+Xdly1 dly1 slow1 vdd vss sg13g2_inv_1
+Xslow2p slow2 dly1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xslow2n slow2 dly1 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow fall sets the load width
+Xcslow2 slow2 vss cap_cmim w=4u l=4u
+Xdly2 dly2 slow2 vdd vss sg13g2_inv_1
+Xclear clear ref_p dly1 vdd vss sg13g2_nor2_2
+Xarm arm_slow ref_p dly2 vdd vss sg13g2_nor2_2
+Xarmb arm arm_slow vdd vss sg13g2_inv_2
+Xload load clear arm vdd vss sg13g2_nor2_2
+Xloadn load_n load vdd vss sg13g2_inv_8
+Xopena open_a arm vdd vss sg13g2_inv_2
+Xopenb open_b open_a vdd vss sg13g2_inv_2
+Xopenc open_c open_b vdd vss sg13g2_inv_2
+Xopend open_d open_c vdd vss sg13g2_inv_2
+* The plates fall four gates after mcharge opens, so no plate charge reaches the preset
+Xopen open open_d vdd vss sg13g2_inv_4
+Xopenn open_n open vdd vss sg13g2_inv_16
+Cwslow1 slow1 vss 2f  $ wire
+Cwdly1 dly1 vss 2f  $ wire
+Cwslow2 slow2 vss 2f  $ wire
+Cwdly2 dly2 vss 2f  $ wire
+Cwclear clear vss 2f  $ wire
+Cwarm_slow arm_slow vss 2f  $ wire
+Cwarm arm vss 2f  $ wire
+Cwload load vss 2f  $ wire
+Cwopen_a open_a vss 2f  $ wire
+Cwopen_b open_b vss 2f  $ wire
+Cwopen_c open_c vss 2f  $ wire
+Cwopen_d open_d vss 2f  $ wire
+Cwload_n load_n vss 4f  $ wire
+Cwopen open vss 4f  $ wire
+Cwopen_n open_n vss 4f  $ wire
+Xmclear ramp clear vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u  $ 40 Ohm, 10 time constants inside the clear
+Xmcharge ramp load_n vdd_dtc vdd_dtc sg13_lv_pmos w=64u l=0.13u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u  $ 50 Ohm, 0.1 ns on 2 pF
+
+* CODE LATCHES
+Xlatchn0 held0 ref_n code0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp0 held0 ref_p code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld0 held0 vss 1f  $ wire
+Xlatchn1 held1 ref_n code1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp1 held1 ref_p code1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld1 held1 vss 1f  $ wire
+Xlatchn2 held2 ref_n code2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp2 held2 ref_p code2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld2 held2 vss 1f  $ wire
+Xlatchn3 held3 ref_n code3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp3 held3 ref_p code3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld3 held3 vss 1f  $ wire
+Xlatchn4 held4 ref_n code4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp4 held4 ref_p code4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld4 held4 vss 1f  $ wire
+Xlatchn5 held5 ref_n code5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp5 held5 ref_p code5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld5 held5 vss 1f  $ wire
+Xlatchn6 held6 ref_n code6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp6 held6 ref_p code6 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld6 held6 vss 1f  $ wire
+Xlatchn7 held7 ref_n code7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp7 held7 ref_p code7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwheld7 held7 vss 1f  $ wire
+
+* DAC DRIVERS ON VDD_DTC
+* Selected plates rise while the ramp is cleared, then the ramp charges to vdd_dtc: C_ramp * vdd_dtc at
+* every code. Every plate sits on vss during the ramp, the same at every code. A spare driver charges
+* the same drain and wire load for each unselected bit.
+Xselect0 select0 open held0 vdd vss sg13g2_nand2_1
+Xplateup0 plate0 select0 vdd_dtc vdd_dtc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xplatedown0 plate0 select0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Cwselect0 select0 vss 1f  $ wire
+Cwplate0 plate0 vss 0.52f  $ wire
+Xsparesel0 spare_sel0 held0 open_n vdd vss sg13g2_or2_1
+Xspareup0 spare0 spare_sel0 vdd_dtc vdd_dtc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsparedown0 spare0 spare_sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Cwspare_sel0 spare_sel0 vss 1f  $ wire
+Cwspare0 spare0 vss 0.52f  $ wire
+Xselect1 select1 open held1 vdd vss sg13g2_nand2_1
+Xplateup1 plate1 select1 vdd_dtc vdd_dtc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xplatedown1 plate1 select1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Cwselect1 select1 vss 1f  $ wire
+Cwplate1 plate1 vss 0.54f  $ wire
+Xsparesel1 spare_sel1 held1 open_n vdd vss sg13g2_or2_1
+Xspareup1 spare1 spare_sel1 vdd_dtc vdd_dtc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsparedown1 spare1 spare_sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Cwspare_sel1 spare_sel1 vss 1f  $ wire
+Cwspare1 spare1 vss 0.54f  $ wire
+Xselect2 select2 open held2 vdd vss sg13g2_nand2_1
+Xplateup2 plate2 select2 vdd_dtc vdd_dtc sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xplatedown2 plate2 select2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwselect2 select2 vss 1f  $ wire
+Cwplate2 plate2 vss 0.58f  $ wire
+Xsparesel2 spare_sel2 held2 open_n vdd vss sg13g2_or2_1
+Xspareup2 spare2 spare_sel2 vdd_dtc vdd_dtc sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsparedown2 spare2 spare_sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwspare_sel2 spare_sel2 vss 1f  $ wire
+Cwspare2 spare2 vss 0.58f  $ wire
+Xselect3 select3 open held3 vdd vss sg13g2_nand2_1
+Xplateup3 plate3 select3 vdd_dtc vdd_dtc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xplatedown3 plate3 select3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwselect3 select3 vss 1f  $ wire
+Cwplate3 plate3 vss 0.66f  $ wire
+Xsparesel3 spare_sel3 held3 open_n vdd vss sg13g2_or2_1
+Xspareup3 spare3 spare_sel3 vdd_dtc vdd_dtc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsparedown3 spare3 spare_sel3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwspare_sel3 spare_sel3 vss 1f  $ wire
+Cwspare3 spare3 vss 0.66f  $ wire
+Xselect4 select4 open held4 vdd vss sg13g2_nand2_1
+Xplateup4 plate4 select4 vdd_dtc vdd_dtc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xplatedown4 plate4 select4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cwselect4 select4 vss 1f  $ wire
+Cwplate4 plate4 vss 0.82f  $ wire
+Xsparesel4 spare_sel4 held4 open_n vdd vss sg13g2_or2_1
+Xspareup4 spare4 spare_sel4 vdd_dtc vdd_dtc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsparedown4 spare4 spare_sel4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cwspare_sel4 spare_sel4 vss 1f  $ wire
+Cwspare4 spare4 vss 0.82f  $ wire
+Xselectn5 select_n5 open held5 vdd vss sg13g2_nand2_2
+Xselectb5 select_b5 select_n5 vdd vss sg13g2_inv_2
+Xselect5 select5 select_b5 vdd vss sg13g2_inv_2
+Cwselect_n5 select_n5 vss 1f  $ wire
+Cwselect_b5 select_b5 vss 1f  $ wire
+Xplateup5 plate5 select5 vdd_dtc vdd_dtc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xplatedown5 plate5 select5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwselect5 select5 vss 1f  $ wire
+Cwplate5 plate5 vss 1.14f  $ wire
+Xsparen5 spare_n5 held5 open_n vdd vss sg13g2_or2_2
+Xspareb5 spare_b5 spare_n5 vdd vss sg13g2_inv_2
+Xsparesel5 spare_sel5 spare_b5 vdd vss sg13g2_inv_2
+Cwspare_n5 spare_n5 vss 1f  $ wire
+Cwspare_b5 spare_b5 vss 1f  $ wire
+Xspareup5 spare5 spare_sel5 vdd_dtc vdd_dtc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xsparedown5 spare5 spare_sel5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwspare_sel5 spare_sel5 vss 1f  $ wire
+Cwspare5 spare5 vss 1.14f  $ wire
+Xselectn6 select_n6 open held6 vdd vss sg13g2_nand2_2
+Xselectb6 select_b6 select_n6 vdd vss sg13g2_inv_2
+Xselect6 select6 select_b6 vdd vss sg13g2_inv_4
+Cwselect_n6 select_n6 vss 1f  $ wire
+Cwselect_b6 select_b6 vss 1f  $ wire
+Xplateup6 plate6 select6 vdd_dtc vdd_dtc sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Xplatedown6 plate6 select6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Cwselect6 select6 vss 1f  $ wire
+Cwplate6 plate6 vss 1.78f  $ wire
+Xsparen6 spare_n6 held6 open_n vdd vss sg13g2_or2_2
+Xspareb6 spare_b6 spare_n6 vdd vss sg13g2_inv_2
+Xsparesel6 spare_sel6 spare_b6 vdd vss sg13g2_inv_4
+Cwspare_n6 spare_n6 vss 1f  $ wire
+Cwspare_b6 spare_b6 vss 1f  $ wire
+Xspareup6 spare6 spare_sel6 vdd_dtc vdd_dtc sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Xsparedown6 spare6 spare_sel6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Cwspare_sel6 spare_sel6 vss 1f  $ wire
+Cwspare6 spare6 vss 1.78f  $ wire
+Xselectn7 select_n7 open held7 vdd vss sg13g2_nand2_2
+Xselectb7 select_b7 select_n7 vdd vss sg13g2_inv_2
+Xselect7 select7 select_b7 vdd vss sg13g2_inv_8
+Cwselect_n7 select_n7 vss 1f  $ wire
+Cwselect_b7 select_b7 vss 1f  $ wire
+Xplateup7 plate7 select7 vdd_dtc vdd_dtc sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ 75 ps on 294 fF, settles inside the clear
+Xplatedown7 plate7 select7 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ 20 ps on 294 fF holds the plate during the ramp
+Cwselect7 select7 vss 1f  $ wire
+Cwplate7 plate7 vss 3.06f  $ wire
+Xsparen7 spare_n7 held7 open_n vdd vss sg13g2_or2_2
+Xspareb7 spare_b7 spare_n7 vdd vss sg13g2_inv_2
+Xsparesel7 spare_sel7 spare_b7 vdd vss sg13g2_inv_8
+Cwspare_n7 spare_n7 vss 1f  $ wire
+Cwspare_b7 spare_b7 vss 1f  $ wire
+Xspareup7 spare7 spare_sel7 vdd_dtc vdd_dtc sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+Xsparedown7 spare7 spare_sel7 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+Cwspare_sel7 spare_sel7 vss 1f  $ wire
+Cwspare7 spare7 vss 3.06f  $ wire
+Xoffsetup plate_offset open_n vdd_dtc vdd_dtc sg13_lv_pmos w=80u l=0.13u ng=20 as=27.2p ad=27.2p ps=173.6u pd=173.6u  $ 60 Ohm, settles inside the clear
+Xoffsetdown plate_offset open_n vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=13.6p ad=13.6p ps=86.8u pd=86.8u  $ 27 Ohm on 1.1 pF
+Cwplate_offset plate_offset vss 5f  $ wire
+
+* RAMP CAPACITOR
+Xcoff ramp plate_offset cap_cmim w=27.3u l=27.3u  $ lowers every preset below 0.45 V
+Cwramp ramp vss 5f  $ wire
+Xcdac0_0 ramp plate0 cap_cmim w=1.185u l=1.185u
+Xcdac1_0 ramp plate1 cap_cmim w=1.185u l=1.185u
+Xcdac1_1 ramp plate1 cap_cmim w=1.185u l=1.185u
+Xcdac2_0 ramp plate2 cap_cmim w=1.185u l=1.185u
+Xcdac2_1 ramp plate2 cap_cmim w=1.185u l=1.185u
+Xcdac2_2 ramp plate2 cap_cmim w=1.185u l=1.185u
+Xcdac2_3 ramp plate2 cap_cmim w=1.185u l=1.185u
+Xcdac3_0 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_1 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_2 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_3 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_4 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_5 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_6 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac3_7 ramp plate3 cap_cmim w=1.185u l=1.185u
+Xcdac4_0 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_1 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_2 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_3 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_4 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_5 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_6 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_7 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_8 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_9 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_10 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_11 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_12 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_13 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_14 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac4_15 ramp plate4 cap_cmim w=1.185u l=1.185u
+Xcdac5_0 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_1 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_2 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_3 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_4 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_5 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_6 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_7 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_8 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_9 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_10 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_11 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_12 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_13 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_14 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_15 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_16 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_17 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_18 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_19 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_20 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_21 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_22 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_23 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_24 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_25 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_26 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_27 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_28 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_29 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_30 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac5_31 ramp plate5 cap_cmim w=1.185u l=1.185u
+Xcdac6_0 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_1 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_2 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_3 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_4 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_5 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_6 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_7 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_8 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_9 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_10 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_11 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_12 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_13 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_14 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_15 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_16 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_17 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_18 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_19 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_20 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_21 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_22 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_23 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_24 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_25 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_26 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_27 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_28 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_29 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_30 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_31 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_32 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_33 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_34 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_35 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_36 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_37 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_38 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_39 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_40 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_41 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_42 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_43 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_44 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_45 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_46 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_47 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_48 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_49 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_50 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_51 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_52 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_53 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_54 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_55 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_56 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_57 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_58 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_59 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_60 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_61 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_62 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac6_63 ramp plate6 cap_cmim w=1.185u l=1.185u
+Xcdac7_0 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_1 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_2 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_3 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_4 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_5 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_6 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_7 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_8 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_9 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_10 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_11 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_12 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_13 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_14 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_15 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_16 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_17 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_18 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_19 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_20 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_21 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_22 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_23 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_24 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_25 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_26 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_27 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_28 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_29 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_30 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_31 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_32 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_33 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_34 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_35 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_36 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_37 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_38 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_39 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_40 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_41 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_42 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_43 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_44 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_45 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_46 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_47 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_48 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_49 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_50 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_51 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_52 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_53 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_54 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_55 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_56 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_57 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_58 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_59 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_60 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_61 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_62 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_63 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_64 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_65 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_66 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_67 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_68 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_69 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_70 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_71 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_72 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_73 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_74 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_75 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_76 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_77 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_78 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_79 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_80 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_81 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_82 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_83 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_84 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_85 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_86 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_87 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_88 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_89 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_90 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_91 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_92 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_93 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_94 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_95 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_96 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_97 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_98 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_99 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_100 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_101 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_102 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_103 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_104 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_105 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_106 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_107 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_108 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_109 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_110 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_111 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_112 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_113 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_114 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_115 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_116 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_117 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_118 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_119 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_120 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_121 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_122 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_123 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_124 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_125 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_126 ramp plate7 cap_cmim w=1.185u l=1.185u
+Xcdac7_127 ramp plate7 cap_cmim w=1.185u l=1.185u
+
+* COMPARATOR AND OUTPUT
+Xcompn fired_n ramp comp_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xcompf comp_foot comp_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ off while ref is low: no preset crowbar current
+Xcompp fired_n ramp vdd_dtc vdd_dtc sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u  $ trip near 0.6 V behind the footer
+Xout1 fired fired_n vdd vss sg13g2_inv_1
+Xfiredb fired_b fired vdd vss sg13g2_inv_1
+Xout2 out_n fired comp_en vdd vss sg13g2_nand2_2
+Xout3 ref_d out_n vdd vss sg13g2_inv_4
+Cwfired_n fired_n vss 1f  $ wire
+Cwcomp_foot comp_foot vss 1f  $ wire
+Cwfired fired vss 1f  $ wire
+Cwfired_b fired_b vss 1f  $ wire
+Cwout_n out_n vss 1f  $ wire
+Cwref_d ref_d vss 2f  $ wire
+.ends dtc
