@@ -587,6 +587,62 @@ wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
     return cycles, edges, time_s, -current
 
 
+def first_divider_edge(sim, plan):
+    """Error of the first comparison with the oscillator, divider and controller alone.
+
+    The DTC and TDC load neither the DCO nor the divider, so this shorter run gives the
+    divider's first edge of the whole loop, and ref_d follows from the DTC's own run.
+    """
+    corner = sim.corner
+    folder = corner.folder / "align"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_params(folder, controller_params(plan, RESET_PS))
+    compile_verilog(folder, "loop_cycles")
+    inputs = ["ref", "sign"] + bus("q", 15)
+    outputs = bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4) + ["carry", "restart"]
+    stop_ps = 2000 + 5.5 * T_REF_PS
+    body = f"""
+vdd vdd vss {corner.vdd}
+vss vss 0 0
+ven en vss {corner.vdd}
+{reference_source(corner)}
+xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
+xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u
+xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
+xcoil lp ln vdd coil
+xdco vdd vss lp ln ib_dco
+{wrapped(bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["ck_div", "ck_out", "dco"])}
+xbuf vdd vss ck_out out outbuf
+cout out vss 50f
+xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
+xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
+{chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
+{chr(10).join(f"v{name} {name} vss 0" for name in ["sign"] + bus("q", 15))}
+{chr(10).join(f"xload_{name} {name} vss cap_cmim w=1.8u l=1.8u" for name in bus("code", 8))}
+{cosim_block("loop_cycles", inputs, outputs, corner)}
+{sim.bias_ic()}
+{KICK.format(prefix="")}
+.tran 8p {stop_ps}p 0 8p
+.control
+run
+wrdata align.dat v(div_o) v(ref)
+.endc
+"""
+    sim_folder = sim.run("align", body, timeout_minutes=15)
+    cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
+    time_s, (div_o, ref) = read_wrdata(sim_folder / "align.dat", 2)
+    level = corner.vdd / 2
+    ref_rises = crossings(time_s, ref, level, "rise")
+    start = release_index(cycles)
+    release = ref_rises[np.argmin(np.abs(ref_rises - 1e-12 * cycles[start]["time"]))]
+    after = ref_rises[ref_rises > release - 1e-12]
+    divider = crossings(time_s, div_o, level, "rise")
+    divider = divider[divider > release]
+    if divider.size < 1 or after.size < 2:
+        raise MeasureError("align: no divider edge after the start")
+    return 1e12 * (divider[0] - after[1] - plan["tau_k"])
+
+
 def comparisons(cycles, edges, count):
     """Divider edges 1..count after the start with the reference and ref_d edges they meet."""
     start = release_index(cycles)
@@ -627,6 +683,15 @@ def operating_point(sim, body, tag):
     return values
 
 
+def optional_operating_point(sim, body, tag):
+    """An operating point that only guides another: where it fails, the other starts unguided."""
+    try:
+        return operating_point(sim, body, tag)
+    except MeasureError as error:
+        print(f"# {tag}: {error}; no node sets from it", file=sys.stderr)
+        return {}
+
+
 def loop_nodesets(sim, plan):
     """.nodeset lines for the ten-cycle deck, from the operating points of its two halves."""
     corner = sim.corner
@@ -641,7 +706,7 @@ ven en vss {corner.vdd}
 xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
 {sim.bias_ic()}
 """
-    oscillator = operating_point(sim, common + f"""
+    oscillator = optional_operating_point(sim, common + f"""
 xcoil lp ln vdd coil
 xdco vdd vss lp ln ib_dco
 {wrapped(bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["ck_div", "ck_out", "dco"])}
@@ -650,7 +715,7 @@ xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 {controls}
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry', 'restart'])}
 """, "op_oscillator")
-    converter = operating_point(sim, common + f"""
+    converter = optional_operating_point(sim, common + f"""
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['trim1', 'trim0', 'div_o', 'restart'])}
@@ -661,7 +726,7 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
         if name.startswith(PLL_BLOCKS) or name in PLL_NETS:
             values[f"xpll.{name}"] = value
     items = [f"v({name})={value:.6g}" for name, value in values.items()]
-    return "\n".join(".nodeset " + " ".join(items[start:start + 40]) for start in range(0, len(items), 40))
+    return "\n".join(".nodeset " + " ".join(items[start:start + 40]) for start in range(0, len(items), 40)) or "* no node sets"
 
 
 def ten_cycles(sim, channel):
@@ -675,10 +740,8 @@ def ten_cycles(sim, channel):
     # start have no carry, so comparison FIRST_VALID sees the first error less 2 frac T_dco.
     # Moving the reference moves ref_d with it but the divider's edges by whole DCO periods
     # only, so the move that brings that error nearest zero starts the ten cycles in lock.
-    cycles, edges, _, _ = cycles_deck(sim, plan, 0.0, release_ps + 1.5 * T_REF_PS, "align")
-    _, pairs = comparisons(cycles, edges, 1)
     fraction = (plan["target"] / F_REF) % 1
-    error_ps = 1e12 * (pairs[0][0] - pairs[0][1]) - 2 * fraction * period_ps
+    error_ps = first_divider_edge(sim, plan) - 2 * fraction * period_ps
     shift_ps = error_ps - period_ps * round(error_ps / period_ps)
 
     stop_ps = release_ps + (last + 1) * T_REF_PS + 2000
