@@ -86,8 +86,8 @@ Second review
    * - S1
      - high
      - A search step ends with div_o behind ref_d, and the divider restart leaves the PFD set by ref_d with no matching div_o. The first edge of the next band then only clears the stale state, and the sign read after 64 cycles can still say slow.
-     - The TDC has a restart input that holds its PFD in reset while the divider is held, so the first div_o meets its own ref_d. The model must keep the PFD's edge memory during search.
-     - Not built yet: the TDC port exists, but band search and its model come later (pending row review_s1).
+     - The TDC has a restart input, and its PFD stays in reset until two falling edges of ref_d have passed after restart falls, so the divider's first div_o meets its own ref_d. The controller also ignores the comparisons while the divider's carry registers fill. The model must keep the PFD's edge memory during search.
+     - The TDC's restart hold is built and was checked once in a hand deck outside the benches, where the first comparison after the hold paired div_o with its own ref_d. Band search and the model's PFD memory are not built yet (pending row review_s1).
    * - S2
      - high
      - Capacitors 10% low and ramp current 10% high at the reset trim give 409 ps of full scale against the 420 ps needed at 2.38 GHz. K saturates, and nothing moves the trim after reset.

@@ -33,6 +33,34 @@ Divider
 - At 3 GHz and ss the word register missed its bit 3 (a count of 16 instead of 24), because a load on the slave node could not be written within the one-period clock pulse. The output is buffered from the slave, with a larger master inverter and a stronger register clock driver.
 - The divider counts the word loaded one div_o edge before the period starts, and that word holds the carry sampled one edge earlier still. The controller first paired the code of a step with the carry of the same edge, which put the DTC two periods out of step with the divider. The controller now takes the code from the residue held twice, and rtl/tb/tb_ctrl.sv checks that latency.
 
+DTC
+---
+
+- A series PMOS steering switch at the ramp node dropped 0.2 V at 1.1 mA. The switch moved to the source side, with one cascode per branch.
+- Weak plate drivers let the DAC plates follow the ramp, and the plates of set bits followed the ramp reset (0.19 V of preset at code 255). Every plate is held hard during the ramp, the same at every code.
+- A late arm signal into 320 fF let the plates fall after the reset released, and at ss the preset phase ended 0.4 ns before ref rose. The arm signal is buffered and the delay chain is shorter.
+- The MSB plate was not discharged in time after the reset was shortened, which gave -50 ps of DNL at the MSB. Bits 5 to 7 have buffered selects.
+- A 50 ps maximum step put one sample on the ref_d edge. The bench adds a grid of breakpoints around each expected edge, and its script fails an edge that falls in a coarse step.
+- The regulator's input pair sat 30 mV from triode behind a strong-inversion load, so vdd_dtc moved 5 mV for 10 mV of vdd. The pair and its mirror work in weak inversion.
+- Plates held at vdd_dtc during the ramp pushed up to 0.7 pC a cycle, varying with code, into a rail that cannot sink. The plates now sit on vss during the ramp, the ramp is precharged to vdd_dtc, and an offset plate of 1.1 pF sets the range.
+- The ramp source saturated and kicked ib_dtc through the mirror's gate-drain capacitance. The ramp stops when the comparator fires.
+- The mirror had 0.17 V across it at L 0.5 um, so its current fell 2% over the ramp. The mirror is L 1 um with a weaker cascode diode, and its current now moves 0.2%.
+- The floating cascode source leaked 8 to 10 mV into the held preset, and an NMOS dump pulled the cascode drain to 0.1 V, which gave a ramp start that depended on the preset. The switches sit below the cascode and the dump is a PMOS equal to the ramp switch.
+- The comparator drew shoot-through current at presets above the NMOS threshold. A footer is off while ref is low.
+- The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
+
+TDC
+---
+
+- In the first cut the starve device sat on the output side, and its source swung 0.67 V and kicked nbias 0.2 V. The starve device moved to the vss side.
+- The sampler lost its decision when the slow node turned during its slow regeneration. Each sampler has a two-inverter clock buffer.
+- Kit or2 and and2 gates compressed time differences below about 40 ps. The first and second edges are formed by own NAND and NOR gates after sharp inverters.
+- The first cut's starved cells took about 200 ps a stage, so the lines stayed active for 3 ns and the loop's settling run spent 440 time points a cycle. The cells are precharged starved cells of 65 ps and 78 ps a stage, released together and reset together, and the lines stop about 100 ps after the last fast stage fires. The TDC now takes about 150 time points a comparison.
+- The samplers decided about 20 ps late, which read code 2 at a zero time difference and gave a +43 ps offset. An extra loaded starved cell at the slow-line entry removed it.
+- The last stage's threshold came only 2.5 ps after the one before, because its fast output also drove the sign sampler and the reset gate. A two-inverter buffer now loads it like a next cell.
+- With a 10 ps print step, ngspice limited its step to 10 ps and spent 500 steps a comparison while idle. The bench's print step is 0.2 ns.
+- The deck's own ".param vdd=1.2" overrode each corner's supply. It was removed.
+
 Controller
 ----------
 

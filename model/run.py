@@ -424,16 +424,27 @@ def compile_verilog(folder, top):
 
 
 def cosim_block(top, inputs, outputs, corner):
-    """The controller's d_cosim instance with its bridges into and out of the analog side."""
+    """The controller's d_cosim instance with its bridges into and out of the analog side.
+
+    The bridges hold every output low at the operating point, before the controller has run.
+    restart must be high there, as the controller's reset holds it, or the TDC's latches are
+    left undecided and the operating point fails. A source in series with the restart bridge
+    adds vdd at the operating point and falls as the bridge rises at the controller's reset.
+    """
     digital_in = [f"d_{name}" for name in inputs]
-    digital_out = [f"d_{name}" for name in outputs]
+    low = [name for name in outputs if name != "restart"]
+    bridges = f"adac [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac_low"
+    if "restart" in outputs:
+        bridges += (f"\nadac_restart [d_restart] [restart_b] dac_low"
+                    f"\nvrestart_reset restart_d restart_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
+    edges = f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p"
     return f"""
 aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] adc_logic
 .model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-acontroller [{' '.join(digital_in)}] [{' '.join(digital_out)}] null controller
+acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in outputs)}] null controller
 .model controller d_cosim simulation="ivlng" sim_args=["{top}.vvp"] delay=1e-12
-adac [{' '.join(digital_out)}] [{' '.join(f'{name}_d' for name in outputs)}] dac_logic
-.model dac_logic dac_bridge(out_low=0 out_high={corner.vdd} t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)
+{bridges}
+.model dac_low dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 {edges})
 """
 
 
@@ -713,13 +724,15 @@ xdco vdd vss lp ln ib_dco
 xbuf vdd vss ck_out out outbuf
 xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 {controls}
-{chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry', 'restart'])}
+{chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry'])}
+{logic_source('restart', 'restart', 1, corner)}
 """, "op_oscillator")
     converter = optional_operating_point(sim, common + f"""
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
-{chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['trim1', 'trim0', 'div_o', 'restart'])}
+{chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['trim1', 'trim0', 'div_o'])}
 {logic_source('trim2', 'trim2', 1, corner)}
+{logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
     values = {}
     for name, value in {**converter, **oscillator}.items():
