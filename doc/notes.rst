@@ -81,3 +81,5 @@ Co-simulation and loop benches
 - KLU was tried for the settling run and stopped with "timestep too small" in the first DTC edge, so the sparse solver stays.
 - The TDC's PFD was released with restart, one reference edge before the divider starts, so the first ref_d found no div_o and stayed in the PFD. If the first div_o then came before its own ref_d, every later comparison would pair a divider edge with the reference edge before it. The PFD is now held until two falling edges of ref_d have passed after restart.
 - After restart the divider's carry registers are empty, so its first two periods have no carry while the accumulator already runs. Those two comparisons carry a residue step of frac T_dco each (680 ps on channel 1), which through kp moved the fine count to its end. The controller ignores the captures until its third divider edge, and rtl/tb/tb_ctrl.sv checks that the word is held for them.
+- The settling run was planned at 22 minutes for 200 reference cycles. With the blocks as built it takes about 400 accepted time points a cycle (TDC about 150, DTC about 150, the bias's clock 50 to 100) at 20 to 50 ms each, so 200 cycles need one to two hours. The TDC's rework cut its share from 440 points a comparison, and a relative tolerance of 3e-3 cut a third of the points. The run is still open: the DTC, TDC and bias must spend fewer points a cycle.
+- The bridges from the controller hold its outputs low at the operating point, so restart was low there and the TDC's latches were left undecided, and the operating point of the settling and ten-cycle decks failed. A source in series with the restart bridge holds restart high at the operating point, as the controller's reset does, and falls as the bridge rises.

@@ -171,7 +171,7 @@ def measure(folder):
         zero = word_zero(dt, word) * 1e12
     except MeasureError as error:
         zero = None
-        print(f"tdc.word_zero_ps not measured: {error}")
+        print(f"# word_zero_ps not measured: {error}")
     figures = {
         "range_ps": span * 1e12,
         "step_ps": step * 1e12,
@@ -194,7 +194,7 @@ def main():
     for k, point in enumerate(points, start=1):
         print(f"dt_{k} {point * 1e12:.2f} ps")
     for name, value in figures.items():
-        figure(f"tdc.{name}", value)
+        figure(name, value)
 
 
 if __name__ == "__main__":

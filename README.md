@@ -17,7 +17,28 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from simulations of the schematics (no layout is drawn yet), each from the bench and corner named. "CI" marks a figure from a `signoff run` or `signoff sim` of this configuration; "hand run" marks a run of the same bench deck outside signoff, whose records are in doc/attempts and doc/notes.rst. Nothing here comes from the phase-domain model, which is not built yet, and nothing is an estimate.
+
+| Figure | Row | Limit | Value | Run | Source |
+|---|---|---|---|---|---|
+| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.120 (ss 125 C) to 2.333 (ff -40 C) | dco, every corner at -40 and 125 C, CI | schematic, simulation |
+| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.554 (ss 125 C) to 2.773 (ff -40 C) | dco, every corner at -40 and 125 C, CI | schematic, simulation |
+| dco.overlap_pct | band_overlap | at least 30% | 40.8 (tt 125 C) to 54.0 (ff -40 C) | dco, every corner at -40 and 125 C, CI | schematic, simulation |
+| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, hand runs of the deck | schematic, simulation |
+| bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, signoff sim | schematic, simulation |
+| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.40 at ss, 5.91 at tt | dtc, hand runs (attempt 2) | schematic, simulation; not met |
+| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 490.1 at ss, 497.2 at tt | dtc, hand runs (attempt 2) | schematic, simulation |
+| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.0 at ss, 11.6 at tt | dtc, hand runs (attempt 2) | schematic, simulation; not met |
+| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 13.57 | tdc, hand run at tt | schematic, simulation; not met |
+| tdc.range_ps | tdc_range | at least 140 ps | 203.5 at tt; ff has no operating point | tdc, hand run at tt, signoff sim at ff | schematic, simulation; not met at ff |
+| tdc.missing_codes | tdc_codes | 0 | 0 at tt; ff has no operating point | tdc, hand run at tt, signoff sim at ff | schematic, simulation; not met at ff |
+| loop.locked | lock_typical | 1 at tt | no figure: the settling run needs over an hour | loop, hand runs of 12 to 25 cycles | schematic DTC, TDC and bias with a behavioural DCO and divider; not met |
+CYCLES_ROWS
+
+The settling run was run by hand for 12 to 25 reference cycles at tt, with the start 100 ps late: the words fell from 21 towards 7 within 12 cycles, and in an earlier 25-cycle run with the first TDC they reached +-1 within 15 cycles. Those runs took 20 to 26 seconds of CPU a reference cycle on a loaded machine, so the 200 cycles of the bench do not fit its 30 minutes. signoff/pending lists this and every other row, cell and part that is not met or not built.
+
+Bench minutes in the last whole run: RUN_MINUTES
+
 
 ## Sign-off
 
