@@ -17,27 +17,27 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-The figures below are from simulations of the schematics (no layout is drawn yet), each from the bench and corner named. "CI" marks a figure from a `signoff run` or `signoff sim` of this configuration; "hand run" marks a run of the same bench deck outside signoff, whose records are in doc/attempts and doc/notes.rst. Nothing here comes from the phase-domain model, which is not built yet, and nothing is an estimate.
+The figures below are from simulations of the schematics (no layout is drawn yet), each from the bench and corner named. "signoff run" marks a figure from a whole run of this configuration that was stopped before its last benches, "signoff sim" one bench run through signoff, and "hand run" the same bench deck run outside signoff, with its record in doc/attempts. Nothing here comes from the phase-domain model, which is not built yet, and nothing is an estimate.
 
 | Figure | Row | Limit | Value | Run | Source |
 |---|---|---|---|---|---|
-| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.120 (ss 125 C) to 2.333 (ff -40 C) | dco, every corner at -40 and 125 C, CI | schematic, simulation |
-| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.554 (ss 125 C) to 2.773 (ff -40 C) | dco, every corner at -40 and 125 C, CI | schematic, simulation |
-| dco.overlap_pct | band_overlap | at least 30% | 40.8 (tt 125 C) to 54.0 (ff -40 C) | dco, every corner at -40 and 125 C, CI | schematic, simulation |
-| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, hand runs of the deck | schematic, simulation |
+| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.120 (ss 125 C) to 2.333 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
+| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.554 (ss 125 C) to 2.773 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
+| dco.overlap_pct | band_overlap | at least 30% | 40.8 (tt 125 C) to 54.0 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
+| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, signoff sim with model.div_post run by hand | schematic, simulation |
 | bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, signoff sim | schematic, simulation |
 | dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.40 at ss, 5.91 at tt | dtc, hand runs (attempt 2) | schematic, simulation; not met |
 | dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 490.1 at ss, 497.2 at tt | dtc, hand runs (attempt 2) | schematic, simulation |
 | dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.0 at ss, 11.6 at tt | dtc, hand runs (attempt 2) | schematic, simulation; not met |
-| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 13.57 | tdc, hand run at tt | schematic, simulation; not met |
-| tdc.range_ps | tdc_range | at least 140 ps | 203.5 at tt; ff has no operating point | tdc, hand run at tt, signoff sim at ff | schematic, simulation; not met at ff |
-| tdc.missing_codes | tdc_codes | 0 | 0 at tt; ff has no operating point | tdc, hand run at tt, signoff sim at ff | schematic, simulation; not met at ff |
+| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 13.57 | tdc at tt, signoff sim | schematic, simulation; not met |
+| tdc.range_ps | tdc_range | at least 140 ps | 203.5 at tt; at ss the count reaches only 9 by 199 ps; ff has no operating point | tdc at tt, ss and ff, signoff sim | schematic, simulation; not met at ss and ff |
+| tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | 0 at tt and in mismatch sample 1; samples 2 and 3, ss and ff give no count | tdc at tt with 3 samples, ss and ff, signoff sim | schematic, simulation; not met |
 | loop.locked | lock_typical | 1 at tt | no figure: the settling run needs over an hour | loop, hand runs of 12 to 25 cycles | schematic DTC, TDC and bias with a behavioural DCO and divider; not met |
-CYCLES_ROWS
+| cycles.correct, cycles.power_mw | cycles_typical, power | 1; at most 30 mW at tt | no figure: the run takes over its 30 minutes | cycles at tt, signoff sim | schematic; not met |
 
-The settling run was run by hand for 12 to 25 reference cycles at tt, with the start 100 ps late: the words fell from 21 towards 7 within 12 cycles, and in an earlier 25-cycle run with the first TDC they reached +-1 within 15 cycles. Those runs took 20 to 26 seconds of CPU a reference cycle on a loaded machine, so the 200 cycles of the bench do not fit its 30 minutes. signoff/pending lists this and every other row, cell and part that is not met or not built.
+The settling run was run outside signoff, through the functions of model/run.py, for 12 to 25 reference cycles at tt, with the start 100 ps late: the words fell from 21 towards 7 within 12 cycles, and in an earlier 25-cycle run with the first TDC they reached +-1 within 15 cycles. Those runs took 20 to 26 seconds of CPU a reference cycle on a loaded machine, so the 200 cycles of the bench do not fit its 30 minutes. signoff/pending lists this and every other row, cell and part that is not met or not built.
 
-Bench minutes in the last whole run: RUN_MINUTES
+No whole `signoff run` finished in the session that built these blocks, so report.json holds no bench minutes yet. The minutes of single runs, from `signoff sim` and from the hand runs, were: bias 1.6 to 2.5, dco 3 to 4 (two temperatures at once), div 4.4 to 4.7, dtc 20 to 23, tdc 16 at tt, and over 30 for loop and cycles, whose benches stop at their limit.
 
 
 ## Sign-off
