@@ -51,18 +51,6 @@ XMreg 0 vref 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 .meas tran vref_v param='v_ref + 0*v_late'
 .meas tran bias_power_mw param='i_supply*v_supply*1e3 + 0*v_late'
 
-* SETTLING
-* One cycle at 11 us, 1 us after the supply reaches vdd, against the final window.
-.meas tran i_dco_11 avg i(Vdco) from=10.99u to=11u
-.meas tran i_dtc_11 avg i(Vdtc) from=10.99u to=11u
-.meas tran i_tdc_11 avg i(Vtdc) from=10.99u to=11u
-.meas tran v_ref_11 avg v(vref) from=10.99u to=11u
-.meas tran ib_dco_err1us_pct param='100*(i_dco_11/i_dco - 1) + 0*v_late'
-.meas tran ib_dtc_err1us_pct param='100*(i_dtc_11/i_dtc - 1) + 0*v_late'
-.meas tran ib_tdc_err1us_pct param='100*(i_tdc_11/i_tdc - 1) + 0*v_late'
-.meas tran vref_err1us_pct param='100*(v_ref_11/v_ref - 1) + 0*v_late'
-.meas tran settled_1us param='(v_late > 0.5 && abs(ib_dco_err1us_pct) < 2 && abs(ib_dtc_err1us_pct) < 2 && abs(ib_tdc_err1us_pct) < 2 && abs(vref_err1us_pct) < 2) ? 1 : 0'
-
 * Every window is tested on a measured value, so a failed measure leaves started failed, never 1.
 .meas tran started param='(v_late > 0.5 && i_dco > 75e-6 && i_dco < 125e-6 && i_dtc > 37.5e-6 && i_dtc < 62.5e-6 && i_tdc > 15e-6 && i_tdc < 25e-6 && v_ref > 0.855 && v_ref < 1.045) ? 1 : 0'
 

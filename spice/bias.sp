@@ -22,7 +22,8 @@ XMkick pg st ng vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=
 XMoffpg pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffng ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffg1 g1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMoffg2 g2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ g2f follows through the filter: a switch on g2f couples en's ripple into ib_tdc
+XMoffg2 g2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMoffg2f g2f en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffpw pw en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffd1 nd1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffd2 nd2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -65,14 +66,14 @@ XCvref vref vss cap_cmim w=36.5u l=36.5u $ 2 pF
 XCvsc vsc vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * SWITCHED-CAPACITOR LOOP
-XMt2 t2 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=3.48p ad=3.48p ps=27.5u pd=27.5u $ 10 uA tail, slews g2 at 14 V/us
-XMa2 o2 sc t2 vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1.25 uA/um, L 2u keeps the offset under 10 mV
-XMb2 g2 vsc t2 vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMl2a o2 o2 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ L 2u, g2 sits 0.4 V above o2
-XMl2b g2 o2 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMq2 sc g2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 20 uA at 1.25 uA/um, high gm for a fast second pole
-XCc2 g2 z2 cap_cmim w=21.6u l=21.6u $ 0.7 pF Miller, settles sc within 0.2 us
-XRz2 z2 sc vss rppd w=0.5u l=38u $ 20 kOhm, moves the zero into the left half plane
+XMt2 t2 pg vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u $ 2.5 uA tail
+XMa2 o2 sc t2 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
+XMb2 g2 vsc t2 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMl2a o2 o2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl2b g2 o2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMq2 sc g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ 2 fingers, 20 uA
+XCc2 g2 z2 cap_cmim w=36.5u l=36.5u $ 2 pF Miller
+XRz2 z2 sc vss rppd w=0.5u l=19u $ 10 kOhm, cancels the right-half-plane zero
 * The switches never overlap, so sc has no DC path through Csw: XRsc gives it one at the operating point.
 XRsc sc vsc vss rppd w=0.5u l=385u $ 200 kOhm, carries only the OTA offset once ref runs
 XCx sc vss cap_cmim w=57.7u l=57.7u $ 5 pF, 40 mV ripple
@@ -100,14 +101,9 @@ XMnobn pha phb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 
 * TDC CURRENT
 * Filter g2 before the copy, so the 100 MHz ripple of the loop stays out of ib_tdc.
-* Three short poles reject the ripple better than one 400 kHz pole and settle within 0.2 us.
-XRg2 g2 g2a vss rppd w=0.5u l=38.5u $ 20 kOhm
-XCg2 g2a vdd cap_cmim w=25.8u l=25.8u $ 1 pF, 20 ns
-XRg2b g2a g2b vss rppd w=0.5u l=154u $ 80 kOhm, light load on g2a
-XCg2b g2b vdd cap_cmim w=11.5u l=11.5u $ 0.2 pF, 16 ns
-XRg2c g2b g2f vss rppd w=0.5u l=308u $ 160 kOhm into the 0.15 pF gate of XMtdc, 25 ns
-XCg2c g2f vdd cap_cmim w=3u l=3u $ 15 fF, holds g2f to vdd beside the gate
-XMtdc nd2 g2f vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ copy of XMq2, 20 uA
+XRg2 g2 g2f vss rppd w=0.5u l=385u $ 200 kOhm
+XCg2 g2f vdd cap_cmim w=36.5u l=36.5u $ 2 pF, pole near 400 kHz
+XMtdc nd2 g2f vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ copy of XMq2, 20 uA
 XMnd2 nd2 nd2 vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 XMno2 ib_tdc nd2 vss vss sg13_lv_nmos w=9u l=2u ng=2 as=2.61p ad=2.61p ps=19.2u pd=19.2u $ 20 uA with its higher Vds
 
@@ -144,8 +140,6 @@ Cw_refd refd vss 1f
 Cw_phb phb vss 1f
 Cw_nom nom vss 0.5f
 Cw_pha pha vss 1f
-Cw_g2a g2a vss 1f
-Cw_g2b g2b vss 1f
 Cw_g2f g2f vss 2f
 Cw_nd2 nd2 vss 2f
 Cw_tdc ib_tdc vss 4f
