@@ -26,18 +26,18 @@ The figures below are from simulations of the schematics (no layout is drawn yet
 | dco.overlap_pct | band_overlap | at least 30% | 40.8 (tt 125 C) to 54.0 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
 | div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, signoff sim with model.div_post run by hand | schematic, simulation |
 | bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, signoff sim | schematic, simulation |
-| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.40 at ss, 5.91 at tt | dtc, hand runs (attempt 2) | schematic, simulation; not met |
-| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 490.1 at ss, 497.2 at tt | dtc, hand runs (attempt 2) | schematic, simulation |
-| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.0 at ss, 11.6 at tt | dtc, hand runs (attempt 2) | schematic, simulation; not met |
+| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.40 at ss, 5.91 at tt, 6.58 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation; not met |
+| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 490.1 at ss, 497.2 at tt, 500.4 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation |
+| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.0 at ss, 11.6 at tt, 7.96 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation; not met |
 | tdc.step_ps | tdc_step | 8 to 12 ps at tt | 13.57 | tdc at tt, signoff sim | schematic, simulation; not met |
 | tdc.range_ps | tdc_range | at least 140 ps | 203.5 at tt; at ss the count reaches only 9 by 199 ps; ff has no operating point | tdc at tt, ss and ff, signoff sim | schematic, simulation; not met at ss and ff |
 | tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | 0 at tt and in mismatch sample 1; samples 2 and 3, ss and ff give no count | tdc at tt with 3 samples, ss and ff, signoff sim | schematic, simulation; not met |
 | loop.locked | lock_typical | 1 at tt | no figure: the settling run needs over an hour | loop, hand runs of 12 to 25 cycles | schematic DTC, TDC and bias with a behavioural DCO and divider; not met |
-| cycles.correct, cycles.power_mw | cycles_typical, power | 1; at most 30 mW at tt | no figure: the run takes over its 30 minutes | cycles at tt, signoff sim | schematic; not met |
+| cycles.correct, cycles.power_mw | cycles_typical, power | 1; at most 30 mW at tt | no figure: the alignment pass ran over its 15 minutes | cycles at tt, ss and ff, signoff sim | schematic; not met |
 
 The settling run was run outside signoff, through the functions of model/run.py, for 12 to 25 reference cycles at tt, with the start 100 ps late: the words fell from 21 towards 7 within 12 cycles, and in an earlier 25-cycle run with the first TDC they reached +-1 within 15 cycles. Those runs took 20 to 26 seconds of CPU a reference cycle on a loaded machine, so the 200 cycles of the bench do not fit its 30 minutes. signoff/pending lists this and every other row, cell and part that is not met or not built.
 
-No whole `signoff run` finished in the session that built these blocks, so report.json holds no bench minutes yet. The minutes of single runs, from `signoff sim` and from the hand runs, were: bias 1.6 to 2.5, dco 3 to 4 (two temperatures at once), div 4.4 to 4.7, dtc 20 to 23, tdc 16 at tt, and over 30 for loop and cycles, whose benches stop at their limit.
+No whole `signoff run` finished in the session that built these blocks, so report.json holds no bench minutes yet. The minutes of single runs, from `signoff sim` and from the hand runs, were: bias 1.6 to 2.5, dco 3 to 4 (two temperatures at once), div 4.4 to 4.7, dtc 20 to 30, tdc 16 to 20, and over 30 for loop and cycles, which stop at their limits.
 
 
 ## Sign-off
