@@ -24,7 +24,7 @@ The figures below are from simulations of the schematics (no layout is drawn yet
 | dco.fmin_ghz | range_low | at most 2.38 GHz | 2.120 (ss 125 C) to 2.333 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
 | dco.fmax_ghz | range_high | at least 2.50 GHz | 2.554 (ss 125 C) to 2.773 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
 | dco.overlap_pct | band_overlap | at least 30% | 40.8 (tt 125 C) to 54.0 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
-| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, signoff sim with model.div_post run by hand | schematic, simulation |
+| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, signoff sim | schematic, simulation |
 | bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, signoff sim | schematic, simulation |
 | dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.40 at ss, 5.91 at tt, 6.58 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation; not met |
 | dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 490.1 at ss, 497.2 at tt, 500.4 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation |
