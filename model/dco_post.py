@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir
+from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
 
 SWEEP = "dco_sweep.dat"
 TABLE = "dco_bands.csv"
@@ -165,4 +165,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_script(main, "dco_post")

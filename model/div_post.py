@@ -1,9 +1,8 @@
 import os
-import sys
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir
+from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
 
 WAVE_FILE = "div_wave.txt"
 VECTORS = ("ck", "div_o", "carry", "restart", "p3", "p2", "p1", "p0", "supply_current", "vdd")
@@ -119,8 +118,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"div_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script(main, "div_post")

@@ -1,9 +1,8 @@
 import os
-import sys
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir
+from model.waveform import MeasureError, crossings, figure, load_rows, read_wrdata, run_dir, run_script
 
 CODES = 256
 TARGET_FULL_SCALE = 500e-12
@@ -55,13 +54,7 @@ def choose_trim(search):
 
 
 def read_trim_search(path):
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    return rows
+    return load_rows(path)
 
 
 def read_chosen(path):
@@ -174,8 +167,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"dtc_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script(main, "dtc_post")

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -176,6 +175,42 @@ def dco_bits(coarse, track, fine):
     return bits
 
 
+# DECK PIECES
+
+CONTROLLER_INPUTS = ["ref", "sign"] + bus("q", 15)
+CYCLES_OUTPUTS = (bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4)
+                  + ["carry", "restart"])
+BIAS_LOADS = {
+    "dco": "xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u",
+    "dtc": "xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u",
+    "tdc": "xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u",
+}
+
+
+def supplies(corner, ref_delay_ps=0.0):
+    """Supply, enable and reference of every loop deck."""
+    return (f"vdd vdd vss {corner.vdd}\nvss vss 0 0\nven en vss {corner.vdd}\n"
+            f"{reference_source(corner, ref_delay_ps)}")
+
+
+def bias_with_loads(*stand_ins):
+    """The bias, with diode stand-ins for the blocks whose bias inputs a deck leaves out."""
+    return "\n".join(["xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias"] + [BIAS_LOADS[name] for name in stand_ins])
+
+
+def oscillator():
+    """Coil, DCO and output buffer with its 50 fF load, as the analog top connects them."""
+    return (f"xcoil lp ln vdd coil\nxdco vdd vss lp ln ib_dco\n"
+            f"{wrapped(bus('coarse', 5) + bus('track', 16) + bus('fine', 64) + ['ck_div', 'ck_out', 'dco'])}\n"
+            f"xbuf vdd vss ck_out out outbuf\ncout out vss 50f")
+
+
+def trim_sources(corner):
+    """Trim 4, the DTC's nominal ramp current."""
+    return "\n".join([logic_source("trim2", "trim2", 1, corner), logic_source("trim1", "trim1", 0, corner),
+                      logic_source("trim0", "trim0", 0, corner)])
+
+
 # BIAS STATE
 
 BIAS_SETTLE_PS = 3_000_000.0    # whole reference periods, so the reference phase matches t = 0
@@ -235,14 +270,8 @@ def bias_state(sim):
     ports, internal = subckt_nets(ROOT / "spice" / "bias.sp", "bias")
     probes = [f"xbias.{net}" for net in internal]
     body = f"""
-vdd vdd vss {corner.vdd}
-vss vss 0 0
-ven en vss {corner.vdd}
-{reference_source(corner)}
-xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
-xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u
-xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u
-xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
+{supplies(corner)}
+{bias_with_loads("dco", "dtc", "tdc")}
 .tran 1n {BIAS_SETTLE_PS}p 0 1n
 .control
 run
@@ -290,22 +319,12 @@ def dco_frequencies(sim, settings, hold_ps, measure_ps, tag):
     """
     corner = sim.corner
     start_ps = 6000.0     # the swing takes about 6 ns to build up from the kick
-    names = bus("coarse", 5) + bus("track", 16) + bus("fine", 64)
     stop_ps = start_ps + len(settings) * hold_ps
     body = f"""
-vdd vdd vss {corner.vdd}
-vss vss 0 0
-ven en vss {corner.vdd}
-{reference_source(corner)}
-xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
-xcoil lp ln vdd coil
-xdco vdd vss lp ln ib_dco
-{wrapped(names + ["ck_div", "ck_out", "dco"])}
-xbuf vdd vss ck_out out outbuf
-cout out vss 50f
+{supplies(corner)}
+{bias_with_loads("dtc", "tdc")}
+{oscillator()}
 xck_div_load ck_div vss cap_cmim w=1.8u l=1.8u
-xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u
-xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
 {stepped_bits(settings, hold_ps, start_ps, corner.vdd)}
 {sim.bias_ic()}
 {KICK.format(prefix="")}
@@ -365,18 +384,11 @@ def dtc_delays(sim, codes):
         steps.append(f"vcode{bit} code{bit}_d vss pwl({' '.join(pwl)})\nrcode{bit} code{bit}_d code{bit} 1k")
     stop = 2000 + (len(codes) + 1) * T_REF_PS
     body = f"""
-vdd vdd vss {sim.corner.vdd}
-vss vss 0 0
-ven en vss {sim.corner.vdd}
-{reference_source(sim.corner)}
-xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
-xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u
+{supplies(sim.corner)}
+{bias_with_loads("dco", "tdc")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
-{logic_source('trim2', 'trim2', 1, sim.corner)}
-{logic_source('trim1', 'trim1', 0, sim.corner)}
-{logic_source('trim0', 'trim0', 0, sim.corner)}
+{trim_sources(sim.corner)}
 {chr(10).join(steps)}
-xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
 xref_d_load ref_d vss cap_cmim w=1.8u l=1.8u
 {sim.bias_ic()}
 .tran 10p {stop}p 0 10p
@@ -477,6 +489,13 @@ def release_index(cycles):
     raise MeasureError("restart never fell")
 
 
+def edges_after_start(cycles, ref_rises, divider_rises):
+    """Reference edges from the one the divider starts on, and the divider's edges after it."""
+    logged = 1e-12 * cycles[release_index(cycles)]["time"]
+    start = ref_rises[np.argmin(np.abs(ref_rises - logged))]
+    return ref_rises[ref_rises > start - 1e-12], divider_rises[divider_rises > start]
+
+
 # Comparison j (j >= 1) meets divider edge j with the reference edge j after the divider's
 # start. Its word is logged two edges later and the fine count it sets three edges later.
 # The divider's carry registers are cleared at restart, so its first two periods have no
@@ -506,24 +525,17 @@ def settling_run(sim, channel):
         START_PHASE=float(start_phase)))
     compile_verilog(folder, "loop_settle")
 
-    inputs = ["ref", "sign"] + bus("q", 15)
     outputs = ["div_o", "restart"] + bus("code", 8)
     stop_ps = release_ps + (FIRST_VALID + SETTLE_CYCLES + 2) * T_REF_PS
     body = f"""
-vdd vdd vss {corner.vdd}
-vss vss 0 0
-ven en vss {corner.vdd}
-{reference_source(corner)}
-xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
-xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u
+{supplies(corner)}
+{bias_with_loads("dco")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
-{logic_source('trim2', 'trim2', 1, corner)}
-{logic_source('trim1', 'trim1', 0, corner)}
-{logic_source('trim0', 'trim0', 0, corner)}
+{trim_sources(corner)}
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
-{cosim_block("loop_settle", inputs, outputs, corner)}
+{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner)}
 {sim.bias_ic()}
 * A relative tolerance of 3e-3 cuts the time points by a third, and left the first words
 * of a 17-cycle run unchanged against the default 1e-3.
@@ -561,24 +573,17 @@ def cycles_deck(sim, plan, ref_delay_ps, stop_ps, tag):
     folder.mkdir(parents=True, exist_ok=True)
     write_params(folder, controller_params(plan, RESET_PS))
     compile_verilog(folder, "loop_cycles")
-    inputs = ["ref", "sign"] + bus("q", 15)
-    outputs = bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4) + ["carry", "restart"]
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
     body = f"""
-vdd vdd vss {corner.vdd}
-vss vss 0 0
-ven en vss {corner.vdd}
-{reference_source(corner, ref_delay_ps)}
+{supplies(corner, ref_delay_ps)}
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
-{logic_source('trim2', 'trim2', 1, corner)}
-{logic_source('trim1', 'trim1', 0, corner)}
-{logic_source('trim0', 'trim0', 0, corner)}
-{chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
+{trim_sources(corner)}
+{chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{cosim_block("loop_cycles", inputs, outputs, corner)}
+{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner)}
 {sim.bias_ic("xpll.")}
 {plan["nodesets"]}
 {KICK.format(prefix="xpll.")}
@@ -609,28 +614,17 @@ def first_divider_edge(sim, plan):
     folder.mkdir(parents=True, exist_ok=True)
     write_params(folder, controller_params(plan, RESET_PS))
     compile_verilog(folder, "loop_cycles")
-    inputs = ["ref", "sign"] + bus("q", 15)
-    outputs = bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4) + ["carry", "restart"]
     stop_ps = 2000 + 5.5 * T_REF_PS
     body = f"""
-vdd vdd vss {corner.vdd}
-vss vss 0 0
-ven en vss {corner.vdd}
-{reference_source(corner)}
-xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
-xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u
-xtdc_load ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=2u l=1u
-xcoil lp ln vdd coil
-xdco vdd vss lp ln ib_dco
-{wrapped(bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["ck_div", "ck_out", "dco"])}
-xbuf vdd vss ck_out out outbuf
-cout out vss 50f
+{supplies(corner)}
+{bias_with_loads("dtc", "tdc")}
+{oscillator()}
 xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
-{chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
+{chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"v{name} {name} vss 0" for name in ["sign"] + bus("q", 15))}
 {chr(10).join(f"xload_{name} {name} vss cap_cmim w=1.8u l=1.8u" for name in bus("code", 8))}
-{cosim_block("loop_cycles", inputs, outputs, corner)}
+{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner)}
 {sim.bias_ic()}
 {KICK.format(prefix="")}
 .tran 8p {stop_ps}p 0 8p
@@ -643,12 +637,8 @@ wrdata align.dat v(div_o) v(ref)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
     time_s, (div_o, ref) = read_wrdata(sim_folder / "align.dat", 2)
     level = corner.vdd / 2
-    ref_rises = crossings(time_s, ref, level, "rise")
-    start = release_index(cycles)
-    release = ref_rises[np.argmin(np.abs(ref_rises - 1e-12 * cycles[start]["time"]))]
-    after = ref_rises[ref_rises > release - 1e-12]
-    divider = crossings(time_s, div_o, level, "rise")
-    divider = divider[divider > release]
+    after, divider = edges_after_start(cycles, crossings(time_s, ref, level, "rise"),
+                                       crossings(time_s, div_o, level, "rise"))
     if divider.size < 1 or after.size < 2:
         raise MeasureError("align: no divider edge after the start")
     return 1e12 * (divider[0] - after[1] - plan["tau_k"])
@@ -656,10 +646,7 @@ wrdata align.dat v(div_o) v(ref)
 
 def comparisons(cycles, edges, count):
     """Divider edges 1..count after the start with the reference and ref_d edges they meet."""
-    start = release_index(cycles)
-    release = edges["ref"][np.argmin(np.abs(edges["ref"] - 1e-12 * cycles[start]["time"]))]
-    ref_after = edges["ref"][edges["ref"] > release - 1e-12]
-    divider = edges["div"][edges["div"] > release]
+    ref_after, divider = edges_after_start(cycles, edges["ref"], edges["div"])
     if divider.size < count or ref_after.size < count + 1:
         raise MeasureError(f"only {divider.size} divider edges after the start")
     pairs = []
@@ -669,7 +656,7 @@ def comparisons(cycles, edges, count):
         if near.size != 1:
             raise MeasureError(f"no single ref_d edge after reference edge {j}")
         pairs.append((divider[j - 1], near[0], reference))
-    return release, pairs
+    return pairs
 
 
 # The whole loop's operating point does not converge from ngspice's own start, while the
@@ -710,18 +697,12 @@ def loop_nodesets(sim, plan):
     bits = dco_bits(dco["coarse"], dco["track"], plan["fine"])
     controls = "\n".join(logic_source(f"b_{node}", node, level, corner) for node, level in bits.items())
     common = f"""
-vdd vdd vss {corner.vdd}
-vss vss 0 0
-ven en vss {corner.vdd}
-{reference_source(corner)}
-xbias vdd vss en ref ib_dtc ib_dco ib_tdc vref bias
+{supplies(corner)}
+{bias_with_loads()}
 {sim.bias_ic()}
 """
-    oscillator = optional_operating_point(sim, common + f"""
-xcoil lp ln vdd coil
-xdco vdd vss lp ln ib_dco
-{wrapped(bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["ck_div", "ck_out", "dco"])}
-xbuf vdd vss ck_out out outbuf
+    oscillator_point = optional_operating_point(sim, common + f"""
+{oscillator()}
 xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 {controls}
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry'])}
@@ -730,12 +711,12 @@ xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
     converter = optional_operating_point(sim, common + f"""
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
-{chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['trim1', 'trim0', 'div_o'])}
-{logic_source('trim2', 'trim2', 1, corner)}
+{chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['div_o'])}
+{trim_sources(corner)}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
     values = {}
-    for name, value in {**converter, **oscillator}.items():
+    for name, value in {**converter, **oscillator_point}.items():
         if name.startswith(PLL_BLOCKS) or name in PLL_NETS:
             values[f"xpll.{name}"] = value
     items = [f"v({name})={value:.6g}" for name, value in values.items()]
@@ -759,7 +740,7 @@ def ten_cycles(sim, channel):
 
     stop_ps = release_ps + (last + 1) * T_REF_PS + 2000
     cycles, edges, time_s, current = cycles_deck(sim, plan, shift_ps, stop_ps, "cycles")
-    release, pairs = comparisons(cycles, edges, last)
+    pairs = comparisons(cycles, edges, last)
     start = release_index(cycles)
 
     # counts of periods FIRST_VALID + 1 .. last against the carries the controller launched

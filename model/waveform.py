@@ -1,6 +1,7 @@
 """Waveform reading and edge extraction shared by the bench scripts."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -16,17 +17,22 @@ def run_dir():
     return path
 
 
+def load_rows(path):
+    """A whitespace table of numbers, one row a line."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file of `columns` vectors into (time, [v1, v2, ...]).
 
     wrdata writes a (scale, value) pair for every vector, so a file of n vectors has 2n columns.
     """
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
+    data = load_rows(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise MeasureError(f"{path}: expected {2 * columns} columns, found {data.shape[1]} in {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
@@ -60,3 +66,12 @@ def figure(name, value):
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def run_script(main, name):
+    """Run a bench script's main; a figure that cannot be measured ends it with exit status 1."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
