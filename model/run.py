@@ -565,30 +565,179 @@ wrdata settle.dat v(div_o) v(ref_d)
 
 # TEN CYCLES ON TRANSISTORS
 
-def cycles_deck(sim, plan, ref_delay_ps, stop_ps, tag):
+# The wrapper's boot pulses take the controller through its reset before reference edge 1
+# (edges counted from 1 at 2 ns). Edge 1 loads the presets and lets the divider's restart
+# fall, the divider starts on edge 2, and the controller's accumulator steps first on edge 3.
+# Comparison j meets reference edge FRAME_EDGE + j.
+CYCLES_RESET_PS = 100.0
+BOOT_PS = 200.0
+DIVIDER_EDGE = 2
+FRAME_EDGE = 3
+CYCLES_JUDGED = 10
+KICK_NOMINAL_PS = 15000.0
+CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o vss 10f"
+
+# Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
+# an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
+# costs about 40% more time points in the DCO.
+TRAN_CONTROL = "set xtrtol=7"
+CYCLES_STEP_PS = 8.0
+
+
+def reference_edge_ps(index):
+    """Nominal mid-swing time of reference edge index (from 1)."""
+    return 2000 + (index - 1) * T_REF_PS + REF_EDGE_PS / 2
+
+
+def kick(prefix, at_ps):
+    """10 fC across the tank at at_ps. The tank sits at its balanced operating point until then."""
+    return (f"ikick {prefix}lp {prefix}ln pwl(0 0 {at_ps:.1f}p 0 {at_ps + 1:.1f}p 1m "
+            f"{at_ps + 11:.1f}p 1m {at_ps + 12:.1f}p 0)")
+
+
+def loop_presets(plan):
+    """Tracking and fine presets, with fine moved into the filter's window of 16 to 48 the way its
+    first update would move it, so no bank steps after the start."""
+    track, fine = plan["dco"]["track"], plan["fine"]
+    while fine > 48 and track < 16:
+        track, fine = track + 1, fine - 32
+    while fine < 16 and track > 0:
+        track, fine = track - 1, fine + 32
+    return track, fine
+
+
+def start_levels(plan):
+    """Level of each controller output from time zero: the DCO presets, p of the controller's reset
+    and restart high. The deck holds these at the operating point."""
+    track, fine = loop_presets(plan)
+    levels = {name: 0 for name in CYCLES_OUTPUTS}
+    levels.update(dco_bits(plan["dco"]["coarse"], track, fine))
+    levels.update({f"p{bit}": (7 >> bit) & 1 for bit in range(4)})
+    levels["restart"] = 1
+    return levels
+
+
+def cycles_cosim_block(corner, levels):
+    """The controller's d_cosim instance with its bridges, every output that starts high held high
+    at the operating point.
+
+    The bridges hold every output low at the operating point, before the controller has run. A
+    source in series with each output that starts high adds vdd there and falls as its bridge
+    rises at time zero, so no DCO bank switches and the TDC's latches start reset.
+    """
+    digital_in = [f"d_{name}" for name in CONTROLLER_INPUTS]
+    lines = [f"aadc [{' '.join(CONTROLLER_INPUTS)}] [{' '.join(digital_in)}] adc_logic",
+             f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
+             f"rise_delay=1e-12 fall_delay=1e-12)",
+             f"acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in CYCLES_OUTPUTS)}] "
+             f"null controller",
+             '.model controller d_cosim simulation="ivlng" sim_args=["loop_cycles.vvp"] delay=1e-12']
+    low = [name for name in CYCLES_OUTPUTS if not levels[name]]
+    high = [name for name in CYCLES_OUTPUTS if levels[name]]
+    lines.append(f"adac_low [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac")
+    lines.append(f"adac_high [{' '.join(f'd_{name}' for name in high)}] [{' '.join(f'{name}_b' for name in high)}] dac")
+    for name in high:
+        lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
+    lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
+                 f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
+    return "\n".join(lines)
+
+
+def cycles_params(plan):
+    track, fine = loop_presets(plan)
+    params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
+    params["BOOT_PS"] = BOOT_PS
+    return params
+
+
+def first_divider_edge(sim, plan, kick_ps):
+    """Divider edges and DCO period with the oscillator and divider alone, the controller's codes
+    given as sources with the deck's timing.
+
+    The DCO idles until its kick and the divider waits for its first clock edge after the start,
+    so in the ten-cycle deck every divider edge moves with the kick.
+    """
+    corner = sim.corner
+    vdd = corner.vdd
+    load_ps = reference_edge_ps(1) + 2.0
+    levels = start_levels(plan)
+    sources = []
+    for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["carry"]:
+        sources.append(logic_source(f"_{name}", name, levels[name], corner))
+    for bit in range(4):
+        reset_level, plan_level = vdd * levels[f"p{bit}"], vdd * ((plan["p"] >> bit) & 1)
+        points = f"0 {reset_level} {load_ps}p {reset_level} {load_ps + LOGIC_EDGE_PS}p {plan_level}"
+        sources.append(f"v_p{bit} p{bit}_d vss pwl({points})\nr_p{bit} p{bit}_d p{bit} 1k")
+    sources.append(f"v_restart restart_d vss pwl(0 {vdd} {load_ps}p {vdd} {load_ps + LOGIC_EDGE_PS}p 0)\n"
+                   f"r_restart restart_d restart 1k")
+    stop_ps = reference_edge_ps(FRAME_EDGE + 1) + 6000
+    body = f"""
+{supplies(corner)}
+{bias_with_loads("dtc", "tdc")}
+{oscillator()}
+xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
+xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
+cw_ref ref vss 20f
+{CYCLES_WIRES}
+{chr(10).join(sources)}
+{sim.bias_ic()}
+{kick("", kick_ps)}
+.tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
+.control
+{TRAN_CONTROL}
+run
+rusage totiter tranpoints
+wrdata start.dat v(ck_div) v(div_o) v(ref)
+.endc
+"""
+    folder = sim.run("start", body, timeout_minutes=10)
+    time_s, (ck_div, div_o, ref) = read_wrdata(folder / "start.dat", 3)
+    level = vdd / 2
+    ref_rises = crossings(time_s, ref, level, "rise")
+    clock = crossings(time_s, ck_div, level, "rise")
+    divider = crossings(time_s, div_o, level, "rise")
+    if ref_rises.size < FRAME_EDGE + 1:
+        raise MeasureError(f"start: only {ref_rises.size} reference edges")
+    release = ref_rises[DIVIDER_EDGE - 1]
+    divider = divider[divider > release]
+    if divider.size < 1:
+        raise MeasureError("start: no divider edge after the start")
+    early = clock[clock < release]
+    if early.size:
+        raise MeasureError(f"start: the DCO runs {1e9 * (release - early[0]):.2f} ns before the divider starts")
+    settled = clock[(clock > divider[0] - 4e-9) & (clock < divider[0])]
+    if settled.size < 5:
+        raise MeasureError("start: too few DCO edges before the first divider edge")
+    period = np.polyfit(np.arange(settled.size), settled, 1)[0]
+    counted = int(np.count_nonzero((clock > release) & (clock < divider[0])))
+    return dict(edge=divider[0], period=period, counted=counted, reference=ref_rises)
+
+
+def cycles_deck(sim, plan, kick_ps, stop_ps, tag):
     corner = sim.corner
     if "nodesets" not in plan:
         plan["nodesets"] = loop_nodesets(sim, plan)
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
-    write_params(folder, controller_params(plan, RESET_PS))
+    write_params(folder, cycles_params(plan))
     compile_verilog(folder, "loop_cycles")
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
     body = f"""
-{supplies(corner, ref_delay_ps)}
+{supplies(corner)}
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
 {trim_sources(corner)}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner)}
+{cycles_cosim_block(corner, start_levels(plan))}
 {sim.bias_ic("xpll.")}
 {plan["nodesets"]}
-{KICK.format(prefix="xpll.")}
-.tran 8p {stop_ps}p 0 8p
+{kick("xpll.", kick_ps)}
+.tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
+{TRAN_CONTROL}
 run
 rusage totiter tranpoints
 wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
@@ -603,58 +752,36 @@ wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
     return cycles, edges, time_s, -current
 
 
-def first_divider_edge(sim, plan):
-    """Error of the first comparison with the oscillator, divider and controller alone.
+def edges_after_start(cycles, ref_rises, divider_rises):
+    """Log lines matched to the reference edges, checked for the start sequence, and the
+    divider's edges after its start.
 
-    The DTC and TDC load neither the DCO nor the divider, so this shorter run gives the
-    divider's first edge of the whole loop, and ref_d follows from the DTC's own run.
+    Line k is written just after reference edge k + 1. The controller's restart must read low
+    first on the line of edge FRAME_EDGE - 1, where it falls.
     """
-    corner = sim.corner
-    folder = corner.folder / "align"
-    folder.mkdir(parents=True, exist_ok=True)
-    write_params(folder, controller_params(plan, RESET_PS))
-    compile_verilog(folder, "loop_cycles")
-    stop_ps = 2000 + 5.5 * T_REF_PS
-    body = f"""
-{supplies(corner)}
-{bias_with_loads("dtc", "tdc")}
-{oscillator()}
-xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
-xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
-{chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
-{chr(10).join(f"v{name} {name} vss 0" for name in ["sign"] + bus("q", 15))}
-{chr(10).join(f"xload_{name} {name} vss cap_cmim w=1.8u l=1.8u" for name in bus("code", 8))}
-{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner)}
-{sim.bias_ic()}
-{KICK.format(prefix="")}
-.tran 8p {stop_ps}p 0 8p
-.control
-run
-wrdata align.dat v(div_o) v(ref)
-.endc
-"""
-    sim_folder = sim.run("align", body, timeout_minutes=15)
-    cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    time_s, (div_o, ref) = read_wrdata(sim_folder / "align.dat", 2)
-    level = corner.vdd / 2
-    after, divider = edges_after_start(cycles, crossings(time_s, ref, level, "rise"),
-                                       crossings(time_s, div_o, level, "rise"))
-    if divider.size < 1 or after.size < 2:
-        raise MeasureError("align: no divider edge after the start")
-    return 1e12 * (divider[0] - after[1] - plan["tau_k"])
+    if len(cycles) > ref_rises.size or not cycles:
+        raise MeasureError(f"{len(cycles)} log lines against {ref_rises.size} reference edges")
+    logged = 1e-12 * np.array([cycle["time"] for cycle in cycles])
+    if np.any(np.abs(logged - ref_rises[:len(cycles)]) > 20e-12):
+        raise MeasureError("log lines do not follow the reference edges")
+    restarts = [cycle["restart"] for cycle in cycles]
+    if 0 not in restarts or restarts.index(0) != FRAME_EDGE - 2:
+        raise MeasureError(f"restart falls on log line {restarts.index(0) if 0 in restarts else None}, "
+                           f"not {FRAME_EDGE - 2}")
+    return divider_rises[divider_rises > ref_rises[DIVIDER_EDGE - 1]]
 
 
 def comparisons(cycles, edges, count):
-    """Divider edges 1..count after the start with the reference and ref_d edges they meet."""
-    ref_after, divider = edges_after_start(cycles, edges["ref"], edges["div"])
-    if divider.size < count or ref_after.size < count + 1:
+    """Divider edge j (1 to count) with reference edge FRAME_EDGE + j and the ref_d edge after it."""
+    divider = edges_after_start(cycles, edges["ref"], edges["div"])
+    if divider.size < count or edges["ref"].size < FRAME_EDGE + count:
         raise MeasureError(f"only {divider.size} divider edges after the start")
     pairs = []
     for j in range(1, count + 1):
-        reference = ref_after[j]
+        reference = edges["ref"][FRAME_EDGE + j - 1]
         near = edges["ref_d"][(edges["ref_d"] > reference) & (edges["ref_d"] < reference + 3e-9)]
         if near.size != 1:
-            raise MeasureError(f"no single ref_d edge after reference edge {j}")
+            raise MeasureError(f"no single ref_d edge after reference edge {FRAME_EDGE + j}")
         pairs.append((divider[j - 1], near[0], reference))
     return pairs
 
@@ -693,9 +820,9 @@ def optional_operating_point(sim, body, tag):
 def loop_nodesets(sim, plan):
     """.nodeset lines for the ten-cycle deck, from the operating points of its two halves."""
     corner = sim.corner
-    dco = plan["dco"]
-    bits = dco_bits(dco["coarse"], dco["track"], plan["fine"])
-    controls = "\n".join(logic_source(f"b_{node}", node, level, corner) for node, level in bits.items())
+    levels = start_levels(plan)
+    controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
+                         for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64))
     common = f"""
 {supplies(corner)}
 {bias_with_loads()}
@@ -705,7 +832,7 @@ def loop_nodesets(sim, plan):
 {oscillator()}
 xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 {controls}
-{chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry'])}
+{chr(10).join(logic_source(name, name, levels[name], corner) for name in bus('p', 4) + ['carry'])}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_oscillator")
     converter = optional_operating_point(sim, common + f"""
@@ -726,50 +853,55 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 def ten_cycles(sim, channel):
     corner = sim.corner
     plan = prepare(sim, channel)
-    release_ps = 2000 + 4 * T_REF_PS
-    last = FIRST_VALID + CYCLES_RUN
-    period_ps = 1e12 / plan["target"]
+    last = FIRST_VALID + CYCLES_JUDGED - 1
 
-    # Alignment run up to the first comparison. The first two divider periods after the
-    # start have no carry, so comparison FIRST_VALID sees the first error less 2 frac T_dco.
-    # Moving the reference moves ref_d with it but the divider's edges by whole DCO periods
-    # only, so the move that brings that error nearest zero starts the ten cycles in lock.
-    fraction = (plan["target"] / F_REF) % 1
-    error_ps = first_divider_edge(sim, plan) - 2 * fraction * period_ps
-    shift_ps = error_ps - period_ps * round(error_ps / period_ps)
+    # Kick time. Divider edges 2 and 3 follow edge 1 after p + 16 periods each, because the
+    # divider's carry registers are empty for its first two periods, so moving the kick by the
+    # predicted error of comparison FIRST_VALID starts the ten cycles in lock.
+    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS)
+    target = start["reference"][FRAME_EDGE + FIRST_VALID - 1] + plan["tau_k"]
+    predicted = start["edge"] + (FIRST_VALID - 1) * (16 + plan["p"]) * start["period"]
+    kick_ps = KICK_NOMINAL_PS + 1e12 * (target - predicted)
+    if kick_ps < reference_edge_ps(DIVIDER_EDGE) + 500:
+        raise MeasureError(f"the kick would come at {kick_ps:.0f} ps, before the divider starts")
 
-    stop_ps = release_ps + (last + 1) * T_REF_PS + 2000
-    cycles, edges, time_s, current = cycles_deck(sim, plan, shift_ps, stop_ps, "cycles")
+    stop_ps = reference_edge_ps(FRAME_EDGE + last + 1) + 300
+    cycles, edges, time_s, current = cycles_deck(sim, plan, kick_ps, stop_ps, "cycles")
     pairs = comparisons(cycles, edges, last)
-    start = release_index(cycles)
 
-    # counts of periods FIRST_VALID + 1 .. last against the carries the controller launched
+    # counts of periods FIRST_VALID .. last against the carries the controller launched
     counts, expected = [], []
-    for j in range(FIRST_VALID + 1, last + 1):
+    for j in range(FIRST_VALID, last + 1):
         counts.append(int(loop_check.divider_counts(edges["ck"], [pairs[j - 2][0], pairs[j - 1][0]])[0]))
-        carry_step = j - 3
-        carry = cycles[start + carry_step]["carry"] if carry_step >= 1 else 0
+        step = j - 3
+        carry = cycles[FRAME_EDGE - 1 + step]["carry"] if step >= 1 else 0
         expected.append(16 + plan["p"] + carry)
 
-    # words of comparisons FIRST_VALID .. last - 1 and the fine counts they set
-    window = cycles[start + 1 + FIRST_VALID:start + 2 + last]
-    words = [cycle["word"] for cycle in window]
-    right = loop_check.corrections_right(words, [cycle["fine"] for cycle in window],
-                                         [cycle["track"] for cycle in window], plan["fine"], plan["ki_value"])
+    # words of comparisons FIRST_VALID .. last and the fine counts they set, on the same lines
+    lines = [cycles[FRAME_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
+    words = [line["word"] for line in lines[1:]] + [0]
+    right = loop_check.corrections_right(words, [line["fine"] for line in lines],
+                                         [line["track"] for line in lines], loop_presets(plan)[1],
+                                         plan["ki_value"])
     errors = [1e12 * (divider - reference_d) for divider, reference_d, _ in pairs[FIRST_VALID - 1:]]
+    codes = [cycles[FRAME_EDGE + j - 2]["code"] for j in range(FIRST_VALID, last + 1)]
 
     judged_edges = [reference for _, _, reference in pairs[FIRST_VALID - 1:]]
-    figure("correct", int(counts == expected and right.size > 0 and bool(np.all(right))))
+    figure("correct", int(counts == expected and right.size == CYCLES_JUDGED and bool(np.all(right))))
     figure("power_mw", loop_check.average_power_mw(time_s, current, np.full_like(time_s, corner.vdd),
-                                                  judged_edges[2], judged_edges[-1]))
+                                                  judged_edges[2], judged_edges[-1] + 1e-12 * T_REF_PS))
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
-    figure("align_shift_ps", shift_ps)
+    figure("kick_ps", kick_ps)
     figure("first_error_ps", errors[0])
+    figure("shortest_code", min(codes))
     print("# counts " + " ".join(map(str, counts)) + " expected " + " ".join(map(str, expected)))
-    print("# words " + " ".join(map(str, words)))
+    print("# words " + " ".join(map(str, words[:-1])))
+    print("# codes " + " ".join(map(str, codes)))
     print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
+    print(f"# start run: first divider edge after {start['counted']} DCO edges, "
+          f"period {1e12 * start['period']:.2f} ps, predicted error {1e12 * (predicted - target):.1f} ps")
     figure("time_points", sim.points.get("cycles", np.nan))
 
 

@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from model import run
+from model.waveform import MeasureError
+
+PERIOD = 10e-9
+
+
+def reference_edges(count):
+    return 2.05e-9 + PERIOD * np.arange(count)
+
+
+def log_lines(reference, restart_falls_on=1):
+    return [dict(time=1e12 * edge + 1.0, word=0, fine=32, track=8, code=0, carry=0,
+                 restart=int(index < restart_falls_on)) for index, edge in enumerate(reference)]
+
+
+def test_comparisons_pair_divider_edge_with_its_reference_edge():
+    reference = reference_edges(9)
+    errors = [25e-12, -40e-12, 3e-12]
+    ref_d = reference + 1.4e-9
+    divider = np.array([ref_d[run.FRAME_EDGE + j] + errors[j] for j in range(3)])
+    early = np.array([reference[0] + 3e-9])    # before the divider starts
+    edges = dict(ref=reference, ref_d=ref_d, div=np.concatenate([early, divider]))
+    pairs = run.comparisons(log_lines(reference), edges, 3)
+    assert [round(1e12 * (d - r), 6) for d, r, _ in pairs] == [25.0, -40.0, 3.0]
+    assert [e for _, _, e in pairs] == list(reference[run.FRAME_EDGE:run.FRAME_EDGE + 3])
+
+
+def test_comparisons_need_one_ref_d_edge():
+    reference = reference_edges(9)
+    ref_d = np.sort(np.concatenate([reference + 1.4e-9, [reference[4] + 2e-9]]))
+    divider = reference[run.FRAME_EDGE:run.FRAME_EDGE + 3] + 1.4e-9
+    with pytest.raises(MeasureError, match="single ref_d"):
+        run.comparisons(log_lines(reference), dict(ref=reference, ref_d=ref_d, div=divider), 3)
+
+
+def test_start_sequence_is_checked():
+    reference = reference_edges(9)
+    edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[3:6] + 1.4e-9)
+    with pytest.raises(MeasureError, match="restart falls"):
+        run.comparisons(log_lines(reference, restart_falls_on=2), edges, 3)
+    shifted = log_lines(reference)
+    shifted[3]["time"] += 50.0
+    with pytest.raises(MeasureError, match="do not follow"):
+        run.comparisons(shifted, edges, 3)
+
+
+def test_too_few_divider_edges():
+    reference = reference_edges(9)
+    edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[3:5] + 1.4e-9)
+    with pytest.raises(MeasureError, match="only 2 divider edges"):
+        run.comparisons(log_lines(reference), edges, 3)
+
+
+def test_presets_move_fine_into_the_filter_window():
+    plan = dict(dco=dict(track=8), fine=64)
+    assert run.loop_presets(plan) == (9, 32)
+    assert run.loop_presets(dict(dco=dict(track=8), fine=3)) == (7, 35)
+    assert run.loop_presets(dict(dco=dict(track=8), fine=48)) == (8, 48)
+    assert run.loop_presets(dict(dco=dict(track=16), fine=60)) == (16, 60)
