@@ -565,23 +565,29 @@ wrdata settle.dat v(div_o) v(ref_d)
 
 # TEN CYCLES ON TRANSISTORS
 
-# The wrapper's boot pulses take the controller through its reset before reference edge 1
-# (edges counted from 1 at 2 ns). Edge 1 loads the presets and lets the divider's restart
-# fall, the divider starts on edge 2, and the controller's accumulator steps first on edge 3.
-# Comparison j meets reference edge FRAME_EDGE + j.
+# The wrapper's boot pulses take the controller through its reset and load the presets
+# before reference edge 1 (edges counted from 1, at 2 ns). restart falls on edge 1, and the
+# divider and the controller's accumulator both start on edge 2. Comparison j meets
+# reference edge START_EDGE + j.
 CYCLES_RESET_PS = 100.0
 BOOT_PS = 200.0
-DIVIDER_EDGE = 2
-FRAME_EDGE = 3
+BOOT_PULSES = 3
+START_EDGE = 2
 CYCLES_JUDGED = 10
-KICK_NOMINAL_PS = 15000.0
+KICK_NOMINAL_PS = 500.0
 CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o vss 10f"
 
 # Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
 # an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
-# costs about 40% more time points in the DCO.
+# costs about 40% more time points in the DCO. KLU and a relative tolerance of 3e-3 cut a third
+# of the time on the whole loop and moved the ref_d edges of a 15 ns run by under 0.3 ps.
 TRAN_CONTROL = "set xtrtol=7"
+TRAN_OPTIONS = ".option klu reltol=3e-3"
 CYCLES_STEP_PS = 8.0
+
+# Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
+# DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
+CYCLES_CHANNEL = 19
 
 
 def reference_edge_ps(index):
@@ -606,13 +612,13 @@ def loop_presets(plan):
     return track, fine
 
 
-def start_levels(plan):
-    """Level of each controller output from time zero: the DCO presets, p of the controller's reset
-    and restart high. The deck holds these at the operating point."""
+def start_levels(plan, start_p):
+    """Level of each controller output from time zero: the DCO presets, the start word on p and
+    restart high. The deck holds these at the operating point."""
     track, fine = loop_presets(plan)
     levels = {name: 0 for name in CYCLES_OUTPUTS}
     levels.update(dco_bits(plan["dco"]["coarse"], track, fine))
-    levels.update({f"p{bit}": (7 >> bit) & 1 for bit in range(4)})
+    levels.update({f"p{bit}": (start_p >> bit) & 1 for bit in range(4)})
     levels["restart"] = 1
     return levels
 
@@ -643,34 +649,29 @@ def cycles_cosim_block(corner, levels):
     return "\n".join(lines)
 
 
-def cycles_params(plan):
+def cycles_params(plan, start_p):
     track, fine = loop_presets(plan)
     params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
-    params["BOOT_PS"] = BOOT_PS
+    params.update(BOOT_PS=BOOT_PS, START_P=start_p)
     return params
 
 
 def first_divider_edge(sim, plan, kick_ps):
-    """Divider edges and DCO period with the oscillator and divider alone, the controller's codes
-    given as sources with the deck's timing.
+    """DCO and divider edges with the oscillator and divider alone, the controller's codes given as
+    sources with the deck's timing.
 
-    The DCO idles until its kick and the divider waits for its first clock edge after the start,
-    so in the ten-cycle deck every divider edge moves with the kick.
+    The DCO codes are static from the operating point and the kick starts the DCO long before
+    any other event reaches the tank, so in the ten-cycle deck the DCO's edges move with the kick.
     """
     corner = sim.corner
     vdd = corner.vdd
-    load_ps = reference_edge_ps(1) + 2.0
-    levels = start_levels(plan)
-    sources = []
-    for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + ["carry"]:
-        sources.append(logic_source(f"_{name}", name, levels[name], corner))
-    for bit in range(4):
-        reset_level, plan_level = vdd * levels[f"p{bit}"], vdd * ((plan["p"] >> bit) & 1)
-        points = f"0 {reset_level} {load_ps}p {reset_level} {load_ps + LOGIC_EDGE_PS}p {plan_level}"
-        sources.append(f"v_p{bit} p{bit}_d vss pwl({points})\nr_p{bit} p{bit}_d p{bit} 1k")
-    sources.append(f"v_restart restart_d vss pwl(0 {vdd} {load_ps}p {vdd} {load_ps + LOGIC_EDGE_PS}p 0)\n"
+    restart_ps = reference_edge_ps(1) + 2.0
+    levels = start_levels(plan, plan["p"])
+    sources = [logic_source(f"_{name}", name, levels[name], corner)
+               for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry"]]
+    sources.append(f"v_restart restart_d vss pwl(0 {vdd} {restart_ps}p {vdd} {restart_ps + LOGIC_EDGE_PS}p 0)\n"
                    f"r_restart restart_d restart 1k")
-    stop_ps = reference_edge_ps(FRAME_EDGE + 1) + 6000
+    stop_ps = reference_edge_ps(START_EDGE) + 35 * 1e12 / plan["target"] + 1500
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dtc", "tdc")}
@@ -682,6 +683,7 @@ cw_ref ref vss 20f
 {chr(10).join(sources)}
 {sim.bias_ic()}
 {kick("", kick_ps)}
+{TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
@@ -696,30 +698,54 @@ wrdata start.dat v(ck_div) v(div_o) v(ref)
     ref_rises = crossings(time_s, ref, level, "rise")
     clock = crossings(time_s, ck_div, level, "rise")
     divider = crossings(time_s, div_o, level, "rise")
-    if ref_rises.size < FRAME_EDGE + 1:
+    if ref_rises.size < START_EDGE + 1:
         raise MeasureError(f"start: only {ref_rises.size} reference edges")
-    release = ref_rises[DIVIDER_EDGE - 1]
+    release = ref_rises[START_EDGE - 1]
     divider = divider[divider > release]
     if divider.size < 1:
         raise MeasureError("start: no divider edge after the start")
-    early = clock[clock < release]
-    if early.size:
-        raise MeasureError(f"start: the DCO runs {1e9 * (release - early[0]):.2f} ns before the divider starts")
     settled = clock[(clock > divider[0] - 4e-9) & (clock < divider[0])]
     if settled.size < 5:
         raise MeasureError("start: too few DCO edges before the first divider edge")
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
-    counted = int(np.count_nonzero((clock > release) & (clock < divider[0])))
-    return dict(edge=divider[0], period=period, counted=counted, reference=ref_rises)
+    counted = clock[(clock > release) & (clock < divider[0])]
+    return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
+                release=release, period=period, reference=ref_rises)
 
 
-def cycles_deck(sim, plan, kick_ps, stop_ps, tag):
+def kick_shift(start, target, whole_periods, margin=60e-12):
+    """Shift of the kick, within half a DCO period, that brings the divider edge after
+    whole_periods more DCO periods nearest the target, as (shift, error).
+
+    Every DCO edge moves with the shift, while the divider still counts from its start, so a clock
+    edge that crosses the start moves the divider's edges by one DCO period. Shifts that leave a
+    clock edge within margin of the start are not taken.
+    """
+    period = start["period"]
+    best = None
+    for shift in np.linspace(-period / 2, period / 2, 421):
+        moved = start["clock"] + shift
+        if np.any(np.abs(moved - start["release"]) < margin):
+            continue
+        counted = moved[moved > start["release"]]
+        if counted.size < start["counted"]:
+            continue
+        edge = counted[start["counted"] - 1] + start["delay"] + whole_periods * period
+        error = edge - target
+        if best is None or abs(error) < abs(best[1]):
+            best = (shift, error)
+    if best is None:
+        raise MeasureError("no kick time keeps the DCO edges clear of the divider's start")
+    return best
+
+
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, tag):
     corner = sim.corner
     if "nodesets" not in plan:
-        plan["nodesets"] = loop_nodesets(sim, plan)
+        plan["nodesets"] = loop_nodesets(sim, plan, start_p)
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
-    write_params(folder, cycles_params(plan))
+    write_params(folder, cycles_params(plan, start_p))
     compile_verilog(folder, "loop_cycles")
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
@@ -731,10 +757,11 @@ cout out vss 50f
 {trim_sources(corner)}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{cycles_cosim_block(corner, start_levels(plan))}
+{cycles_cosim_block(corner, start_levels(plan, start_p))}
 {sim.bias_ic("xpll.")}
 {plan["nodesets"]}
 {kick("xpll.", kick_ps)}
+{TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
@@ -757,7 +784,7 @@ def edges_after_start(cycles, ref_rises, divider_rises):
     divider's edges after its start.
 
     Line k is written just after reference edge k + 1. The controller's restart must read low
-    first on the line of edge FRAME_EDGE - 1, where it falls.
+    first on the line of edge START_EDGE - 1, where it falls.
     """
     if len(cycles) > ref_rises.size or not cycles:
         raise MeasureError(f"{len(cycles)} log lines against {ref_rises.size} reference edges")
@@ -765,23 +792,23 @@ def edges_after_start(cycles, ref_rises, divider_rises):
     if np.any(np.abs(logged - ref_rises[:len(cycles)]) > 20e-12):
         raise MeasureError("log lines do not follow the reference edges")
     restarts = [cycle["restart"] for cycle in cycles]
-    if 0 not in restarts or restarts.index(0) != FRAME_EDGE - 2:
+    if 0 not in restarts or restarts.index(0) != START_EDGE - 2:
         raise MeasureError(f"restart falls on log line {restarts.index(0) if 0 in restarts else None}, "
-                           f"not {FRAME_EDGE - 2}")
-    return divider_rises[divider_rises > ref_rises[DIVIDER_EDGE - 1]]
+                           f"not {START_EDGE - 2}")
+    return divider_rises[divider_rises > ref_rises[START_EDGE - 1]]
 
 
 def comparisons(cycles, edges, count):
-    """Divider edge j (1 to count) with reference edge FRAME_EDGE + j and the ref_d edge after it."""
+    """Divider edge j (1 to count) with reference edge START_EDGE + j and the ref_d edge after it."""
     divider = edges_after_start(cycles, edges["ref"], edges["div"])
-    if divider.size < count or edges["ref"].size < FRAME_EDGE + count:
+    if divider.size < count or edges["ref"].size < START_EDGE + count:
         raise MeasureError(f"only {divider.size} divider edges after the start")
     pairs = []
     for j in range(1, count + 1):
-        reference = edges["ref"][FRAME_EDGE + j - 1]
+        reference = edges["ref"][START_EDGE + j - 1]
         near = edges["ref_d"][(edges["ref_d"] > reference) & (edges["ref_d"] < reference + 3e-9)]
         if near.size != 1:
-            raise MeasureError(f"no single ref_d edge after reference edge {FRAME_EDGE + j}")
+            raise MeasureError(f"no single ref_d edge after reference edge {START_EDGE + j}")
         pairs.append((divider[j - 1], near[0], reference))
     return pairs
 
@@ -817,10 +844,10 @@ def optional_operating_point(sim, body, tag):
         return {}
 
 
-def loop_nodesets(sim, plan):
+def loop_nodesets(sim, plan, start_p):
     """.nodeset lines for the ten-cycle deck, from the operating points of its two halves."""
     corner = sim.corner
-    levels = start_levels(plan)
+    levels = start_levels(plan, start_p)
     controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
                          for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64))
     common = f"""
@@ -855,18 +882,21 @@ def ten_cycles(sim, channel):
     plan = prepare(sim, channel)
     last = FIRST_VALID + CYCLES_JUDGED - 1
 
-    # Kick time. Divider edges 2 and 3 follow edge 1 after p + 16 periods each, because the
-    # divider's carry registers are empty for its first two periods, so moving the kick by the
-    # predicted error of comparison FIRST_VALID starts the ten cycles in lock.
+    # Start word and kick time. The divider's first period after its start is fixed by its reset
+    # state, its second counts START_P + 16 and its third p + 16, because its carry registers
+    # are empty for two periods. The start word sets the divider's phase in whole DCO periods
+    # and the kick sets the DCO's phase within one.
     start = first_divider_edge(sim, plan, KICK_NOMINAL_PS)
-    target = start["reference"][FRAME_EDGE + FIRST_VALID - 1] + plan["tau_k"]
-    predicted = start["edge"] + (FIRST_VALID - 1) * (16 + plan["p"]) * start["period"]
-    kick_ps = KICK_NOMINAL_PS + 1e12 * (target - predicted)
-    if kick_ps < reference_edge_ps(DIVIDER_EDGE) + 500:
-        raise MeasureError(f"the kick would come at {kick_ps:.0f} ps, before the divider starts")
+    target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
+    choices = []
+    for start_p in range(16):
+        shift, error = kick_shift(start, target, start_p + 16 + (FIRST_VALID - 2) * (16 + plan["p"]))
+        choices.append((abs(error), start_p, shift, error))
+    _, start_p, shift, predicted_error = min(choices)
+    kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
-    stop_ps = reference_edge_ps(FRAME_EDGE + last + 1) + 300
-    cycles, edges, time_s, current = cycles_deck(sim, plan, kick_ps, stop_ps, "cycles")
+    stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
+    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps, "cycles")
     pairs = comparisons(cycles, edges, last)
 
     # counts of periods FIRST_VALID .. last against the carries the controller launched
@@ -874,17 +904,17 @@ def ten_cycles(sim, channel):
     for j in range(FIRST_VALID, last + 1):
         counts.append(int(loop_check.divider_counts(edges["ck"], [pairs[j - 2][0], pairs[j - 1][0]])[0]))
         step = j - 3
-        carry = cycles[FRAME_EDGE - 1 + step]["carry"] if step >= 1 else 0
+        carry = cycles[START_EDGE - 1 + step]["carry"] if step >= 1 else 0
         expected.append(16 + plan["p"] + carry)
 
     # words of comparisons FIRST_VALID .. last and the fine counts they set, on the same lines
-    lines = [cycles[FRAME_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
+    lines = [cycles[START_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
     words = [line["word"] for line in lines[1:]] + [0]
     right = loop_check.corrections_right(words, [line["fine"] for line in lines],
                                          [line["track"] for line in lines], loop_presets(plan)[1],
                                          plan["ki_value"])
     errors = [1e12 * (divider - reference_d) for divider, reference_d, _ in pairs[FIRST_VALID - 1:]]
-    codes = [cycles[FRAME_EDGE + j - 2]["code"] for j in range(FIRST_VALID, last + 1)]
+    codes = [cycles[START_EDGE + j - 2]["code"] for j in range(FIRST_VALID, last + 1)]
 
     judged_edges = [reference for _, _, reference in pairs[FIRST_VALID - 1:]]
     figure("correct", int(counts == expected and right.size == CYCLES_JUDGED and bool(np.all(right))))
@@ -894,6 +924,7 @@ def ten_cycles(sim, channel):
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
     figure("kick_ps", kick_ps)
+    figure("start_p", start_p)
     figure("first_error_ps", errors[0])
     figure("shortest_code", min(codes))
     print("# counts " + " ".join(map(str, counts)) + " expected " + " ".join(map(str, expected)))
@@ -901,22 +932,22 @@ def ten_cycles(sim, channel):
     print("# codes " + " ".join(map(str, codes)))
     print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
     print(f"# start run: first divider edge after {start['counted']} DCO edges, "
-          f"period {1e12 * start['period']:.2f} ps, predicted error {1e12 * (predicted - target):.1f} ps")
+          f"period {1e12 * start['period']:.2f} ps, predicted first error {1e12 * predicted_error:.1f} ps")
     figure("time_points", sim.points.get("cycles", np.nan))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop", "cycles"])
-    parser.add_argument("--channel", type=int, default=1)
+    parser.add_argument("--channel", type=int, help=f"1 for loop, {CYCLES_CHANNEL} for cycles")
     args = parser.parse_args(argv)
     corner = Corner.from_environment()
     sim = Simulator(corner)
     try:
         if args.bench == "loop":
-            settling_run(sim, args.channel)
+            settling_run(sim, 1 if args.channel is None else args.channel)
         else:
-            ten_cycles(sim, args.channel)
+            ten_cycles(sim, CYCLES_CHANNEL if args.channel is None else args.channel)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

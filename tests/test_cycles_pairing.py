@@ -11,7 +11,7 @@ def reference_edges(count):
     return 2.05e-9 + PERIOD * np.arange(count)
 
 
-def log_lines(reference, restart_falls_on=1):
+def log_lines(reference, restart_falls_on=run.START_EDGE - 2):
     return [dict(time=1e12 * edge + 1.0, word=0, fine=32, track=8, code=0, carry=0,
                  restart=int(index < restart_falls_on)) for index, edge in enumerate(reference)]
 
@@ -20,27 +20,27 @@ def test_comparisons_pair_divider_edge_with_its_reference_edge():
     reference = reference_edges(9)
     errors = [25e-12, -40e-12, 3e-12]
     ref_d = reference + 1.4e-9
-    divider = np.array([ref_d[run.FRAME_EDGE + j] + errors[j] for j in range(3)])
-    early = np.array([reference[0] + 3e-9])    # before the divider starts
+    divider = np.array([ref_d[run.START_EDGE + j] + errors[j] for j in range(3)])
+    early = np.array([reference[run.START_EDGE - 1] - 1e-9])    # before the divider starts
     edges = dict(ref=reference, ref_d=ref_d, div=np.concatenate([early, divider]))
     pairs = run.comparisons(log_lines(reference), edges, 3)
     assert [round(1e12 * (d - r), 6) for d, r, _ in pairs] == [25.0, -40.0, 3.0]
-    assert [e for _, _, e in pairs] == list(reference[run.FRAME_EDGE:run.FRAME_EDGE + 3])
+    assert [e for _, _, e in pairs] == list(reference[run.START_EDGE:run.START_EDGE + 3])
 
 
 def test_comparisons_need_one_ref_d_edge():
     reference = reference_edges(9)
     ref_d = np.sort(np.concatenate([reference + 1.4e-9, [reference[4] + 2e-9]]))
-    divider = reference[run.FRAME_EDGE:run.FRAME_EDGE + 3] + 1.4e-9
+    divider = reference[run.START_EDGE:run.START_EDGE + 3] + 1.4e-9
     with pytest.raises(MeasureError, match="single ref_d"):
         run.comparisons(log_lines(reference), dict(ref=reference, ref_d=ref_d, div=divider), 3)
 
 
 def test_start_sequence_is_checked():
     reference = reference_edges(9)
-    edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[3:6] + 1.4e-9)
+    edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[run.START_EDGE:run.START_EDGE + 3] + 1.4e-9)
     with pytest.raises(MeasureError, match="restart falls"):
-        run.comparisons(log_lines(reference, restart_falls_on=2), edges, 3)
+        run.comparisons(log_lines(reference, restart_falls_on=run.START_EDGE - 1), edges, 3)
     shifted = log_lines(reference)
     shifted[3]["time"] += 50.0
     with pytest.raises(MeasureError, match="do not follow"):
@@ -49,7 +49,7 @@ def test_start_sequence_is_checked():
 
 def test_too_few_divider_edges():
     reference = reference_edges(9)
-    edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[3:5] + 1.4e-9)
+    edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[run.START_EDGE:run.START_EDGE + 2] + 1.4e-9)
     with pytest.raises(MeasureError, match="only 2 divider edges"):
         run.comparisons(log_lines(reference), edges, 3)
 
@@ -60,3 +60,18 @@ def test_presets_move_fine_into_the_filter_window():
     assert run.loop_presets(dict(dco=dict(track=8), fine=3)) == (7, 35)
     assert run.loop_presets(dict(dco=dict(track=8), fine=48)) == (8, 48)
     assert run.loop_presets(dict(dco=dict(track=16), fine=60)) == (16, 60)
+
+
+def test_kick_shift_counts_from_the_divider_start():
+    period = 400e-12
+    clock = 5e-9 + period * np.arange(100) + 100e-12    # first edge after the start at 5.1 ns
+    start = dict(clock=clock, release=5.0e-9, counted=33, delay=200e-12, period=period)
+    # edge 33 after the start, at 5.1 + 32 * 0.4 = 17.9 ns, plus the delay
+    shift, error = run.kick_shift(start, 18.1e-9 + 50e-12, 0)
+    assert abs(shift - 50e-12) < 2e-12 and abs(error) < 2e-12
+    # a shift of -180 ps puts the first edge before the start, so the divider counts one edge later
+    shift, error = run.kick_shift(start, 18.1e-9 - 180e-12 + 400e-12, 0)
+    assert abs(shift + 180e-12) < 2e-12 and abs(error) < 2e-12
+    # a target out of reach leaves the error of the nearest shift
+    shift, error = run.kick_shift(start, 18.1e-9 + 2e-9, 46)
+    assert error > 0

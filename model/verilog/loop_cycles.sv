@@ -10,7 +10,7 @@ module loop_cycles (
 
   `include "loop_params.vh"
 
-  logic        ref_clk, boot_clk, controller_clk, sign, rst_n, carry, restart, divider_restart;
+  logic        ref_clk, boot_clk, controller_clk, sign, rst_n, carry, restart;
   logic [14:0] q;
   logic [4:0]  coarse;
   logic [15:0] track;
@@ -30,13 +30,16 @@ module loop_cycles (
   assign {ref_clk, sign, q} = din;
   assign dout_code = dtc_code;
   assign {dout_fine_high, dout_fine_low} = loaded ? fine : preset_fine;
-  assign dout_control = {loaded ? track : preset_track, loaded ? coarse : 5'(COARSE_PRESET), p, carry,
-                         divider_restart};
+  assign dout_control = {loaded ? track : preset_track, loaded ? coarse : 5'(COARSE_PRESET),
+                         restart ? 4'(START_P) : p, carry, restart};
 
   // PRESETS FROM THE START
   // The DCO codes show the presets from time zero, as the bench holds them at
   // the operating point, so no bank switches before the kick starts the DCO.
-  // The controller loads the same presets on reference edge 1.
+  // The controller loads the same presets before reference edge 1. While
+  // restart is high, p shows START_P: the divider's word register holds it
+  // from the operating point and counts START_P + 16 in its second period,
+  // which sets the divider's phase in whole DCO periods.
   assign loaded = controller.restart_wait;
 
   always_comb begin
@@ -45,26 +48,20 @@ module loop_cycles (
   end
 
   // BOOT
-  // Two clock pulses before the first reference edge take the controller
-  // through its reset synchroniser, so the analog side waits for no
-  // reference cycle of its own there.
+  // Three clock pulses before the first reference edge take the controller
+  // through its reset synchroniser and load the presets, so restart falls on
+  // reference edge 1 and the divider starts on edge 2.
   initial begin
     rst_n = 1'b0;
     boot_clk = 1'b0;
     #(RESET_PS) rst_n = 1'b1;
-    repeat (2) begin
+    repeat (3) begin
       #(BOOT_PS) boot_clk = 1'b1;
       #(BOOT_PS) boot_clk = 1'b0;
     end
   end
 
   assign controller_clk = ref_clk | boot_clk;
-
-  // The divider's first period after a restart is about 33 DCO periods, not
-  // p + 16, so a divider released with the controller starts about 2 ns late.
-  // Releasing it one reference edge earlier, with the DCO started by the
-  // bench's kick at the right time, starts the divider on its locked phase.
-  assign divider_restart = restart && !controller.restart_wait;
 
   orislope_ctrl controller (
     .ref_clk(controller_clk), .rst_n(rst_n), .channel(7'(CHANNEL)), .kp(6'(KP)), .ki(6'(KI)),
