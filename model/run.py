@@ -692,18 +692,24 @@ cw_ref ref vss 20f
 {TRAN_CONTROL}
 run
 rusage totiter tranpoints
-wrdata start.dat v(ck_div) v(div_o) v(ref)
+wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
 .endc
 """
     folder = sim.run("start", body, timeout_minutes=10)
-    time_s, (ck_div, div_o, ref) = read_wrdata(folder / "start.dat", 3)
+    time_s, (ck_div, div_o, ref, chain_reset) = read_wrdata(folder / "start.dat", 4)
     level = vdd / 2
     ref_rises = crossings(time_s, ref, level, "rise")
     clock = crossings(time_s, ck_div, level, "rise")
     divider = crossings(time_s, div_o, level, "rise")
     if ref_rises.size < START_EDGE + 1:
         raise MeasureError(f"start: only {ref_rises.size} reference edges")
-    release = ref_rises[START_EDGE - 1]
+
+    # The chain starts when its reset falls, one flop and two inverters after the reference edge.
+    releases = crossings(time_s, chain_reset, level, "fall")
+    releases = releases[releases > ref_rises[START_EDGE - 1]]
+    if releases.size != 1:
+        raise MeasureError(f"start: the divider's reset falls {releases.size} times after its start edge")
+    release = releases[0]
     divider = divider[divider > release]
     if divider.size < 1:
         raise MeasureError("start: no divider edge after the start")
@@ -716,7 +722,7 @@ wrdata start.dat v(ck_div) v(div_o) v(ref)
                 release=release, period=period, reference=ref_rises)
 
 
-def kick_shift(start, target, whole_periods, margin=60e-12):
+def kick_shift(start, target, whole_periods, margin=80e-12):
     """Shift of the kick, within half a DCO period, that brings the divider edge after
     whole_periods more DCO periods nearest the target, as (shift, error).
 
