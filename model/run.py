@@ -580,12 +580,10 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
 # an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
 # costs about 40% more time points in the DCO. A relative tolerance of 3e-3 cut 16% of the time
-# on the whole loop and moved the ref_d edges of a 15 ns run by under 0.1 ps, and KLU cut as
-# much again. KLU reports a singular matrix while it steps gmin towards the start run's
-# operating point, so only the deck, whose node sets take it there directly, uses it.
+# on the whole loop and moved the ref_d edges of a 15 ns run by under 0.1 ps. KLU cut as much
+# again, but it stopped the deck at 82 ns with "timestep too small", so the sparse solver stays.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=3e-3"
-DECK_OPTIONS = ".option klu reltol=3e-3"
 CYCLES_STEP_PS = 8.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
@@ -770,7 +768,7 @@ cout out vss 50f
 {sim.bias_ic("xpll.")}
 {plan["nodesets"]}
 {kick("xpll.", kick_ps)}
-{DECK_OPTIONS}
+{TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
