@@ -603,14 +603,16 @@ def kick(prefix, at_ps):
 
 
 def loop_presets(plan):
-    """Tracking and fine presets, with fine moved into the filter's window of 16 to 48 the way its
-    first update would move it, so no bank steps after the start."""
-    track, fine = plan["dco"]["track"], plan["fine"]
-    while fine > 48 and track < 16:
-        track, fine = track + 1, fine - 32
-    while fine < 16 and track > 0:
-        track, fine = track - 1, fine + 32
-    return track, fine
+    """Tracking and fine presets for the target, from the DCO fit's centre and steps.
+
+    The whole tracking units go to the tracking bank and the rest to fine, which then stays well
+    inside the filter's window of 16 to 48, so its first update moves no bank.
+    """
+    dco = plan["dco"]
+    offset = plan["target"] - dco["centre_hz"]
+    track = int(np.clip(dco["track"] + round(offset / dco["track_hz"]), 0, 16))
+    fine = 32 + round((offset - (track - dco["track"]) * dco["track_hz"]) / dco["fine_hz"])
+    return track, int(np.clip(fine, 16, 48))
 
 
 def start_levels(plan, start_p):
@@ -930,6 +932,7 @@ def ten_cycles(sim, channel):
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
+    figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
     figure("kick_ps", kick_ps)
     figure("start_p", start_p)
     figure("first_error_ps", errors[0])

@@ -54,12 +54,16 @@ def test_too_few_divider_edges():
         run.comparisons(log_lines(reference), edges, 3)
 
 
-def test_presets_move_fine_into_the_filter_window():
-    plan = dict(dco=dict(track=8), fine=64)
-    assert run.loop_presets(plan) == (9, 32)
-    assert run.loop_presets(dict(dco=dict(track=8), fine=3)) == (7, 35)
-    assert run.loop_presets(dict(dco=dict(track=8), fine=48)) == (8, 48)
-    assert run.loop_presets(dict(dco=dict(track=16), fine=60)) == (16, 60)
+def test_presets_split_the_offset_between_tracking_and_fine():
+    dco = dict(track=8, centre_hz=2.400e9, fine_hz=-120e3, track_hz=-1.8e6)
+    # 4.5 MHz below the centre: 2 tracking units up (-3.6 MHz) and 0.9 MHz more on fine
+    assert run.loop_presets(dict(dco=dco, target=2.3955e9)) == (10, 40)
+    # above the centre the banks go the other way
+    assert run.loop_presets(dict(dco=dco, target=2.4045e9)) == (6, 24)
+    assert run.loop_presets(dict(dco=dco, target=2.400e9)) == (8, 32)
+    # the tracking bank ends at 0 and 16, and fine stays inside the filter's window
+    assert run.loop_presets(dict(dco=dco, target=2.500e9)) == (0, 16)
+    assert run.loop_presets(dict(dco=dco, target=2.300e9)) == (16, 48)
 
 
 def test_kick_shift_counts_from_the_divider_start():
