@@ -659,7 +659,7 @@ def cycles_params(plan, start_p):
     return params
 
 
-def first_divider_edge(sim, plan, kick_ps):
+def first_divider_edge(sim, plan, kick_ps, nodesets):
     """DCO and divider edges with the oscillator and divider alone, the controller's codes given as
     sources with the deck's timing.
 
@@ -685,6 +685,7 @@ cw_ref ref vss 20f
 {CYCLES_WIRES}
 {chr(10).join(sources)}
 {sim.bias_ic()}
+{nodesets}
 {kick("", kick_ps)}
 {TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
@@ -748,10 +749,8 @@ def kick_shift(start, target, whole_periods, margin=80e-12):
     return best
 
 
-def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, tag):
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag):
     corner = sim.corner
-    if "nodesets" not in plan:
-        plan["nodesets"] = loop_nodesets(sim, plan, start_p)
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
     write_params(folder, cycles_params(plan, start_p))
@@ -768,7 +767,7 @@ cout out vss 50f
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {cycles_cosim_block(corner, start_levels(plan, start_p))}
 {sim.bias_ic("xpll.")}
-{plan["nodesets"]}
+{nodesets}
 {kick("xpll.", kick_ps)}
 {TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
@@ -854,7 +853,8 @@ def optional_operating_point(sim, body, tag):
 
 
 def loop_nodesets(sim, plan, start_p):
-    """.nodeset lines for the ten-cycle deck, from the operating points of its two halves."""
+    """.nodeset lines for the ten-cycle deck, from the operating points of its two halves, and for
+    the start run from the oscillator's half."""
     corner = sim.corner
     levels = start_levels(plan, start_p)
     controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
@@ -878,11 +878,15 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {trim_sources(corner)}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
-    values = {}
-    for name, value in {**converter, **oscillator_point}.items():
-        if name.startswith(PLL_BLOCKS) or name in PLL_NETS:
-            values[f"xpll.{name}"] = value
-    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+    kept = {name: value for name, value in {**converter, **oscillator_point}.items()
+            if name.startswith(PLL_BLOCKS) or name in PLL_NETS}
+    oscillator_kept = {name: value for name, value in oscillator_point.items()
+                       if name.startswith(PLL_BLOCKS) or name in PLL_NETS}
+    return dict(deck=nodeset_lines(kept, "xpll."), start=nodeset_lines(oscillator_kept, ""))
+
+
+def nodeset_lines(values, prefix):
+    items = [f"v({prefix}{name})={value:.6g}" for name, value in values.items()]
     return "\n".join(".nodeset " + " ".join(items[start:start + 40]) for start in range(0, len(items), 40)) or "* no node sets"
 
 
@@ -895,7 +899,8 @@ def ten_cycles(sim, channel):
     # state, its second counts START_P + 16 and its third p + 16, because its carry registers
     # are empty for two periods. The start word sets the divider's phase in whole DCO periods
     # and the kick sets the DCO's phase within one.
-    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS)
+    nodesets = loop_nodesets(sim, plan, plan["p"])
+    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, nodesets["start"])
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
     choices = []
     for start_p in range(16):
@@ -905,7 +910,7 @@ def ten_cycles(sim, channel):
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
-    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps, "cycles")
+    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets["deck"], "cycles")
     pairs = comparisons(cycles, edges, last)
 
     # counts of periods FIRST_VALID .. last against the carries the controller launched
