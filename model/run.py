@@ -852,37 +852,47 @@ def optional_operating_point(sim, body, tag):
         return {}
 
 
-def loop_nodesets(sim, plan, start_p):
-    """.nodeset lines for the ten-cycle deck, from the operating points of its two halves, and for
-    the start run from the oscillator's half."""
+def oscillator_point(sim, plan, start_p):
+    """Operating point of the oscillator and divider with the deck's levels. The divider's word
+    register holds its value through the restart, and the node sets from this point take the
+    deck's operating point to the start word in it."""
     corner = sim.corner
     levels = start_levels(plan, start_p)
     controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
-                         for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64))
-    common = f"""
+                         for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4))
+    return optional_operating_point(sim, f"""
 {supplies(corner)}
 {bias_with_loads()}
 {sim.bias_ic()}
-"""
-    oscillator_point = optional_operating_point(sim, common + f"""
 {oscillator()}
 xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 {controls}
-{chr(10).join(logic_source(name, name, levels[name], corner) for name in bus('p', 4) + ['carry'])}
+{logic_source('carry', 'carry', 0, corner)}
 {logic_source('restart', 'restart', 1, corner)}
-""", "op_oscillator")
-    converter = optional_operating_point(sim, common + f"""
+""", f"op_oscillator_p{start_p}")
+
+
+def converter_point(sim):
+    """Operating point of the DTC and TDC with the deck's levels."""
+    corner = sim.corner
+    return optional_operating_point(sim, f"""
+{supplies(corner)}
+{bias_with_loads()}
+{sim.bias_ic()}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['div_o'])}
 {trim_sources(corner)}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
-    kept = {name: value for name, value in {**converter, **oscillator_point}.items()
-            if name.startswith(PLL_BLOCKS) or name in PLL_NETS}
-    oscillator_kept = {name: value for name, value in oscillator_point.items()
-                       if name.startswith(PLL_BLOCKS) or name in PLL_NETS}
-    return dict(deck=nodeset_lines(kept, "xpll."), start=nodeset_lines(oscillator_kept, ""))
+
+
+def loop_nodesets(points, prefix):
+    """.nodeset lines from operating points, for the nets of the analog top."""
+    kept = {}
+    for point in points:
+        kept.update({name: value for name, value in point.items() if name.startswith(PLL_BLOCKS) or name in PLL_NETS})
+    return nodeset_lines(kept, prefix)
 
 
 def nodeset_lines(values, prefix):
@@ -899,8 +909,8 @@ def ten_cycles(sim, channel):
     # state, its second counts START_P + 16 and its third p + 16, because its carry registers
     # are empty for two periods. The start word sets the divider's phase in whole DCO periods
     # and the kick sets the DCO's phase within one.
-    nodesets = loop_nodesets(sim, plan, plan["p"])
-    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, nodesets["start"])
+    start_point = oscillator_point(sim, plan, plan["p"])
+    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([start_point], ""))
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
     choices = []
     for start_p in range(16):
@@ -910,7 +920,10 @@ def ten_cycles(sim, channel):
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
-    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets["deck"], "cycles")
+    deck_point = start_point if start_p == plan["p"] else oscillator_point(sim, plan, start_p)
+    points = [converter_point(sim), deck_point]
+    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
+                                                 loop_nodesets(points, "xpll."), "cycles")
     pairs = comparisons(cycles, edges, last)
 
     # counts of periods FIRST_VALID .. last against the carries the controller launched
