@@ -19,133 +19,220 @@ c_wire_tail tail vss 1f      $ wire
 c_wire_ib_dco ib_dco vss 1f      $ wire
 
 * COARSE BANK
-* The mid nodes have no bias path of their own. Junction leakage holds them at vss, and a
-* resistor there would cost more Q than it gains.
+* Each switch's drain and source are pulled to vss while the bit is high and to vdd while it is
+* low, so a bit set at power-up takes effect. The pull-up is an rppd to the bit's complement and
+* the same for every bit, because an off bit loads the tank with 1/(2R) whatever its weight. A
+* pull-down switch on the bit drains the node fast when the bit rises.
 x_c_coarse_p0 lp coarse_p0 cap_cmim w=5.9u l=5.9u      $ 52.22 fF a unit, 23 fF of tank a step
 x_c_coarse_n0 ln coarse_n0 cap_cmim w=5.9u l=5.9u
 xm_coarse0 coarse_p0 coarse0 coarse_n0 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      $ Ron near 120 ohm, Q 20 with the unit
+xm_coarse_down_p0 coarse_p0 coarse0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u      $ 2.8 kohm, drains the 60 fF node in 0.2 ns when the bit rises
+xm_coarse_down_n0 coarse_n0 coarse0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xm_coarse_off_n0 coarse_off0 coarse0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u      $ complement for the pull-ups
+xm_coarse_off_p0 coarse_off0 coarse0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_r_coarse_p0 coarse_p0 coarse_off0 vss rppd w=0.5u l=50u      $ 26 kohm, 19 uS across the tank while the bit is off
+x_r_coarse_n0 coarse_n0 coarse_off0 vss rppd w=0.5u l=50u
 c_wire_coarse_p0 coarse_p0 vss 0.3f      $ wire
 c_wire_coarse_n0 coarse_n0 vss 0.3f      $ wire
 c_wire_coarse0 coarse0 vss 0.5f      $ wire
+c_wire_coarse_off0 coarse_off0 vss 1f      $ wire, both resistors
 x_c_coarse_p1 lp coarse_p1 cap_cmim w=11.8u l=5.9u
 x_c_coarse_n1 ln coarse_n1 cap_cmim w=11.8u l=5.9u
 xm_coarse1 coarse_p1 coarse1 coarse_n1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm_coarse_down_p1 coarse_p1 coarse1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ 1.4 kohm
+xm_coarse_down_n1 coarse_n1 coarse1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_coarse_off_n1 coarse_off1 coarse1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_coarse_off_p1 coarse_off1 coarse1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_r_coarse_p1 coarse_p1 coarse_off1 vss rppd w=0.5u l=50u
+x_r_coarse_n1 coarse_n1 coarse_off1 vss rppd w=0.5u l=50u
 c_wire_coarse_p1 coarse_p1 vss 0.4243f      $ wire
 c_wire_coarse_n1 coarse_n1 vss 0.4243f      $ wire
 c_wire_coarse1 coarse1 vss 0.5f      $ wire
+c_wire_coarse_off1 coarse_off1 vss 1f      $ wire, both resistors
 x_c_coarse_p2 lp coarse_p2 cap_cmim w=23.6u l=5.9u
 x_c_coarse_n2 ln coarse_n2 cap_cmim w=23.6u l=5.9u
 xm_coarse2 coarse_p2 coarse2 coarse_n2 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_coarse_down_p2 coarse_p2 coarse2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ 700 ohm
+xm_coarse_down_n2 coarse_n2 coarse2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_coarse_off_n2 coarse_off2 coarse2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_coarse_off_p2 coarse_off2 coarse2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_r_coarse_p2 coarse_p2 coarse_off2 vss rppd w=0.5u l=50u
+x_r_coarse_n2 coarse_n2 coarse_off2 vss rppd w=0.5u l=50u
 c_wire_coarse_p2 coarse_p2 vss 0.6f      $ wire
 c_wire_coarse_n2 coarse_n2 vss 0.6f      $ wire
 c_wire_coarse2 coarse2 vss 0.5f      $ wire
+c_wire_coarse_off2 coarse_off2 vss 1f      $ wire, both resistors
 x_c_coarse_p3 lp coarse_p3 cap_cmim w=47.2u l=5.9u
 x_c_coarse_n3 ln coarse_n3 cap_cmim w=47.2u l=5.9u
 xm_coarse3 coarse_p3 coarse3 coarse_n3 vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xm_coarse_down_p3 coarse_p3 coarse3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 350 ohm
+xm_coarse_down_n3 coarse_n3 coarse3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_coarse_off_n3 coarse_off3 coarse3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_coarse_off_p3 coarse_off3 coarse3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_r_coarse_p3 coarse_p3 coarse_off3 vss rppd w=0.5u l=50u
+x_r_coarse_n3 coarse_n3 coarse_off3 vss rppd w=0.5u l=50u
 c_wire_coarse_p3 coarse_p3 vss 0.8485f      $ wire
 c_wire_coarse_n3 coarse_n3 vss 0.8485f      $ wire
 c_wire_coarse3 coarse3 vss 0.5f      $ wire
+c_wire_coarse_off3 coarse_off3 vss 1f      $ wire, both resistors
 x_c_coarse_p4 lp coarse_p4 cap_cmim w=94.4u l=5.9u
 x_c_coarse_n4 ln coarse_n4 cap_cmim w=94.4u l=5.9u
 xm_coarse4 coarse_p4 coarse4 coarse_n4 vss sg13_lv_nmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
+xm_coarse_down_p4 coarse_p4 coarse4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 180 ohm, drains the 0.9 pF node in 0.2 ns when the bit rises
+xm_coarse_down_n4 coarse_n4 coarse4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_coarse_off_n4 coarse_off4 coarse4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_coarse_off_p4 coarse_off4 coarse4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_r_coarse_p4 coarse_p4 coarse_off4 vss rppd w=0.5u l=50u      $ 26 kohm, lifts the 0.9 pF node to vdd in about 25 ns
+x_r_coarse_n4 coarse_n4 coarse_off4 vss rppd w=0.5u l=50u
 c_wire_coarse_p4 coarse_p4 vss 1.2f      $ wire
 c_wire_coarse_n4 coarse_n4 vss 1.2f      $ wire
 c_wire_coarse4 coarse4 vss 0.5f      $ wire
+c_wire_coarse_off4 coarse_off4 vss 1f      $ wire, both resistors
 
 * TRACKING BANK
+* Each unit has a long PMOS pull-up on either side and one pull-down, which drains the other
+* side through the switch. An rppd of 40 kohm or more would add its end capacitance to a 6 fF unit.
 x_c_track_p0 lp track_p0 cap_cmim w=2u l=2u      $ 6 fF, an eighth of a coarse step
 x_c_track_n0 ln track_n0 cap_cmim w=2u l=2u
 xm_track0 track_p0 track0 track_n0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ Ron near 1 kohm, Q 20 with the unit
+xm_track_down0 track_p0 track0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ 2.9 kohm, drains both sides through the switch
+xm_track_up_p0 track_p0 track0 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ 68 kohm (51 kohm at ff -40 C), so an off unit shows 1.5 fF a side
+xm_track_up_n0 track_n0 track0 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p0 track_p0 vss 0.2f      $ wire
 c_wire_track_n0 track_n0 vss 0.2f      $ wire
 c_wire_track0 track0 vss 0.5f      $ wire
 x_c_track_p1 lp track_p1 cap_cmim w=2u l=2u
 x_c_track_n1 ln track_n1 cap_cmim w=2u l=2u
 xm_track1 track_p1 track1 track_n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down1 track_p1 track1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p1 track_p1 track1 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n1 track_n1 track1 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p1 track_p1 vss 0.2f      $ wire
 c_wire_track_n1 track_n1 vss 0.2f      $ wire
 c_wire_track1 track1 vss 0.5f      $ wire
 x_c_track_p2 lp track_p2 cap_cmim w=2u l=2u
 x_c_track_n2 ln track_n2 cap_cmim w=2u l=2u
 xm_track2 track_p2 track2 track_n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down2 track_p2 track2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p2 track_p2 track2 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n2 track_n2 track2 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p2 track_p2 vss 0.2f      $ wire
 c_wire_track_n2 track_n2 vss 0.2f      $ wire
 c_wire_track2 track2 vss 0.5f      $ wire
 x_c_track_p3 lp track_p3 cap_cmim w=2u l=2u
 x_c_track_n3 ln track_n3 cap_cmim w=2u l=2u
 xm_track3 track_p3 track3 track_n3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down3 track_p3 track3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p3 track_p3 track3 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n3 track_n3 track3 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p3 track_p3 vss 0.2f      $ wire
 c_wire_track_n3 track_n3 vss 0.2f      $ wire
 c_wire_track3 track3 vss 0.5f      $ wire
 x_c_track_p4 lp track_p4 cap_cmim w=2u l=2u
 x_c_track_n4 ln track_n4 cap_cmim w=2u l=2u
 xm_track4 track_p4 track4 track_n4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down4 track_p4 track4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p4 track_p4 track4 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n4 track_n4 track4 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p4 track_p4 vss 0.2f      $ wire
 c_wire_track_n4 track_n4 vss 0.2f      $ wire
 c_wire_track4 track4 vss 0.5f      $ wire
 x_c_track_p5 lp track_p5 cap_cmim w=2u l=2u
 x_c_track_n5 ln track_n5 cap_cmim w=2u l=2u
 xm_track5 track_p5 track5 track_n5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down5 track_p5 track5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p5 track_p5 track5 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n5 track_n5 track5 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p5 track_p5 vss 0.2f      $ wire
 c_wire_track_n5 track_n5 vss 0.2f      $ wire
 c_wire_track5 track5 vss 0.5f      $ wire
 x_c_track_p6 lp track_p6 cap_cmim w=2u l=2u
 x_c_track_n6 ln track_n6 cap_cmim w=2u l=2u
 xm_track6 track_p6 track6 track_n6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down6 track_p6 track6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p6 track_p6 track6 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n6 track_n6 track6 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p6 track_p6 vss 0.2f      $ wire
 c_wire_track_n6 track_n6 vss 0.2f      $ wire
 c_wire_track6 track6 vss 0.5f      $ wire
 x_c_track_p7 lp track_p7 cap_cmim w=2u l=2u
 x_c_track_n7 ln track_n7 cap_cmim w=2u l=2u
 xm_track7 track_p7 track7 track_n7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down7 track_p7 track7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p7 track_p7 track7 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n7 track_n7 track7 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p7 track_p7 vss 0.2f      $ wire
 c_wire_track_n7 track_n7 vss 0.2f      $ wire
 c_wire_track7 track7 vss 0.5f      $ wire
 x_c_track_p8 lp track_p8 cap_cmim w=2u l=2u
 x_c_track_n8 ln track_n8 cap_cmim w=2u l=2u
 xm_track8 track_p8 track8 track_n8 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down8 track_p8 track8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p8 track_p8 track8 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n8 track_n8 track8 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p8 track_p8 vss 0.2f      $ wire
 c_wire_track_n8 track_n8 vss 0.2f      $ wire
 c_wire_track8 track8 vss 0.5f      $ wire
 x_c_track_p9 lp track_p9 cap_cmim w=2u l=2u
 x_c_track_n9 ln track_n9 cap_cmim w=2u l=2u
 xm_track9 track_p9 track9 track_n9 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down9 track_p9 track9 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p9 track_p9 track9 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n9 track_n9 track9 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p9 track_p9 vss 0.2f      $ wire
 c_wire_track_n9 track_n9 vss 0.2f      $ wire
 c_wire_track9 track9 vss 0.5f      $ wire
 x_c_track_p10 lp track_p10 cap_cmim w=2u l=2u
 x_c_track_n10 ln track_n10 cap_cmim w=2u l=2u
 xm_track10 track_p10 track10 track_n10 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down10 track_p10 track10 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p10 track_p10 track10 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n10 track_n10 track10 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p10 track_p10 vss 0.2f      $ wire
 c_wire_track_n10 track_n10 vss 0.2f      $ wire
 c_wire_track10 track10 vss 0.5f      $ wire
 x_c_track_p11 lp track_p11 cap_cmim w=2u l=2u
 x_c_track_n11 ln track_n11 cap_cmim w=2u l=2u
 xm_track11 track_p11 track11 track_n11 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down11 track_p11 track11 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p11 track_p11 track11 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n11 track_n11 track11 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p11 track_p11 vss 0.2f      $ wire
 c_wire_track_n11 track_n11 vss 0.2f      $ wire
 c_wire_track11 track11 vss 0.5f      $ wire
 x_c_track_p12 lp track_p12 cap_cmim w=2u l=2u
 x_c_track_n12 ln track_n12 cap_cmim w=2u l=2u
 xm_track12 track_p12 track12 track_n12 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down12 track_p12 track12 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p12 track_p12 track12 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n12 track_n12 track12 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p12 track_p12 vss 0.2f      $ wire
 c_wire_track_n12 track_n12 vss 0.2f      $ wire
 c_wire_track12 track12 vss 0.5f      $ wire
 x_c_track_p13 lp track_p13 cap_cmim w=2u l=2u
 x_c_track_n13 ln track_n13 cap_cmim w=2u l=2u
 xm_track13 track_p13 track13 track_n13 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down13 track_p13 track13 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p13 track_p13 track13 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n13 track_n13 track13 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p13 track_p13 vss 0.2f      $ wire
 c_wire_track_n13 track_n13 vss 0.2f      $ wire
 c_wire_track13 track13 vss 0.5f      $ wire
 x_c_track_p14 lp track_p14 cap_cmim w=2u l=2u
 x_c_track_n14 ln track_n14 cap_cmim w=2u l=2u
 xm_track14 track_p14 track14 track_n14 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down14 track_p14 track14 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p14 track_p14 track14 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n14 track_n14 track14 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p14 track_p14 vss 0.2f      $ wire
 c_wire_track_n14 track_n14 vss 0.2f      $ wire
 c_wire_track14 track14 vss 0.5f      $ wire
 x_c_track_p15 lp track_p15 cap_cmim w=2u l=2u
 x_c_track_n15 ln track_n15 cap_cmim w=2u l=2u
 xm_track15 track_p15 track15 track_n15 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_track_down15 track_p15 track15 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_p15 track_p15 track15 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_track_up_n15 track_n15 track15 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 c_wire_track_p15 track_p15 vss 0.2f      $ wire
 c_wire_track_n15 track_n15 vss 0.2f      $ wire
 c_wire_track15 track15 vss 0.5f      $ wire
