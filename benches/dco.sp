@@ -1,4 +1,4 @@
-DCO band ends, mid-band steps and power
+DCO band ends, bands set at the operating point, mid-band steps and power
 
 * SUPPLIES AND CLOCK
 vsupply vdd 0 {vdd}
@@ -28,190 +28,269 @@ xload_div ck_div 0 cap_cmim w=1.83u l=1.83u      $ 5 fF, the divider's clock inv
 xload_out ck_out 0 cap_cmim w=2.58u l=2.58u      $ 10 fF, output buffer input, estimated
 
 * CONTROL CODES
-* Every code is held 1.4 ns and the last 0.9 ns of it is measured: the 32 bands at both ends,
-* then coarse 16 with fine 0, 32, 64 at track 8 and track 0 and 16 at fine 32.
-vset_coarse4 set_coarse4 0 pwl(0n 0 45.9n 0 45.95n {vdd})
-vset_coarse3 set_coarse3 0 pwl(0n 0 23.5n 0 23.55n {vdd} 45.9n {vdd} 45.95n 0 68.3n 0 68.35n {vdd}
-+ 90.7n {vdd} 90.75n 0)
-vset_coarse2 set_coarse2 0 pwl(0n 0 12.3n 0 12.35n {vdd} 23.5n {vdd} 23.55n 0 34.7n 0 34.75n {vdd}
-+ 45.9n {vdd} 45.95n 0 57.1n 0 57.15n {vdd} 68.3n {vdd} 68.35n 0 79.5n 0 79.55n {vdd} 90.7n {vdd}
-+ 90.75n 0)
-vset_coarse1 set_coarse1 0 pwl(0n 0 6.7n 0 6.75n {vdd} 12.3n {vdd} 12.35n 0 17.9n 0 17.95n {vdd}
-+ 23.5n {vdd} 23.55n 0 29.1n 0 29.15n {vdd} 34.7n {vdd} 34.75n 0 40.3n 0 40.35n {vdd} 45.9n {vdd}
-+ 45.95n 0 51.5n 0 51.55n {vdd} 57.1n {vdd} 57.15n 0 62.7n 0 62.75n {vdd} 68.3n {vdd} 68.35n 0
-+ 73.9n 0 73.95n {vdd} 79.5n {vdd} 79.55n 0 85.1n 0 85.15n {vdd} 90.7n {vdd} 90.75n 0)
-vset_coarse0 set_coarse0 0 pwl(0n 0 3.9n 0 3.95n {vdd} 6.7n {vdd} 6.75n 0 9.5n 0 9.55n {vdd}
-+ 12.3n {vdd} 12.35n 0 15.1n 0 15.15n {vdd} 17.9n {vdd} 17.95n 0 20.7n 0 20.75n {vdd} 23.5n {vdd}
-+ 23.55n 0 26.3n 0 26.35n {vdd} 29.1n {vdd} 29.15n 0 31.9n 0 31.95n {vdd} 34.7n {vdd} 34.75n 0
-+ 37.5n 0 37.55n {vdd} 40.3n {vdd} 40.35n 0 43.1n 0 43.15n {vdd} 45.9n {vdd} 45.95n 0 48.7n 0
-+ 48.75n {vdd} 51.5n {vdd} 51.55n 0 54.3n 0 54.35n {vdd} 57.1n {vdd} 57.15n 0 59.9n 0 59.95n {vdd}
-+ 62.7n {vdd} 62.75n 0 65.5n 0 65.55n {vdd} 68.3n {vdd} 68.35n 0 71.1n 0 71.15n {vdd} 73.9n {vdd}
-+ 73.95n 0 76.7n 0 76.75n {vdd} 79.5n {vdd} 79.55n 0 82.3n 0 82.35n {vdd} 85.1n {vdd} 85.15n 0
-+ 87.9n 0 87.95n {vdd} 90.7n {vdd} 90.75n 0)
-vset_track_high set_track_high 0 pwl(0n 0 2.5n 0 2.55n {vdd} 3.9n {vdd} 3.95n 0 5.3n 0 5.35n {vdd}
-+ 6.7n {vdd} 6.75n 0 8.1n 0 8.15n {vdd} 9.5n {vdd} 9.55n 0 10.9n 0 10.95n {vdd} 12.3n {vdd} 12.35n 0
-+ 13.7n 0 13.75n {vdd} 15.1n {vdd} 15.15n 0 16.5n 0 16.55n {vdd} 17.9n {vdd} 17.95n 0 19.3n 0
-+ 19.35n {vdd} 20.7n {vdd} 20.75n 0 22.1n 0 22.15n {vdd} 23.5n {vdd} 23.55n 0 24.9n 0 24.95n {vdd}
-+ 26.3n {vdd} 26.35n 0 27.7n 0 27.75n {vdd} 29.1n {vdd} 29.15n 0 30.5n 0 30.55n {vdd} 31.9n {vdd}
-+ 31.95n 0 33.3n 0 33.35n {vdd} 34.7n {vdd} 34.75n 0 36.1n 0 36.15n {vdd} 37.5n {vdd} 37.55n 0
-+ 38.9n 0 38.95n {vdd} 40.3n {vdd} 40.35n 0 41.7n 0 41.75n {vdd} 43.1n {vdd} 43.15n 0 44.5n 0
-+ 44.55n {vdd} 45.9n {vdd} 45.95n 0 47.3n 0 47.35n {vdd} 48.7n {vdd} 48.75n 0 50.1n 0 50.15n {vdd}
-+ 51.5n {vdd} 51.55n 0 52.9n 0 52.95n {vdd} 54.3n {vdd} 54.35n 0 55.7n 0 55.75n {vdd} 57.1n {vdd}
-+ 57.15n 0 58.5n 0 58.55n {vdd} 59.9n {vdd} 59.95n 0 61.3n 0 61.35n {vdd} 62.7n {vdd} 62.75n 0
-+ 64.1n 0 64.15n {vdd} 65.5n {vdd} 65.55n 0 66.9n 0 66.95n {vdd} 68.3n {vdd} 68.35n 0 69.7n 0
-+ 69.75n {vdd} 71.1n {vdd} 71.15n 0 72.5n 0 72.55n {vdd} 73.9n {vdd} 73.95n 0 75.3n 0 75.35n {vdd}
-+ 76.7n {vdd} 76.75n 0 78.1n 0 78.15n {vdd} 79.5n {vdd} 79.55n 0 80.9n 0 80.95n {vdd} 82.3n {vdd}
-+ 82.35n 0 83.7n 0 83.75n {vdd} 85.1n {vdd} 85.15n 0 86.5n 0 86.55n {vdd} 87.9n {vdd} 87.95n 0
-+ 89.3n 0 89.35n {vdd} 90.7n {vdd} 90.75n 0 96.9n 0 96.95n {vdd})
-vset_track_low set_track_low 0 pwl(0n 0 2.5n 0 2.55n {vdd} 3.9n {vdd} 3.95n 0 5.3n 0 5.35n {vdd}
-+ 6.7n {vdd} 6.75n 0 8.1n 0 8.15n {vdd} 9.5n {vdd} 9.55n 0 10.9n 0 10.95n {vdd} 12.3n {vdd} 12.35n 0
-+ 13.7n 0 13.75n {vdd} 15.1n {vdd} 15.15n 0 16.5n 0 16.55n {vdd} 17.9n {vdd} 17.95n 0 19.3n 0
-+ 19.35n {vdd} 20.7n {vdd} 20.75n 0 22.1n 0 22.15n {vdd} 23.5n {vdd} 23.55n 0 24.9n 0 24.95n {vdd}
-+ 26.3n {vdd} 26.35n 0 27.7n 0 27.75n {vdd} 29.1n {vdd} 29.15n 0 30.5n 0 30.55n {vdd} 31.9n {vdd}
-+ 31.95n 0 33.3n 0 33.35n {vdd} 34.7n {vdd} 34.75n 0 36.1n 0 36.15n {vdd} 37.5n {vdd} 37.55n 0
-+ 38.9n 0 38.95n {vdd} 40.3n {vdd} 40.35n 0 41.7n 0 41.75n {vdd} 43.1n {vdd} 43.15n 0 44.5n 0
-+ 44.55n {vdd} 45.9n {vdd} 45.95n 0 47.3n 0 47.35n {vdd} 48.7n {vdd} 48.75n 0 50.1n 0 50.15n {vdd}
-+ 51.5n {vdd} 51.55n 0 52.9n 0 52.95n {vdd} 54.3n {vdd} 54.35n 0 55.7n 0 55.75n {vdd} 57.1n {vdd}
-+ 57.15n 0 58.5n 0 58.55n {vdd} 59.9n {vdd} 59.95n 0 61.3n 0 61.35n {vdd} 62.7n {vdd} 62.75n 0
-+ 64.1n 0 64.15n {vdd} 65.5n {vdd} 65.55n 0 66.9n 0 66.95n {vdd} 68.3n {vdd} 68.35n 0 69.7n 0
-+ 69.75n {vdd} 71.1n {vdd} 71.15n 0 72.5n 0 72.55n {vdd} 73.9n {vdd} 73.95n 0 75.3n 0 75.35n {vdd}
-+ 76.7n {vdd} 76.75n 0 78.1n 0 78.15n {vdd} 79.5n {vdd} 79.55n 0 80.9n 0 80.95n {vdd} 82.3n {vdd}
-+ 82.35n 0 83.7n 0 83.75n {vdd} 85.1n {vdd} 85.15n 0 86.5n 0 86.55n {vdd} 87.9n {vdd} 87.95n 0
-+ 89.3n 0 89.35n {vdd} 95.5n {vdd} 95.55n 0 96.9n 0 96.95n {vdd})
-vset_fine_high set_fine_high 0 pwl(0n 0 2.5n 0 2.55n {vdd} 3.9n {vdd} 3.95n 0 5.3n 0 5.35n {vdd}
-+ 6.7n {vdd} 6.75n 0 8.1n 0 8.15n {vdd} 9.5n {vdd} 9.55n 0 10.9n 0 10.95n {vdd} 12.3n {vdd} 12.35n 0
-+ 13.7n 0 13.75n {vdd} 15.1n {vdd} 15.15n 0 16.5n 0 16.55n {vdd} 17.9n {vdd} 17.95n 0 19.3n 0
-+ 19.35n {vdd} 20.7n {vdd} 20.75n 0 22.1n 0 22.15n {vdd} 23.5n {vdd} 23.55n 0 24.9n 0 24.95n {vdd}
-+ 26.3n {vdd} 26.35n 0 27.7n 0 27.75n {vdd} 29.1n {vdd} 29.15n 0 30.5n 0 30.55n {vdd} 31.9n {vdd}
-+ 31.95n 0 33.3n 0 33.35n {vdd} 34.7n {vdd} 34.75n 0 36.1n 0 36.15n {vdd} 37.5n {vdd} 37.55n 0
-+ 38.9n 0 38.95n {vdd} 40.3n {vdd} 40.35n 0 41.7n 0 41.75n {vdd} 43.1n {vdd} 43.15n 0 44.5n 0
-+ 44.55n {vdd} 45.9n {vdd} 45.95n 0 47.3n 0 47.35n {vdd} 48.7n {vdd} 48.75n 0 50.1n 0 50.15n {vdd}
-+ 51.5n {vdd} 51.55n 0 52.9n 0 52.95n {vdd} 54.3n {vdd} 54.35n 0 55.7n 0 55.75n {vdd} 57.1n {vdd}
-+ 57.15n 0 58.5n 0 58.55n {vdd} 59.9n {vdd} 59.95n 0 61.3n 0 61.35n {vdd} 62.7n {vdd} 62.75n 0
-+ 64.1n 0 64.15n {vdd} 65.5n {vdd} 65.55n 0 66.9n 0 66.95n {vdd} 68.3n {vdd} 68.35n 0 69.7n 0
-+ 69.75n {vdd} 71.1n {vdd} 71.15n 0 72.5n 0 72.55n {vdd} 73.9n {vdd} 73.95n 0 75.3n 0 75.35n {vdd}
-+ 76.7n {vdd} 76.75n 0 78.1n 0 78.15n {vdd} 79.5n {vdd} 79.55n 0 80.9n 0 80.95n {vdd} 82.3n {vdd}
-+ 82.35n 0 83.7n 0 83.75n {vdd} 85.1n {vdd} 85.15n 0 86.5n 0 86.55n {vdd} 87.9n {vdd} 87.95n 0
-+ 89.3n 0 89.35n {vdd} 90.7n {vdd} 90.75n 0 94.1n 0 94.15n {vdd} 95.5n {vdd} 95.55n 0)
-vset_fine_low set_fine_low 0 pwl(0n 0 2.5n 0 2.55n {vdd} 3.9n {vdd} 3.95n 0 5.3n 0 5.35n {vdd}
-+ 6.7n {vdd} 6.75n 0 8.1n 0 8.15n {vdd} 9.5n {vdd} 9.55n 0 10.9n 0 10.95n {vdd} 12.3n {vdd} 12.35n 0
-+ 13.7n 0 13.75n {vdd} 15.1n {vdd} 15.15n 0 16.5n 0 16.55n {vdd} 17.9n {vdd} 17.95n 0 19.3n 0
-+ 19.35n {vdd} 20.7n {vdd} 20.75n 0 22.1n 0 22.15n {vdd} 23.5n {vdd} 23.55n 0 24.9n 0 24.95n {vdd}
-+ 26.3n {vdd} 26.35n 0 27.7n 0 27.75n {vdd} 29.1n {vdd} 29.15n 0 30.5n 0 30.55n {vdd} 31.9n {vdd}
-+ 31.95n 0 33.3n 0 33.35n {vdd} 34.7n {vdd} 34.75n 0 36.1n 0 36.15n {vdd} 37.5n {vdd} 37.55n 0
-+ 38.9n 0 38.95n {vdd} 40.3n {vdd} 40.35n 0 41.7n 0 41.75n {vdd} 43.1n {vdd} 43.15n 0 44.5n 0
-+ 44.55n {vdd} 45.9n {vdd} 45.95n 0 47.3n 0 47.35n {vdd} 48.7n {vdd} 48.75n 0 50.1n 0 50.15n {vdd}
-+ 51.5n {vdd} 51.55n 0 52.9n 0 52.95n {vdd} 54.3n {vdd} 54.35n 0 55.7n 0 55.75n {vdd} 57.1n {vdd}
-+ 57.15n 0 58.5n 0 58.55n {vdd} 59.9n {vdd} 59.95n 0 61.3n 0 61.35n {vdd} 62.7n {vdd} 62.75n 0
-+ 64.1n 0 64.15n {vdd} 65.5n {vdd} 65.55n 0 66.9n 0 66.95n {vdd} 68.3n {vdd} 68.35n 0 69.7n 0
-+ 69.75n {vdd} 71.1n {vdd} 71.15n 0 72.5n 0 72.55n {vdd} 73.9n {vdd} 73.95n 0 75.3n 0 75.35n {vdd}
-+ 76.7n {vdd} 76.75n 0 78.1n 0 78.15n {vdd} 79.5n {vdd} 79.55n 0 80.9n 0 80.95n {vdd} 82.3n {vdd}
-+ 82.35n 0 83.7n 0 83.75n {vdd} 85.1n {vdd} 85.15n 0 86.5n 0 86.55n {vdd} 87.9n {vdd} 87.95n 0
-+ 89.3n 0 89.35n {vdd} 90.7n {vdd} 90.75n 0 92.7n 0 92.75n {vdd})
-r_coarse4 set_coarse4 coarse4 1k
-r_coarse3 set_coarse3 coarse3 1k
-r_coarse2 set_coarse2 coarse2 1k
-r_coarse1 set_coarse1 coarse1 1k
-r_coarse0 set_coarse0 coarse0 1k
-r_track15 set_track_high track15 1k
-r_track14 set_track_high track14 1k
-r_track13 set_track_high track13 1k
-r_track12 set_track_high track12 1k
-r_track11 set_track_high track11 1k
-r_track10 set_track_high track10 1k
-r_track9 set_track_high track9 1k
-r_track8 set_track_high track8 1k
-r_track7 set_track_low track7 1k
-r_track6 set_track_low track6 1k
-r_track5 set_track_low track5 1k
-r_track4 set_track_low track4 1k
-r_track3 set_track_low track3 1k
-r_track2 set_track_low track2 1k
-r_track1 set_track_low track1 1k
-r_track0 set_track_low track0 1k
-r_fine63 set_fine_high fine63 1k
-r_fine62 set_fine_high fine62 1k
-r_fine61 set_fine_high fine61 1k
-r_fine60 set_fine_high fine60 1k
-r_fine59 set_fine_high fine59 1k
-r_fine58 set_fine_high fine58 1k
-r_fine57 set_fine_high fine57 1k
-r_fine56 set_fine_high fine56 1k
-r_fine55 set_fine_high fine55 1k
-r_fine54 set_fine_high fine54 1k
-r_fine53 set_fine_high fine53 1k
-r_fine52 set_fine_high fine52 1k
-r_fine51 set_fine_high fine51 1k
-r_fine50 set_fine_high fine50 1k
-r_fine49 set_fine_high fine49 1k
-r_fine48 set_fine_high fine48 1k
-r_fine47 set_fine_high fine47 1k
-r_fine46 set_fine_high fine46 1k
-r_fine45 set_fine_high fine45 1k
-r_fine44 set_fine_high fine44 1k
-r_fine43 set_fine_high fine43 1k
-r_fine42 set_fine_high fine42 1k
-r_fine41 set_fine_high fine41 1k
-r_fine40 set_fine_high fine40 1k
-r_fine39 set_fine_high fine39 1k
-r_fine38 set_fine_high fine38 1k
-r_fine37 set_fine_high fine37 1k
-r_fine36 set_fine_high fine36 1k
-r_fine35 set_fine_high fine35 1k
-r_fine34 set_fine_high fine34 1k
-r_fine33 set_fine_high fine33 1k
-r_fine32 set_fine_high fine32 1k
-r_fine31 set_fine_low fine31 1k
-r_fine30 set_fine_low fine30 1k
-r_fine29 set_fine_low fine29 1k
-r_fine28 set_fine_low fine28 1k
-r_fine27 set_fine_low fine27 1k
-r_fine26 set_fine_low fine26 1k
-r_fine25 set_fine_low fine25 1k
-r_fine24 set_fine_low fine24 1k
-r_fine23 set_fine_low fine23 1k
-r_fine22 set_fine_low fine22 1k
-r_fine21 set_fine_low fine21 1k
-r_fine20 set_fine_low fine20 1k
-r_fine19 set_fine_low fine19 1k
-r_fine18 set_fine_low fine18 1k
-r_fine17 set_fine_low fine17 1k
-r_fine16 set_fine_low fine16 1k
-r_fine15 set_fine_low fine15 1k
-r_fine14 set_fine_low fine14 1k
-r_fine13 set_fine_low fine13 1k
-r_fine12 set_fine_low fine12 1k
-r_fine11 set_fine_low fine11 1k
-r_fine10 set_fine_low fine10 1k
-r_fine9 set_fine_low fine9 1k
-r_fine8 set_fine_low fine8 1k
-r_fine7 set_fine_low fine7 1k
-r_fine6 set_fine_low fine6 1k
-r_fine5 set_fine_low fine5 1k
-r_fine4 set_fine_low fine4 1k
-r_fine3 set_fine_low fine3 1k
-r_fine2 set_fine_low fine2 1k
-r_fine1 set_fine_low fine1 1k
-r_fine0 set_fine_low fine0 1k
+* Logic levels at set_*, scaled to the rail and fed through 1 kohm. Each run loads its own
+* levels with alter.
+vset_coarse4 set_coarse4 0 pwl(0 0 1n 0)
+vset_coarse3 set_coarse3 0 pwl(0 0 1n 0)
+vset_coarse2 set_coarse2 0 pwl(0 0 1n 0)
+vset_coarse1 set_coarse1 0 pwl(0 0 1n 0)
+vset_coarse0 set_coarse0 0 pwl(0 0 1n 0)
+vset_track_high set_track_high 0 pwl(0 0 1n 0)
+vset_track_low set_track_low 0 pwl(0 0 1n 0)
+vset_fine_high set_fine_high 0 pwl(0 0 1n 0)
+vset_fine_low set_fine_low 0 pwl(0 0 1n 0)
+e_coarse4 drive_coarse4 0 set_coarse4 0 {vdd}
+e_coarse3 drive_coarse3 0 set_coarse3 0 {vdd}
+e_coarse2 drive_coarse2 0 set_coarse2 0 {vdd}
+e_coarse1 drive_coarse1 0 set_coarse1 0 {vdd}
+e_coarse0 drive_coarse0 0 set_coarse0 0 {vdd}
+e_track_high drive_track_high 0 set_track_high 0 {vdd}
+e_track_low drive_track_low 0 set_track_low 0 {vdd}
+e_fine_high drive_fine_high 0 set_fine_high 0 {vdd}
+e_fine_low drive_fine_low 0 set_fine_low 0 {vdd}
+r_coarse4 drive_coarse4 coarse4 1k
+r_coarse3 drive_coarse3 coarse3 1k
+r_coarse2 drive_coarse2 coarse2 1k
+r_coarse1 drive_coarse1 coarse1 1k
+r_coarse0 drive_coarse0 coarse0 1k
+r_track15 drive_track_high track15 1k
+r_track14 drive_track_high track14 1k
+r_track13 drive_track_high track13 1k
+r_track12 drive_track_high track12 1k
+r_track11 drive_track_high track11 1k
+r_track10 drive_track_high track10 1k
+r_track9 drive_track_high track9 1k
+r_track8 drive_track_high track8 1k
+r_track7 drive_track_low track7 1k
+r_track6 drive_track_low track6 1k
+r_track5 drive_track_low track5 1k
+r_track4 drive_track_low track4 1k
+r_track3 drive_track_low track3 1k
+r_track2 drive_track_low track2 1k
+r_track1 drive_track_low track1 1k
+r_track0 drive_track_low track0 1k
+r_fine63 drive_fine_high fine63 1k
+r_fine62 drive_fine_high fine62 1k
+r_fine61 drive_fine_high fine61 1k
+r_fine60 drive_fine_high fine60 1k
+r_fine59 drive_fine_high fine59 1k
+r_fine58 drive_fine_high fine58 1k
+r_fine57 drive_fine_high fine57 1k
+r_fine56 drive_fine_high fine56 1k
+r_fine55 drive_fine_high fine55 1k
+r_fine54 drive_fine_high fine54 1k
+r_fine53 drive_fine_high fine53 1k
+r_fine52 drive_fine_high fine52 1k
+r_fine51 drive_fine_high fine51 1k
+r_fine50 drive_fine_high fine50 1k
+r_fine49 drive_fine_high fine49 1k
+r_fine48 drive_fine_high fine48 1k
+r_fine47 drive_fine_high fine47 1k
+r_fine46 drive_fine_high fine46 1k
+r_fine45 drive_fine_high fine45 1k
+r_fine44 drive_fine_high fine44 1k
+r_fine43 drive_fine_high fine43 1k
+r_fine42 drive_fine_high fine42 1k
+r_fine41 drive_fine_high fine41 1k
+r_fine40 drive_fine_high fine40 1k
+r_fine39 drive_fine_high fine39 1k
+r_fine38 drive_fine_high fine38 1k
+r_fine37 drive_fine_high fine37 1k
+r_fine36 drive_fine_high fine36 1k
+r_fine35 drive_fine_high fine35 1k
+r_fine34 drive_fine_high fine34 1k
+r_fine33 drive_fine_high fine33 1k
+r_fine32 drive_fine_high fine32 1k
+r_fine31 drive_fine_low fine31 1k
+r_fine30 drive_fine_low fine30 1k
+r_fine29 drive_fine_low fine29 1k
+r_fine28 drive_fine_low fine28 1k
+r_fine27 drive_fine_low fine27 1k
+r_fine26 drive_fine_low fine26 1k
+r_fine25 drive_fine_low fine25 1k
+r_fine24 drive_fine_low fine24 1k
+r_fine23 drive_fine_low fine23 1k
+r_fine22 drive_fine_low fine22 1k
+r_fine21 drive_fine_low fine21 1k
+r_fine20 drive_fine_low fine20 1k
+r_fine19 drive_fine_low fine19 1k
+r_fine18 drive_fine_low fine18 1k
+r_fine17 drive_fine_low fine17 1k
+r_fine16 drive_fine_low fine16 1k
+r_fine15 drive_fine_low fine15 1k
+r_fine14 drive_fine_low fine14 1k
+r_fine13 drive_fine_low fine13 1k
+r_fine12 drive_fine_low fine12 1k
+r_fine11 drive_fine_low fine11 1k
+r_fine10 drive_fine_low fine10 1k
+r_fine9 drive_fine_low fine9 1k
+r_fine8 drive_fine_low fine8 1k
+r_fine7 drive_fine_low fine7 1k
+r_fine6 drive_fine_low fine6 1k
+r_fine5 drive_fine_low fine5 1k
+r_fine4 drive_fine_low fine4 1k
+r_fine3 drive_fine_low fine3 1k
+r_fine2 drive_fine_low fine2 1k
+r_fine1 drive_fine_low fine1 1k
+r_fine0 drive_fine_low fine0 1k
 
 * START-UP KICK
 * The tank nodes are held 20 mV apart at the operating point, so the coil starts near its
-* running current and the swing settles within 2 ns.
+* running current.
 .ic v(lp)={vdd+0.02} v(ln)={vdd-0.02}
 
 * Guesses for the bias outputs. Without them the operating point fails at ss and -40 C.
 .nodeset v(ib_dco)=0.5 v(vref)=0.95
 
+* RUNS
+* Every run starts from its own operating point, and the first code of each is the one set
+* there. Within a run only bits 0 and 1 and the tracking bank ever fall, because a falling
+* bit's switch node climbs to vdd through 26 kohm and the larger bits would need tens of ns to
+* settle. The last run applies bands 16, 24 and 31 after the start, and 0 after a step away,
+* for comparison with the same codes set at the operating point. Each code is measured over
+* the last 0.6 ns of its hold, after 0.3 to 3.2 ns for the tank to settle.
+* reset precedes each run: without it, the second and later runs start without the coil
+* current of the .ic kick and take 5 ns to grow.
+
 .control
 set num_threads=1
 option method=trap
-save v(lp) v(ln) v(ck_div) v(ck_out) i(vdco) v(vdd) v(set_coarse4) v(set_coarse3) v(set_coarse2) v(set_coarse1) v(set_coarse0) v(set_track_high) v(set_track_low) v(set_fine_high) v(set_fine_low)
-* 7.5 ps is 50 steps a cycle at 2.66 GHz; trapezoidal warping reads at most 0.13% low.
-tran 7.5p 98.3n
+save v(lp) v(ln) v(ck_div) v(ck_out) i(vdco) v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+
+* BANDS 4 TO 7
+reset
+alter @vset_coarse4[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse3[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse2[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.05n 0 5.1n 1 9.05n 1 9.1n 0 11.35n 0 11.4n 1 12.9n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 6.55n 1 6.6n 0 10.05n 0 10.1n 1 12.9n 1 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+tran 7.5p 12.9n
 let tank = v(lp) - v(ln)
 let supply = -i(vdco)
-wrdata dco_sweep.dat tank v(ck_div) v(ck_out) supply v(vdd) v(set_coarse4) v(set_coarse3)
-+ v(set_coarse2) v(set_coarse1) v(set_coarse0) v(set_track_high) v(set_track_low) v(set_fine_high)
-+ v(set_fine_low)
+wrdata dco_run1.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 8 TO 11
+reset
+alter @vset_coarse4[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse3[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse2[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.05n 0 5.1n 1 9.05n 1 9.1n 0 11.35n 0 11.4n 1 12.9n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 6.55n 1 6.6n 0 10.05n 0 10.1n 1 12.9n 1 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+tran 7.5p 12.9n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run2.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 12 TO 15
+reset
+alter @vset_coarse4[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse3[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse2[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.05n 0 5.1n 1 9.05n 1 9.1n 0 11.35n 0 11.4n 1 12.9n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 6.55n 1 6.6n 0 10.05n 0 10.1n 1 12.9n 1 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+tran 7.5p 12.9n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run3.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 16 TO 19 AND THE MID-BAND STEPS
+reset
+alter @vset_coarse4[pwl] = [ 0n 1 19.5n 1 ]
+alter @vset_coarse3[pwl] = [ 0n 0 19.5n 0 ]
+alter @vset_coarse2[pwl] = [ 0n 0 19.5n 0 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.05n 0 5.1n 1 10.35n 1 10.4n 0 19.5n 0 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 6.55n 1 6.6n 0 9.05n 0 9.1n 1 11.35n 1 11.4n 0 19.5n 0 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 13.45n 1 13.5n 0 19.5n 0 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 17.65n 1 17.7n 0 19.5n 0 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.25n 1 12.3n 0 16.45n 0 16.5n 1 17.65n 1 17.7n 0 19.5n 0 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 15.25n 1 15.3n 0 16.45n 0 16.5n 1 19.5n 1 ]
+tran 7.5p 19.5n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run4.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 20 TO 23
+reset
+alter @vset_coarse4[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse3[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse2[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.05n 0 5.1n 1 9.05n 1 9.1n 0 11.35n 0 11.4n 1 12.9n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 6.55n 1 6.6n 0 10.05n 0 10.1n 1 12.9n 1 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+tran 7.5p 12.9n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run5.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 24 TO 27
+reset
+alter @vset_coarse4[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse3[pwl] = [ 0n 1 12.9n 1 ]
+alter @vset_coarse2[pwl] = [ 0n 0 12.9n 0 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.05n 0 5.1n 1 9.05n 1 9.1n 0 11.35n 0 11.4n 1 12.9n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 6.55n 1 6.6n 0 10.05n 0 10.1n 1 12.9n 1 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.45n 0 7.5n 1 12.9n 1 ]
+tran 7.5p 12.9n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run6.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 28 TO 31
+reset
+alter @vset_coarse4[pwl] = [ 0n 1 12.6n 1 ]
+alter @vset_coarse3[pwl] = [ 0n 1 12.6n 1 ]
+alter @vset_coarse2[pwl] = [ 0n 1 12.6n 1 ]
+alter @vset_coarse1[pwl] = [ 0n 1 3.75n 1 3.8n 0 5.65n 0 5.7n 1 8.75n 1 8.8n 0 11.05n 0 11.1n 1 12.6n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 1 4.75n 1 4.8n 0 9.75n 0 9.8n 1 12.6n 1 ]
+alter @vset_track_high[pwl] = [ 0n 0 7.15n 0 7.2n 1 12.6n 1 ]
+alter @vset_track_low[pwl] = [ 0n 0 7.15n 0 7.2n 1 12.6n 1 ]
+alter @vset_fine_high[pwl] = [ 0n 0 7.15n 0 7.2n 1 12.6n 1 ]
+alter @vset_fine_low[pwl] = [ 0n 0 7.15n 0 7.2n 1 12.6n 1 ]
+tran 7.5p 12.6n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run7.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
+
+* BANDS 0 TO 3, THEN 16, 24 AND 31 APPLIED AFTER THE START
+reset
+alter @vset_coarse4[pwl] = [ 0n 0 13.75n 0 13.8n 1 20.8n 1 ]
+alter @vset_coarse3[pwl] = [ 0n 0 16.85n 0 16.9n 1 20.8n 1 ]
+alter @vset_coarse2[pwl] = [ 0n 0 18.95n 0 19n 1 20.8n 1 ]
+alter @vset_coarse1[pwl] = [ 0n 0 5.95n 0 6n 1 11.45n 1 11.5n 0 18.95n 0 19n 1 20.8n 1 ]
+alter @vset_coarse0[pwl] = [ 0n 0 3.75n 0 3.8n 1 5.05n 1 5.1n 0 7.45n 0 7.5n 1 10.55n 1 10.6n 0 12.45n 0 12.5n 1 13.75n 1 13.8n 0 18.95n 0 19n 1 20.8n 1 ]
+alter @vset_track_high[pwl] = [ 0n 1 8.75n 1 8.8n 0 20.8n 0 ]
+alter @vset_track_low[pwl] = [ 0n 1 8.75n 1 8.8n 0 20.8n 0 ]
+alter @vset_fine_high[pwl] = [ 0n 1 8.75n 1 8.8n 0 20.8n 0 ]
+alter @vset_fine_low[pwl] = [ 0n 1 8.75n 1 8.8n 0 20.8n 0 ]
+tran 7.5p 20.8n
+let tank = v(lp) - v(ln)
+let supply = -i(vdco)
+wrdata dco_run8.dat tank v(ck_div) v(ck_out) supply v(vdd) v(drive_coarse4) v(drive_coarse3) v(drive_coarse2) v(drive_coarse1) v(drive_coarse0) v(drive_track_high) v(drive_track_low) v(drive_fine_high) v(drive_fine_low)
+destroy all
 .endc
 .end
