@@ -563,10 +563,10 @@ c_wire_fine_sd63 fine_sd63 vss 1f      $ wire
 c_wire_fine63 fine63 vss 0.5f      $ wire
 
 * CLOCK BUFFERS
-x_c_div_in lp div_in cap_cmim w=5.8u l=5.8u      $ 50 fF, four times the inverter input
+x_c_div_in lp div_in cap_cmim w=5.8u l=5.8u      $ 50 fF, near three times the inverter input
 x_r_div_in div_mid div_in vss rppd w=0.5u l=58u      $ 30 kohm, self-bias at the trip point
-xm_div_mid_n div_mid div_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ Wn 2u, Wp 2x: cin 12 fF, 26 ps at tt
-xm_div_mid_p div_mid div_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm_div_mid_n div_mid div_in vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u      $ Wn 3u, Wp 2x: cin 18 fF, so ck_out still reaches the rail at ss -40 C on a 0.19 V swing a side
+xm_div_mid_p div_mid div_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xm_ck_div_n ck_div div_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ restores the rail at ss 125 C, where the tank swing is 0.16 V a side
 xm_ck_div_p ck_div div_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 c_wire_div_in div_in vss 0.4f      $ wire
@@ -574,8 +574,8 @@ c_wire_div_mid div_mid vss 0.4f      $ wire
 c_wire_ck_div ck_div vss 1f      $ wire
 x_c_out_in ln out_in cap_cmim w=5.8u l=5.8u
 x_r_out_in out_mid out_in vss rppd w=0.5u l=58u
-xm_out_mid_n out_mid out_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_out_mid_p out_mid out_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm_out_mid_n out_mid out_in vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xm_out_mid_p out_mid out_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xm_ck_out_n ck_out out_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_ck_out_p ck_out out_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 c_wire_out_in out_in vss 0.4f      $ wire
