@@ -565,30 +565,214 @@ wrdata settle.dat v(div_o) v(ref_d)
 
 # TEN CYCLES ON TRANSISTORS
 
-def cycles_deck(sim, plan, ref_delay_ps, stop_ps, tag):
+# The wrapper's boot pulses take the controller through its reset and load the presets
+# before reference edge 1 (edges counted from 1, at 2 ns). restart falls on edge 1, and the
+# divider and the controller's accumulator both start on edge 2. Comparison j meets
+# reference edge START_EDGE + j.
+CYCLES_RESET_PS = 100.0
+BOOT_PS = 200.0
+BOOT_PULSES = 3
+START_EDGE = 2
+CYCLES_JUDGED = 10
+KICK_NOMINAL_PS = 500.0
+CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o vss 10f"
+
+# Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
+# an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
+# costs about 40% more time points in the DCO. A relative tolerance of 3e-3 cut 16% of the time
+# on the whole loop and moved the ref_d edges of a 15 ns run by under 0.1 ps. KLU cut as much
+# again, but it stopped the deck at 82 ns with "timestep too small", so the sparse solver stays.
+TRAN_CONTROL = "set xtrtol=7"
+TRAN_OPTIONS = ".option reltol=3e-3"
+CYCLES_STEP_PS = 8.0
+
+# Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
+# DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
+CYCLES_CHANNEL = 19
+
+
+def reference_edge_ps(index):
+    """Nominal mid-swing time of reference edge index (from 1)."""
+    return 2000 + (index - 1) * T_REF_PS + REF_EDGE_PS / 2
+
+
+def kick(prefix, at_ps):
+    """10 fC across the tank at at_ps. The tank sits at its balanced operating point until then."""
+    return (f"ikick {prefix}lp {prefix}ln pwl(0 0 {at_ps:.1f}p 0 {at_ps + 1:.1f}p 1m "
+            f"{at_ps + 11:.1f}p 1m {at_ps + 12:.1f}p 0)")
+
+
+def loop_presets(plan):
+    """Tracking and fine presets for the target, from the DCO fit's centre and steps.
+
+    The whole tracking units go to the tracking bank and the rest to fine, which then stays well
+    inside the filter's window of 16 to 48, so its first update moves no bank.
+    """
+    dco = plan["dco"]
+    offset = plan["target"] - dco["centre_hz"]
+    track = int(np.clip(dco["track"] + round(offset / dco["track_hz"]), 0, 16))
+    fine = 32 + round((offset - (track - dco["track"]) * dco["track_hz"]) / dco["fine_hz"])
+    return track, int(np.clip(fine, 16, 48))
+
+
+def start_levels(plan, start_p):
+    """Level of each controller output from time zero: the DCO presets, the start word on p and
+    restart high. The deck holds these at the operating point."""
+    track, fine = loop_presets(plan)
+    levels = {name: 0 for name in CYCLES_OUTPUTS}
+    levels.update(dco_bits(plan["dco"]["coarse"], track, fine))
+    levels.update({f"p{bit}": (start_p >> bit) & 1 for bit in range(4)})
+    levels["restart"] = 1
+    return levels
+
+
+def cycles_cosim_block(corner, levels):
+    """The controller's d_cosim instance with its bridges, every output that starts high held high
+    at the operating point.
+
+    The bridges hold every output low at the operating point, before the controller has run. A
+    source in series with each output that starts high adds vdd there and falls as its bridge
+    rises at time zero, so no DCO bank switches and the TDC's latches start reset.
+    """
+    digital_in = [f"d_{name}" for name in CONTROLLER_INPUTS]
+    lines = [f"aadc [{' '.join(CONTROLLER_INPUTS)}] [{' '.join(digital_in)}] adc_logic",
+             f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
+             f"rise_delay=1e-12 fall_delay=1e-12)",
+             f"acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in CYCLES_OUTPUTS)}] "
+             f"null controller",
+             '.model controller d_cosim simulation="ivlng" sim_args=["loop_cycles.vvp"] delay=1e-12']
+    low = [name for name in CYCLES_OUTPUTS if not levels[name]]
+    high = [name for name in CYCLES_OUTPUTS if levels[name]]
+    lines.append(f"adac_low [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac")
+    lines.append(f"adac_high [{' '.join(f'd_{name}' for name in high)}] [{' '.join(f'{name}_b' for name in high)}] dac")
+    for name in high:
+        lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
+    lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
+                 f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
+    return "\n".join(lines)
+
+
+def cycles_params(plan, start_p):
+    track, fine = loop_presets(plan)
+    params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
+    params.update(BOOT_PS=BOOT_PS, START_P=start_p)
+    return params
+
+
+def first_divider_edge(sim, plan, kick_ps, nodesets):
+    """DCO and divider edges with the oscillator and divider alone, the controller's codes given as
+    sources with the deck's timing.
+
+    The DCO codes are static from the operating point and the kick starts the DCO long before
+    any other event reaches the tank, so in the ten-cycle deck the DCO's edges move with the kick.
+    """
     corner = sim.corner
-    if "nodesets" not in plan:
-        plan["nodesets"] = loop_nodesets(sim, plan)
+    vdd = corner.vdd
+    restart_ps = reference_edge_ps(1) + 2.0
+    levels = start_levels(plan, plan["p"])
+    sources = [logic_source(f"_{name}", name, levels[name], corner)
+               for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry"]]
+    sources.append(f"v_restart restart_d vss pwl(0 {vdd} {restart_ps}p {vdd} {restart_ps + LOGIC_EDGE_PS}p 0)\n"
+                   f"r_restart restart_d restart 1k")
+    stop_ps = reference_edge_ps(START_EDGE) + 35 * 1e12 / plan["target"] + 1500
+    body = f"""
+{supplies(corner)}
+{bias_with_loads("dtc", "tdc")}
+{oscillator()}
+xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
+xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
+cw_ref ref vss 20f
+{CYCLES_WIRES}
+{chr(10).join(sources)}
+{sim.bias_ic()}
+{nodesets}
+{kick("", kick_ps)}
+{TRAN_OPTIONS}
+.tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
+.control
+{TRAN_CONTROL}
+run
+rusage totiter tranpoints
+wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
+.endc
+"""
+    folder = sim.run("start", body, timeout_minutes=10)
+    time_s, (ck_div, div_o, ref, chain_reset) = read_wrdata(folder / "start.dat", 4)
+    level = vdd / 2
+    ref_rises = crossings(time_s, ref, level, "rise")
+    clock = crossings(time_s, ck_div, level, "rise")
+    divider = crossings(time_s, div_o, level, "rise")
+    if ref_rises.size < START_EDGE + 1:
+        raise MeasureError(f"start: only {ref_rises.size} reference edges")
+
+    # The chain starts when its reset falls, one flop and two inverters after the reference edge.
+    releases = crossings(time_s, chain_reset, level, "fall")
+    releases = releases[releases > ref_rises[START_EDGE - 1]]
+    if releases.size != 1:
+        raise MeasureError(f"start: the divider's reset falls {releases.size} times after its start edge")
+    release = releases[0]
+    divider = divider[divider > release]
+    if divider.size < 1:
+        raise MeasureError("start: no divider edge after the start")
+    settled = clock[(clock > divider[0] - 4e-9) & (clock < divider[0])]
+    if settled.size < 5:
+        raise MeasureError("start: too few DCO edges before the first divider edge")
+    period = np.polyfit(np.arange(settled.size), settled, 1)[0]
+    counted = clock[(clock > release) & (clock < divider[0])]
+    return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
+                release=release, period=period, reference=ref_rises)
+
+
+def kick_shift(start, target, whole_periods, margin=80e-12):
+    """Shift of the kick, within half a DCO period, that brings the divider edge after
+    whole_periods more DCO periods nearest the target, as (shift, error).
+
+    Every DCO edge moves with the shift, while the divider still counts from its start, so a clock
+    edge that crosses the start moves the divider's edges by one DCO period. Shifts that leave a
+    clock edge within margin of the start are not taken.
+    """
+    period = start["period"]
+    best = None
+    for shift in np.linspace(-period / 2, period / 2, 421):
+        moved = start["clock"] + shift
+        if np.any(np.abs(moved - start["release"]) < margin):
+            continue
+        counted = moved[moved > start["release"]]
+        if counted.size < start["counted"]:
+            continue
+        edge = counted[start["counted"] - 1] + start["delay"] + whole_periods * period
+        error = edge - target
+        if best is None or abs(error) < abs(best[1]):
+            best = (shift, error)
+    if best is None:
+        raise MeasureError("no kick time keeps the DCO edges clear of the divider's start")
+    return best
+
+
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag):
+    corner = sim.corner
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
-    write_params(folder, controller_params(plan, RESET_PS))
+    write_params(folder, cycles_params(plan, start_p))
     compile_verilog(folder, "loop_cycles")
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
     body = f"""
-{supplies(corner, ref_delay_ps)}
+{supplies(corner)}
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
 {trim_sources(corner)}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner)}
+{cycles_cosim_block(corner, start_levels(plan, start_p))}
 {sim.bias_ic("xpll.")}
-{plan["nodesets"]}
-{KICK.format(prefix="xpll.")}
-.tran 8p {stop_ps}p 0 8p
+{nodesets}
+{kick("xpll.", kick_ps)}
+{TRAN_OPTIONS}
+.tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
+{TRAN_CONTROL}
 run
 rusage totiter tranpoints
 wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
@@ -603,58 +787,36 @@ wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
     return cycles, edges, time_s, -current
 
 
-def first_divider_edge(sim, plan):
-    """Error of the first comparison with the oscillator, divider and controller alone.
+def edges_after_start(cycles, ref_rises, divider_rises):
+    """Log lines matched to the reference edges, checked for the start sequence, and the
+    divider's edges after its start.
 
-    The DTC and TDC load neither the DCO nor the divider, so this shorter run gives the
-    divider's first edge of the whole loop, and ref_d follows from the DTC's own run.
+    Line k is written just after reference edge k + 1. The controller's restart must read low
+    first on the line of edge START_EDGE - 1, where it falls.
     """
-    corner = sim.corner
-    folder = corner.folder / "align"
-    folder.mkdir(parents=True, exist_ok=True)
-    write_params(folder, controller_params(plan, RESET_PS))
-    compile_verilog(folder, "loop_cycles")
-    stop_ps = 2000 + 5.5 * T_REF_PS
-    body = f"""
-{supplies(corner)}
-{bias_with_loads("dtc", "tdc")}
-{oscillator()}
-xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
-xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
-{chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
-{chr(10).join(f"v{name} {name} vss 0" for name in ["sign"] + bus("q", 15))}
-{chr(10).join(f"xload_{name} {name} vss cap_cmim w=1.8u l=1.8u" for name in bus("code", 8))}
-{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner)}
-{sim.bias_ic()}
-{KICK.format(prefix="")}
-.tran 8p {stop_ps}p 0 8p
-.control
-run
-wrdata align.dat v(div_o) v(ref)
-.endc
-"""
-    sim_folder = sim.run("align", body, timeout_minutes=15)
-    cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    time_s, (div_o, ref) = read_wrdata(sim_folder / "align.dat", 2)
-    level = corner.vdd / 2
-    after, divider = edges_after_start(cycles, crossings(time_s, ref, level, "rise"),
-                                       crossings(time_s, div_o, level, "rise"))
-    if divider.size < 1 or after.size < 2:
-        raise MeasureError("align: no divider edge after the start")
-    return 1e12 * (divider[0] - after[1] - plan["tau_k"])
+    if len(cycles) > ref_rises.size or not cycles:
+        raise MeasureError(f"{len(cycles)} log lines against {ref_rises.size} reference edges")
+    logged = 1e-12 * np.array([cycle["time"] for cycle in cycles])
+    if np.any(np.abs(logged - ref_rises[:len(cycles)]) > 20e-12):
+        raise MeasureError("log lines do not follow the reference edges")
+    restarts = [cycle["restart"] for cycle in cycles]
+    if 0 not in restarts or restarts.index(0) != START_EDGE - 2:
+        raise MeasureError(f"restart falls on log line {restarts.index(0) if 0 in restarts else None}, "
+                           f"not {START_EDGE - 2}")
+    return divider_rises[divider_rises > ref_rises[START_EDGE - 1]]
 
 
 def comparisons(cycles, edges, count):
-    """Divider edges 1..count after the start with the reference and ref_d edges they meet."""
-    ref_after, divider = edges_after_start(cycles, edges["ref"], edges["div"])
-    if divider.size < count or ref_after.size < count + 1:
+    """Divider edge j (1 to count) with reference edge START_EDGE + j and the ref_d edge after it."""
+    divider = edges_after_start(cycles, edges["ref"], edges["div"])
+    if divider.size < count or edges["ref"].size < START_EDGE + count:
         raise MeasureError(f"only {divider.size} divider edges after the start")
     pairs = []
     for j in range(1, count + 1):
-        reference = ref_after[j]
+        reference = edges["ref"][START_EDGE + j - 1]
         near = edges["ref_d"][(edges["ref_d"] > reference) & (edges["ref_d"] < reference + 3e-9)]
         if near.size != 1:
-            raise MeasureError(f"no single ref_d edge after reference edge {j}")
+            raise MeasureError(f"no single ref_d edge after reference edge {START_EDGE + j}")
         pairs.append((divider[j - 1], near[0], reference))
     return pairs
 
@@ -690,101 +852,130 @@ def optional_operating_point(sim, body, tag):
         return {}
 
 
-def loop_nodesets(sim, plan):
-    """.nodeset lines for the ten-cycle deck, from the operating points of its two halves."""
+def oscillator_point(sim, plan, start_p):
+    """Operating point of the oscillator and divider with the deck's levels. The divider's word
+    register holds its value through the restart, and the node sets from this point take the
+    deck's operating point to the start word in it."""
     corner = sim.corner
-    dco = plan["dco"]
-    bits = dco_bits(dco["coarse"], dco["track"], plan["fine"])
-    controls = "\n".join(logic_source(f"b_{node}", node, level, corner) for node, level in bits.items())
-    common = f"""
+    levels = start_levels(plan, start_p)
+    controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
+                         for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4))
+    return optional_operating_point(sim, f"""
 {supplies(corner)}
 {bias_with_loads()}
 {sim.bias_ic()}
-"""
-    oscillator_point = optional_operating_point(sim, common + f"""
 {oscillator()}
 xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 {controls}
-{chr(10).join(logic_source(name, name, 0, corner) for name in bus('p', 4) + ['carry'])}
+{logic_source('carry', 'carry', 0, corner)}
 {logic_source('restart', 'restart', 1, corner)}
-""", "op_oscillator")
-    converter = optional_operating_point(sim, common + f"""
+""", f"op_oscillator_p{start_p}")
+
+
+def converter_point(sim):
+    """Operating point of the DTC and TDC with the deck's levels."""
+    corner = sim.corner
+    return optional_operating_point(sim, f"""
+{supplies(corner)}
+{bias_with_loads()}
+{sim.bias_ic()}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['div_o'])}
 {trim_sources(corner)}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
-    values = {}
-    for name, value in {**converter, **oscillator_point}.items():
-        if name.startswith(PLL_BLOCKS) or name in PLL_NETS:
-            values[f"xpll.{name}"] = value
-    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+
+
+def loop_nodesets(points, prefix):
+    """.nodeset lines from operating points, for the nets of the analog top."""
+    kept = {}
+    for point in points:
+        kept.update({name: value for name, value in point.items() if name.startswith(PLL_BLOCKS) or name in PLL_NETS})
+    return nodeset_lines(kept, prefix)
+
+
+def nodeset_lines(values, prefix):
+    items = [f"v({prefix}{name})={value:.6g}" for name, value in values.items()]
     return "\n".join(".nodeset " + " ".join(items[start:start + 40]) for start in range(0, len(items), 40)) or "* no node sets"
 
 
 def ten_cycles(sim, channel):
     corner = sim.corner
     plan = prepare(sim, channel)
-    release_ps = 2000 + 4 * T_REF_PS
-    last = FIRST_VALID + CYCLES_RUN
-    period_ps = 1e12 / plan["target"]
+    last = FIRST_VALID + CYCLES_JUDGED - 1
 
-    # Alignment run up to the first comparison. The first two divider periods after the
-    # start have no carry, so comparison FIRST_VALID sees the first error less 2 frac T_dco.
-    # Moving the reference moves ref_d with it but the divider's edges by whole DCO periods
-    # only, so the move that brings that error nearest zero starts the ten cycles in lock.
-    fraction = (plan["target"] / F_REF) % 1
-    error_ps = first_divider_edge(sim, plan) - 2 * fraction * period_ps
-    shift_ps = error_ps - period_ps * round(error_ps / period_ps)
+    # Start word and kick time. The divider's first period after its start is fixed by its reset
+    # state, its second counts START_P + 16 and its third p + 16, because its carry registers
+    # are empty for two periods. The start word sets the divider's phase in whole DCO periods
+    # and the kick sets the DCO's phase within one.
+    start_point = oscillator_point(sim, plan, plan["p"])
+    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([start_point], ""))
+    target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
+    choices = []
+    for start_p in range(16):
+        shift, error = kick_shift(start, target, start_p + 16 + (FIRST_VALID - 2) * (16 + plan["p"]))
+        choices.append((abs(error), start_p, shift, error))
+    _, start_p, shift, predicted_error = min(choices)
+    kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
-    stop_ps = release_ps + (last + 1) * T_REF_PS + 2000
-    cycles, edges, time_s, current = cycles_deck(sim, plan, shift_ps, stop_ps, "cycles")
+    stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
+    deck_point = start_point if start_p == plan["p"] else oscillator_point(sim, plan, start_p)
+    points = [converter_point(sim), deck_point]
+    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
+                                                 loop_nodesets(points, "xpll."), "cycles")
     pairs = comparisons(cycles, edges, last)
-    start = release_index(cycles)
 
-    # counts of periods FIRST_VALID + 1 .. last against the carries the controller launched
+    # counts of periods FIRST_VALID .. last against the carries the controller launched
     counts, expected = [], []
-    for j in range(FIRST_VALID + 1, last + 1):
+    for j in range(FIRST_VALID, last + 1):
         counts.append(int(loop_check.divider_counts(edges["ck"], [pairs[j - 2][0], pairs[j - 1][0]])[0]))
-        carry_step = j - 3
-        carry = cycles[start + carry_step]["carry"] if carry_step >= 1 else 0
+        step = j - 3
+        carry = cycles[START_EDGE - 1 + step]["carry"] if step >= 1 else 0
         expected.append(16 + plan["p"] + carry)
 
-    # words of comparisons FIRST_VALID .. last - 1 and the fine counts they set
-    window = cycles[start + 1 + FIRST_VALID:start + 2 + last]
-    words = [cycle["word"] for cycle in window]
-    right = loop_check.corrections_right(words, [cycle["fine"] for cycle in window],
-                                         [cycle["track"] for cycle in window], plan["fine"], plan["ki_value"])
+    # words of comparisons FIRST_VALID .. last and the fine counts they set, on the same lines
+    lines = [cycles[START_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
+    words = [line["word"] for line in lines[1:]] + [0]
+    right = loop_check.corrections_right(words, [line["fine"] for line in lines],
+                                         [line["track"] for line in lines], loop_presets(plan)[1],
+                                         plan["ki_value"])
     errors = [1e12 * (divider - reference_d) for divider, reference_d, _ in pairs[FIRST_VALID - 1:]]
+    codes = [cycles[START_EDGE + j - 2]["code"] for j in range(FIRST_VALID, last + 1)]
 
     judged_edges = [reference for _, _, reference in pairs[FIRST_VALID - 1:]]
-    figure("correct", int(counts == expected and right.size > 0 and bool(np.all(right))))
+    figure("correct", int(counts == expected and right.size == CYCLES_JUDGED and bool(np.all(right))))
     figure("power_mw", loop_check.average_power_mw(time_s, current, np.full_like(time_s, corner.vdd),
-                                                  judged_edges[2], judged_edges[-1]))
+                                                  judged_edges[2], judged_edges[-1] + 1e-12 * T_REF_PS))
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
-    figure("align_shift_ps", shift_ps)
+    figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
+    figure("kick_ps", kick_ps)
+    figure("start_p", start_p)
     figure("first_error_ps", errors[0])
+    figure("shortest_code", min(codes))
     print("# counts " + " ".join(map(str, counts)) + " expected " + " ".join(map(str, expected)))
-    print("# words " + " ".join(map(str, words)))
+    print("# words " + " ".join(map(str, words[:-1])))
+    print("# codes " + " ".join(map(str, codes)))
     print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
+    print(f"# start run: first divider edge after {start['counted']} DCO edges, "
+          f"period {1e12 * start['period']:.2f} ps, predicted first error {1e12 * predicted_error:.1f} ps")
     figure("time_points", sim.points.get("cycles", np.nan))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop", "cycles"])
-    parser.add_argument("--channel", type=int, default=1)
+    parser.add_argument("--channel", type=int, help=f"1 for loop, {CYCLES_CHANNEL} for cycles")
     args = parser.parse_args(argv)
     corner = Corner.from_environment()
     sim = Simulator(corner)
     try:
         if args.bench == "loop":
-            settling_run(sim, args.channel)
+            settling_run(sim, 1 if args.channel is None else args.channel)
         else:
-            ten_cycles(sim, args.channel)
+            ten_cycles(sim, CYCLES_CHANNEL if args.channel is None else args.channel)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
