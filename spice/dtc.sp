@@ -263,261 +263,17 @@ Cwplate_offset plate_offset vss 5f  $ wire
 * RAMP CAPACITOR
 Xcoff ramp plate_offset cap_cmim w=27.3u l=27.3u  $ lowers every preset below 0.45 V
 Cwramp ramp vss 5f  $ wire
-Xcdac0_0 ramp plate0 cap_cmim w=1.185u l=1.185u
-Xcdac1_0 ramp plate1 cap_cmim w=1.185u l=1.185u
-Xcdac1_1 ramp plate1 cap_cmim w=1.185u l=1.185u
-Xcdac2_0 ramp plate2 cap_cmim w=1.185u l=1.185u
-Xcdac2_1 ramp plate2 cap_cmim w=1.185u l=1.185u
-Xcdac2_2 ramp plate2 cap_cmim w=1.185u l=1.185u
-Xcdac2_3 ramp plate2 cap_cmim w=1.185u l=1.185u
-Xcdac3_0 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_1 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_2 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_3 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_4 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_5 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_6 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac3_7 ramp plate3 cap_cmim w=1.185u l=1.185u
-Xcdac4_0 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_1 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_2 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_3 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_4 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_5 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_6 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_7 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_8 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_9 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_10 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_11 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_12 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_13 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_14 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac4_15 ramp plate4 cap_cmim w=1.185u l=1.185u
-Xcdac5_0 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_1 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_2 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_3 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_4 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_5 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_6 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_7 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_8 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_9 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_10 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_11 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_12 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_13 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_14 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_15 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_16 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_17 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_18 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_19 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_20 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_21 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_22 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_23 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_24 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_25 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_26 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_27 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_28 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_29 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_30 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac5_31 ramp plate5 cap_cmim w=1.185u l=1.185u
-Xcdac6_0 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_1 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_2 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_3 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_4 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_5 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_6 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_7 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_8 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_9 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_10 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_11 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_12 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_13 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_14 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_15 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_16 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_17 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_18 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_19 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_20 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_21 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_22 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_23 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_24 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_25 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_26 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_27 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_28 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_29 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_30 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_31 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_32 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_33 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_34 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_35 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_36 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_37 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_38 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_39 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_40 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_41 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_42 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_43 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_44 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_45 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_46 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_47 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_48 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_49 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_50 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_51 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_52 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_53 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_54 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_55 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_56 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_57 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_58 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_59 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_60 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_61 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_62 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac6_63 ramp plate6 cap_cmim w=1.185u l=1.185u
-Xcdac7_0 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_1 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_2 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_3 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_4 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_5 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_6 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_7 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_8 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_9 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_10 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_11 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_12 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_13 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_14 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_15 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_16 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_17 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_18 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_19 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_20 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_21 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_22 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_23 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_24 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_25 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_26 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_27 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_28 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_29 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_30 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_31 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_32 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_33 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_34 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_35 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_36 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_37 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_38 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_39 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_40 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_41 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_42 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_43 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_44 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_45 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_46 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_47 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_48 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_49 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_50 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_51 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_52 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_53 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_54 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_55 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_56 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_57 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_58 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_59 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_60 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_61 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_62 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_63 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_64 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_65 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_66 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_67 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_68 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_69 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_70 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_71 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_72 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_73 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_74 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_75 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_76 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_77 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_78 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_79 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_80 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_81 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_82 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_83 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_84 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_85 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_86 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_87 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_88 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_89 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_90 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_91 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_92 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_93 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_94 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_95 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_96 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_97 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_98 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_99 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_100 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_101 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_102 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_103 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_104 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_105 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_106 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_107 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_108 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_109 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_110 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_111 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_112 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_113 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_114 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_115 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_116 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_117 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_118 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_119 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_120 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_121 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_122 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_123 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_124 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_125 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_126 ramp plate7 cap_cmim w=1.185u l=1.185u
-Xcdac7_127 ramp plate7 cap_cmim w=1.185u l=1.185u
+* One cap_cmim a bit keeps the loop decks short, and the drawn DAC keeps its 2.3 fF units.
+* Each side gives the capacitance of 2^k units with their sidewall term, so the weights stay
+* binary at tt and move under 0.1 LSB of end-point INL at the capacitor corners.
+Xcdac0 ramp plate0 cap_cmim w=1.185u l=1.185u  $ 2.30 fF unit
+Xcdac1 ramp plate1 cap_cmim w=1.695u l=1.695u  $ 2 units
+Xcdac2 ramp plate2 cap_cmim w=2.42u l=2.42u  $ 4 units
+Xcdac3 ramp plate3 cap_cmim w=3.445u l=3.445u  $ 8 units
+Xcdac4 ramp plate4 cap_cmim w=4.895u l=4.895u  $ 16 units
+Xcdac5 ramp plate5 cap_cmim w=6.945u l=6.945u  $ 32 units
+Xcdac6 ramp plate6 cap_cmim w=9.845u l=9.845u  $ 64 units
+Xcdac7 ramp plate7 cap_cmim w=13.945u l=13.945u  $ 128 units
 
 * COMPARATOR AND OUTPUT
 Xcompn fired_n ramp comp_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
