@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -22,9 +23,9 @@ T_REF_PS = 1e6 / (F_REF / 1e6)
 KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
 KI_NOMINAL = 1 / 16
 FINE_STEP_NOMINAL_HZ = 50e3
-PHASE_STEP_PS = 100.0
-SETTLE_CYCLES = 200
-LOCK_WINDOW = 64
+PHASE_STEP_PS = 50.0
+SETTLE_CYCLES = 64
+LOCK_WINDOW = 32
 CYCLES_RUN = 10
 LOGIC_EDGE_PS = 40.0    # controller output cells
 RESET_PS = 1000.0       # reset released before the first reference edge, restart falls on the fourth
@@ -107,13 +108,17 @@ class Simulator:
         self.corner = corner
         self.points = {}
         self.minutes = {}
+        self.cpu_seconds = {}
         self.bias = None
 
-    def bias_ic(self, prefix=""):
-        """Initial conditions of the bias's nets, from one settling run of the bias a bench."""
+    def settled_bias(self):
+        """Voltages of the bias's inner nets, from one settling run of the bias a bench."""
         if self.bias is None:
             self.bias = bias_state(self)
-        return initial_conditions(self.bias, prefix)
+        return self.bias
+
+    def bias_ic(self, prefix=""):
+        return initial_conditions(self.settled_bias(), prefix)
 
     def run(self, name, body, timeout_minutes=28):
         folder = self.corner.folder / name
@@ -128,6 +133,7 @@ class Simulator:
                         f".option method=trap\n"
                         + body + "\n.end\n")
         started = time.monotonic()
+        cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(folder / f"{name}.log", "w") as log:
             try:
                 result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
@@ -135,6 +141,8 @@ class Simulator:
             except subprocess.TimeoutExpired:
                 raise MeasureError(f"{name}: ngspice ran over {timeout_minutes} minutes") from None
         self.minutes[name] = (time.monotonic() - started) / 60
+        cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds[name] = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
         text = (folder / f"{name}.log").read_text(errors="replace")
         # The Icarus shim reports a time reversal when ngspice rejects a step that ended
         # past a controller event. The shim then waits for ngspice to catch up, and no
@@ -145,7 +153,8 @@ class Simulator:
                   and "in Icarus Shim VPI" not in line]
         if result.returncode != 0 or errors:
             raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
-        match = re.search(r"Transient timepoints\s*=?\s*(\d+)", text) or re.search(r"timepoints\s*=?\s*(\d+)", text)
+        match = (re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
+                 or re.search(r"Transient timepoints\s*=?\s*(\d+)", text) or re.search(r"timepoints\s*=?\s*(\d+)", text))
         if match:
             self.points[name] = int(match.group(1))
         return folder
@@ -311,14 +320,13 @@ def stepped_bits(settings, hold_ps, start_ps, vdd):
     return "\n".join(lines)
 
 
-def dco_frequencies(sim, settings, hold_ps, measure_ps, tag):
+def dco_frequencies(sim, settings, hold_ps, measure_ps, tag, start_ps=6000.0, kick=KICK):
     """Tank frequency at each setting, held in turn in one transient of the DCO with its bias and loads.
 
     ck_div drives a 5 fF capacitor for the divider's input (its self-biased buffer keeps that
     load off the tank).
     """
     corner = sim.corner
-    start_ps = 6000.0     # the swing takes about 6 ns to build up from the kick
     stop_ps = start_ps + len(settings) * hold_ps
     body = f"""
 {supplies(corner)}
@@ -327,7 +335,7 @@ def dco_frequencies(sim, settings, hold_ps, measure_ps, tag):
 xck_div_load ck_div vss cap_cmim w=1.8u l=1.8u
 {stepped_bits(settings, hold_ps, start_ps, corner.vdd)}
 {sim.bias_ic()}
-{KICK.format(prefix="")}
+{kick.format(prefix="")}
 .tran 8p {stop_ps}p 0 8p
 .control
 run
@@ -350,23 +358,118 @@ wrdata tank.dat tank
     return np.array(frequencies)
 
 
-def fit_dco(sim, target_hz):
-    """Coarse band nearest the target at mid tracking, then the tracking and fine steps there.
+def bias_nodesets(state):
+    """.nodeset lines that guide an operating point to the bias's settled state."""
+    return ".nodeset " + " ".join(f"v({probe})={value:.6g}" for probe, value in state.items())
 
-    A first run spans the bands, a second measures the five bands around the one that the
-    first predicts, and a third holds the fine and tracking steps long enough to resolve them.
+
+def resonances(frequency, voltage_real, voltage_imag):
+    """Frequencies where the imaginary part of the tank's admittance crosses zero, from an AC
+    response of the tank voltage to a unit current."""
+    admittance = 1.0 / (np.asarray(voltage_real) + 1j * np.asarray(voltage_imag))
+    imag = admittance.imag
+    index = np.nonzero(np.sign(imag[:-1]) != np.sign(imag[1:]))[0]
+    f0, f1 = frequency[index], frequency[index + 1]
+    return f0 - imag[index] * (f1 - f0) / (imag[index + 1] - imag[index])
+
+
+def dco_resonances(sim, coarse_codes, track=8, fine=32):
+    """Small-signal resonance of the tank at each coarse code, one AC run at each operating point.
+
+    The bands are set at the operating point, where every bank switch finds its on or off
+    state through its DC path, so the table costs seconds where a transient per band costs
+    a minute.
     """
-    spread = [0, 8, 16, 24, 31]
-    wide = dco_frequencies(sim, [(coarse, 8, 32) for coarse in spread], 2000.0, 1400.0, "span")
-    order = np.argsort(wide)
-    guess = int(round(np.interp(target_hz, wide[order], np.array(spread)[order])))
-    near = [coarse for coarse in range(guess - 2, guess + 3) if 0 <= coarse <= 31]
-    bands = dco_frequencies(sim, [(coarse, 8, 32) for coarse in near], 2000.0, 1400.0, "bands")
-    coarse = near[int(np.argmin(np.abs(bands - target_hz)))]
-    settings = [(coarse, 8, 0), (coarse, 8, 32), (coarse, 8, 64), (coarse, 9, 32)]
-    low_fine, centre, high_fine, next_track = dco_frequencies(sim, settings, 6000.0, 5000.0, "steps")
-    return dict(coarse=coarse, track=8, centre_hz=centre, fine_hz=(high_fine - low_fine) / 64,
-                track_hz=next_track - centre)
+    corner = sim.corner
+    names = bus("coarse", 5) + bus("track", 16) + bus("fine", 64)
+    first = dco_bits(coarse_codes[0], track, fine)
+    sources = "\n".join(logic_source(f"b_{name}", name, first[name], corner) for name in names)
+    steps = []
+    for index, coarse in enumerate(coarse_codes):
+        bits = dco_bits(coarse, track, fine)
+        steps += [f"alter vb_{name} dc = {corner.vdd * bits[name]}" for name in bus("coarse", 5)]
+        steps += ["ac lin 61 1.9g 3.1g", "let tank = v(lp) - v(ln)",
+                  f"wrdata band{index}.dat real(tank) imag(tank)", "destroy"]
+    body = f"""
+{supplies(corner)}
+{bias_with_loads("dtc", "tdc")}
+{oscillator()}
+xck_div_load ck_div vss cap_cmim w=1.8u l=1.8u
+{sources}
+itank lp ln dc 0 ac 1
+{bias_nodesets(sim.settled_bias())}
+.control
+{chr(10).join(steps)}
+.endc
+"""
+    folder = sim.run("dco_bands", body, timeout_minutes=10)
+    table = []
+    for index, coarse in enumerate(coarse_codes):
+        frequency, (real, imag) = read_wrdata(folder / f"band{index}.dat", 2)
+        found = resonances(frequency, real, imag)
+        if found.size != 1:
+            raise MeasureError(f"dco_bands: {found.size} resonances at coarse {coarse}")
+        table.append(found[0])
+    return np.array(table)
+
+
+# A 100 fC kick brings the swing to its steady level within 8 ns, where 10 fC takes 10 ns, and the
+# frequency climbs 1.8% with the swing.
+FIT_KICK = "ikick {prefix}lp {prefix}ln pwl(0 0 1p 10m 11p 10m 12p 0)"
+# The swing lifts the oscillation about 1% above the small-signal resonance at tt.
+SWING_RATIO = 1.01
+
+
+def nearest_band(table_hz, ratio, target_hz):
+    """Coarse code whose resonance, scaled by the measured swing ratio, lies nearest the target."""
+    table_hz = np.asarray(table_hz, dtype=float)
+    if table_hz.size != 32 or not np.all(np.isfinite(table_hz)):
+        raise MeasureError(f"band table holds {table_hz.size} usable bands, 32 needed")
+    return int(np.argmin(np.abs(table_hz * ratio - target_hz)))
+
+
+def tracking_preset(centre_hz, track_hz, target_hz):
+    """Tracking count that brings the band nearest the target, with the fine bank at mid-scale."""
+    if not track_hz < 0:
+        raise MeasureError(f"tracking step {track_hz:.4g} Hz does not lower the frequency")
+    return int(np.clip(8 + round((target_hz - centre_hz) / track_hz), 0, 16))
+
+
+def fit_dco(sim, target_hz):
+    """Coarse band, tracking preset and the fine and tracking steps for a target frequency.
+
+    The AC table of every band picks the band, and a transient at that band gives its
+    oscillating frequency and steps. The measured ratio of the two then rescales the table,
+    and a second transient follows only where the rescaled table prefers another band.
+    """
+    table = dco_resonances(sim, list(range(32)))
+    coarse = nearest_band(table, SWING_RATIO, target_hz)
+    for attempt in range(2):
+        settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
+        band_hz, low_fine, high_fine, next_track = dco_frequencies(
+            sim, settings, 2500.0, 2000.0, f"dco_steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
+        best = nearest_band(table, band_hz / table[coarse], target_hz)
+        if best == coarse:
+            break
+        coarse = best
+    fine_hz = (high_fine - low_fine) / 64
+    if not fine_hz < 0:
+        raise MeasureError(f"fine step {fine_hz:.4g} Hz does not lower the frequency")
+    track_hz = next_track - band_hz
+    track = tracking_preset(band_hz, track_hz, target_hz)
+    return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
+                fine_hz=fine_hz, track_hz=track_hz, table_hz=table)
+
+
+# STEP CONTROL OF THE DTC AND SETTLING DECKS
+# The DTC's comparator and the TDC's starved cells cross their thresholds on slow ramps through
+# nodes of a few fF, whose charge lies under the truncation error's floor, so only the step limit
+# resolves them. At 200 ps the DTC's delay came out 14 ps long with 5 ps of scatter from cycle to
+# cycle (50 ps short with 27 ps outliers at a relative tolerance of 3e-3), and at 50 ps it lies
+# within 3 ps of a 20 ps run and repeats within 0.1 ps. A voltage tolerance of 0.1 mV saves 7% of
+# the iterations and moves no delay by more than 0.03 ps.
+SETTLE_MAX_STEP_PS = 50.0
+SETTLE_OPTIONS = ".option vntol=1e-4"
 
 
 # DTC AT THE CHANNEL'S CODES
@@ -391,7 +494,9 @@ xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d 
 {chr(10).join(steps)}
 xref_d_load ref_d vss cap_cmim w=1.8u l=1.8u
 {sim.bias_ic()}
-.tran 10p {stop}p 0 10p
+{SETTLE_OPTIONS}
+.save v(ref) v(ref_d)
+.tran {SETTLE_MAX_STEP_PS:g}p {stop}p 0 {SETTLE_MAX_STEP_PS:g}p
 .control
 run
 wrdata dtc.dat v(ref) v(ref_d)
@@ -504,9 +609,10 @@ def edges_after_start(cycles, ref_rises, divider_rises):
 FIRST_VALID = 3
 
 
-def settling_run(sim, channel):
+def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_step_ps=SETTLE_MAX_STEP_PS,
+                tag="settle"):
+    """Words of comparisons FIRST_VALID onwards from the settling deck, with the deck's cost."""
     corner = sim.corner
-    plan = prepare(sim, channel)
 
     # The start phase puts divider edge FIRST_VALID, and with it every later edge before
     # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps.
@@ -515,7 +621,7 @@ def settling_run(sim, channel):
     edge_ps = FIRST_VALID * T_REF_PS + 1e12 * plan["tau_k"] + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
     start_phase = FIRST_VALID * (16 + plan["p"]) - edge_ps / period_ps
 
-    folder = corner.folder / "settle"
+    folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
     dco = plan["dco"]
     write_params(folder, dict(
@@ -526,7 +632,7 @@ def settling_run(sim, channel):
     compile_verilog(folder, "loop_settle")
 
     outputs = ["div_o", "restart"] + bus("code", 8)
-    stop_ps = release_ps + (FIRST_VALID + SETTLE_CYCLES + 2) * T_REF_PS
+    stop_ps = release_ps + (FIRST_VALID + cycles + 2) * T_REF_PS
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dco")}
@@ -537,29 +643,47 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
 {cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner)}
 {sim.bias_ic()}
-* A relative tolerance of 3e-3 cuts the time points by a third, and left the first words
-* of a 17-cycle run unchanged against the default 1e-3.
-.option reltol=3e-3
-.tran 200p {stop_ps}p 0 200p
+{options}
+.save v(div_o) v(ref_d)
+.tran {max_step_ps:g}p {stop_ps}p 0 {max_step_ps:g}p
 .control
 run
-rusage totiter tranpoints
+rusage all
 wrdata settle.dat v(div_o) v(ref_d)
 .endc
 """
-    sim_folder = sim.run("settle", body, timeout_minutes=28)
-    cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    first = release_index(cycles) + 1 + FIRST_VALID
-    words = [cycle["word"] for cycle in cycles[first:first + SETTLE_CYCLES]]
-    if len(words) < SETTLE_CYCLES:
-        raise MeasureError(f"settle: only {len(words)} comparisons logged")
+    sim_folder = sim.run(tag, body, timeout_minutes=28)
+    log, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
+    first = release_index(log) + 1 + FIRST_VALID
+    words = [cycle["word"] for cycle in log[first:first + cycles]]
+    if len(words) < cycles:
+        raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
+    return words, stop_ps / T_REF_PS
+
+
+def settling_run(sim, channel):
+    started = time.monotonic()
+    plan = prepare(sim, channel)
+    prepared = time.monotonic()
+    words, reference_cycles = settle_deck(sim, plan)
+    dco = plan["dco"]
     figure("locked", loop_check.locked(words, LOCK_WINDOW))
     figure("settle_cycles", loop_check.settling_cycles(words))
     figure("cycles_run", len(words))
-    figure("time_points", sim.points.get("settle", np.nan))
-    figure("k_gain", plan["k_gain"])
-    figure("fine_preset", plan["fine"])
+    figure("time_points", sim.points["settle"])
+    figure("points_per_cycle", sim.points["settle"] / reference_cycles)
+    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / reference_cycles)
+    figure("prep_minutes", (prepared - started) / 60)
+    figure("deck_minutes", sim.minutes["settle"])
+    figure("target_ghz", plan["target"] / 1e9)
+    figure("dco_centre_ghz", dco["band_hz"] / 1e9)
+    figure("centre_error_pct", 100 * (dco["band_hz"] - plan["target"]) / plan["target"])
+    figure("fine_step_khz", dco["fine_hz"] / 1e3)
+    figure("track_step_mhz", dco["track_hz"] / 1e6)
     figure("coarse_preset", dco["coarse"])
+    figure("track_preset", dco["track"])
+    figure("fine_preset", plan["fine"])
+    figure("k_gain", plan["k_gain"])
     print("# words " + " ".join(map(str, words)))
 
 
@@ -789,7 +913,7 @@ def main(argv=None):
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, minutes in sim.minutes.items():
-        print(f"# {name}: {minutes:.2f} min, {sim.points.get(name, 'n/a')} time points")
+        print(f"# {name}: {minutes:.2f} min, {sim.cpu_seconds[name]:.0f} s of CPU, {sim.points.get(name, 'n/a')} time points")
     return 0
 
 

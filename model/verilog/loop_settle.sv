@@ -43,9 +43,11 @@ module loop_settle (
   // CYCLE LOG
   integer log_file;
   initial log_file = $fopen("loop_log.txt", "w");
-  always @(posedge ref_clk)
+  always @(posedge ref_clk) begin
     $fwrite(log_file, "ref %.3f %0d %0d %0d %0d %0d %0d\n", $realtime, word, $countones(fine),
             $countones(track), dtc_code, carry, restart);
+    $fflush(log_file);
+  end
   always @(posedge div_o)
     $fwrite(log_file, "div %.3f\n", $realtime);
 

@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from model import run
+from model.waveform import MeasureError
+
+L_TANK = 2.0e-9
+
+
+def tank_voltage(frequency, resonance, conductance):
+    """Voltage of a parallel tank driven by a unit current."""
+    capacitance = 1 / ((2 * np.pi * resonance) ** 2 * L_TANK)
+    omega = 2 * np.pi * frequency
+    voltage = 1 / (conductance + 1j * omega * capacitance + 1 / (1j * omega * L_TANK))
+    return voltage.real, voltage.imag
+
+
+@pytest.mark.parametrize("conductance", [2e-3, -5e-3])
+def test_resonance_of_a_known_tank(conductance):
+    frequency = np.linspace(1.9e9, 2.9e9, 201)
+    found = run.resonances(frequency, *tank_voltage(frequency, 2.381e9, conductance))
+    assert found.size == 1
+    assert found[0] == pytest.approx(2.381e9, abs=0.2e6)
+
+
+def test_resonance_outside_the_sweep_is_not_found():
+    frequency = np.linspace(1.9e9, 2.9e9, 201)
+    assert run.resonances(frequency, *tank_voltage(frequency, 3.2e9, 2e-3)).size == 0
+
+
+def band_table():
+    return 2.62e9 - 13.2e6 * np.arange(32)
+
+
+def test_nearest_band_follows_the_swing_ratio():
+    table = band_table()
+    # band 18 sits at 2.3824 GHz in the table, and a 1% swing brings band 20 to 2.3796 GHz
+    assert run.nearest_band(table, 1.0, 2.381e9) == 18
+    assert run.nearest_band(table, 1.01, 2.381e9) == 20
+    assert run.nearest_band(table, 1.01, 2.9e9) == 0
+    assert run.nearest_band(table, 1.01, 2.0e9) == 31
+
+
+def test_nearest_band_needs_the_whole_table():
+    with pytest.raises(MeasureError):
+        run.nearest_band(band_table()[:31], 1.0, 2.381e9)
+    table = band_table()
+    table[5] = np.nan
+    with pytest.raises(MeasureError):
+        run.nearest_band(table, 1.0, 2.381e9)
+
+
+def test_tracking_preset_moves_toward_the_target():
+    assert run.tracking_preset(2.3813e9, -1.2e6, 2.381e9) == 8
+    # a target 3.6 MHz above the band needs three units fewer
+    assert run.tracking_preset(2.3813e9, -1.2e6, 2.3849e9) == 5
+    assert run.tracking_preset(2.3813e9, -1.2e6, 2.3777e9) == 11
+    assert run.tracking_preset(2.3813e9, -1.2e6, 2.45e9) == 0
+    assert run.tracking_preset(2.3813e9, -1.2e6, 2.30e9) == 16
+
+
+def test_tracking_preset_rejects_a_rising_step():
+    with pytest.raises(MeasureError):
+        run.tracking_preset(2.3813e9, 1.2e6, 2.381e9)
+    with pytest.raises(MeasureError):
+        run.tracking_preset(2.3813e9, float("nan"), 2.381e9)
