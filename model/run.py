@@ -447,7 +447,7 @@ def fit_dco(sim, target_hz):
     for attempt in range(2):
         settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
         band_hz, low_fine, high_fine, next_track = dco_frequencies(
-            sim, settings, 2500.0, 2000.0, f"dco_steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
+            sim, settings, 2500.0, 2000.0, f"steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
         best = nearest_band(table, band_hz / table[coarse], target_hz)
         if best == coarse:
             break
