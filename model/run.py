@@ -27,6 +27,7 @@ PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
 LOCK_WINDOW = 32
 CYCLES_RUN = 10
+LOOP_BENCH_MINUTES = 30
 LOGIC_EDGE_PS = 40.0    # controller output cells
 RESET_PS = 1000.0       # reset released before the first reference edge, restart falls on the fourth
 REF_EDGE_PS = 100.0     # crystal oscillator buffer
@@ -610,7 +611,7 @@ FIRST_VALID = 3
 
 
 def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_step_ps=SETTLE_MAX_STEP_PS,
-                tag="settle"):
+                tag="settle", timeout_minutes=28):
     """Words of comparisons FIRST_VALID onwards from the settling deck, with the deck's cost."""
     corner = sim.corner
 
@@ -652,7 +653,14 @@ rusage all
 wrdata settle.dat v(div_o) v(ref_d)
 .endc
 """
-    sim_folder = sim.run(tag, body, timeout_minutes=28)
+    try:
+        sim_folder = sim.run(tag, body, timeout_minutes=timeout_minutes)
+    except MeasureError:
+        partial = folder / "loop_log.txt"
+        if partial.exists():
+            logged = [line.split()[2] for line in partial.read_text().splitlines() if line.startswith("ref ")]
+            print("# words logged before the failure " + " ".join(logged))
+        raise
     log, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
     first = release_index(log) + 1 + FIRST_VALID
     words = [cycle["word"] for cycle in log[first:first + cycles]]
@@ -664,17 +672,9 @@ wrdata settle.dat v(div_o) v(ref_d)
 def settling_run(sim, channel):
     started = time.monotonic()
     plan = prepare(sim, channel)
-    prepared = time.monotonic()
-    words, reference_cycles = settle_deck(sim, plan)
+    prep_minutes = (time.monotonic() - started) / 60
     dco = plan["dco"]
-    figure("locked", loop_check.locked(words, LOCK_WINDOW))
-    figure("settle_cycles", loop_check.settling_cycles(words))
-    figure("cycles_run", len(words))
-    figure("time_points", sim.points["settle"])
-    figure("points_per_cycle", sim.points["settle"] / reference_cycles)
-    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / reference_cycles)
-    figure("prep_minutes", (prepared - started) / 60)
-    figure("deck_minutes", sim.minutes["settle"])
+    figure("prep_minutes", prep_minutes)
     figure("target_ghz", plan["target"] / 1e9)
     figure("dco_centre_ghz", dco["band_hz"] / 1e9)
     figure("centre_error_pct", 100 * (dco["band_hz"] - plan["target"]) / plan["target"])
@@ -684,6 +684,17 @@ def settling_run(sim, channel):
     figure("track_preset", dco["track"])
     figure("fine_preset", plan["fine"])
     figure("k_gain", plan["k_gain"])
+
+    # The deck stops a minute inside the bench's limit, so a run that cannot finish still
+    # reports the words it reached.
+    words, reference_cycles = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    figure("locked", loop_check.locked(words, LOCK_WINDOW))
+    figure("settle_cycles", loop_check.settling_cycles(words))
+    figure("cycles_run", len(words))
+    figure("time_points", sim.points["settle"])
+    figure("points_per_cycle", sim.points["settle"] / reference_cycles)
+    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / reference_cycles)
+    figure("deck_minutes", sim.minutes["settle"])
     print("# words " + " ".join(map(str, words)))
 
 
@@ -902,8 +913,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=["loop", "cycles"])
     parser.add_argument("--channel", type=int, default=1)
     args = parser.parse_args(argv)
+    sys.stdout.reconfigure(line_buffering=True)
     corner = Corner.from_environment()
     sim = Simulator(corner)
+    status = 0
     try:
         if args.bench == "loop":
             settling_run(sim, args.channel)
@@ -911,10 +924,10 @@ def main(argv=None):
             ten_cycles(sim, args.channel)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
+        status = 1
     for name, minutes in sim.minutes.items():
         print(f"# {name}: {minutes:.2f} min, {sim.cpu_seconds[name]:.0f} s of CPU, {sim.points.get(name, 'n/a')} time points")
-    return 0
+    return status
 
 
 if __name__ == "__main__":
