@@ -215,10 +215,9 @@ def oscillator():
             f"xbuf vdd vss ck_out out outbuf\ncout out vss 50f")
 
 
-def trim_sources(corner):
-    """Trim 4, the DTC's nominal ramp current."""
-    return "\n".join([logic_source("trim2", "trim2", 1, corner), logic_source("trim1", "trim1", 0, corner),
-                      logic_source("trim0", "trim0", 0, corner)])
+def trim_sources(corner, trim=4):
+    """The DTC's ramp current trim, 4 by default, its nominal current."""
+    return "\n".join(logic_source(f"trim{bit}", f"trim{bit}", (trim >> bit) & 1, corner) for bit in (2, 1, 0))
 
 
 # BIAS STATE
@@ -475,7 +474,7 @@ SETTLE_OPTIONS = ".option vntol=1e-4"
 
 # DTC AT THE CHANNEL'S CODES
 
-def dtc_delays(sim, codes):
+def dtc_delays(sim, codes, trim=4, tag="dtc_codes"):
     """Delay from ref to ref_d at each code, one code a reference cycle. ref_d drives a 5 fF
     capacitor for the TDC's input, which keeps this run short."""
     steps = []
@@ -491,7 +490,7 @@ def dtc_delays(sim, codes):
 {supplies(sim.corner)}
 {bias_with_loads("dco", "tdc")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
-{trim_sources(sim.corner)}
+{trim_sources(sim.corner, trim)}
 {chr(10).join(steps)}
 xref_d_load ref_d vss cap_cmim w=1.8u l=1.8u
 {sim.bias_ic()}
@@ -503,7 +502,7 @@ run
 wrdata dtc.dat v(ref) v(ref_d)
 .endc
 """
-    folder = sim.run("dtc_codes", body, timeout_minutes=10)
+    folder = sim.run(tag, body, timeout_minutes=10)
     time_s, (ref, ref_d) = read_wrdata(folder / "dtc.dat", 2)
     level = sim.corner.vdd / 2
     ref_rises = crossings(time_s, ref, level, "rise")
@@ -513,7 +512,7 @@ wrdata dtc.dat v(ref) v(ref_d)
         edge = ref_rises[cycle]
         after = out_rises[(out_rises > edge) & (out_rises < edge + 3e-9)]
         if after.size != 1:
-            raise MeasureError(f"dtc_codes: no single ref_d edge after reference edge {cycle}")
+            raise MeasureError(f"{tag}: no single ref_d edge after reference edge {cycle}")
         delays.append(after[0] - edge)
     return np.array(delays)
 
@@ -566,18 +565,44 @@ acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in outputs)
 """
 
 
-def prepare(sim, channel):
-    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs."""
+FULL_SCALE_TARGET_S = 500e-12
+
+
+def nearest_trim(full_scale_s, trim=4):
+    """Trim whose full scale lies nearest the target, from the full scale at one trim.
+
+    The ramp current is 16.8 + 1.4 trim units of the input current, and the full scale
+    follows its inverse.
+    """
+    if not full_scale_s > 0:
+        raise MeasureError(f"DTC full scale {full_scale_s:.4g} s is not positive")
+    scales = full_scale_s * (16.8 + 1.4 * trim) / (16.8 + 1.4 * np.arange(8))
+    return int(np.argmin(np.abs(scales - FULL_SCALE_TARGET_S)))
+
+
+def prepare(sim, channel, choose_trim=False):
+    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs.
+
+    With choose_trim the DTC's trim is set for the full scale nearest 500 ps, as the dtc bench
+    trims it. Without it the DTC keeps trim 4.
+    """
     integer_part, p, fraction = channel_plan(channel)
     target = (integer_part + fraction / 100) * F_REF
     dco = fit_dco(sim, target)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
+    trim = 4
     delays = dtc_delays(sim, [0, 255])
+    if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
+        trim = nearest_trim(delays[1] - delays[0])
+        delays = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
+    if not 0 < k_gain < 1 << 16:
+        raise MeasureError(f"DTC gain {k_gain / 256:.1f} codes a DCO period does not fit the 8.8 register "
+                           f"(full scale {255e12 * lsb:.0f} ps at trim {trim})")
     (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
-    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, lsb=lsb, tau0=delays[0],
+    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
                 tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, ki=ki, ki_value=ki_value)
 
 
@@ -638,7 +663,7 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
 {supplies(corner)}
 {bias_with_loads("dco")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
-{trim_sources(corner)}
+{trim_sources(corner, plan.get("trim", 4))}
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
@@ -671,7 +696,7 @@ wrdata settle.dat v(div_o) v(ref_d)
 
 def settling_run(sim, channel):
     started = time.monotonic()
-    plan = prepare(sim, channel)
+    plan = prepare(sim, channel, choose_trim=True)
     prep_minutes = (time.monotonic() - started) / 60
     dco = plan["dco"]
     figure("prep_minutes", prep_minutes)
@@ -683,6 +708,8 @@ def settling_run(sim, channel):
     figure("coarse_preset", dco["coarse"])
     figure("track_preset", dco["track"])
     figure("fine_preset", plan["fine"])
+    figure("dtc_trim", plan["trim"])
+    figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
     figure("k_gain", plan["k_gain"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still

@@ -64,3 +64,22 @@ def test_tracking_preset_rejects_a_rising_step():
         run.tracking_preset(2.3813e9, 1.2e6, 2.381e9)
     with pytest.raises(MeasureError):
         run.tracking_preset(2.3813e9, float("nan"), 2.381e9)
+
+
+def test_nearest_trim_matches_the_dtc_bench_at_tt():
+    # the dtc bench at tt read 469.9 ps at trim 4 and chose trim 3 (501.7 ps)
+    assert run.nearest_trim(469.9e-12) == 3
+
+
+def test_nearest_trim_at_the_ends():
+    assert run.nearest_trim(386e-12) == 0
+    assert run.nearest_trim(572e-12) == 6
+    assert run.nearest_trim(700e-12) == 7
+    assert run.nearest_trim(500e-12) == 4
+    # the same full scale read at another trim
+    assert run.nearest_trim(626.5e-12, trim=0) == 3
+
+
+def test_nearest_trim_rejects_a_falling_delay():
+    with pytest.raises(MeasureError):
+        run.nearest_trim(-20e-12)
