@@ -943,18 +943,20 @@ def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)
     corner = Corner.from_environment()
     sim = Simulator(corner)
-    status = 0
+    failure = None
     try:
         if args.bench == "loop":
             settling_run(sim, args.channel)
         else:
             ten_cycles(sim, args.channel)
     except MeasureError as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        status = 1
+        failure = error
     for name, minutes in sim.minutes.items():
         print(f"# {name}: {minutes:.2f} min, {sim.cpu_seconds[name]:.0f} s of CPU, {sim.points.get(name, 'n/a')} time points")
-    return status
+    if failure is not None:
+        print(f"{args.bench}: {failure}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
