@@ -23,6 +23,11 @@ DCO and coil
 - ck_out swung only 53% of vdd at ss and 125 C in the lowest band, with a tank swing of 0.16 V a side. A second inverter follows each self-biased clock stage.
 - A kick of 0.1 V across the tank drove 75 mA into the coil. The benches kick the tank with 20 mV, or with 10 fC of charge, after which the swing settles within 6 ns.
 - The fine step measures 30 to 134 kHz over corners against 50 kHz planned, because the RF varactor model adds 0.48 um of charge width even at the least width. The loop benches scale kp and ki to the fine step they measure.
+- The coarse and tracking switches had no DC path at their drain and source, so a bit that was high at the operating point left its switch off (coarse_p4 sat at 1.10 V under a 1.2 V gate). The settling run's band fit read bands 19 to 23 at 2.60 to 2.66 GHz instead of about 2.38 GHz. Each switch node now has a pull-down on the bit, sized for the bit's capacitance (180 Ohm for the MSB, 2.8 kOhm for bit 0), and a pull-up of 26 kOhm rppd to the bit's complement. A tracking unit has PMOS pull-ups of 51 to 99 kOhm over corners, because an rppd of 40 kOhm would add 3.7 fF to its off capacitance. The dco bench checks that bands set at the operating point and after the start agree (within 0.07% at every corner).
+- A single pull resistance for both directions could not serve both banks. An off bit loads the tank with about 1/(2R) whatever its weight, so a 2.6 kOhm path would cost about 10% of the tank's conductance in band 0. The fast path is the pull-down, and the pull-up is slow and high-valued (150 uS for every bit off, Q from 10 to 9.6).
+- ck_out swung only 79% of vdd at ss and -40 C in the lowest bands. Both first clock stages are 3/6 um.
+- At ss and 125 C the dco bench read points while the tank's amplitude was still recovering, up to +4 MHz just after bit 0 switched on. The holds are set per kind of transition, the pull-downs are L 0.13 um, and fewer bits fall within a run.
+- A second `tran` in one deck started without the coil current of the `.ic` kick, so the tank took 5 ns to grow from 40 mV. The bench runs `reset` before each run.
 
 Divider
 -------
@@ -47,6 +52,8 @@ DTC
 - The mirror had 0.17 V across it at L 0.5 um, so its current fell 2% over the ramp. The mirror is L 1 um with a weaker cascode diode, and its current now moves 0.2%.
 - The floating cascode source leaked 8 to 10 mV into the held preset, and an NMOS dump pulled the cascode drain to 0.1 V, which gave a ramp start that depended on the preset. The switches sit below the cascode and the dump is a PMOS equal to the ramp switch.
 - The comparator drew shoot-through current at presets above the NMOS threshold. A footer is off while ref is low.
+- In the schematic each DAC bit is one cap_cmim of the bit's whole capacitance (2^k units of 2.30 fF, sidewall included), because each cap_cmim adds an inner node and a resistor to every loop deck. Matched by area alone, bit 7 came out 8% light. The drawn array keeps its units.
+- The comparator and output gates switch nodes of a few fF, whose charge lies below ngspice's default chgtol, so the delay followed the step limit: 14 ps long with 200 ps steps, 52 ps short with reltol 3e-3. The loop decks hold a 50 ps step limit, and the settling run's DTC preparation uses the same control as its deck.
 - The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
 
 TDC
@@ -81,5 +88,13 @@ Co-simulation and loop benches
 - KLU was tried for the settling run and stopped with "timestep too small" in the first DTC edge, so the sparse solver stays.
 - The TDC's PFD was released with restart, one reference edge before the divider starts, so the first ref_d found no div_o and stayed in the PFD. If the first div_o then came before its own ref_d, every later comparison would pair a divider edge with the reference edge before it. The PFD is now held until two falling edges of ref_d have passed after restart.
 - After restart the divider's carry registers are empty, so its first two periods have no carry while the accumulator already runs. Those two comparisons carry a residue step of frac T_dco each (680 ps on channel 1), which through kp moved the fine count to its end. The controller ignores the captures until its third divider edge, and rtl/tb/tb_ctrl.sv checks that the word is held for them.
+- The ten-cycle bench never started its loop. ngspice's Icarus shim reads only the first 32 bits of a Verilog port, and on the controller wrapper's 99-bit output its bit loop never ended, so ngspice hung at the first output change. Every wrapper port is now 32 bits or less, and the 57 ns deck that had run for 15 minutes without a reference edge finished in 6 minutes.
+- Moving the reference cannot start the ten-cycle run in lock. After a restart the divider's first period is 32 or 33 DCO periods whatever p is, and its second counts the word held from the operating point, so the first edge comes 1.6 to 2 ns late. The bench sets a start word on p while restart is high and times the kick that starts the DCO, from a short run of the oscillator and divider alone.
+- The kick alone did not set the DCO's phase, because the DCO starts by itself within about 10 ns and bank bits that switch at the first reference edge seed it too. The presets are held from the operating point and the kick comes at about 0.5 ns.
+- The word register of the divider keeps whatever the operating point gives it. The ten-cycle deck's node sets come from an operating point with the start word.
+- ngspice sets trtol to 1 whenever an XSPICE device is present, and `.option trtol` does not undo it. `set xtrtol=7` before `run` does. In the ten-cycle deck this cut the time points of 57 ns from 11218 to 7987.
+- KLU stopped the ten-cycle deck with singular matrices in gmin stepping and with "timestep too small" at 82 and 92 ns. The sparse solver stays.
+- The DCO fit measured the band too early. From a 10 fC kick the tank takes about 10 ns to settle and its frequency rises 1.8% with the swing, so a 6 ns start read the band 5 MHz low and gave the tracking step the wrong sign. The fit kicks with 100 fC and waits 8 ns. The band table comes from one AC run, scaled by the ratio of a measured oscillating frequency to the AC resonance (about 1%).
+- At ff with trim 4 the DTC's full scale is 386 ps, shorter than a DCO period, so K was 277 codes and wrapped in its 16-bit register to 21. The loop benches trim the DTC to the full scale nearest 500 ps, and a gain that does not fit fails the run.
 - The settling run was planned at 22 minutes for 200 reference cycles. With the blocks as built it takes about 400 accepted time points a cycle (TDC about 150, DTC about 150, the bias's clock 50 to 100) at 20 to 50 ms each, so 200 cycles need one to two hours. The TDC's rework cut its share from 440 points a comparison, and a relative tolerance of 3e-3 cut a third of the points. The run is still open: the DTC, TDC and bias must spend fewer points a cycle.
 - The bridges from the controller hold its outputs low at the operating point, so restart was low there and the TDC's latches were left undecided, and the operating point of the settling and ten-cycle decks failed. A source in series with the restart bridge holds restart high at the operating point, as the controller's reset does, and falls as the bridge rises.
