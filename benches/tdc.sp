@@ -2,8 +2,8 @@ Vernier TDC sweep of the input time difference
 
 .param period=5n
 .param first=1.2u
-.param start=-13.75p
-.param sweep=2.5p
+.param start=-208p
+.param sweep=4p
 .param edge=40p
 
 * SUPPLY AND REFERENCE
@@ -12,10 +12,9 @@ vref_src ref_src 0 pulse(0 {vdd} 0.5n {edge} {edge} {5n-edge} 10n)
 rref ref_src ref 1k
 
 * INPUT EDGES
-* One comparison every 5 ns from 1.2 us. ib_tdc from the bias is still creeping up then, so the post
-* prints the drift of its pin over the sweep. div_o runs one sweep step slower than ref_d, so each
-* comparison sees dt larger by that step. The first two comparisons fall in the restart hold and are
-* not read.
+* One comparison every 5 ns from first, once ib_tdc has settled. div_o runs one sweep step slower
+* than ref_d, so dt rises by that step each comparison, from -200 ps to +200 ps after the first
+* two, which fall in the restart hold and are not read.
 vrefd_src refd_src 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-edge} {period})
 rrefd refd_src ref_d 500
 vdiv_src div_src 0 pulse(0 {vdd} {first+start} {edge} {edge} {period/2-edge} {period+sweep})
@@ -28,7 +27,8 @@ rrst rst_src restart 1k
 * BIAS
 ven en_src 0 {vdd}
 ren en_src en 1k
-xbias vdd 0 en ref ib_dtc ib_dco ib_tdc vref bias
+xbias vdd 0 en ref ib_dtc ib_dco ib_tdc_bias vref bias
+vib_sense ib_tdc ib_tdc_bias 0
 xdco_load ib_dco ib_dco 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ DCO bias input
 xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ DTC bias input
 xvref_load 0 vref 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ DTC regulator gate
@@ -55,15 +55,15 @@ xl1 q1 0 cap_cmim w=1u l=1u
 xl0 q0 0 cap_cmim w=1u l=1u
 xlsign sign 0 cap_cmim w=1u l=1u
 
-* 87 comparisons, the last sampled 3 ns after its edges
+* 103 comparisons, the last sampled 3 ns after its edges
 .option method=trap trtol=1
 .control
 set num_threads=1
-save v(ref_d) v(div_o) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(sign) v(ib_tdc) v(xdut.nbias)
-tran 0.2n 1.6335u
+save i(vib_sense) v(ref_d) v(div_o) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(sign) v(ib_tdc) v(xdut.nbias)
+tran 0.2n 1.714u
 rusage time totiter traniter tranpoints
 wrdata tdc_inputs.dat v(ref_d) v(div_o)
-wrdata tdc_bias.dat v(ib_tdc) v(xdut.nbias)
+wrdata tdc_bias.dat v(ib_tdc) v(xdut.nbias) i(vib_sense)
 linearize v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(sign)
 wrdata tdc_outputs.dat v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(sign)
 .endc

@@ -12,6 +12,7 @@ SAMPLE_DELAY = 3e-9  # after the later input edge
 IDLE_WINDOW = 200e-9  # before the first comparison, bias activity only
 PAIR_WINDOW = 2e-9  # largest |dt| taken as one comparison
 UNDECIDED = 0.2  # share of the swing either side of mid-rail
+SETTLED_PCT = 0.5  # largest change of ib_tdc over the read sweep
 
 
 def edges(time, ref_d, div_o):
@@ -65,23 +66,30 @@ def count_and_bubbles(thermometer):
     return count, bubbles
 
 
-def transitions(dt, count, stages=STAGES):
-    """dt_k where the count first reaches k, k = 1..stages, from the points at dt >= 0 in rising order."""
-    order = np.argsort(dt)
-    dt = np.asarray(dt, dtype=float)[order]
-    count = np.asarray(count)[order]
+def transitions(dt, count, stages=STAGES, side=1):
+    """|dt_k| where the count first reaches k, k = 1..stages, on one side of dt = 0.
+
+    side 1 takes the points at dt >= 0 and side -1 those at dt <= 0, each read outwards from zero.
+    """
+    if side not in (1, -1):
+        raise ValueError(f"side must be 1 or -1, not {side!r}")
+    dt = side * np.asarray(dt, dtype=float)
+    count = np.asarray(count)
     keep = dt >= 0
     dt, count = dt[keep], count[keep]
+    order = np.argsort(dt)
+    dt, count = dt[order], count[order]
+    name = "dt >= 0" if side > 0 else "dt <= 0"
     if len(dt) < 2:
-        raise MeasureError("fewer than two sweep points at dt >= 0")
+        raise MeasureError(f"fewer than two sweep points at {name}")
     points = []
     for k in range(1, stages + 1):
         reached = np.nonzero(count >= k)[0]
         if len(reached) == 0:
-            raise MeasureError(f"the count never reaches {k}: the sweep ends at {dt[-1] * 1e12:.1f} ps")
+            raise MeasureError(f"at {name} the count never reaches {k}: the sweep ends at |dt| = {dt[-1] * 1e12:.1f} ps")
         first = reached[0]
         if first == 0:
-            raise MeasureError(f"the count is already {count[0]} at the first point, dt = {dt[0] * 1e12:.2f} ps")
+            raise MeasureError(f"at {name} the count is already {count[0]} at the point nearest zero, |dt| = {dt[0] * 1e12:.2f} ps")
         points.append(0.5 * (dt[first - 1] + dt[first]))
     return np.array(points)
 
@@ -101,6 +109,12 @@ def step_and_range(points):
 
 def missing_codes(count, stages=STAGES):
     return sum(1 for code in range(stages + 1) if code not in set(np.asarray(count).tolist()))
+
+
+def side_codes(dt, count, side):
+    """Counts of the points on one side of dt = 0, the point at zero on both."""
+    dt = np.asarray(dt, dtype=float)
+    return np.asarray(count)[side * dt >= 0]
 
 
 def words(sign, count):
@@ -146,13 +160,23 @@ def bias_drift(time, pin, t_ref, hold=HOLD):
     return np.interp(t_ref[-1], time, pin) - np.interp(t_ref[hold], time, pin)
 
 
+def current_drift(time, current, t_ref, hold=HOLD):
+    """ib_tdc at the first read comparison, and its change to the last in percent of the last."""
+    first = np.interp(t_ref[hold], time, current)
+    last = np.interp(t_ref[-1], time, current)
+    if not abs(last) > 0:
+        raise MeasureError("ib_tdc carries no current at the last comparison")
+    return first, 100 * (last - first) / last
+
+
 def measure(folder):
     time_in, (ref_d, div_o) = read_wrdata(os.path.join(folder, "tdc_inputs.dat"), 2)
     time_out, outputs = read_wrdata(os.path.join(folder, "tdc_outputs.dat"), STAGES + 1)
-    time_bias, (pin, _) = read_wrdata(os.path.join(folder, "tdc_bias.dat"), 2)
+    time_bias, (pin, _, current) = read_wrdata(os.path.join(folder, "tdc_bias.dat"), 3)
     t_ref, t_div = edges(time_in, ref_d, div_o)
     per_comparison, idle = time_points(time_in, t_ref)
     drift = bias_drift(time_bias, pin, t_ref)
+    bias_current, bias_drift_pct = current_drift(time_bias, current, t_ref)
     t_ref, t_div = t_ref[HOLD:], t_div[HOLD:]
     dt = t_div - t_ref
     instants = np.maximum(t_ref, t_div) + SAMPLE_DELAY
@@ -164,37 +188,62 @@ def measure(folder):
     thermometer = bits[:, STAGES - 1::-1]
     count, bubbles = count_and_bubbles(thermometer)
     sign = bits[:, STAGES]
-    points = transitions(dt, count)
-    step, span = step_and_range(points)
+
+    # both signs
+    points = {side: transitions(dt, count, side=side) for side in (1, -1)}
+    steps = {side: step_and_range(points[side]) for side in (1, -1)}
+    missing = {side: missing_codes(side_codes(dt, count, side)) for side in (1, -1)}
+
     word = words(sign, count)
     try:
-        zero = word_zero(dt, word) * 1e12
+        zero = word_zero(dt, word)
     except MeasureError as error:
         zero = None
         print(f"# word_zero_ps not measured: {error}")
     figures = {
-        "range_ps": span * 1e12,
-        "step_ps": step * 1e12,
-        "missing_codes": missing_codes(count),
-        "offset_ps": (points[0] - step) * 1e12,
+        "range_ps": min(steps[1][1], steps[-1][1]) * 1e12,
+        "step_ps": 0.5 * (steps[1][0] + steps[-1][0]) * 1e12,
+        "missing_codes": max(missing.values()),
+        "step_positive_ps": steps[1][0] * 1e12,
+        "step_negative_ps": steps[-1][0] * 1e12,
+        "range_positive_ps": steps[1][1] * 1e12,
+        "range_negative_ps": steps[-1][1] * 1e12,
+        "first_positive_ps": points[1][0] * 1e12,
+        "first_negative_ps": -points[-1][0] * 1e12,
+        "offset_ps": (points[1][0] - steps[1][0]) * 1e12,
+        "offset_negative_ps": (points[-1][0] - steps[-1][0]) * 1e12,
+        "missing_codes_positive": missing[1],
+        "missing_codes_negative": missing[-1],
         "bubbles": bubbles,
         "sign_errors": sign_errors(dt, word),
         "points": len(dt),
         "time_points_per_comparison": per_comparison,
         "idle_time_points_per_5ns": idle,
         "ib_pin_drift_mv": drift * 1e3,
+        "ib_tdc_ua": bias_current * 1e6,
+        "ib_drift_pct": bias_drift_pct,
     }
     if zero is not None:
-        figures["word_zero_ps"] = zero
+        figures["word_zero_ps"] = zero * 1e12
+        figures["zero_bin_above_ps"] = (points[1][0] - zero) * 1e12
+        figures["zero_bin_below_ps"] = (zero + points[-1][0]) * 1e12
     return figures, dt, count, sign, points
 
 
 def main():
     figures, dt, count, sign, points = measure(run_dir())
-    for k, point in enumerate(points, start=1):
+    for k, point in enumerate(points[1], start=1):
         print(f"dt_{k} {point * 1e12:.2f} ps")
+    for k, point in enumerate(points[-1], start=1):
+        print(f"dt_-{k} {-point * 1e12:.2f} ps")
     for name, value in figures.items():
         figure(name, value)
+    check_settled(figures["ib_drift_pct"])
+
+
+def check_settled(drift_pct, limit=SETTLED_PCT):
+    if not abs(drift_pct) <= limit:
+        raise MeasureError(f"ib_tdc moves {drift_pct:+.2f}% over the sweep, more than {limit:g}%, so the bias had not settled when the sweep began")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ cw3 out vss 0.3f
 .ends tdc_cell
 
 * strongarm sampler, q high when inp leads
-.subckt tdc_sense clk inp inn q vdd vss
+.subckt tdc_sense clk inp inn q restart vdd vss
 xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.29p ps=5.36u pd=2.58u $ pulls the pair down within 15 ps
 xin1 d1 inp tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rail-to-rail inputs, sized for speed
 xin2 d2 inn tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -36,6 +36,7 @@ xpq1 qb x2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 xpq2 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnr1 qb x2 r1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnr2 r1 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclear q restart vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ outruns xps2, so q starts low
 cw1 tail vss 0.1f
 cw2 d1 vss 0.1f
 cw3 d2 vss 0.1f
@@ -48,11 +49,11 @@ cw9 r1 vss 0.05f
 .ends tdc_sense
 
 * The sampler reads the slow cell's complementary pair (out rising, mid falling) on the fast cell's edge.
-.subckt tdc_stage slow_in fast_in slow_out fast_out q pre_slow pre_fast nbias vdd vss
+.subckt tdc_stage slow_in fast_in slow_out fast_out q pre_slow pre_fast nbias restart vdd vss
 xslow slow_in slow_out slow_mid pre_slow nbias vdd vss tdc_cell
 xc slow_mid vss cap_cmim w=1.55u l=1.55u $ sets the step, about 3.9 fF against 280 uA
 xfast fast_in fast_out fast_mid pre_fast nbias vdd vss tdc_cell
-xsense fast_out slow_out slow_mid q vdd vss tdc_sense
+xsense fast_out slow_out slow_mid q restart vdd vss tdc_sense
 .ends tdc_stage
 
 * PFD flop, D high: bn falls on the rising clk edge and rises on rst. a holds low after a reset until
@@ -71,7 +72,7 @@ cw4 bn vss 0.4f
 .ends tdc_pfd
 
 * Flop on the falling clk edge with an inverted output, qn = not d
-.subckt tdc_hold clk d qn vdd vss
+.subckt tdc_hold clk d qn x y vdd vss
 xn1 s1 d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, runs at the reference rate
 xn2 x clk s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp1 x d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -100,8 +101,15 @@ cw2 nbias vss 3f
 * RESTART HOLD
 * The PFD stays in reset until two falling ref_d edges after restart falls, so the divider's first div_o
 * meets its own ref_d and never the one of the edge that released the divider.
-xh1 ref_d restart held1_n vdd vss tdc_hold
-xh2 ref_d held1_n held2 vdd vss tdc_hold
+xh1 ref_d restart held1_n hold1_x hold1_y vdd vss tdc_hold
+xh2 ref_d held1_n held2 hold2_x hold2_y vdd vss tdc_hold
+
+* The dynamic nodes of both flops are set while restart is high, whatever the level of ref_d, so
+* held2 is high at the operating point and through the first falling edge after restart.
+xh1_clear_x hold1_x restart vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh1_clear_q held1_n restart vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh2_clear_y hold2_y restart vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh2_set_q held2 held1_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on while held1_n is low
 xrp1 rst_s1 restart vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
 xrp2 rst_s2 held2 rst_s1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrp3 rst_n last rst_s2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -167,10 +175,11 @@ cw20 lead_b vss 0.2f
 cw21 lag_b vss 0.2f
 cw22 pre_slow vss 3f
 cw23 pre_fast vss 3f
-* The sampler decides late and its clock is a whole fast cell late, so the slow line starts with one
-* extra loaded cell that makes code 0 span 0 to one step.
+* A sampler still reads its slow pair as leading when the slow cell's input arrives up to about its
+* decision time after the fast edge. The slow line therefore starts with one extra loaded cell, which
+* puts the first threshold one step from zero on either sign, so count 0 spans about one step each side.
 xentry pre_slow slow0 entry_mid pre_slow nbias vdd vss tdc_cell
-xentry_c entry_mid vss cap_cmim w=1.9u l=1.9u $ about 21 ps more, the sampler's late decision
+xentry_c entry_mid vss cap_cmim w=2.15u l=2.15u $ 1.9 um left stage 1 reading 1 at dt = 0 once ib_tdc settled
 
 * SIGN
 * A mutex on the inverted flop outputs, read by its own sampler on the last fast edge, buffered
@@ -182,28 +191,28 @@ xmp3 win_dn_s dn_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p 
 xmp4 win_dn win_up win_dn_s vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmn3 win_dn dn_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmn4 win_dn win_up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsign last win_up win_dn sign vdd vss tdc_sense
+xsign last win_up win_dn sign restart vdd vss tdc_sense
 cw24 win_up vss 0.2f
 cw25 win_dn vss 0.2f
 cw26 win_up_s vss 0.05f
 cw27 win_dn_s vss 0.05f
 
 * VERNIER LINES
-xs1 slow0 pre_fast slow1 fast1 q0 pre_slow pre_fast nbias vdd vss tdc_stage
-xs2 slow1 fast1 slow2 fast2 q1 pre_slow pre_fast nbias vdd vss tdc_stage
-xs3 slow2 fast2 slow3 fast3 q2 pre_slow pre_fast nbias vdd vss tdc_stage
-xs4 slow3 fast3 slow4 fast4 q3 pre_slow pre_fast nbias vdd vss tdc_stage
-xs5 slow4 fast4 slow5 fast5 q4 pre_slow pre_fast nbias vdd vss tdc_stage
-xs6 slow5 fast5 slow6 fast6 q5 pre_slow pre_fast nbias vdd vss tdc_stage
-xs7 slow6 fast6 slow7 fast7 q6 pre_slow pre_fast nbias vdd vss tdc_stage
-xs8 slow7 fast7 slow8 fast8 q7 pre_slow pre_fast nbias vdd vss tdc_stage
-xs9 slow8 fast8 slow9 fast9 q8 pre_slow pre_fast nbias vdd vss tdc_stage
-xs10 slow9 fast9 slow10 fast10 q9 pre_slow pre_fast nbias vdd vss tdc_stage
-xs11 slow10 fast10 slow11 fast11 q10 pre_slow pre_fast nbias vdd vss tdc_stage
-xs12 slow11 fast11 slow12 fast12 q11 pre_slow pre_fast nbias vdd vss tdc_stage
-xs13 slow12 fast12 slow13 fast13 q12 pre_slow pre_fast nbias vdd vss tdc_stage
-xs14 slow13 fast13 slow14 fast14 q13 pre_slow pre_fast nbias vdd vss tdc_stage
-xs15 slow14 fast14 slow15 fast15 q14 pre_slow pre_fast nbias vdd vss tdc_stage
+xs1 slow0 pre_fast slow1 fast1 q0 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs2 slow1 fast1 slow2 fast2 q1 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs3 slow2 fast2 slow3 fast3 q2 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs4 slow3 fast3 slow4 fast4 q3 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs5 slow4 fast4 slow5 fast5 q4 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs6 slow5 fast5 slow6 fast6 q5 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs7 slow6 fast6 slow7 fast7 q6 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs8 slow7 fast7 slow8 fast8 q7 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs9 slow8 fast8 slow9 fast9 q8 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs10 slow9 fast9 slow10 fast10 q9 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs11 slow10 fast10 slow11 fast11 q10 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs12 slow11 fast11 slow12 fast12 q11 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs13 slow12 fast12 slow13 fast13 q12 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs14 slow13 fast13 slow14 fast14 q13 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs15 slow14 fast14 slow15 fast15 q14 pre_slow pre_fast nbias restart vdd vss tdc_stage
 xlast_p last_n fast15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ loads fast15 like a next cell would
 xlast_n last_n fast15 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xlast_p2 last last_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sign sampler tail and reset

@@ -21,7 +21,7 @@ def pulse_corners(rises):
     return corners
 
 
-def write_sweep(folder, dt, count, sign, held=(7, 15), drift=0.0):
+def write_sweep(folder, dt, count, sign, held=(7, 15), drift=0.0, current_change=0.0):
     """Bench files for a sweep: input edges, and a thermometer and sign that switch 1 ns after each comparison.
 
     The sweep is preceded by comparisons inside the restart hold, whose outputs read the codes in held.
@@ -49,11 +49,13 @@ def write_sweep(folder, dt, count, sign, held=(7, 15), drift=0.0):
     bit = np.where(index >= 0, np.asarray(sign)[np.maximum(index, 0)] > 0, False)
     columns += [grid, HIGH * bit]
     np.savetxt(folder / "tdc_outputs.dat", np.column_stack(columns))
-    pin = 0.6 + drift * (grid - t_ref[2]) / (t_ref[-1] - t_ref[2])
-    np.savetxt(folder / "tdc_bias.dat", np.column_stack([grid, pin, grid, 0.7 + 0 * grid]))
+    ramp = (grid - t_ref[2]) / (t_ref[-1] - t_ref[2])
+    pin = 0.6 + drift * ramp
+    current = 20e-6 * (1 + current_change * ramp)
+    np.savetxt(folder / "tdc_bias.dat", np.column_stack([grid, pin, grid, 0.7 + 0 * grid, grid, current]))
 
 
-def sweep(step, start=-13.75e-12, stop=220e-12, spacing=2.5e-12):
+def sweep(step, start=-198.75e-12, stop=200e-12, spacing=2.5e-12):
     dt = np.arange(start, stop, spacing)
     return dt, ideal_count(dt, step), (dt > 0).astype(int)
 
@@ -247,3 +249,84 @@ def test_bias_drift_from_first_read_comparison(tmp_path):
     write_sweep(tmp_path, dt, count, sign, drift=-4e-3)
     figures = tdc_post.measure(str(tmp_path))[0]
     assert figures["ib_pin_drift_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def side_count(dt, positive_step, negative_step, negative_shift=0.0):
+    dt = np.asarray(dt)
+    positive = ideal_count(dt, positive_step)
+    negative = ideal_count(np.abs(dt) + negative_shift, negative_step)
+    return np.where(dt >= 0, positive, negative)
+
+
+def test_transitions_of_the_negative_side():
+    dt = np.arange(-200e-12, 200e-12, 0.5e-12) + 0.25e-12
+    count = side_count(dt, 11.5e-12, 11.5e-12, negative_shift=3.5e-12)
+    positive = tdc_post.transitions(dt, count, side=1)
+    negative = tdc_post.transitions(dt, count, side=-1)
+    assert positive[0] == pytest.approx(11.5e-12, abs=1e-18)
+    assert negative[0] == pytest.approx(8e-12, abs=1e-18)
+    assert negative[14] == pytest.approx(169e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        tdc_post.transitions(dt, count, side=0)
+
+
+def test_range_is_the_shorter_side_in_both_orders(tmp_path):
+    dt = np.arange(-198.75e-12, 200e-12, 2.5e-12)
+    sign = (dt > 0).astype(int)
+    for positive_step, negative_step in ((11.5e-12, 12.5e-12), (12.5e-12, 11.5e-12)):
+        write_sweep(tmp_path, dt, side_count(dt, positive_step, negative_step), sign)
+        figures = tdc_post.measure(str(tmp_path))[0]
+        assert figures["range_ps"] == pytest.approx(172.5, abs=3)
+        assert figures["step_ps"] == pytest.approx(12.0, abs=0.2)
+        assert figures["step_positive_ps"] == pytest.approx(positive_step * 1e12, abs=0.2)
+        assert figures["step_negative_ps"] == pytest.approx(negative_step * 1e12, abs=0.2)
+
+
+def test_missing_code_on_either_side_counts(tmp_path):
+    dt, count, sign = sweep(11.5e-12)
+    for side in (1, -1):
+        gap = np.where((count == 9) & (side * dt > 0), 10, count)
+        write_sweep(tmp_path, dt, gap, sign)
+        figures = tdc_post.measure(str(tmp_path))[0]
+        assert figures["missing_codes"] == 1
+        assert figures["missing_codes_positive" if side > 0 else "missing_codes_negative"] == 1
+        assert figures["missing_codes_negative" if side > 0 else "missing_codes_positive"] == 0
+
+
+def test_zero_bin_around_the_sign_decision(tmp_path):
+    dt, count, _ = sweep(11.5e-12)
+    write_sweep(tmp_path, dt, count, (dt > 3.75e-12).astype(int))
+    figures = tdc_post.measure(str(tmp_path))[0]
+    assert figures["word_zero_ps"] == pytest.approx(5.0, abs=1.3)
+    assert figures["first_positive_ps"] == pytest.approx(11.25, abs=1.3)
+    assert figures["first_negative_ps"] == pytest.approx(-11.25, abs=1.3)
+    assert figures["zero_bin_above_ps"] == pytest.approx(6.25, abs=2.6)
+    assert figures["zero_bin_below_ps"] == pytest.approx(16.25, abs=2.6)
+    assert figures["sign_errors"] == 2
+
+
+def test_bias_current_drift(tmp_path):
+    dt, count, sign = sweep(11.5e-12)
+    write_sweep(tmp_path, dt, count, sign, current_change=0.004)
+    figures = tdc_post.measure(str(tmp_path))[0]
+    assert figures["ib_tdc_ua"] == pytest.approx(20.0, abs=0.01)
+    assert figures["ib_drift_pct"] == pytest.approx(100 * 0.004 / 1.004, abs=0.001)
+    write_sweep(tmp_path, dt, count, sign, current_change=-0.01)
+    assert tdc_post.measure(str(tmp_path))[0]["ib_drift_pct"] == pytest.approx(-100 * 0.01 / 0.99, abs=0.001)
+
+
+def test_unsettled_bias_fails_on_either_sign():
+    tdc_post.check_settled(0.4)
+    tdc_post.check_settled(-0.4)
+    for drift in (0.6, -0.6, float("nan")):
+        with pytest.raises(MeasureError, match="had not settled"):
+            tdc_post.check_settled(drift)
+
+
+def test_bias_file_without_current_raises(tmp_path):
+    dt, count, sign = sweep(11.5e-12)
+    write_sweep(tmp_path, dt, count, sign)
+    data = np.loadtxt(tmp_path / "tdc_bias.dat")
+    np.savetxt(tmp_path / "tdc_bias.dat", data[:, :4])
+    with pytest.raises(MeasureError, match="expected 6 columns"):
+        tdc_post.measure(str(tmp_path))
