@@ -2,8 +2,8 @@ Vernier TDC sweep of the input time difference
 
 .param period=5n
 .param first=1.2u
-.param start=-208p
-.param sweep=4p
+.param start=-210p
+.param sweep=5p
 .param edge=40p
 
 * SUPPLY AND REFERENCE
@@ -55,12 +55,12 @@ xl1 q1 0 cap_cmim w=1u l=1u
 xl0 q0 0 cap_cmim w=1u l=1u
 xlsign sign 0 cap_cmim w=1u l=1u
 
-* 103 comparisons, the last sampled 3 ns after its edges
+* 83 comparisons, the last sampled 3 ns after its edges
 .option method=trap trtol=1
 .control
 set num_threads=1
 save i(vib_sense) v(ref_d) v(div_o) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(sign) v(ib_tdc) v(xdut.nbias)
-tran 0.2n 1.714u
+tran 0.2n 1.6135u
 rusage time totiter traniter tranpoints
 wrdata tdc_inputs.dat v(ref_d) v(div_o)
 wrdata tdc_bias.dat v(ib_tdc) v(xdut.nbias) i(vib_sense)
