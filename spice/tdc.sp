@@ -5,9 +5,9 @@
 * Starved domino cell. pre low precharges mid; with pre high, a rising in discharges mid through the
 * starve device. The whole line thus resets at once when pre falls.
 .subckt tdc_cell in out mid pre nbias vdd vss
-xpre mid pre vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ outruns the 280 uA starve current at reset
+xpre mid pre vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ outruns the starve current at reset
 xin mid in tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ above the starve device, so tail rests at vss
-xstarve tail nbias vss vss sg13_lv_nmos w=3.5u l=0.26u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 14 times the bias diode: 280 uA
+xstarve tail nbias vss vss sg13_lv_nmos w=3.5u l=0.26u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 14 times the bias diode, in triode because the tail peaks near 0.17 V
 xpo out mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ sharp edge into the sampler tail, trips high on mid
 xno out mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset edge only
 cw1 mid vss 0.2f
@@ -93,7 +93,7 @@ cw6 qn vss 0.2f
 * STARVE BIAS
 xpb ib_tdc ib_tdc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.58p ps=9.36u pd=4.58u $ 20 uA at vsg near 0.6 V (gmid.csv pmos l=0.5 vgs=0.6: 5.2 uA/um)
 xpm nbias ib_tdc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.58p ps=9.36u pd=4.58u $ 1:1 copy
-xnb nbias nbias vss vss sg13_lv_nmos w=0.25u l=0.26u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ 20 uA, a tenth of each starve device
+xnb nbias nbias vss vss sg13_lv_nmos w=0.25u l=0.26u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ 20 uA at 80 uA/um, one fourteenth of each starve device
 xcb nbias vss cap_cmim w=20u l=20u $ 600 fF against the kicks of 31 starve drains
 cw1 ib_tdc vss 0.4f
 cw2 nbias vss 3f
