@@ -2,7 +2,7 @@ Vernier TDC sweep of the input time difference
 
 .param period=5n
 .param first=1.2u
-.param start=-275p
+.param start=-290p
 .param sweep=5p
 .param edge=40p
 
@@ -13,7 +13,7 @@ rref ref_src ref 1k
 
 * INPUT EDGES
 * One comparison every 5 ns from first, once ib_tdc has settled. div_o runs one sweep step slower
-* than ref_d, so dt rises by that step each comparison, from -265 ps to +265 ps after the first
+* than ref_d, so dt rises by that step each comparison, from -280 ps to +280 ps after the first
 * two, which fall in the restart hold and are not read.
 vrefd_src refd_src 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-edge} {period})
 rrefd refd_src ref_d 500
@@ -55,12 +55,12 @@ xl1 q1 0 cap_cmim w=1u l=1u
 xl0 q0 0 cap_cmim w=1u l=1u
 xlsign sign 0 cap_cmim w=1u l=1u
 
-* 109 comparisons, the last sampled 3 ns after its edges
+* 115 comparisons, the last sampled 3 ns after its edges
 .option method=trap trtol=1
 .control
 set num_threads=1
 save i(vib_sense) v(ref_d) v(div_o) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(sign) v(ib_tdc) v(xdut.nbias)
-tran 0.2n 1.7435u
+tran 0.2n 1.7735u
 rusage time totiter traniter tranpoints
 wrdata tdc_inputs.dat v(ref_d) v(div_o)
 wrdata tdc_bias.dat v(ib_tdc) v(xdut.nbias) i(vib_sense)
