@@ -729,14 +729,16 @@ def settling_run(sim, channel):
 
 # The wrapper's boot pulses take the controller through its reset and load the presets
 # before reference edge 1 (edges counted from 1, at 2 ns). restart falls on edge 1, and the
-# divider and the controller's accumulator both start on edge 2. Comparison j meets
-# reference edge START_EDGE + j.
+# divider and the controller's accumulator both start on edge 2, because the divider takes
+# restart through two flops on the reference. Comparison j meets reference edge START_EDGE + j.
 CYCLES_RESET_PS = 100.0
 BOOT_PS = 200.0
 BOOT_PULSES = 3
 START_EDGE = 2
 CYCLES_JUDGED = 10
 KICK_NOMINAL_PS = 500.0
+# The kick's 1 pC puts the tank near its full swing at once, where 10 fC took 10 ns.
+KICK_CURRENT_MA = 100.0
 CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o vss 10f"
 
 # Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
@@ -745,8 +747,8 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # on the whole loop and moved the ref_d edges of a 15 ns run by under 0.1 ps. KLU cut as much
 # again, but it stopped the deck at 82 ns with "timestep too small", so the sparse solver stays.
 TRAN_CONTROL = "set xtrtol=7"
-TRAN_OPTIONS = ".option reltol=3e-3"
-CYCLES_STEP_PS = 8.0
+TRAN_OPTIONS = ".option reltol=3e-3 chgtol=1e-15 xmu=0.49"
+CYCLES_STEP_PS = 10.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
 # DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
@@ -759,9 +761,11 @@ def reference_edge_ps(index):
 
 
 def kick(prefix, at_ps):
-    """10 fC across the tank at at_ps. The tank sits at its balanced operating point until then."""
-    return (f"ikick {prefix}lp {prefix}ln pwl(0 0 {at_ps:.1f}p 0 {at_ps + 1:.1f}p 1m "
-            f"{at_ps + 11:.1f}p 1m {at_ps + 12:.1f}p 0)")
+    """A 10 ps pulse of KICK_CURRENT_MA across the tank at at_ps. The tank sits at its balanced
+    operating point until then."""
+    current = f"{KICK_CURRENT_MA:g}m"
+    return (f"ikick {prefix}lp {prefix}ln pwl(0 0 {at_ps:.1f}p 0 {at_ps + 1:.1f}p {current} "
+            f"{at_ps + 11:.1f}p {current} {at_ps + 12:.1f}p 0)")
 
 
 def loop_presets(plan):
@@ -817,7 +821,7 @@ def cycles_cosim_block(corner, levels):
 def cycles_params(plan, start_p):
     track, fine = loop_presets(plan)
     params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
-    params.update(BOOT_PS=BOOT_PS, START_P=start_p)
+    params.update(BOOT_PS=BOOT_PS, BOOT_PULSES=BOOT_PULSES, START_P=start_p)
     return params
 
 
@@ -882,10 +886,31 @@ wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
     counted = clock[(clock > release) & (clock < divider[0])]
     return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
-                release=release, period=period, reference=ref_rises)
+                release=release, period=period, reference=ref_rises, kick=1e-12 * kick_ps)
 
 
-def kick_shift(start, target, whole_periods, margin=80e-12):
+def retuned(plan, start):
+    """The plan with its DCO centre moved by the start run's frequency error, and the start run's
+    DCO edges as they fall at the presets this gives.
+
+    The DCO fit runs at its own time step, and trap's frequency error grows with the step, so
+    the presets follow the start run, which runs at the deck's step. Every DCO edge after the
+    kick scales with the period.
+    """
+    dco = plan["dco"]
+    track, fine = loop_presets(plan)
+    predicted = dco["centre_hz"] + (track - dco["track"]) * dco["track_hz"] + (fine - 32) * dco["fine_hz"]
+    measured = 1 / start["period"]
+    moved = dict(plan, dco=dict(dco, centre_hz=dco["centre_hz"] + measured - predicted))
+    new_track, new_fine = loop_presets(moved)
+    frequency = measured + (new_track - track) * dco["track_hz"] + (new_fine - fine) * dco["fine_hz"]
+    scale = measured / frequency
+    clock = start["kick"] + (start["clock"] - start["kick"]) * scale
+    edge = start["kick"] + (start["edge"] - start["kick"]) * scale
+    return moved, dict(start, clock=clock, edge=edge, period=start["period"] * scale, measured_hz=measured)
+
+
+def kick_shift(start, target, whole_periods, margin=30e-12):
     """Shift of the kick, within half a DCO period, that brings the divider edge after
     whole_periods more DCO periods nearest the target, as (shift, error).
 
@@ -911,7 +936,7 @@ def kick_shift(start, target, whole_periods, margin=80e-12):
     return best
 
 
-def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag):
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_minutes=28):
     corner = sim.corner
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -924,7 +949,7 @@ def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag):
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
-{trim_sources(corner)}
+{trim_sources(corner, plan["trim"])}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {cycles_cosim_block(corner, start_levels(plan, start_p))}
@@ -940,7 +965,15 @@ rusage totiter tranpoints
 wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
 .endc
 """
-    sim_folder = sim.run(tag, body, timeout_minutes=28)
+    try:
+        sim_folder = sim.run(tag, body, timeout_minutes=timeout_minutes)
+    except MeasureError:
+        partial = folder / "loop_log.txt"
+        if partial.exists():
+            reached = [line.split()[1] for line in partial.read_text().splitlines() if line.startswith("ref ")]
+            print(f"# {tag}: {len(reached)} reference edges logged before the failure, the last at "
+                  f"{float(reached[-1]) / 1e3 if reached else 0:.1f} ns of {stop_ps / 1e3:.1f} ns")
+        raise
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
     time_s, (ck_div, div_o, ref, ref_d, current) = read_wrdata(sim_folder / "cycles.dat", 5)
     level = corner.vdd / 2
@@ -1034,7 +1067,7 @@ xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 """, f"op_oscillator_p{start_p}")
 
 
-def converter_point(sim):
+def converter_point(sim, trim):
     """Operating point of the DTC and TDC with the deck's levels."""
     corner = sim.corner
     return optional_operating_point(sim, f"""
@@ -1044,7 +1077,7 @@ def converter_point(sim):
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['div_o'])}
-{trim_sources(corner)}
+{trim_sources(corner, trim)}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
 
@@ -1064,7 +1097,8 @@ def nodeset_lines(values, prefix):
 
 def ten_cycles(sim, channel):
     corner = sim.corner
-    plan = prepare(sim, channel)
+    started = time.monotonic()
+    plan = prepare(sim, channel, choose_trim=True)
     last = FIRST_VALID + CYCLES_JUDGED - 1
 
     # Start word and kick time. The divider's first period after its start is fixed by its reset
@@ -1073,6 +1107,8 @@ def ten_cycles(sim, channel):
     # and the kick sets the DCO's phase within one.
     start_point = oscillator_point(sim, plan, plan["p"])
     start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([start_point], ""))
+    fitted_presets = loop_presets(plan)
+    plan, start = retuned(plan, start)
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
     choices = []
     for start_p in range(16):
@@ -1082,10 +1118,15 @@ def ten_cycles(sim, channel):
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
-    deck_point = start_point if start_p == plan["p"] else oscillator_point(sim, plan, start_p)
-    points = [converter_point(sim), deck_point]
+    deck_point = oscillator_point(sim, plan, start_p)
+    points = [converter_point(sim, plan["trim"]), deck_point]
+    # The deck stops a minute inside the bench's limit, so a run that cannot finish still
+    # reports how far it reached.
+    elapsed = (time.monotonic() - started) / 60
+    figure("prep_minutes", elapsed)
     cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
-                                                 loop_nodesets(points, "xpll."), "cycles")
+                                                 loop_nodesets(points, "xpll."), "cycles",
+                                                 timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed)
     pairs = comparisons(cycles, edges, last)
 
     # counts of periods FIRST_VALID .. last against the carries the controller launched
@@ -1112,6 +1153,7 @@ def ten_cycles(sim, channel):
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
+    figure("start_offset_mhz", (start["measured_hz"] - plan["target"]) / 1e6)
     figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
     figure("kick_ps", kick_ps)
     figure("start_p", start_p)
@@ -1121,6 +1163,8 @@ def ten_cycles(sim, channel):
     print("# words " + " ".join(map(str, words[:-1])))
     print("# codes " + " ".join(map(str, codes)))
     print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
+    print(f"# presets: track and fine {fitted_presets[0]} {fitted_presets[1]} from the fit, "
+          f"{loop_presets(plan)[0]} {loop_presets(plan)[1]} after the start run")
     print(f"# start run: first divider edge after {start['counted']} DCO edges, "
           f"period {1e12 * start['period']:.2f} ps, predicted first error {1e12 * predicted_error:.1f} ps")
     figure("time_points", sim.points.get("cycles", np.nan))

@@ -30,7 +30,7 @@ def test_comparisons_pair_divider_edge_with_its_reference_edge():
 
 def test_comparisons_need_one_ref_d_edge():
     reference = reference_edges(9)
-    ref_d = np.sort(np.concatenate([reference + 1.4e-9, [reference[4] + 2e-9]]))
+    ref_d = np.sort(np.concatenate([reference + 1.4e-9, [reference[run.START_EDGE + 2] + 2e-9]]))
     divider = reference[run.START_EDGE:run.START_EDGE + 3] + 1.4e-9
     with pytest.raises(MeasureError, match="single ref_d"):
         run.comparisons(log_lines(reference), dict(ref=reference, ref_d=ref_d, div=divider), 3)

@@ -48,14 +48,14 @@ module loop_cycles (
   end
 
   // BOOT
-  // Three clock pulses before the first reference edge take the controller
-  // through its reset synchroniser and load the presets, so restart falls on
-  // reference edge 1 and the divider starts on edge 2.
+  // Clock pulses before the first reference edge take the controller through
+  // its reset synchroniser and load the presets, so restart falls on reference
+  // edge 1 and the divider starts on edge 2.
   initial begin
     rst_n = 1'b0;
     boot_clk = 1'b0;
     #(RESET_PS) rst_n = 1'b1;
-    repeat (3) begin
+    repeat (BOOT_PULSES) begin
       #(BOOT_PS) boot_clk = 1'b1;
       #(BOOT_PS) boot_clk = 1'b0;
     end
