@@ -1,0 +1,37 @@
+import numpy as np
+
+from model import run
+
+
+def start_run(frequency_hz, kick_s=0.5e-9, edges=200):
+    period = 1 / frequency_hz
+    clock = kick_s + 0.2e-9 + period * np.arange(edges)
+    return dict(clock=clock, edge=clock[150] + 0.1e-9, period=period, kick=kick_s, counted=33,
+                release=10e-9, delay=0.1e-9)
+
+
+PLAN = dict(target=2.400e9, dco=dict(track=8, centre_hz=2.400e9, fine_hz=-100e3, track_hz=-2e6))
+
+
+def test_retune_moves_fine_against_a_low_start_frequency():
+    # 1 MHz low at the fitted presets (8, 32): ten fine codes down raise it by 1 MHz
+    plan, start = run.retuned(PLAN, start_run(2.399e9))
+    assert run.loop_presets(plan) == (8, 22)
+    assert abs(1 / start["period"] - 2.400e9) < 1e3
+    assert abs(start["measured_hz"] - 2.399e9) < 1e3
+
+
+def test_retune_moves_fine_the_other_way_for_a_high_start_frequency():
+    plan, start = run.retuned(PLAN, start_run(2.4006e9))
+    assert run.loop_presets(plan) == (8, 38)
+    assert abs(1 / start["period"] - 2.400e9) < 1e3
+
+
+def test_retuned_edges_scale_from_the_kick():
+    original = start_run(2.399e9)
+    _, start = run.retuned(PLAN, original)
+    period = 1 / 2.400e9
+    assert abs(start["clock"][100] - (0.5e-9 + (0.2e-9 + 100 / 2.399e9) * period * 2.399e9)) < 1e-15
+    assert start["clock"][100] < original["clock"][100]
+    assert abs((start["edge"] - 0.5e-9) / (original["edge"] - 0.5e-9) - 2.399 / 2.400) < 1e-12
+    assert start["counted"] == 33 and start["release"] == original["release"]
