@@ -727,15 +727,16 @@ def settling_run(sim, channel):
 
 # TEN CYCLES ON TRANSISTORS
 
-# The wrapper's boot pulses take the controller through its reset and load the presets
-# before reference edge 1 (edges counted from 1, at 2 ns). restart falls on edge 1, and the
-# divider and the controller's accumulator both start on edge 2, because the divider takes
-# restart through two flops on the reference. Comparison j meets reference edge START_EDGE + j.
+# The wrapper's boot pulses take the controller through its reset, load the presets and
+# drop restart before reference edge 1 (edges counted from 1, at 2 ns). The divider starts
+# from the state it has half a period after a restart fell, so it and the controller's
+# accumulator both start on edge 1. Comparison j meets reference edge START_EDGE + j.
 CYCLES_RESET_PS = 100.0
-BOOT_PS = 200.0
-BOOT_PULSES = 3
-START_EDGE = 2
+BOOT_PS = 150.0
+BOOT_PULSES = 4
+START_EDGE = 1
 CYCLES_JUDGED = 10
+RESTART_FALL_PS = CYCLES_RESET_PS + (2 * BOOT_PULSES - 1) * BOOT_PS + 1.0
 KICK_NOMINAL_PS = 500.0
 # The kick's 1 pC puts the tank near its full swing at once, where 10 fC took 10 ns.
 KICK_CURRENT_MA = 100.0
@@ -743,16 +744,68 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 
 # Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
 # an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
-# costs about 40% more time points in the DCO. A relative tolerance of 3e-3 cut 16% of the time
-# on the whole loop and moved the ref_d edges of a 15 ns run by under 0.1 ps. KLU cut as much
-# again, but it stopped the deck at 82 ns with "timestep too small", so the sparse solver stays.
+# costs about 40% more time points in the DCO. The relative tolerance stays at its default: at
+# 3e-3 the step collapsed to nothing within the first nanosecond, at the DCO's fine switches or
+# the supply branches, once the initial conditions were released or the kick came. KLU stopped
+# the deck at 82 ns with "timestep too small", so the sparse solver stays. The DTC's and TDC's
+# few-fF nodes keep their charge above the truncation error's floor with chgtol at 1e-15.
+# 10 ps is 42 steps a DCO period, and the presets follow the start run at that step.
 TRAN_CONTROL = "set xtrtol=7"
-TRAN_OPTIONS = ".option reltol=3e-3 chgtol=1e-15 xmu=0.49"
+TRAN_OPTIONS = ".option chgtol=1e-15"
 CYCLES_STEP_PS = 10.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
 # DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
 CYCLES_CHANNEL = 19
+
+
+def divider_start_state(start_p, vdd):
+    """Levels of the divider's restart flops, carry flop and word register at the operating point.
+
+    These are latches, which keep whichever state the operating point finds. The oscillator's
+    operating point needs source stepping, which loses node sets, and its runs at one corner
+    found both states. hold1 low and hold2 high is the state half a reference period after
+    restart fell, so the chain starts on the next reference edge. The carry flop is clear and
+    the word register holds the start word, as hold2's rise loaded it.
+    """
+    def flop(name, q, qb, master, slave=None):
+        levels = {f"xdiv.{q}": vdd * master, f"xdiv.{qb}": vdd * (1 - master),
+                  f"xdiv.{name}.m1": vdd * master, f"xdiv.{name}.m2": vdd * (1 - master)}
+        if slave is not None:
+            levels[f"xdiv.{name}.s"] = vdd * (1 - slave)
+        return levels
+
+    # Each flop's nodes as its clock level at the operating point leaves them. hold2's master
+    # follows hold1 and its slave still holds the high it had.
+    levels = flop("xh1", "hold1", "hold1b", 0, 0)
+    levels.update(flop("xh2", "hold2", "hold2b", 0, 1))
+    levels["xdiv.hold2"], levels["xdiv.hold2b"] = vdd, 0.0
+    levels.update(flop("xcy", "cr", "cyb", 0))
+    for bit in range(4):
+        high = (start_p >> bit) & 1
+        levels.update(flop(f"xw{bit}", f"pr{bit}", f"pb{bit}", high, high))
+    return levels
+
+
+def divider_start_lines(start_p, vdd, prefix, card):
+    return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in divider_start_state(start_p, vdd).items())
+
+
+def check_divider_start(log_path, prefix, start_p, vdd):
+    """The divider's latches in the deck's initial solution, against the intended start state."""
+    text = Path(log_path).read_text(errors="replace")
+    if "Initial Transient Solution" not in text:
+        raise MeasureError(f"{log_path.name}: no initial transient solution printed")
+    solution = text.split("Initial Transient Solution", 1)[1]
+    wrong = []
+    for name, value in divider_start_state(start_p, vdd).items():
+        match = re.search(rf"^\s*{re.escape(prefix + name)}\s+(\S+)\s*$", solution, re.M)
+        if not match:
+            raise MeasureError(f"{log_path.name}: {prefix}{name} missing from the initial solution")
+        if abs(float(match.group(1)) - value) > vdd / 4:
+            wrong.append(f"{name} {float(match.group(1)):.3g}")
+    if wrong:
+        raise MeasureError(f"{log_path.name}: divider starts from the wrong state: {', '.join(wrong)}")
 
 
 def reference_edge_ps(index):
@@ -834,7 +887,7 @@ def first_divider_edge(sim, plan, kick_ps, nodesets):
     """
     corner = sim.corner
     vdd = corner.vdd
-    restart_ps = reference_edge_ps(1) + 2.0
+    restart_ps = RESTART_FALL_PS
     levels = start_levels(plan, plan["p"])
     sources = [logic_source(f"_{name}", name, levels[name], corner)
                for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry"]]
@@ -852,6 +905,7 @@ cw_ref ref vss 20f
 {chr(10).join(sources)}
 {sim.bias_ic()}
 {nodesets}
+{divider_start_lines(plan["p"], vdd, "", ".ic")}
 {kick("", kick_ps)}
 {TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
@@ -863,6 +917,7 @@ wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
 .endc
 """
     folder = sim.run("start", body, timeout_minutes=10)
+    check_divider_start(folder / "start.log", "", plan["p"], vdd)
     time_s, (ck_div, div_o, ref, chain_reset) = read_wrdata(folder / "start.dat", 4)
     level = vdd / 2
     ref_rises = crossings(time_s, ref, level, "rise")
@@ -955,6 +1010,7 @@ cout out vss 50f
 {cycles_cosim_block(corner, start_levels(plan, start_p))}
 {sim.bias_ic("xpll.")}
 {nodesets}
+{divider_start_lines(start_p, corner.vdd, "xpll.", ".ic")}
 {kick("xpll.", kick_ps)}
 {TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
@@ -974,6 +1030,7 @@ wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
             print(f"# {tag}: {len(reached)} reference edges logged before the failure, the last at "
                   f"{float(reached[-1]) / 1e3 if reached else 0:.1f} ns of {stop_ps / 1e3:.1f} ns")
         raise
+    check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
     time_s, (ck_div, div_o, ref, ref_d, current) = read_wrdata(sim_folder / "cycles.dat", 5)
     level = corner.vdd / 2
@@ -986,8 +1043,8 @@ def edges_after_start(cycles, ref_rises, divider_rises):
     """Log lines matched to the reference edges, checked for the start sequence, and the
     divider's edges after its start.
 
-    Line k is written just after reference edge k + 1. The controller's restart must read low
-    first on the line of edge START_EDGE - 1, where it falls.
+    Line k is written just after reference edge k + 1. restart falls on the boot pulses, so it
+    must read low on every line.
     """
     if len(cycles) > ref_rises.size or not cycles:
         raise MeasureError(f"{len(cycles)} log lines against {ref_rises.size} reference edges")
@@ -995,9 +1052,8 @@ def edges_after_start(cycles, ref_rises, divider_rises):
     if np.any(np.abs(logged - ref_rises[:len(cycles)]) > 20e-12):
         raise MeasureError("log lines do not follow the reference edges")
     restarts = [cycle["restart"] for cycle in cycles]
-    if 0 not in restarts or restarts.index(0) != START_EDGE - 2:
-        raise MeasureError(f"restart falls on log line {restarts.index(0) if 0 in restarts else None}, "
-                           f"not {START_EDGE - 2}")
+    if any(restarts):
+        raise MeasureError(f"restart reads high on log line {restarts.index(1)}, after the divider's start")
     return divider_rises[divider_rises > ref_rises[START_EDGE - 1]]
 
 
@@ -1048,9 +1104,8 @@ def optional_operating_point(sim, body, tag):
 
 
 def oscillator_point(sim, plan, start_p):
-    """Operating point of the oscillator and divider with the deck's levels. The divider's word
-    register holds its value through the restart, and the node sets from this point take the
-    deck's operating point to the start word in it."""
+    """Operating point of the oscillator and divider with the deck's levels, which guides the
+    start run's and the deck's."""
     corner = sim.corner
     levels = start_levels(plan, start_p)
     controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
@@ -1083,10 +1138,13 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 
 
 def loop_nodesets(points, prefix):
-    """.nodeset lines from operating points, for the nets of the analog top."""
+    """.nodeset lines from operating points, for the nets of the analog top, except the divider's
+    latches that the decks set with .ic."""
     kept = {}
     for point in points:
         kept.update({name: value for name, value in point.items() if name.startswith(PLL_BLOCKS) or name in PLL_NETS})
+    for name in divider_start_state(0, 0.0):
+        kept.pop(name, None)
     return nodeset_lines(kept, prefix)
 
 
@@ -1118,7 +1176,7 @@ def ten_cycles(sim, channel):
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
-    deck_point = oscillator_point(sim, plan, start_p)
+    deck_point = start_point
     points = [converter_point(sim, plan["trim"]), deck_point]
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports how far it reached.

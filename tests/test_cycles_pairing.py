@@ -11,9 +11,9 @@ def reference_edges(count):
     return 2.05e-9 + PERIOD * np.arange(count)
 
 
-def log_lines(reference, restart_falls_on=run.START_EDGE - 2):
+def log_lines(reference, restart_high_lines=0):
     return [dict(time=1e12 * edge + 1.0, word=0, fine=32, track=8, code=0, carry=0,
-                 restart=int(index < restart_falls_on)) for index, edge in enumerate(reference)]
+                 restart=int(index < restart_high_lines)) for index, edge in enumerate(reference)]
 
 
 def test_comparisons_pair_divider_edge_with_its_reference_edge():
@@ -39,8 +39,8 @@ def test_comparisons_need_one_ref_d_edge():
 def test_start_sequence_is_checked():
     reference = reference_edges(9)
     edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[run.START_EDGE:run.START_EDGE + 3] + 1.4e-9)
-    with pytest.raises(MeasureError, match="restart falls"):
-        run.comparisons(log_lines(reference, restart_falls_on=run.START_EDGE - 1), edges, 3)
+    with pytest.raises(MeasureError, match="restart reads high on log line 0"):
+        run.comparisons(log_lines(reference, restart_high_lines=1), edges, 3)
     shifted = log_lines(reference)
     shifted[3]["time"] += 50.0
     with pytest.raises(MeasureError, match="do not follow"):

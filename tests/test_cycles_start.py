@@ -1,6 +1,8 @@
 import numpy as np
+import pytest
 
 from model import run
+from model.waveform import MeasureError
 
 
 def start_run(frequency_hz, kick_s=0.5e-9, edges=200):
@@ -35,3 +37,29 @@ def test_retuned_edges_scale_from_the_kick():
     assert start["clock"][100] < original["clock"][100]
     assert abs((start["edge"] - 0.5e-9) / (original["edge"] - 0.5e-9) - 2.399 / 2.400) < 1e-12
     assert start["counted"] == 33 and start["release"] == original["release"]
+
+
+def initial_solution(tmp_path, levels, prefix="xpll."):
+    lines = ["Initial Transient Solution", "--------------------------", "Node    Voltage"]
+    lines += [f"{prefix}{name}    {value:g}" for name, value in levels.items()]
+    path = tmp_path / "cycles.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_divider_start_state_holds_the_start_word():
+    levels = run.divider_start_state(5, 1.2)
+    assert (levels["xdiv.pr0"], levels["xdiv.pr1"], levels["xdiv.pr2"], levels["xdiv.pr3"]) == (1.2, 0.0, 1.2, 0.0)
+    assert levels["xdiv.pb1"] == 1.2 and levels["xdiv.hold1"] == 0.0 and levels["xdiv.hold2"] == 1.2
+
+
+def test_divider_start_is_checked(tmp_path):
+    levels = run.divider_start_state(3, 1.2)
+    run.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 3, 1.2)
+    with pytest.raises(MeasureError, match="wrong state: xdiv.hold2"):
+        run.check_divider_start(initial_solution(tmp_path, dict(levels, **{"xdiv.hold2": 2e-7})), "xpll.", 3, 1.2)
+    with pytest.raises(MeasureError, match="wrong state: xdiv.pr2"):
+        run.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 7, 1.2)
+    del levels["xdiv.cr"]
+    with pytest.raises(MeasureError, match="xpll.xdiv.cr missing"):
+        run.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 3, 1.2)

@@ -48,9 +48,10 @@ module loop_cycles (
   end
 
   // BOOT
-  // Clock pulses before the first reference edge take the controller through
-  // its reset synchroniser and load the presets, so restart falls on reference
-  // edge 1 and the divider starts on edge 2.
+  // Four clock pulses before the first reference edge take the controller
+  // through its reset synchroniser, load the presets and drop restart. The
+  // divider starts from its state half a period after a restart, so it and
+  // the accumulator both start on reference edge 1.
   initial begin
     rst_n = 1'b0;
     boot_clk = 1'b0;
