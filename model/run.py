@@ -967,21 +967,26 @@ def retuned(plan, start):
     return moved, dict(start, clock=clock, edge=edge, period=start["period"] * scale, measured_hz=measured)
 
 
-def kick_shift(start, target, whole_periods, margin=30e-12):
+def kick_shift(start, target, whole_periods, margin=15e-12):
     """Shift of the kick, within half a DCO period, that brings the divider edge after
     whole_periods more DCO periods nearest the target, as (shift, error).
 
     Every DCO edge moves with the shift, while the divider still counts from its start, so a clock
     edge that crosses the start moves the divider's edges by one DCO period. Shifts that leave a
-    clock edge within margin of the start are not taken.
+    clock edge within margin of the start are not taken, except on the side where the start run
+    itself had an edge nearer: that edge was counted, or not, as the start run shows.
     """
     period = start["period"]
+    after = start["clock"][start["clock"] > start["release"]] - start["release"]
+    before = start["release"] - start["clock"][start["clock"] <= start["release"]]
+    late = min(margin, after.min()) if after.size else margin
+    early = min(margin, before.min()) if before.size else margin
     best = None
     for shift in np.linspace(-period / 2, period / 2, 421):
-        moved = start["clock"] + shift
-        if np.any(np.abs(moved - start["release"]) < margin):
+        moved = start["clock"] + shift - start["release"]
+        if np.any((moved > -early) & (moved < late)):
             continue
-        counted = moved[moved > start["release"]]
+        counted = moved[moved > 0] + start["release"]
         if counted.size < start["counted"]:
             continue
         edge = counted[start["counted"] - 1] + start["delay"] + whole_periods * period

@@ -79,3 +79,18 @@ def test_kick_shift_counts_from_the_divider_start():
     # a target out of reach leaves the error of the nearest shift
     shift, error = run.kick_shift(start, 18.1e-9 + 2e-9, 46)
     assert error > 0
+
+
+def test_kick_shift_keeps_an_edge_counted_that_the_start_run_counted():
+    period = 400e-12
+    clock = 5e-9 + period * np.arange(100) + 10e-12    # the start run counted an edge 10 ps after the start
+    start = dict(clock=clock, release=5.0e-9, counted=33, delay=200e-12, period=period)
+    # a target 15 ps later moves that edge to 25 ps after the start, inside the margin but on
+    # the side the start run showed counted
+    edge = 5.01e-9 + 32 * period + 200e-12
+    shift, error = run.kick_shift(start, edge + 15e-12, 0)
+    assert abs(shift - 15e-12) < 2e-12 and abs(error) < 2e-12
+    # moving it 5 ps earlier brings it nearer the start than the start run saw, so the shift
+    # stops where the start run had it
+    shift, error = run.kick_shift(start, edge - 5e-12, 0)
+    assert abs(shift) < 1e-12 and abs(error - 5e-12) < 1e-12
