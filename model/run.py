@@ -744,16 +744,17 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 
 # Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
 # an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
-# costs about 40% more time points in the DCO. The relative tolerance stays at its default: at
-# 3e-3 the step collapsed to nothing within the first nanosecond, at the DCO's fine switches or
-# the supply branches, once the initial conditions were released or the kick came. KLU stopped
+# costs about 40% more time points in the DCO. At a relative tolerance of 3e-3 the step
+# collapsed to nothing within the first nanosecond, at the DCO's fine switches or the supply
+# branches, once the initial conditions were released or the kick came. 2e-3 ran every start
+# run tried and takes 15% fewer points than the default of 1e-3 over the start run. KLU stopped
 # the deck at 82 ns with "timestep too small", so the sparse solver stays. The 10 ps step limit
 # resolves the DTC's slow ramps on its few-fF nodes, so the charge tolerance stays at its
 # default: the DTC's delays at codes 0 and 255 (trim 3, tt) lie within 0.2 ps of a run at 2 ps
 # steps with chgtol 1e-16, where 50 ps steps put code 255 4.3 ps long. 10 ps is 42 steps a
 # DCO period, and the presets follow the start run at that step.
 TRAN_CONTROL = "set xtrtol=7"
-TRAN_OPTIONS = ""
+TRAN_OPTIONS = ".option reltol=2e-3"
 CYCLES_STEP_PS = 10.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
