@@ -746,8 +746,8 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
 # costs about 40% more time points in the DCO. At a relative tolerance of 3e-3 the step
 # collapsed to nothing within the first nanosecond, at the DCO's fine switches or the supply
-# branches, once the initial conditions were released or the kick came. 2e-3 ran every start
-# run tried and takes 15% fewer points than the default of 1e-3 over the start run. KLU stopped
+# branches, once the initial conditions were released or the kick came. 2e-3 ran both start
+# runs tried with it and took 15% fewer points than the default of 1e-3 there. KLU stopped
 # the deck at 82 ns with "timestep too small", so the sparse solver stays. The 10 ps step limit
 # resolves the DTC's slow ramps on its few-fF nodes, so the charge tolerance stays at its
 # default: the DTC's delays at codes 0 and 255 (trim 3, tt) lie within 0.2 ps of a run at 2 ps
