@@ -88,3 +88,28 @@ def average_power_mw(time, current, voltage, start, stop):
         raise MeasureError("power window lies outside the waveform")
     power = np.asarray(current)[inside] * np.asarray(voltage)[inside]
     return 1e3 * np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def points_per_cycle(time, first_edge, period, cycles):
+    """Accepted time points in each reference cycle, counted from the first edge."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time points missing or out of order")
+    if time[-1] < first_edge + cycles * period:
+        raise MeasureError(f"the run ends before reference cycle {cycles}")
+    counts, _ = np.histogram(time, bins=first_edge + period * np.arange(cycles + 1))
+    return counts
+
+
+def start_error(ref_d_rises, divider_rises, release, first_valid, period):
+    """Divider edge first_valid after the release less the ref_d edge it meets (positive: late)."""
+    ref_d_rises = np.asarray(ref_d_rises, dtype=float)
+    divider_rises = np.asarray(divider_rises, dtype=float)
+    edge = release + first_valid * period
+    ref_d = ref_d_rises[(ref_d_rises > edge) & (ref_d_rises < edge + period / 2)]
+    if ref_d.size != 1:
+        raise MeasureError(f"{ref_d.size} ref_d edges in the half period after reference edge {first_valid}")
+    after = divider_rises[divider_rises > release]
+    if after.size < first_valid:
+        raise MeasureError(f"only {after.size} divider edges after the release")
+    return after[first_valid - 1] - ref_d[0]

@@ -470,13 +470,15 @@ def fit_dco(sim, target_hz):
 # the iterations and moves no delay by more than 0.03 ps.
 SETTLE_MAX_STEP_PS = 50.0
 SETTLE_OPTIONS = ".option vntol=1e-4"
+SETTLE_CONTROL = ""
 
 
 # DTC AT THE CHANNEL'S CODES
 
 def dtc_delays(sim, codes, trim=4, tag="dtc_codes"):
-    """Delay from ref to ref_d at each code, one code a reference cycle. ref_d drives a 5 fF
-    capacitor for the TDC's input, which keeps this run short."""
+    """Delay from ref to ref_d at each code, one code a reference cycle, and the mid-swing time
+    of reference edge 1 (ps). ref_d drives a 5 fF capacitor for the TDC's input, which keeps
+    this run short."""
     steps = []
     for bit in range(8):
         pwl = []
@@ -514,7 +516,8 @@ wrdata dtc.dat v(ref) v(ref_d)
         if after.size != 1:
             raise MeasureError(f"{tag}: no single ref_d edge after reference edge {cycle}")
         delays.append(after[0] - edge)
-    return np.array(delays)
+    first_edge_ps = np.mean(1e12 * ref_rises[:len(codes) + 1] - T_REF_PS * np.arange(len(codes) + 1))
+    return np.array(delays), first_edge_ps
 
 
 # SETTLING RUN
@@ -591,10 +594,10 @@ def prepare(sim, channel, choose_trim=False):
     dco = fit_dco(sim, target)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
     trim = 4
-    delays = dtc_delays(sim, [0, 255])
+    delays, first_edge_ps = dtc_delays(sim, [0, 255])
     if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
         trim = nearest_trim(delays[1] - delays[0])
-        delays = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
+        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
@@ -603,7 +606,8 @@ def prepare(sim, channel, choose_trim=False):
     (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, ki=ki, ki_value=ki_value)
+                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
+                reference_first_ps=first_edge_ps)
 
 
 def controller_params(plan, reset_ps):
@@ -636,12 +640,14 @@ FIRST_VALID = 3
 
 
 def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_step_ps=SETTLE_MAX_STEP_PS,
-                tag="settle", timeout_minutes=28):
+                control=SETTLE_CONTROL, tag="settle", timeout_minutes=28):
     """Words of comparisons FIRST_VALID onwards from the settling deck, with the deck's cost."""
     corner = sim.corner
 
     # The start phase puts divider edge FIRST_VALID, and with it every later edge before
-    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps.
+    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps. The
+    # model counts from the releasing edge's analog crossing, and its output lags by the
+    # co-simulation's 1 ps and half the bridge's edge.
     release_ps = 2000 + 4 * T_REF_PS
     period_ps = 1e12 / plan["target"]
     edge_ps = FIRST_VALID * T_REF_PS + 1e12 * plan["tau_k"] + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
@@ -654,7 +660,7 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
         controller_params(plan, RESET_PS),
         F_CENTER_GHZ=dco["centre_hz"] / 1e9, FINE_CENTER=32.0, TRACK_CENTER=float(dco["track"]),
         K_FINE_MHZ=dco["fine_hz"] / 1e6, K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
-        START_PHASE=float(start_phase)))
+        START_PHASE=float(start_phase), REF_FIRST_PS=float(plan["reference_first_ps"]), REF_PERIOD_PS=T_REF_PS))
     compile_verilog(folder, "loop_settle")
 
     outputs = ["div_o", "restart"] + bus("code", 8)
@@ -673,6 +679,7 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 .save v(div_o) v(ref_d)
 .tran {max_step_ps:g}p {stop_ps}p 0 {max_step_ps:g}p
 .control
+{control}
 run
 rusage all
 wrdata settle.dat v(div_o) v(ref_d)
@@ -687,11 +694,37 @@ wrdata settle.dat v(div_o) v(ref_d)
             print("# words logged before the failure " + " ".join(logged))
         raise
     log, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    first = release_index(log) + 1 + FIRST_VALID
+    release = release_index(log)
+    first = release + 1 + FIRST_VALID
     words = [cycle["word"] for cycle in log[first:first + cycles]]
     if len(words) < cycles:
         raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
-    return words, stop_ps / T_REF_PS
+    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps),
+                start_error_ps=deck_start_error(sim_folder, plan, log[release]["time"]))
+
+
+def deck_cost(folder, tag, plan, stop_ps):
+    """Accepted time points in each reference cycle and the rejected points of the whole deck."""
+    text = (folder / f"{tag}.log").read_text(errors="replace")
+    rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", text)
+    if not rejected:
+        raise MeasureError(f"{tag}: no count of rejected time points in the log")
+    time_s, _ = read_wrdata(folder / "settle.dat", 2)
+    first_ps = plan["reference_first_ps"]
+    cycles = int((stop_ps - first_ps) // T_REF_PS)
+    accepted = loop_check.points_per_cycle(time_s, 1e-12 * first_ps, 1e-12 * T_REF_PS, cycles)
+    return dict(accepted=accepted, rejected=int(rejected.group(1)), reference_cycles=stop_ps / T_REF_PS)
+
+
+def deck_start_error(folder, plan, release_logged_ps):
+    """How late divider edge FIRST_VALID meets its ref_d edge, from the analog waveforms."""
+    time_s, (div_o, ref_d) = read_wrdata(folder / "settle.dat", 2)
+    level = 0.5 * float(np.max(ref_d))
+    first_ps = plan["reference_first_ps"]
+    release_ps = first_ps + T_REF_PS * round((release_logged_ps - first_ps) / T_REF_PS)
+    return 1e12 * loop_check.start_error(crossings(time_s, ref_d, level, "rise"),
+                                         crossings(time_s, div_o, level, "rise"),
+                                         1e-12 * release_ps, FIRST_VALID, 1e-12 * T_REF_PS)
 
 
 def settling_run(sim, channel):
@@ -711,18 +744,26 @@ def settling_run(sim, channel):
     figure("dtc_trim", plan["trim"])
     figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
     figure("k_gain", plan["k_gain"])
+    figure("kp_register", plan["kp"])
+    figure("kp", plan["kp_value"])
+    figure("ki_register", plan["ki"])
+    figure("ki", plan["ki_value"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports the words it reached.
-    words, reference_cycles = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    deck = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    words = deck["words"]
     figure("locked", loop_check.locked(words, LOCK_WINDOW))
     figure("settle_cycles", loop_check.settling_cycles(words))
     figure("cycles_run", len(words))
+    figure("start_late_ps", deck["start_error_ps"])
     figure("time_points", sim.points["settle"])
-    figure("points_per_cycle", sim.points["settle"] / reference_cycles)
-    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / reference_cycles)
+    figure("points_per_cycle", sim.points["settle"] / deck["reference_cycles"])
+    figure("rejected_per_cycle", deck["rejected"] / deck["reference_cycles"])
+    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / deck["reference_cycles"])
     figure("deck_minutes", sim.minutes["settle"])
     print("# words " + " ".join(map(str, words)))
+    print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
 
 
 # TEN CYCLES ON TRANSISTORS

@@ -89,3 +89,37 @@ def test_cycle_log_garbled(tmp_path):
 def test_cycle_log_missing(tmp_path):
     with pytest.raises(MeasureError):
         loop_check.read_cycle_log(tmp_path / "none.txt")
+
+
+def test_points_per_cycle_of_a_known_grid():
+    period = 10e-9
+    # 5 points in the first cycle, 20 in the second, 2 in the third
+    time = np.concatenate([[0.0], 2.1e-9 + np.arange(5) * 2e-9, 12.1e-9 + np.arange(20) * 0.49e-9,
+                           22.1e-9 + np.arange(2) * 5e-9, [33e-9]])
+    assert list(loop_check.points_per_cycle(time, 2e-9, period, 3)) == [5, 20, 2]
+
+
+def test_points_per_cycle_needs_the_whole_run():
+    with pytest.raises(MeasureError, match="ends"):
+        loop_check.points_per_cycle(np.linspace(0, 25e-9, 50), 2e-9, 10e-9, 3)
+    with pytest.raises(MeasureError, match="order"):
+        loop_check.points_per_cycle(np.array([0.0, 5e-9, 4e-9]), 0.0, 1e-9, 1)
+
+
+def test_start_error_late_and_early():
+    period = 10e-9
+    release = 42.05e-9
+    ref_d = release + period * np.arange(6) + 1.4e-9
+    late = release + np.arange(1, 6) * period + 1.45e-9
+    # the third divider edge meets ref_d 50 ps late, and in the other direction 30 ps early
+    assert loop_check.start_error(ref_d, late, release, 3, period) == pytest.approx(50e-12, abs=1e-15)
+    early = late - 80e-12
+    assert loop_check.start_error(ref_d, early, release, 3, period) == pytest.approx(-30e-12, abs=1e-15)
+
+
+def test_start_error_needs_its_edges():
+    period = 10e-9
+    with pytest.raises(MeasureError, match="ref_d"):
+        loop_check.start_error([1e-9], [1e-9, 2e-9, 3e-9], 0.0, 3, period)
+    with pytest.raises(MeasureError, match="divider"):
+        loop_check.start_error([31.4e-9], [11e-9], 0.0, 3, period)

@@ -7,7 +7,9 @@ module dco_divider_model #(
   parameter real K_FINE_MHZ = -0.05,    // per fine count
   parameter real K_TRACK_MHZ = -1.6,    // per tracking count
   parameter real DIV_DELAY_PS = 50.0,   // last counted DCO edge to div_o
-  parameter real START_PHASE = 0.0      // DCO cycles already counted when the divider is released
+  parameter real START_PHASE = 0.0,     // DCO cycles already counted at the releasing reference edge
+  parameter real REF_FIRST_PS = 2050.0, // analog crossing of reference edge 1
+  parameter real REF_PERIOD_PS = 10000.0
 ) (
   input  logic        ref_clk,
   input  logic        restart,
@@ -22,6 +24,7 @@ module dco_divider_model #(
   real updated_at;   // time of the last phase update, ps
   real cycles_per_ps;
   real wait_ps;
+  real released_at;
   integer modulus;
   integer edges;
   logic carry_flop, word_carry;   // the divider's carry flop and the carry bit of its word register
@@ -41,12 +44,16 @@ module dco_divider_model #(
     wait (restart === 1'b1);
     wait (restart === 1'b0);
     @(posedge ref_clk);
-    phase = START_PHASE;
+
+    // The input bridge passes the reference edge on at the first time point after its
+    // crossing, up to a time step late, so the phase starts from the analog crossing.
+    released_at = REF_FIRST_PS + REF_PERIOD_PS * $floor(($realtime - REF_FIRST_PS) / REF_PERIOD_PS + 0.5);
+    cycles_per_ps = 1e-3 * frequency_ghz(track, fine);
+    phase = START_PHASE + ($realtime - released_at) * cycles_per_ps;
     updated_at = $realtime;
     carry_flop = 1'b0;
     word_carry = 1'b0;
     modulus = 16 + p;
-    cycles_per_ps = 1e-3 * frequency_ghz(track, fine);
 
     forever begin
       fired = 1'b0;
