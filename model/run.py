@@ -468,9 +468,17 @@ def fit_dco(sim, target_hz):
 # cycle (50 ps short with 27 ps outliers at a relative tolerance of 3e-3), and at 50 ps it lies
 # within 3 ps of a 20 ps run and repeats within 0.1 ps. A voltage tolerance of 0.1 mV saves 7% of
 # the iterations and moves no delay by more than 0.03 ps.
+#
+# ngspice lowers trap's truncation tolerance from 7 to 1 whenever an XSPICE device is present,
+# which nearly doubled the deck's time points, and "set xtrtol=7" before the run restores it. At
+# 7 the few-fF nodes then need a charge tolerance of 1e-15 C: with the default the first words
+# came out 15 15 17 against 9 9 9. Over 17 reference cycles these settings gave the words of a
+# run at a 20 ps step, a charge tolerance of 1e-16 C and trtol 1, with every ref_d edge within
+# -1 to +4 ps of it, at 480 time points a cycle against 1900. A 200 ps step with 1e-16 C put
+# the ref_d edge up to 18 ps early.
 SETTLE_MAX_STEP_PS = 50.0
-SETTLE_OPTIONS = ".option vntol=1e-4"
-SETTLE_CONTROL = ""
+SETTLE_OPTIONS = ".option vntol=1e-4 chgtol=1e-15"
+SETTLE_CONTROL = "set xtrtol=7"
 
 
 # DTC AT THE CHANNEL'S CODES
@@ -664,7 +672,8 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
     compile_verilog(folder, "loop_settle")
 
     outputs = ["div_o", "restart"] + bus("code", 8)
-    stop_ps = release_ps + (FIRST_VALID + cycles + 2) * T_REF_PS
+    # the last word is logged on the reference edge 50 ps after release_ps + (FIRST_VALID + cycles) periods
+    stop_ps = release_ps + (FIRST_VALID + cycles) * T_REF_PS + 500
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dco")}
