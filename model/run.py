@@ -458,7 +458,8 @@ def fit_dco(sim, target_hz):
     track_hz = next_track - band_hz
     track = tracking_preset(band_hz, track_hz, target_hz)
     return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
-                fine_hz=fine_hz, track_hz=track_hz, table_hz=table)
+                fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
+                fine_upper_hz=(high_fine - band_hz) / 32)
 
 
 # STEP CONTROL OF THE DTC AND SETTLING DECKS
@@ -471,11 +472,11 @@ def fit_dco(sim, target_hz):
 #
 # ngspice lowers trap's truncation tolerance from 7 to 1 whenever an XSPICE device is present,
 # which nearly doubled the deck's time points, and "set xtrtol=7" before the run restores it. At
-# 7 the few-fF nodes then need a charge tolerance of 1e-15 C: with the default the first words
-# came out 15 15 17 against 9 9 9. Over 17 reference cycles these settings gave the words of a
-# run at a 20 ps step, a charge tolerance of 1e-16 C and trtol 1, with every ref_d edge within
-# -1 to +4 ps of it, at 480 time points a cycle against 1900. A 200 ps step with 1e-16 C put
-# the ref_d edge up to 18 ps early.
+# 7 the few-fF nodes then need a charge tolerance of 1e-15 C. Over 17 reference cycles these
+# settings gave the words of a run at a 20 ps step, a charge tolerance of 1e-16 C and trtol 1,
+# with every ref_d edge within -1 to +4 ps of it, at 480 time points a cycle against 1900. The
+# default charge tolerance read the first words 13 11 11 against 9 9 9, a relative tolerance of
+# 2e-3 read 11 9 9, and a 200 ps step with 1e-16 C put the ref_d edge up to 18 ps early.
 SETTLE_MAX_STEP_PS = 50.0
 SETTLE_OPTIONS = ".option vntol=1e-4 chgtol=1e-15"
 SETTLE_CONTROL = "set xtrtol=7"
@@ -746,6 +747,8 @@ def settling_run(sim, channel):
     figure("dco_centre_ghz", dco["band_hz"] / 1e9)
     figure("centre_error_pct", 100 * (dco["band_hz"] - plan["target"]) / plan["target"])
     figure("fine_step_khz", dco["fine_hz"] / 1e3)
+    figure("fine_step_lower_half_khz", dco["fine_lower_hz"] / 1e3)
+    figure("fine_step_upper_half_khz", dco["fine_upper_hz"] / 1e3)
     figure("track_step_mhz", dco["track_hz"] / 1e6)
     figure("coarse_preset", dco["coarse"])
     figure("track_preset", dco["track"])
