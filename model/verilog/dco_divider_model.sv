@@ -4,7 +4,8 @@ module dco_divider_model #(
   parameter real F_CENTER_GHZ = 2.4,    // at the preset coarse and tracking codes, fine FINE_CENTER
   parameter real FINE_CENTER = 32.0,
   parameter real TRACK_CENTER = 8.0,
-  parameter real K_FINE_MHZ = -0.05,    // per fine count
+  parameter real K_FINE_LOWER_MHZ = -0.05,   // per fine count below FINE_CENTER
+  parameter real K_FINE_UPPER_MHZ = -0.05,   // per fine count above it
   parameter real K_TRACK_MHZ = -1.6,    // per tracking count
   parameter real DIV_DELAY_PS = 50.0,   // last counted DCO edge to div_o
   parameter real START_PHASE = 0.0,     // DCO cycles already counted at the releasing reference edge
@@ -31,9 +32,11 @@ module dco_divider_model #(
   logic fired;
 
   function automatic real frequency_ghz(input logic [15:0] t, input logic [63:0] f);
+    real fine_offset;
+    fine_offset = $countones(f) - FINE_CENTER;
     frequency_ghz = F_CENTER_GHZ
                   + 1e-3 * K_TRACK_MHZ * ($countones(t) - TRACK_CENTER)
-                  + 1e-3 * K_FINE_MHZ * ($countones(f) - FINE_CENTER);
+                  + 1e-3 * (fine_offset < 0 ? K_FINE_LOWER_MHZ : K_FINE_UPPER_MHZ) * fine_offset;
   endfunction
 
   initial begin

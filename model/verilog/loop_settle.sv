@@ -33,7 +33,8 @@ module loop_settle (
 
   dco_divider_model #(
     .F_CENTER_GHZ(F_CENTER_GHZ), .FINE_CENTER(FINE_CENTER), .TRACK_CENTER(TRACK_CENTER),
-    .K_FINE_MHZ(K_FINE_MHZ), .K_TRACK_MHZ(K_TRACK_MHZ), .DIV_DELAY_PS(DIV_DELAY_PS),
+    .K_FINE_LOWER_MHZ(K_FINE_LOWER_MHZ), .K_FINE_UPPER_MHZ(K_FINE_UPPER_MHZ), .K_TRACK_MHZ(K_TRACK_MHZ),
+    .DIV_DELAY_PS(DIV_DELAY_PS),
     .START_PHASE(START_PHASE), .REF_FIRST_PS(REF_FIRST_PS), .REF_PERIOD_PS(REF_PERIOD_PS)
   ) oscillator (
     .ref_clk(ref_clk), .restart(restart), .track(track), .fine(fine), .p(p), .carry(carry),
