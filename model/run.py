@@ -472,14 +472,15 @@ def fit_dco(sim, target_hz):
 #
 # ngspice lowers trap's truncation tolerance to 1 whenever an XSPICE device is present, which
 # nearly doubled the deck's time points, and "set xtrtol" before the run sets it back. The few-fF
-# nodes then need a charge tolerance of 1e-15 C. Over 17 reference cycles, trtol 9 gave the words
-# of a run at a 20 ps step, a charge tolerance of 1e-16 C and trtol 1, with every ref_d edge
-# within -2.4 to +4.6 ps of it, at 450 time points a cycle against 1900 (trtol 7 took 530).
-# The default charge tolerance read the first words 13 11 11 against 9 9 9, a relative
-# tolerance of 2e-3 read 11 9 9, trtol 12 misread the tenth comparison by one count, and a
-# 200 ps step with 1e-16 C put the ref_d edge up to 18 ps early.
+# nodes then need a charge tolerance near 1e-15 C. Over 17 reference cycles, trtol 9 with
+# 2e-15 C gave the words of a run at a 20 ps step, 1e-16 C and trtol 1, with every ref_d edge
+# within -2.9 to +2.1 ps of it, at 390 time points a cycle against 1900 (trtol 7 with 1e-15 C
+# took 530 and 29000 iterations against 23000). The default charge tolerance read the first
+# words 13 11 11 against 9 9 9, a relative tolerance of 2e-3 read 11 9 9, trtol 12 misread the
+# tenth comparison by one count, and a 200 ps step with 1e-16 C put the ref_d edge up to 18 ps
+# early.
 SETTLE_MAX_STEP_PS = 50.0
-SETTLE_OPTIONS = ".option vntol=1e-4 chgtol=1e-15"
+SETTLE_OPTIONS = ".option vntol=1e-4 chgtol=2e-15"
 SETTLE_CONTROL = "set xtrtol=9"
 
 
