@@ -21,7 +21,9 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
 KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
-KI_NOMINAL = 1 / 16
+# With ki 1/16 a 50 ps start winds the integral up by about 3.6 fine codes, more than kp corrects at
+# w = +-1, so the phase drifted out of the count-0 bin 35 to 40 cycles after it settled (tt).
+KI_NOMINAL = 1 / 64
 FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
