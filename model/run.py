@@ -21,7 +21,9 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
 KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
-KI_NOMINAL = 1 / 16
+# With ki 1/16 a 50 ps start winds the integral up by about 3.6 fine codes, more than kp corrects at
+# w = +-1, so the phase drifted out of the count-0 bin 35 to 40 cycles after it settled (tt).
+KI_NOMINAL = 1 / 64
 FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
@@ -458,7 +460,8 @@ def fit_dco(sim, target_hz):
     track_hz = next_track - band_hz
     track = tracking_preset(band_hz, track_hz, target_hz)
     return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
-                fine_hz=fine_hz, track_hz=track_hz, table_hz=table)
+                fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
+                fine_upper_hz=(high_fine - band_hz) / 32)
 
 
 # STEP CONTROL OF THE DTC AND SETTLING DECKS
@@ -468,15 +471,27 @@ def fit_dco(sim, target_hz):
 # cycle (50 ps short with 27 ps outliers at a relative tolerance of 3e-3), and at 50 ps it lies
 # within 3 ps of a 20 ps run and repeats within 0.1 ps. A voltage tolerance of 0.1 mV saves 7% of
 # the iterations and moves no delay by more than 0.03 ps.
+#
+# ngspice lowers trap's truncation tolerance to 1 whenever an XSPICE device is present, which
+# nearly doubled the deck's time points, and "set xtrtol" before the run sets it back. The few-fF
+# nodes then need a charge tolerance near 1e-15 C. Over 17 reference cycles, trtol 9 with
+# 2e-15 C gave the words of a run at a 20 ps step, 1e-16 C and trtol 1, with every ref_d edge
+# within -2.9 to +2.1 ps of it, at 390 time points a cycle against 1900 (trtol 7 with 1e-15 C
+# took 530 and 29000 iterations against 23000). The default charge tolerance read the first
+# words 13 11 11 against 9 9 9, a relative tolerance of 2e-3 read 11 9 9, trtol 12 misread the
+# tenth comparison by one count, and a 200 ps step with 1e-16 C put the ref_d edge up to 18 ps
+# early.
 SETTLE_MAX_STEP_PS = 50.0
-SETTLE_OPTIONS = ".option vntol=1e-4"
+SETTLE_OPTIONS = ".option vntol=1e-4 chgtol=2e-15"
+SETTLE_CONTROL = "set xtrtol=9"
 
 
 # DTC AT THE CHANNEL'S CODES
 
 def dtc_delays(sim, codes, trim=4, tag="dtc_codes"):
-    """Delay from ref to ref_d at each code, one code a reference cycle. ref_d drives a 5 fF
-    capacitor for the TDC's input, which keeps this run short."""
+    """Delay from ref to ref_d at each code, one code a reference cycle, and the mid-swing time
+    of reference edge 1 (ps). ref_d drives a 5 fF capacitor for the TDC's input, which keeps
+    this run short."""
     steps = []
     for bit in range(8):
         pwl = []
@@ -514,7 +529,8 @@ wrdata dtc.dat v(ref) v(ref_d)
         if after.size != 1:
             raise MeasureError(f"{tag}: no single ref_d edge after reference edge {cycle}")
         delays.append(after[0] - edge)
-    return np.array(delays)
+    first_edge_ps = np.mean(1e12 * ref_rises[:len(codes) + 1] - T_REF_PS * np.arange(len(codes) + 1))
+    return np.array(delays), first_edge_ps
 
 
 # SETTLING RUN
@@ -591,10 +607,10 @@ def prepare(sim, channel, choose_trim=False):
     dco = fit_dco(sim, target)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
     trim = 4
-    delays = dtc_delays(sim, [0, 255])
+    delays, first_edge_ps = dtc_delays(sim, [0, 255])
     if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
         trim = nearest_trim(delays[1] - delays[0])
-        delays = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
+        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
@@ -603,7 +619,8 @@ def prepare(sim, channel, choose_trim=False):
     (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, ki=ki, ki_value=ki_value)
+                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
+                reference_first_ps=first_edge_ps)
 
 
 def controller_params(plan, reset_ps):
@@ -636,12 +653,14 @@ FIRST_VALID = 3
 
 
 def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_step_ps=SETTLE_MAX_STEP_PS,
-                tag="settle", timeout_minutes=28):
+                control=SETTLE_CONTROL, tag="settle", timeout_minutes=28):
     """Words of comparisons FIRST_VALID onwards from the settling deck, with the deck's cost."""
     corner = sim.corner
 
     # The start phase puts divider edge FIRST_VALID, and with it every later edge before
-    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps.
+    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps. The
+    # model counts from the releasing edge's analog crossing, and its output lags by the
+    # co-simulation's 1 ps and half the bridge's edge.
     release_ps = 2000 + 4 * T_REF_PS
     period_ps = 1e12 / plan["target"]
     edge_ps = FIRST_VALID * T_REF_PS + 1e12 * plan["tau_k"] + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
@@ -653,12 +672,14 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
     write_params(folder, dict(
         controller_params(plan, RESET_PS),
         F_CENTER_GHZ=dco["centre_hz"] / 1e9, FINE_CENTER=32.0, TRACK_CENTER=float(dco["track"]),
-        K_FINE_MHZ=dco["fine_hz"] / 1e6, K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
-        START_PHASE=float(start_phase)))
+        K_FINE_LOWER_MHZ=dco["fine_lower_hz"] / 1e6, K_FINE_UPPER_MHZ=dco["fine_upper_hz"] / 1e6,
+        K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
+        START_PHASE=float(start_phase), REF_FIRST_PS=float(plan["reference_first_ps"]), REF_PERIOD_PS=T_REF_PS))
     compile_verilog(folder, "loop_settle")
 
     outputs = ["div_o", "restart"] + bus("code", 8)
-    stop_ps = release_ps + (FIRST_VALID + cycles + 2) * T_REF_PS
+    # the last word is logged on the reference edge 50 ps after release_ps + (FIRST_VALID + cycles) periods
+    stop_ps = release_ps + (FIRST_VALID + cycles) * T_REF_PS + 500
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dco")}
@@ -673,6 +694,7 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 .save v(div_o) v(ref_d)
 .tran {max_step_ps:g}p {stop_ps}p 0 {max_step_ps:g}p
 .control
+{control}
 run
 rusage all
 wrdata settle.dat v(div_o) v(ref_d)
@@ -687,11 +709,37 @@ wrdata settle.dat v(div_o) v(ref_d)
             print("# words logged before the failure " + " ".join(logged))
         raise
     log, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    first = release_index(log) + 1 + FIRST_VALID
+    release = release_index(log)
+    first = release + 1 + FIRST_VALID
     words = [cycle["word"] for cycle in log[first:first + cycles]]
     if len(words) < cycles:
         raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
-    return words, stop_ps / T_REF_PS
+    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps),
+                start_error_ps=deck_start_error(sim_folder, plan, log[release]["time"]))
+
+
+def deck_cost(folder, tag, plan, stop_ps):
+    """Accepted time points in each reference cycle and the rejected points of the whole deck."""
+    text = (folder / f"{tag}.log").read_text(errors="replace")
+    rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", text)
+    if not rejected:
+        raise MeasureError(f"{tag}: no count of rejected time points in the log")
+    time_s, _ = read_wrdata(folder / "settle.dat", 2)
+    first_ps = plan["reference_first_ps"]
+    cycles = int((stop_ps - first_ps) // T_REF_PS)
+    accepted = loop_check.points_per_cycle(time_s, 1e-12 * first_ps, 1e-12 * T_REF_PS, cycles)
+    return dict(accepted=accepted, rejected=int(rejected.group(1)), reference_cycles=stop_ps / T_REF_PS)
+
+
+def deck_start_error(folder, plan, release_logged_ps):
+    """How late divider edge FIRST_VALID meets its ref_d edge, from the analog waveforms."""
+    time_s, (div_o, ref_d) = read_wrdata(folder / "settle.dat", 2)
+    level = 0.5 * float(np.max(ref_d))
+    first_ps = plan["reference_first_ps"]
+    release_ps = first_ps + T_REF_PS * round((release_logged_ps - first_ps) / T_REF_PS)
+    return 1e12 * loop_check.start_error(crossings(time_s, ref_d, level, "rise"),
+                                         crossings(time_s, div_o, level, "rise"),
+                                         1e-12 * release_ps, FIRST_VALID, 1e-12 * T_REF_PS)
 
 
 def settling_run(sim, channel):
@@ -704,6 +752,8 @@ def settling_run(sim, channel):
     figure("dco_centre_ghz", dco["band_hz"] / 1e9)
     figure("centre_error_pct", 100 * (dco["band_hz"] - plan["target"]) / plan["target"])
     figure("fine_step_khz", dco["fine_hz"] / 1e3)
+    figure("fine_step_lower_half_khz", dco["fine_lower_hz"] / 1e3)
+    figure("fine_step_upper_half_khz", dco["fine_upper_hz"] / 1e3)
     figure("track_step_mhz", dco["track_hz"] / 1e6)
     figure("coarse_preset", dco["coarse"])
     figure("track_preset", dco["track"])
@@ -711,18 +761,26 @@ def settling_run(sim, channel):
     figure("dtc_trim", plan["trim"])
     figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
     figure("k_gain", plan["k_gain"])
+    figure("kp_register", plan["kp"])
+    figure("kp", plan["kp_value"])
+    figure("ki_register", plan["ki"])
+    figure("ki", plan["ki_value"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports the words it reached.
-    words, reference_cycles = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    deck = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    words = deck["words"]
     figure("locked", loop_check.locked(words, LOCK_WINDOW))
     figure("settle_cycles", loop_check.settling_cycles(words))
     figure("cycles_run", len(words))
+    figure("start_late_ps", deck["start_error_ps"])
     figure("time_points", sim.points["settle"])
-    figure("points_per_cycle", sim.points["settle"] / reference_cycles)
-    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / reference_cycles)
+    figure("points_per_cycle", sim.points["settle"] / deck["reference_cycles"])
+    figure("rejected_per_cycle", deck["rejected"] / deck["reference_cycles"])
+    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / deck["reference_cycles"])
     figure("deck_minutes", sim.minutes["settle"])
     print("# words " + " ".join(map(str, words)))
+    print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
 
 
 # TEN CYCLES ON TRANSISTORS
