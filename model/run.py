@@ -21,7 +21,9 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
 KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
-KI_NOMINAL = 1 / 16
+# With ki 1/16 a 50 ps start winds the integral up by about 3.6 fine codes, more than kp corrects at
+# w = +-1, so the phase drifted out of the count-0 bin 35 to 40 cycles after it settled (tt).
+KI_NOMINAL = 1 / 64
 FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
@@ -458,7 +460,8 @@ def fit_dco(sim, target_hz):
     track_hz = next_track - band_hz
     track = tracking_preset(band_hz, track_hz, target_hz)
     return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
-                fine_hz=fine_hz, track_hz=track_hz, table_hz=table)
+                fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
+                fine_upper_hz=(high_fine - band_hz) / 32)
 
 
 # STEP CONTROL OF THE DTC AND SETTLING DECKS
@@ -468,15 +471,27 @@ def fit_dco(sim, target_hz):
 # cycle (50 ps short with 27 ps outliers at a relative tolerance of 3e-3), and at 50 ps it lies
 # within 3 ps of a 20 ps run and repeats within 0.1 ps. A voltage tolerance of 0.1 mV saves 7% of
 # the iterations and moves no delay by more than 0.03 ps.
+#
+# ngspice lowers trap's truncation tolerance to 1 whenever an XSPICE device is present, which
+# nearly doubled the deck's time points, and "set xtrtol" before the run sets it back. The few-fF
+# nodes then need a charge tolerance near 1e-15 C. Over 17 reference cycles, trtol 9 with
+# 2e-15 C gave the words of a run at a 20 ps step, 1e-16 C and trtol 1, with every ref_d edge
+# within -2.9 to +2.1 ps of it, at 390 time points a cycle against 1900 (trtol 7 with 1e-15 C
+# took 530 and 29000 iterations against 23000). The default charge tolerance read the first
+# words 13 11 11 against 9 9 9, a relative tolerance of 2e-3 read 11 9 9, trtol 12 misread the
+# tenth comparison by one count, and a 200 ps step with 1e-16 C put the ref_d edge up to 18 ps
+# early.
 SETTLE_MAX_STEP_PS = 50.0
-SETTLE_OPTIONS = ".option vntol=1e-4"
+SETTLE_OPTIONS = ".option vntol=1e-4 chgtol=2e-15"
+SETTLE_CONTROL = "set xtrtol=9"
 
 
 # DTC AT THE CHANNEL'S CODES
 
 def dtc_delays(sim, codes, trim=4, tag="dtc_codes"):
-    """Delay from ref to ref_d at each code, one code a reference cycle. ref_d drives a 5 fF
-    capacitor for the TDC's input, which keeps this run short."""
+    """Delay from ref to ref_d at each code, one code a reference cycle, and the mid-swing time
+    of reference edge 1 (ps). ref_d drives a 5 fF capacitor for the TDC's input, which keeps
+    this run short."""
     steps = []
     for bit in range(8):
         pwl = []
@@ -514,7 +529,8 @@ wrdata dtc.dat v(ref) v(ref_d)
         if after.size != 1:
             raise MeasureError(f"{tag}: no single ref_d edge after reference edge {cycle}")
         delays.append(after[0] - edge)
-    return np.array(delays)
+    first_edge_ps = np.mean(1e12 * ref_rises[:len(codes) + 1] - T_REF_PS * np.arange(len(codes) + 1))
+    return np.array(delays), first_edge_ps
 
 
 # SETTLING RUN
@@ -591,10 +607,10 @@ def prepare(sim, channel, choose_trim=False):
     dco = fit_dco(sim, target)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
     trim = 4
-    delays = dtc_delays(sim, [0, 255])
+    delays, first_edge_ps = dtc_delays(sim, [0, 255])
     if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
         trim = nearest_trim(delays[1] - delays[0])
-        delays = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
+        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
@@ -603,7 +619,8 @@ def prepare(sim, channel, choose_trim=False):
     (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, ki=ki, ki_value=ki_value)
+                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
+                reference_first_ps=first_edge_ps)
 
 
 def controller_params(plan, reset_ps):
@@ -636,12 +653,14 @@ FIRST_VALID = 3
 
 
 def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_step_ps=SETTLE_MAX_STEP_PS,
-                tag="settle", timeout_minutes=28):
+                control=SETTLE_CONTROL, tag="settle", timeout_minutes=28):
     """Words of comparisons FIRST_VALID onwards from the settling deck, with the deck's cost."""
     corner = sim.corner
 
     # The start phase puts divider edge FIRST_VALID, and with it every later edge before
-    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps.
+    # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps. The
+    # model counts from the releasing edge's analog crossing, and its output lags by the
+    # co-simulation's 1 ps and half the bridge's edge.
     release_ps = 2000 + 4 * T_REF_PS
     period_ps = 1e12 / plan["target"]
     edge_ps = FIRST_VALID * T_REF_PS + 1e12 * plan["tau_k"] + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
@@ -653,12 +672,14 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
     write_params(folder, dict(
         controller_params(plan, RESET_PS),
         F_CENTER_GHZ=dco["centre_hz"] / 1e9, FINE_CENTER=32.0, TRACK_CENTER=float(dco["track"]),
-        K_FINE_MHZ=dco["fine_hz"] / 1e6, K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
-        START_PHASE=float(start_phase)))
+        K_FINE_LOWER_MHZ=dco["fine_lower_hz"] / 1e6, K_FINE_UPPER_MHZ=dco["fine_upper_hz"] / 1e6,
+        K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
+        START_PHASE=float(start_phase), REF_FIRST_PS=float(plan["reference_first_ps"]), REF_PERIOD_PS=T_REF_PS))
     compile_verilog(folder, "loop_settle")
 
     outputs = ["div_o", "restart"] + bus("code", 8)
-    stop_ps = release_ps + (FIRST_VALID + cycles + 2) * T_REF_PS
+    # the last word is logged on the reference edge 50 ps after release_ps + (FIRST_VALID + cycles) periods
+    stop_ps = release_ps + (FIRST_VALID + cycles) * T_REF_PS + 500
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dco")}
@@ -673,6 +694,7 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 .save v(div_o) v(ref_d)
 .tran {max_step_ps:g}p {stop_ps}p 0 {max_step_ps:g}p
 .control
+{control}
 run
 rusage all
 wrdata settle.dat v(div_o) v(ref_d)
@@ -687,11 +709,37 @@ wrdata settle.dat v(div_o) v(ref_d)
             print("# words logged before the failure " + " ".join(logged))
         raise
     log, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    first = release_index(log) + 1 + FIRST_VALID
+    release = release_index(log)
+    first = release + 1 + FIRST_VALID
     words = [cycle["word"] for cycle in log[first:first + cycles]]
     if len(words) < cycles:
         raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
-    return words, stop_ps / T_REF_PS
+    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps),
+                start_error_ps=deck_start_error(sim_folder, plan, log[release]["time"]))
+
+
+def deck_cost(folder, tag, plan, stop_ps):
+    """Accepted time points in each reference cycle and the rejected points of the whole deck."""
+    text = (folder / f"{tag}.log").read_text(errors="replace")
+    rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", text)
+    if not rejected:
+        raise MeasureError(f"{tag}: no count of rejected time points in the log")
+    time_s, _ = read_wrdata(folder / "settle.dat", 2)
+    first_ps = plan["reference_first_ps"]
+    cycles = int((stop_ps - first_ps) // T_REF_PS)
+    accepted = loop_check.points_per_cycle(time_s, 1e-12 * first_ps, 1e-12 * T_REF_PS, cycles)
+    return dict(accepted=accepted, rejected=int(rejected.group(1)), reference_cycles=stop_ps / T_REF_PS)
+
+
+def deck_start_error(folder, plan, release_logged_ps):
+    """How late divider edge FIRST_VALID meets its ref_d edge, from the analog waveforms."""
+    time_s, (div_o, ref_d) = read_wrdata(folder / "settle.dat", 2)
+    level = 0.5 * float(np.max(ref_d))
+    first_ps = plan["reference_first_ps"]
+    release_ps = first_ps + T_REF_PS * round((release_logged_ps - first_ps) / T_REF_PS)
+    return 1e12 * loop_check.start_error(crossings(time_s, ref_d, level, "rise"),
+                                         crossings(time_s, div_o, level, "rise"),
+                                         1e-12 * release_ps, FIRST_VALID, 1e-12 * T_REF_PS)
 
 
 def settling_run(sim, channel):
@@ -704,6 +752,8 @@ def settling_run(sim, channel):
     figure("dco_centre_ghz", dco["band_hz"] / 1e9)
     figure("centre_error_pct", 100 * (dco["band_hz"] - plan["target"]) / plan["target"])
     figure("fine_step_khz", dco["fine_hz"] / 1e3)
+    figure("fine_step_lower_half_khz", dco["fine_lower_hz"] / 1e3)
+    figure("fine_step_upper_half_khz", dco["fine_upper_hz"] / 1e3)
     figure("track_step_mhz", dco["track_hz"] / 1e6)
     figure("coarse_preset", dco["coarse"])
     figure("track_preset", dco["track"])
@@ -711,46 +761,112 @@ def settling_run(sim, channel):
     figure("dtc_trim", plan["trim"])
     figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
     figure("k_gain", plan["k_gain"])
+    figure("kp_register", plan["kp"])
+    figure("kp", plan["kp_value"])
+    figure("ki_register", plan["ki"])
+    figure("ki", plan["ki_value"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports the words it reached.
-    words, reference_cycles = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    deck = settle_deck(sim, plan, timeout_minutes=LOOP_BENCH_MINUTES - 1 - prep_minutes)
+    words = deck["words"]
     figure("locked", loop_check.locked(words, LOCK_WINDOW))
     figure("settle_cycles", loop_check.settling_cycles(words))
     figure("cycles_run", len(words))
+    figure("start_late_ps", deck["start_error_ps"])
     figure("time_points", sim.points["settle"])
-    figure("points_per_cycle", sim.points["settle"] / reference_cycles)
-    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / reference_cycles)
+    figure("points_per_cycle", sim.points["settle"] / deck["reference_cycles"])
+    figure("rejected_per_cycle", deck["rejected"] / deck["reference_cycles"])
+    figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / deck["reference_cycles"])
     figure("deck_minutes", sim.minutes["settle"])
     print("# words " + " ".join(map(str, words)))
+    print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
 
 
 # TEN CYCLES ON TRANSISTORS
 
-# The wrapper's boot pulses take the controller through its reset and load the presets
-# before reference edge 1 (edges counted from 1, at 2 ns). restart falls on edge 1, and the
-# divider and the controller's accumulator both start on edge 2. Comparison j meets
-# reference edge START_EDGE + j.
+# The wrapper's boot pulses take the controller through its reset, load the presets and
+# drop restart before reference edge 1 (edges counted from 1, at 2 ns). The divider starts
+# from the state it has half a period after a restart fell, so it and the controller's
+# accumulator both start on edge 1. Comparison j meets reference edge START_EDGE + j.
 CYCLES_RESET_PS = 100.0
-BOOT_PS = 200.0
-BOOT_PULSES = 3
-START_EDGE = 2
+BOOT_PS = 150.0
+BOOT_PULSES = 4
+START_EDGE = 1
 CYCLES_JUDGED = 10
+RESTART_FALL_PS = CYCLES_RESET_PS + (2 * BOOT_PULSES - 1) * BOOT_PS + 1.0
 KICK_NOMINAL_PS = 500.0
+# The kick's 1 pC puts the tank near its full swing at once, where 10 fC took 10 ns.
+KICK_CURRENT_MA = 100.0
 CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o vss 10f"
 
 # Trap's truncation tolerance stays at ngspice's default of 7. ngspice lowers it to 1 whenever
 # an XSPICE device is present, although the bridges and d_cosim add no analog state, and that
-# costs about 40% more time points in the DCO. A relative tolerance of 3e-3 cut 16% of the time
-# on the whole loop and moved the ref_d edges of a 15 ns run by under 0.1 ps. KLU cut as much
-# again, but it stopped the deck at 82 ns with "timestep too small", so the sparse solver stays.
+# costs about 40% more time points in the DCO. At a relative tolerance of 3e-3 the step
+# collapsed to nothing within the first nanosecond, at the DCO's fine switches or the supply
+# branches, once the initial conditions were released or the kick came. 2e-3 ran both start
+# runs tried with it and took 15% fewer points than the default of 1e-3 there. KLU stopped
+# the deck at 82 ns with "timestep too small", so the sparse solver stays. The 10 ps step limit
+# resolves the DTC's slow ramps on its few-fF nodes, so the charge tolerance stays at its
+# default: the DTC's delays at codes 0 and 255 (trim 3, tt) lie within 0.2 ps of a run at 2 ps
+# steps with chgtol 1e-16, where 50 ps steps put code 255 4.3 ps long. 10 ps is 42 steps a
+# DCO period, and the presets follow the start run at that step.
 TRAN_CONTROL = "set xtrtol=7"
-TRAN_OPTIONS = ".option reltol=3e-3"
-CYCLES_STEP_PS = 8.0
+TRAN_OPTIONS = ".option reltol=2e-3"
+CYCLES_STEP_PS = 10.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
 # DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
 CYCLES_CHANNEL = 19
+
+
+def divider_start_state(start_p, vdd):
+    """Levels of the divider's restart flops, carry flop and word register at the operating point.
+
+    These are latches, which keep whichever state the operating point finds. The oscillator's
+    operating point needs source stepping, which loses node sets, and its runs at one corner
+    found both states. hold1 low and hold2 high is the state half a reference period after
+    restart fell, so the chain starts on the next reference edge. The carry flop is clear and
+    the word register holds the start word, as hold2's rise loaded it.
+    """
+    def flop(name, q, qb, master, slave=None):
+        levels = {f"xdiv.{q}": vdd * master, f"xdiv.{qb}": vdd * (1 - master),
+                  f"xdiv.{name}.m1": vdd * master, f"xdiv.{name}.m2": vdd * (1 - master)}
+        if slave is not None:
+            levels[f"xdiv.{name}.s"] = vdd * (1 - slave)
+        return levels
+
+    # Each flop's nodes as its clock level at the operating point leaves them. hold2's master
+    # follows hold1 and its slave still holds the high it had.
+    levels = flop("xh1", "hold1", "hold1b", 0, 0)
+    levels.update(flop("xh2", "hold2", "hold2b", 0, 1))
+    levels["xdiv.hold2"], levels["xdiv.hold2b"] = vdd, 0.0
+    levels.update(flop("xcy", "cr", "cyb", 0))
+    for bit in range(4):
+        high = (start_p >> bit) & 1
+        levels.update(flop(f"xw{bit}", f"pr{bit}", f"pb{bit}", high, high))
+    return levels
+
+
+def divider_start_lines(start_p, vdd, prefix, card):
+    return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in divider_start_state(start_p, vdd).items())
+
+
+def check_divider_start(log_path, prefix, start_p, vdd):
+    """The divider's latches in the deck's initial solution, against the intended start state."""
+    text = Path(log_path).read_text(errors="replace")
+    if "Initial Transient Solution" not in text:
+        raise MeasureError(f"{log_path.name}: no initial transient solution printed")
+    solution = text.split("Initial Transient Solution", 1)[1]
+    wrong = []
+    for name, value in divider_start_state(start_p, vdd).items():
+        match = re.search(rf"^\s*{re.escape(prefix + name)}\s+(\S+)\s*$", solution, re.M)
+        if not match:
+            raise MeasureError(f"{log_path.name}: {prefix}{name} missing from the initial solution")
+        if abs(float(match.group(1)) - value) > vdd / 4:
+            wrong.append(f"{name} {float(match.group(1)):.3g}")
+    if wrong:
+        raise MeasureError(f"{log_path.name}: divider starts from the wrong state: {', '.join(wrong)}")
 
 
 def reference_edge_ps(index):
@@ -759,9 +875,11 @@ def reference_edge_ps(index):
 
 
 def kick(prefix, at_ps):
-    """10 fC across the tank at at_ps. The tank sits at its balanced operating point until then."""
-    return (f"ikick {prefix}lp {prefix}ln pwl(0 0 {at_ps:.1f}p 0 {at_ps + 1:.1f}p 1m "
-            f"{at_ps + 11:.1f}p 1m {at_ps + 12:.1f}p 0)")
+    """A 10 ps pulse of KICK_CURRENT_MA across the tank at at_ps. The tank sits at its balanced
+    operating point until then."""
+    current = f"{KICK_CURRENT_MA:g}m"
+    return (f"ikick {prefix}lp {prefix}ln pwl(0 0 {at_ps:.1f}p 0 {at_ps + 1:.1f}p {current} "
+            f"{at_ps + 11:.1f}p {current} {at_ps + 12:.1f}p 0)")
 
 
 def loop_presets(plan):
@@ -817,7 +935,7 @@ def cycles_cosim_block(corner, levels):
 def cycles_params(plan, start_p):
     track, fine = loop_presets(plan)
     params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
-    params.update(BOOT_PS=BOOT_PS, START_P=start_p)
+    params.update(BOOT_PS=BOOT_PS, BOOT_PULSES=BOOT_PULSES, START_P=start_p)
     return params
 
 
@@ -830,7 +948,7 @@ def first_divider_edge(sim, plan, kick_ps, nodesets):
     """
     corner = sim.corner
     vdd = corner.vdd
-    restart_ps = reference_edge_ps(1) + 2.0
+    restart_ps = RESTART_FALL_PS
     levels = start_levels(plan, plan["p"])
     sources = [logic_source(f"_{name}", name, levels[name], corner)
                for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry"]]
@@ -848,6 +966,7 @@ cw_ref ref vss 20f
 {chr(10).join(sources)}
 {sim.bias_ic()}
 {nodesets}
+{divider_start_lines(plan["p"], vdd, "", ".ic")}
 {kick("", kick_ps)}
 {TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
@@ -859,6 +978,7 @@ wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
 .endc
 """
     folder = sim.run("start", body, timeout_minutes=10)
+    check_divider_start(folder / "start.log", "", plan["p"], vdd)
     time_s, (ck_div, div_o, ref, chain_reset) = read_wrdata(folder / "start.dat", 4)
     level = vdd / 2
     ref_rises = crossings(time_s, ref, level, "rise")
@@ -882,24 +1002,50 @@ wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
     counted = clock[(clock > release) & (clock < divider[0])]
     return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
-                release=release, period=period, reference=ref_rises)
+                release=release, period=period, reference=ref_rises, kick=1e-12 * kick_ps)
 
 
-def kick_shift(start, target, whole_periods, margin=80e-12):
+def retuned(plan, start):
+    """The plan with its DCO centre moved by the start run's frequency error, and the start run's
+    DCO edges as they fall at the presets this gives.
+
+    The DCO fit runs at its own time step, and trap's frequency error grows with the step, so
+    the presets follow the start run, which runs at the deck's step. Every DCO edge after the
+    kick scales with the period.
+    """
+    dco = plan["dco"]
+    track, fine = loop_presets(plan)
+    predicted = dco["centre_hz"] + (track - dco["track"]) * dco["track_hz"] + (fine - 32) * dco["fine_hz"]
+    measured = 1 / start["period"]
+    moved = dict(plan, dco=dict(dco, centre_hz=dco["centre_hz"] + measured - predicted))
+    new_track, new_fine = loop_presets(moved)
+    frequency = measured + (new_track - track) * dco["track_hz"] + (new_fine - fine) * dco["fine_hz"]
+    scale = measured / frequency
+    clock = start["kick"] + (start["clock"] - start["kick"]) * scale
+    edge = start["kick"] + (start["edge"] - start["kick"]) * scale
+    return moved, dict(start, clock=clock, edge=edge, period=start["period"] * scale, measured_hz=measured)
+
+
+def kick_shift(start, target, whole_periods, margin=15e-12):
     """Shift of the kick, within half a DCO period, that brings the divider edge after
     whole_periods more DCO periods nearest the target, as (shift, error).
 
     Every DCO edge moves with the shift, while the divider still counts from its start, so a clock
     edge that crosses the start moves the divider's edges by one DCO period. Shifts that leave a
-    clock edge within margin of the start are not taken.
+    clock edge within margin of the start are not taken, except on the side where the start run
+    itself had an edge nearer: that edge was counted, or not, as the start run shows.
     """
     period = start["period"]
+    after = start["clock"][start["clock"] > start["release"]] - start["release"]
+    before = start["release"] - start["clock"][start["clock"] <= start["release"]]
+    late = min(margin, after.min()) if after.size else margin
+    early = min(margin, before.min()) if before.size else margin
     best = None
     for shift in np.linspace(-period / 2, period / 2, 421):
-        moved = start["clock"] + shift
-        if np.any(np.abs(moved - start["release"]) < margin):
+        moved = start["clock"] + shift - start["release"]
+        if np.any((moved > -early) & (moved < late)):
             continue
-        counted = moved[moved > start["release"]]
+        counted = moved[moved > 0] + start["release"]
         if counted.size < start["counted"]:
             continue
         edge = counted[start["counted"] - 1] + start["delay"] + whole_periods * period
@@ -911,7 +1057,7 @@ def kick_shift(start, target, whole_periods, margin=80e-12):
     return best
 
 
-def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag):
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_minutes=28):
     corner = sim.corner
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -924,12 +1070,13 @@ def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag):
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
-{trim_sources(corner)}
+{trim_sources(corner, plan["trim"])}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {cycles_cosim_block(corner, start_levels(plan, start_p))}
 {sim.bias_ic("xpll.")}
 {nodesets}
+{divider_start_lines(start_p, corner.vdd, "xpll.", ".ic")}
 {kick("xpll.", kick_ps)}
 {TRAN_OPTIONS}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
@@ -940,7 +1087,16 @@ rusage totiter tranpoints
 wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
 .endc
 """
-    sim_folder = sim.run(tag, body, timeout_minutes=28)
+    try:
+        sim_folder = sim.run(tag, body, timeout_minutes=timeout_minutes)
+    except MeasureError:
+        partial = folder / "loop_log.txt"
+        if partial.exists():
+            reached = [line.split()[1] for line in partial.read_text().splitlines() if line.startswith("ref ")]
+            print(f"# {tag}: {len(reached)} reference edges logged before the failure, the last at "
+                  f"{float(reached[-1]) / 1e3 if reached else 0:.1f} ns of {stop_ps / 1e3:.1f} ns")
+        raise
+    check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
     time_s, (ck_div, div_o, ref, ref_d, current) = read_wrdata(sim_folder / "cycles.dat", 5)
     level = corner.vdd / 2
@@ -953,8 +1109,8 @@ def edges_after_start(cycles, ref_rises, divider_rises):
     """Log lines matched to the reference edges, checked for the start sequence, and the
     divider's edges after its start.
 
-    Line k is written just after reference edge k + 1. The controller's restart must read low
-    first on the line of edge START_EDGE - 1, where it falls.
+    Line k is written just after reference edge k + 1. restart falls on the boot pulses, so it
+    must read low on every line.
     """
     if len(cycles) > ref_rises.size or not cycles:
         raise MeasureError(f"{len(cycles)} log lines against {ref_rises.size} reference edges")
@@ -962,9 +1118,8 @@ def edges_after_start(cycles, ref_rises, divider_rises):
     if np.any(np.abs(logged - ref_rises[:len(cycles)]) > 20e-12):
         raise MeasureError("log lines do not follow the reference edges")
     restarts = [cycle["restart"] for cycle in cycles]
-    if 0 not in restarts or restarts.index(0) != START_EDGE - 2:
-        raise MeasureError(f"restart falls on log line {restarts.index(0) if 0 in restarts else None}, "
-                           f"not {START_EDGE - 2}")
+    if any(restarts):
+        raise MeasureError(f"restart reads high on log line {restarts.index(1)}, after the divider's start")
     return divider_rises[divider_rises > ref_rises[START_EDGE - 1]]
 
 
@@ -1015,9 +1170,8 @@ def optional_operating_point(sim, body, tag):
 
 
 def oscillator_point(sim, plan, start_p):
-    """Operating point of the oscillator and divider with the deck's levels. The divider's word
-    register holds its value through the restart, and the node sets from this point take the
-    deck's operating point to the start word in it."""
+    """Operating point of the oscillator and divider with the deck's levels, which guides the
+    start run's and the deck's."""
     corner = sim.corner
     levels = start_levels(plan, start_p)
     controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
@@ -1034,7 +1188,7 @@ xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
 """, f"op_oscillator_p{start_p}")
 
 
-def converter_point(sim):
+def converter_point(sim, trim):
     """Operating point of the DTC and TDC with the deck's levels."""
     corner = sim.corner
     return optional_operating_point(sim, f"""
@@ -1044,16 +1198,19 @@ def converter_point(sim):
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['div_o'])}
-{trim_sources(corner)}
+{trim_sources(corner, trim)}
 {logic_source('restart', 'restart', 1, corner)}
 """, "op_converter")
 
 
 def loop_nodesets(points, prefix):
-    """.nodeset lines from operating points, for the nets of the analog top."""
+    """.nodeset lines from operating points, for the nets of the analog top, except the divider's
+    latches that the decks set with .ic."""
     kept = {}
     for point in points:
         kept.update({name: value for name, value in point.items() if name.startswith(PLL_BLOCKS) or name in PLL_NETS})
+    for name in divider_start_state(0, 0.0):
+        kept.pop(name, None)
     return nodeset_lines(kept, prefix)
 
 
@@ -1064,7 +1221,8 @@ def nodeset_lines(values, prefix):
 
 def ten_cycles(sim, channel):
     corner = sim.corner
-    plan = prepare(sim, channel)
+    started = time.monotonic()
+    plan = prepare(sim, channel, choose_trim=True)
     last = FIRST_VALID + CYCLES_JUDGED - 1
 
     # Start word and kick time. The divider's first period after its start is fixed by its reset
@@ -1073,6 +1231,8 @@ def ten_cycles(sim, channel):
     # and the kick sets the DCO's phase within one.
     start_point = oscillator_point(sim, plan, plan["p"])
     start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([start_point], ""))
+    fitted_presets = loop_presets(plan)
+    plan, start = retuned(plan, start)
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
     choices = []
     for start_p in range(16):
@@ -1082,10 +1242,15 @@ def ten_cycles(sim, channel):
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
-    deck_point = start_point if start_p == plan["p"] else oscillator_point(sim, plan, start_p)
-    points = [converter_point(sim), deck_point]
+    deck_point = start_point
+    points = [converter_point(sim, plan["trim"]), deck_point]
+    # The deck stops a minute inside the bench's limit, so a run that cannot finish still
+    # reports how far it reached.
+    elapsed = (time.monotonic() - started) / 60
+    figure("prep_minutes", elapsed)
     cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
-                                                 loop_nodesets(points, "xpll."), "cycles")
+                                                 loop_nodesets(points, "xpll."), "cycles",
+                                                 timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed)
     pairs = comparisons(cycles, edges, last)
 
     # counts of periods FIRST_VALID .. last against the carries the controller launched
@@ -1112,6 +1277,7 @@ def ten_cycles(sim, channel):
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
+    figure("start_offset_mhz", (start["measured_hz"] - plan["target"]) / 1e6)
     figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
     figure("kick_ps", kick_ps)
     figure("start_p", start_p)
@@ -1121,6 +1287,8 @@ def ten_cycles(sim, channel):
     print("# words " + " ".join(map(str, words[:-1])))
     print("# codes " + " ".join(map(str, codes)))
     print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
+    print(f"# presets: track and fine {fitted_presets[0]} {fitted_presets[1]} from the fit, "
+          f"{loop_presets(plan)[0]} {loop_presets(plan)[1]} after the start run")
     print(f"# start run: first divider edge after {start['counted']} DCO edges, "
           f"period {1e12 * start['period']:.2f} ps, predicted first error {1e12 * predicted_error:.1f} ps")
     figure("time_points", sim.points.get("cycles", np.nan))

@@ -11,9 +11,9 @@ def reference_edges(count):
     return 2.05e-9 + PERIOD * np.arange(count)
 
 
-def log_lines(reference, restart_falls_on=run.START_EDGE - 2):
+def log_lines(reference, restart_high_lines=0):
     return [dict(time=1e12 * edge + 1.0, word=0, fine=32, track=8, code=0, carry=0,
-                 restart=int(index < restart_falls_on)) for index, edge in enumerate(reference)]
+                 restart=int(index < restart_high_lines)) for index, edge in enumerate(reference)]
 
 
 def test_comparisons_pair_divider_edge_with_its_reference_edge():
@@ -30,7 +30,7 @@ def test_comparisons_pair_divider_edge_with_its_reference_edge():
 
 def test_comparisons_need_one_ref_d_edge():
     reference = reference_edges(9)
-    ref_d = np.sort(np.concatenate([reference + 1.4e-9, [reference[4] + 2e-9]]))
+    ref_d = np.sort(np.concatenate([reference + 1.4e-9, [reference[run.START_EDGE + 2] + 2e-9]]))
     divider = reference[run.START_EDGE:run.START_EDGE + 3] + 1.4e-9
     with pytest.raises(MeasureError, match="single ref_d"):
         run.comparisons(log_lines(reference), dict(ref=reference, ref_d=ref_d, div=divider), 3)
@@ -39,8 +39,8 @@ def test_comparisons_need_one_ref_d_edge():
 def test_start_sequence_is_checked():
     reference = reference_edges(9)
     edges = dict(ref=reference, ref_d=reference + 1.4e-9, div=reference[run.START_EDGE:run.START_EDGE + 3] + 1.4e-9)
-    with pytest.raises(MeasureError, match="restart falls"):
-        run.comparisons(log_lines(reference, restart_falls_on=run.START_EDGE - 1), edges, 3)
+    with pytest.raises(MeasureError, match="restart reads high on log line 0"):
+        run.comparisons(log_lines(reference, restart_high_lines=1), edges, 3)
     shifted = log_lines(reference)
     shifted[3]["time"] += 50.0
     with pytest.raises(MeasureError, match="do not follow"):
@@ -79,3 +79,18 @@ def test_kick_shift_counts_from_the_divider_start():
     # a target out of reach leaves the error of the nearest shift
     shift, error = run.kick_shift(start, 18.1e-9 + 2e-9, 46)
     assert error > 0
+
+
+def test_kick_shift_keeps_an_edge_counted_that_the_start_run_counted():
+    period = 400e-12
+    clock = 5e-9 + period * np.arange(100) + 10e-12    # the start run counted an edge 10 ps after the start
+    start = dict(clock=clock, release=5.0e-9, counted=33, delay=200e-12, period=period)
+    # a target 15 ps later moves that edge to 25 ps after the start, inside the margin but on
+    # the side the start run showed counted
+    edge = 5.01e-9 + 32 * period + 200e-12
+    shift, error = run.kick_shift(start, edge + 15e-12, 0)
+    assert abs(shift - 15e-12) < 2e-12 and abs(error) < 2e-12
+    # moving it 5 ps earlier brings it nearer the start than the start run saw, so the shift
+    # stops where the start run had it
+    shift, error = run.kick_shift(start, edge - 5e-12, 0)
+    assert abs(shift) < 1e-12 and abs(error - 5e-12) < 1e-12
