@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only. A second review of the plan later added the cases S1 to S4. Each finding is listed with its severity, the fix and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row says so, and signoff/pending carries the case.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only. A second review of the plan later added the cases S1 to S4. The first landing was then reviewed by runs (L1 to L9), and the plan as changed for it once more (P1 to P4). Each finding is listed with its severity, the fix and the test or run that covers it. Where the covering test belongs to a part that is not built yet, or the fix is not in the product yet, the row says so, and signoff/pending carries the case.
 
 First review
 ------------
@@ -63,7 +63,7 @@ First review
    * - R10
      - medium
      - Gains as pure shifts give 54 or 67 degrees of phase margin near 1 MHz.
-     - Gains as a 2-bit mantissa and a shift (kp 2.5, ki 1/16), settling run of 200 cycles judged on the last 64.
+     - Gains as a 2-bit mantissa and a shift (kp 2.5, ki 1/16), settling run of 200 cycles judged on the last 64. L2 replaced the run by 64 cycles judged on the last 32, and the windup of a 50 ps start lowered ki to 1/64 (doc/notes.rst).
      - rtl/tb/tb_ctrl.sv checks the PI arithmetic. The settling run at typical. Phase margin from the model is not built yet.
    * - R11
      - medium
@@ -103,3 +103,96 @@ Second review
      - In lock the words are only +-1, so the TDC acts as a bang-bang detector with about four times the linear gain, and the bandwidth moves near 6 MHz.
      - Lower kp and ki after lock. Bandwidth and noise transfer from the time model's response to a sub-picosecond reference modulation, with noise included.
      - Not built yet: the model and lock detection come later (pending row review_s4).
+
+Review of the first landing
+---------------------------
+
+The blocks, benches and loop scripts of the first landing were read and run at tt. Each finding below was shown by a run, and the plan changed where it had to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - The DCO's coarse and tracking switches had no DC path at their drain and source. A bit high at the operating point left its switch off, so the settling run's band fit read bands 19 to 23 near 2.6 GHz, took band 21 for a 2.381 GHz target and read w = -31 at every comparison.
+     - Each coarse bit has an NMOS pull-down on its bit and an rppd pull-up to the complement, and each tracking unit long PMOS pull-ups, sized per bit (P4).
+     - dco bench at tt, ss and ff, each at -40 and 125 C (signoff sim): every band set at the operating point and set after the start agree within 0.07% (band_start_error_pct). The settling run prints its fitted centre, within 0.21% of the target at tt, ss and ff (signoff sim).
+   * - L2
+     - high
+     - The settling run took about 350 accepted points and 13 s a reference cycle at tt, so 200 cycles needed 43 minutes against the bench's 30.
+     - The run starts 50 ps late, lasts 64 reference cycles and is judged on the last 32. Each DAC bit is one cap_cmim in the schematic.
+     - Settling run (bench loop) at tt: 1.9 minutes of preparation and 16.2 of deck (signoff sim, ki 1/64); it does not lock at tt yet (pending row lock_typical). With ki 1/16, ss and ff locked in 25.2 and 26.4 minutes (signoff sim). The README gives the minutes of the last whole run from report.json.
+   * - L3
+     - high
+     - The ten-cycle bench never started its loop: its alignment run logged no reference edge in 15 minutes.
+     - The cause was ngspice's Icarus shim, which reads only 32 bits of a Verilog port and hung on the controller's 99-bit port. The wrapper's ports are at most 32 bits, and the run starts from the DCO fit and a divider-only run.
+     - cycles bench: correct = 1 and 6.48 mW at ss in 25.4 minutes (signoff sim). At tt it stops at the bench's 30 minutes (signoff sim); by hand it printed correct = 1 and 7.20 mW in 27.7 minutes after preparation (pending rows cycles_typical, power, loop_budget).
+   * - L4
+     - high
+     - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
+     - The reference buffers, steering drivers and first output gate run from a regulated rail, and the start path is shorter.
+     - Not fixed in the product. The rework of dtc_inl attempt 3 moved the delay by 2.37 ps at tt for a step of the DTC's own supply, and its bench cannot give a figure until the bias settles (pending row review_l4).
+   * - L5
+     - high
+     - The code latches' pass gates loaded the ramp's start signals by about 1 fF a set bit, which gave +2.75 ps of DNL at 127 to 128.
+     - The latches are clocked from their own buffer off ref.
+     - Not in the product yet. The rework of dtc_inl attempt 3 cut the DNL at code 128 to 0.61 ps in the dtc bench at tt and ss (pending row review_l5).
+   * - L6
+     - high
+     - The ramp cascode was in triode (vcas 17 mV), and vref followed vdd by 0.64 mV/mV through uncascoded mirrors.
+     - Cascode bias near 0.2 V, and vref from the flat voltage through an op-amp and a resistor ratio or cascoded mirrors.
+     - Not in the product yet. The DTC's cascode was fixed in the rework of dtc_inl attempt 3, and a bias rework held vref to 0.05 mV/mV but stopped its bench at 125 C (pending row review_l6).
+   * - L7
+     - high
+     - The block benches measured while the bias settled: vdd_dtc moved 12.5 mV over the DTC sweep, ib_tdc 12.6 mV over the TDC sweep.
+     - The bias settles within 1 us, and each bench measures only once its bias has settled, printing the drift over its window.
+     - The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5%. On today's bias it fails at tt (11.5%) and ff (5.5%), signoff sim. The bias still takes about 2 us (pending rows review_l7 and bias_start).
+   * - L8
+     - high
+     - The TDC's starve devices worked in triode, so xin, not ib_tdc, set the current. The step read 16.3 ps at tt and 23.7 ps at ss with an ideal bias, and the sweep covered one sign only.
+     - Starve devices in moderate inversion with a wider diode, and the sweep covers both signs past the 15th step.
+     - Not fixed: the starve devices still work in triode. The tdc bench now sweeps both signs to 280 ps and reads 12.68 ps at tt and 10.18 ps at ff while ib_tdc drifts (signoff sim). A starve device in moderate inversion moved the step only 7% for 10.5% of current, in hand runs (pending row review_l8).
+   * - L9
+     - high
+     - The tdc bench had no operating point at ff and -40 C: the sense latches and the restart-hold flops had no DC state.
+     - A reset device on each latch and resettable hold flops.
+     - tdc bench at ff (signoff sim): the operating point converges without source stepping, with the latches cleared and held2 high. The crossings are not run yet (pending row crossings).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - Sign-sign LMS on the regressor (1 - r), which is never negative, reduces to K += mu sign(e) and runs away on every channel.
+     - LMS on the zero-mean regressor (1/2 - r), frozen as R7 says.
+     - Not built yet: LMS comes with the sequencer (pending row review_p1).
+   * - P2
+     - high
+     - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
+     - 64 cycles judged on the last 32, and the bench's own measurements cut to what the deck needs, in at most 4 minutes.
+     - Settling run's preparation: 1.9 minutes at tt (signoff sim, ki 1/64), 2.4 at ff and 3.2 at ss (signoff sim, ki 1/16).
+   * - P3
+     - high
+     - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.
+     - The ramp current comes from the regulated rail across an rppd resistor in the DTC.
+     - Not in the product yet. In the rework of dtc_inl attempt 3 the ramp slope moved 0.05% for a step of the DTC's own supply at tt (pending row review_p3).
+   * - P4
+     - high
+     - One DC-path resistance could not serve both DCO banks: tracking units need 35 kOhm or more, the coarse MSB 2.6 kOhm or less.
+     - DC paths sized per bit: coarse pull-downs of 180 Ohm (MSB) to 2.8 kOhm (bit 0) with 26 kOhm pull-ups, tracking pull-ups of 51 to 99 kOhm.
+     - dco bench at tt, ss and ff, each at -40 and 125 C (signoff sim): overlap 38.9 to 46.3%, and every band set at the operating point and after the start agree within 0.07%.

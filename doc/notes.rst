@@ -15,6 +15,7 @@ Bias
 - A 1 Ohm supply source stopped trap integration with "timestep too small" during the 10 us ramp. The ramp drives vdd directly.
 - Loose tolerances with 2 ns steps left the switched capacitor's charge unresolved, and ib_tdc read 12.8 uA instead of 18.4 uA. The bench keeps the default tolerances.
 - An average over a window past the end of a run returned 0 without failing. A late sample feeds every figure, so a short run shows as failed.
+- A rework for settling within 1 us and for vref's supply rejection (cascoded beta multiplier, vref from vflat through an op-amp and a resistor ratio, a faster switched-capacitor loop) settled in 0.55 to 0.70 us and held vref to 0.05 mV/mV or better at tt -40 C, ss and ff -40 C. It stopped the bias bench with "timestep too small" at node en at tt and ff 125 C, for a cause not found, its ib_tdc wandered by 0.5% at ff -40 C, and vref spread from 0.859 to 1.038 V with vflat. It is not in the product, and the bias still takes about 2 us.
 
 DCO and coil
 ------------
@@ -54,6 +55,7 @@ DTC
 - The comparator drew shoot-through current at presets above the NMOS threshold. A footer is off while ref is low.
 - In the schematic each DAC bit is one cap_cmim of the bit's whole capacitance (2^k units of 2.30 fF, sidewall included), because each cap_cmim adds an inner node and a resistor to every loop deck. Matched by area alone, bit 7 came out 8% light. The drawn array keeps its units.
 - The comparator and output gates switch nodes of a few fF, whose charge lies below ngspice's default chgtol, so the delay followed the step limit: 14 ps long with 200 ps steps, 52 ps short with reltol 3e-3. The loop decks hold a 50 ps step limit, and the settling run's DTC preparation uses the same control as its deck.
+- A rework of the start path onto vdd_dtc, own latch clocks, a ramp current from vdd_dtc across rppd and a live cascode (dtc_inl attempt 3, dtc_supply attempt 1) cut the DNL at code 128 from 2.75 to 0.61 ps. Its bench ran while the bias's vref was still rising (14 mV of vdd_dtc over the sweep), which bowed the INL to 12.8 ps, and at ss the regulator's pass device dropped out. It is not in the product yet: it needs a bias that settles first.
 - The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
 
 TDC
@@ -67,6 +69,9 @@ TDC
 - The last stage's threshold came only 2.5 ps after the one before, because its fast output also drove the sign sampler and the reset gate. A two-inverter buffer now loads it like a next cell.
 - With a 10 ps print step, ngspice limited its step to 10 ps and spent 500 steps a comparison while idle. The bench's print step is 0.2 ns.
 - The deck's own ".param vdd=1.2" overrode each corner's supply. It was removed.
+- The loop never read w = +-1, because once ib_tdc had settled near 19 uA the first sampler read the slow line as leading even at a zero time difference. The sampler's decision time does not scale with ib_tdc and the entry cell's delay does, so the old bench, which swept while ib_tdc was still 14 to 16 uA, showed a first transition at +7.7 ps and hid the fault. The entry cell's capacitor grew from 1.9 to 2.15 um, which puts the first transition about 15 ps from zero on either sign.
+- The sixteen sense latches and the restart-hold flops had no DC state, and at ff and -40 C the latches sat at mid-rail with held2 low, so the operating point needed source stepping. Restart now clears each latch and sets the hold flops.
+- At ss an output can still be resolving 3 ns after its edges when a sweep point lands on a threshold, as q13 did at +265 ps. Not fixed yet.
 
 Controller
 ----------
@@ -96,5 +101,15 @@ Co-simulation and loop benches
 - KLU stopped the ten-cycle deck with singular matrices in gmin stepping and with "timestep too small" at 82 and 92 ns. The sparse solver stays.
 - The DCO fit measured the band too early. From a 10 fC kick the tank takes about 10 ns to settle and its frequency rises 1.8% with the swing, so a 6 ns start read the band 5 MHz low and gave the tracking step the wrong sign. The fit kicks with 100 fC and waits 8 ns. The band table comes from one AC run, scaled by the ratio of a measured oscillating frequency to the AC resonance (about 1%).
 - At ff with trim 4 the DTC's full scale is 386 ps, shorter than a DCO period, so K was 277 codes and wrapped in its 16-bit register to 21. The loop benches trim the DTC to the full scale nearest 500 ps, and a gain that does not fit fails the run.
-- The settling run was planned at 22 minutes for 200 reference cycles. With the blocks as built it takes about 400 accepted time points a cycle (TDC about 150, DTC about 150, the bias's clock 50 to 100) at 20 to 50 ms each, so 200 cycles need one to two hours. The TDC's rework cut its share from 440 points a comparison, and a relative tolerance of 3e-3 cut a third of the points. The run is still open: the DTC, TDC and bias must spend fewer points a cycle.
+- The settling run was planned at 22 minutes for 200 reference cycles. With the blocks as built it took about 400 accepted time points a cycle at 20 to 50 ms each, so 200 cycles needed one to two hours. The run now starts 50 ps late and lasts 64 cycles, judged on the last 32. With trtol 9 restored for XSPICE, a charge tolerance of 2e-15 and a 50 ps maximum step it spends about 360 accepted and 90 rejected points a cycle, 18 to 20 s of CPU a cycle at tt, ss and ff, and the preparation 2 to 3.5 minutes.
 - The bridges from the controller hold its outputs low at the operating point, so restart was low there and the TDC's latches were left undecided, and the operating point of the settling and ten-cycle decks failed. A source in series with the restart bridge holds restart high at the operating point, as the controller's reset does, and falls as the bridge rises.
+- The behavioural divider started its phase when the controller's side saw the reference edge, up to one time step (3 to 24 ps) after the analog crossing, so the start error moved with the step settings and some settings looked wrong. The divider now counts from the reference's analog crossing, and the run prints the start error it measured.
+- The TDC's decisions in the settling deck depend on the tolerances: the default chgtol, a reltol of 2e-3 and a trtol of 12 each misread comparisons against a reference run with 20 ps steps and chgtol 1e-16. The deck keeps a 50 ps maximum step, chgtol 2e-15 and trtol 9.
+- With ki 1/16 (at 50 kHz a fine code) the 50 ps start wound the integral up by about 3.6 fine codes, more than the proportional path corrects at w = +-1. At tt the phase settled in 14 cycles and drifted out of the count-0 bin about 40 cycles later. ki is 1/64, which keeps the windup below kp. The bandwidth is set mostly by kp, so by estimate it moves little; the model that measures it is not built yet.
+- The divider's latches (the restart-hold flops, the carry flop and the word register) keep whatever state the operating point finds, and the oscillator's operating point needs source stepping, which drops node sets. Two operating points at tt landed in opposite states, one with the divider already running at t = 0. The ten-cycle deck sets every node of those flops with .ic to the state half a period after restart falls, and checks the initial solution.
+- Since the DCO's bank switches got their DC paths, a relative tolerance of 3e-3 collapsed the step within the first nanosecond at xdco.fine_sd*, once the initial conditions were released or the kick came. This was also the ff start run's stop at 0.91 ps. The ten-cycle decks run at 2e-3. A 12.5 ps step limit (33 steps a DCO period) stopped the start run the same way at 1.2 ps, so the step stays at 10 ps.
+- The first hold flop samples restart on the falling reference edge and the second on the rising one, so a restart that fell early still released the divider on the second edge. The first flop is preset low and a fourth boot pulse releases it on the first edge, which cut the deck from 142 to 132 ns.
+- The ten-cycle run's words were -9 to -5 because the kick search kept clock edges 80 ps from the divider's start, so the best first error it could reach was -66.6 ps. The window is 15 ps on the side the start run showed, and the first error is now 3.5 ps at tt and -3.3 ps at ss.
+- The DCO fit runs at an 8 ps step and the ten-cycle deck at 10 ps, and trap's frequency error depends on the step: the start run read -0.84 to -1.55 MHz at the fitted presets. The presets are retuned from the start run.
+- A 10 fC kick took about 10 ns to build the swing. The ten-cycle deck kicks with 1 pC, which gives the steady period from the first cycle.
+- The ten-cycle run takes about 29 minutes at tt (5.9 minutes of preparation, operating points and start run, and about 12.4 s a nanosecond for the 132 ns deck, CPU-bound), against 25. Not fixed yet.
