@@ -54,7 +54,7 @@ First review
      - high
      - The chain dco, model, loop takes 42 minutes a corner, and a settling run with a 2.44 GHz node needs 183,000 steps.
      - One behavioural phase integrator emits only div_o. The ten-cycle run is its own bench.
-     - loop and cycles benches, with their minutes from report.json in the README.
+     - loop and cycles benches, with the minutes of each run in the README (from the run folders, since report.json holds only the whole check's time).
    * - R9
      - medium
      - Sampling q on the rising ref edge that starts the next comparison falls inside the TDC's output window.
@@ -127,12 +127,12 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The settling run took about 350 accepted points and 13 s a reference cycle at tt, so 200 cycles needed 43 minutes against the bench's 30.
      - The run starts 50 ps late, lasts 64 reference cycles and is judged on the last 32. Each DAC bit is one cap_cmim in the schematic.
-     - Settling run (bench loop) at tt: 1.9 minutes of preparation and 16.2 of deck (signoff sim, ki 1/64); it does not lock at tt yet (pending row lock_typical). With ki 1/16, ss and ff locked in 25.2 and 26.4 minutes (signoff sim). The README gives the minutes of the last whole run from report.json.
+     - Settling run (bench loop) in the whole run of the README: 23.4 minutes at tt, 23.3 at ss and 25.8 at ff, each with its preparation. It locks at ss and ff, not at tt (pending rows lock_typical and loop_budget).
    * - L3
      - high
      - The ten-cycle bench never started its loop: its alignment run logged no reference edge in 15 minutes.
      - The cause was ngspice's Icarus shim, which reads only 32 bits of a Verilog port and hung on the controller's 99-bit port. The wrapper's ports are at most 32 bits, and the run starts from the DCO fit and a divider-only run.
-     - cycles bench: correct = 1 and 6.48 mW at ss in 25.4 minutes (signoff sim). At tt it stops at the bench's 30 minutes (signoff sim); by hand it printed correct = 1 and 7.20 mW in 27.7 minutes after preparation (pending rows cycles_typical, power, loop_budget).
+     - cycles bench in the whole run of the README: correct = 1 and 6.48 mW at ss in 26.7 minutes; tt and ff stop at the bench's 30 minutes. By hand at tt it printed correct = 1 and 7.20 mW in 27.7 minutes after preparation (pending rows cycles_typical, power, cycles_corners, loop_budget).
    * - L4
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
@@ -185,7 +185,7 @@ Review of the changed plan
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
      - 64 cycles judged on the last 32, and the bench's own measurements cut to what the deck needs, in at most 4 minutes.
-     - Settling run's preparation: 1.9 minutes at tt (signoff sim, ki 1/64), 2.4 at ff and 3.2 at ss (signoff sim, ki 1/16).
+     - Settling run's preparation in the whole run of the README: 2.6 minutes at tt, 3.5 at ss and 2.8 at ff.
    * - P3
      - high
      - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.

@@ -113,3 +113,4 @@ Co-simulation and loop benches
 - The DCO fit runs at an 8 ps step and the ten-cycle deck at 10 ps, and trap's frequency error depends on the step: the start run read -0.84 to -1.55 MHz at the fitted presets. The presets are retuned from the start run.
 - A 10 fC kick took about 10 ns to build the swing. The ten-cycle deck kicks with 1 pC, which gives the steady period from the first cycle.
 - The ten-cycle run takes about 29 minutes at tt (5.9 minutes of preparation, operating points and start run, and about 12.4 s a nanosecond for the 132 ns deck, CPU-bound), against 25. Not fixed yet.
+- With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps and at times near 0 ps on the negative side, against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's errors scatter the phase at the TDC by about +-9 ps from cycle to cycle. Not fixed yet: the TDC's count in the loop and the DTC's INL both need work.

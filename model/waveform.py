@@ -73,5 +73,6 @@ def run_script(main, name):
     try:
         main()
     except MeasureError as error:
+        sys.stdout.flush()
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

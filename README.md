@@ -17,28 +17,41 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-The figures below are from simulations of the schematics (no layout is drawn yet), each from the bench and corner named. "signoff run" marks a figure from a whole run of this configuration that was stopped before its last benches, "signoff sim" one bench run through signoff, and "hand run" the same bench deck run outside signoff, with its record in doc/attempts. Nothing here comes from the phase-domain model, which is not built yet, and nothing is an estimate.
+Every figure below comes from one whole run of `signoff run signoff/pll.toml` on a clean clone of the project (`.ci/run`, 21 December 2026, before these figures were written in), from simulations of the schematics: no layout is drawn yet, so nothing is extracted, and nothing comes from the phase-domain model, which is not built yet. Nothing here is an estimate. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner; every other bench is transistors only.
 
-| Figure | Row | Limit | Value | Run | Source |
+| Figure | Row | Limit | Value | Run (bench, corners) | Source |
 |---|---|---|---|---|---|
-| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.120 (ss 125 C) to 2.333 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
-| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.554 (ss 125 C) to 2.773 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
-| dco.overlap_pct | band_overlap | at least 30% | 40.8 (tt 125 C) to 54.0 (ff -40 C) | dco, every corner at -40 and 125 C, signoff run | schematic, simulation |
-| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, signoff sim | schematic, simulation |
-| bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, signoff sim | schematic, simulation |
-| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.40 at ss, 5.91 at tt, 6.58 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation; not met |
-| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 490.1 at ss, 497.2 at tt, 500.4 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation |
-| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.0 at ss, 11.6 at tt, 7.96 at ff | dtc, hand runs at ss and tt (attempt 2), signoff sim at ff | schematic, simulation; not met |
-| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 13.57 | tdc at tt, signoff sim | schematic, simulation; not met |
-| tdc.range_ps | tdc_range | at least 140 ps | 203.5 at tt; at ss the count reaches only 9 by 199 ps; ff has no operating point | tdc at tt, ss and ff, signoff sim | schematic, simulation; not met at ss and ff |
-| tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | 0 at tt and in mismatch sample 1; samples 2 and 3, ss and ff give no count | tdc at tt with 3 samples, ss and ff, signoff sim | schematic, simulation; not met |
-| loop.locked | lock_typical | 1 at tt | no figure: the settling run needs over an hour | loop, hand runs of 12 to 25 cycles | schematic DTC, TDC and bias with a behavioural DCO and divider; not met |
-| cycles.correct, cycles.power_mw | cycles_typical, power | 1; at most 30 mW at tt | no figure: the alignment pass ran over its 15 minutes | cycles at tt, ss and ff, signoff sim | schematic; not met |
+| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.119 (ss 125 C) to 2.331 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
+| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.555 (ss 125 C) to 2.774 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
+| dco.overlap_pct | band_overlap | at least 30% | 38.9 (tt 125 C) to 46.3 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
+| div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, tt ss ff | schematic, simulation |
+| bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, tt ss ff at -40 and 125 C | schematic, simulation |
+| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.00 at ss (6.32 at tt, 5.79 at ff) | dtc, tt ss ff | schematic, simulation; not met |
+| dtc.inl_ps | dtc_inl_mismatch | at most 1.2 ps | 7.87 to 8.47 in three samples | dtc, tt with 3 mismatch samples | schematic, simulation; not met |
+| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 492.7 at ss (trim 6), 497.7 at tt (trim 3), 498.4 at ff (trim 0) | dtc, tt ss ff | schematic, simulation |
+| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.17 at ss, 12.93 at tt, 11.62 at ff | dtc, tt ss ff | schematic, simulation; not met |
+| tdc.step_ps | tdc_step | 8 to 12 ps at tt | no figure: the bench fails while ib_tdc rises 11.8% over the sweep (its sweep read 12.68) | tdc, tt | schematic, simulation; not met |
+| tdc.range_ps | tdc_range | at least 140 ps | no figure: ib_tdc drifts at tt and ff (sweeps read 182.1 and 144.6), and at ss the negative side never reaches its last code by 282 ps | tdc, tt ss ff | schematic, simulation; not met |
+| tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | no figure while ib_tdc drifts (the sweeps at tt, ff and in the three samples read no missing code) | tdc, tt ss ff, tt with 3 mismatch samples | schematic, simulation; not met |
+| loop.locked | lock_typical | 1 at tt | 0: abs(w) <= 1 from cycle 17, then w = +-3 at 6 of the last 32 | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt; not met |
+| loop.locked | lock_corners | 1 at every corner | 1 at ss and ff (settled in 19 cycles), 0 at tt | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner; not met at tt |
+| cycles.correct | cycles_typical | 1 at tt | no figure: the run stops at the bench's 30 minutes at tt, 112 of 132 ns in | cycles, tt | schematic; not met |
+| cycles.correct | cycles_corners | 1 at every corner | 1 at ss (counts 23 23 24 x8, every correction right); tt and ff stop at 30 minutes | cycles, tt ss ff | schematic; not met at tt and ff |
+| cycles.power_mw | power | at most 30 mW at tt | no figure at tt (6.48 mW at ss) | cycles, tt ss | schematic; not met |
 
-The settling run was run outside signoff, through the functions of model/run.py, for 12 to 25 reference cycles at tt, with the start 100 ps late: the words fell from 21 towards 7 within 12 cycles, and in an earlier 25-cycle run with the first TDC they reached +-1 within 15 cycles. Those runs took 20 to 26 seconds of CPU a reference cycle on a loaded machine, so the 200 cycles of the bench do not fit its 30 minutes. signoff/pending lists this and every other row, cell and part that is not met or not built.
+The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-No whole `signoff run` finished in the session that built these blocks, so report.json holds no bench minutes yet. The minutes of single runs, from `signoff sim` and from the hand runs, were: bias 1.6 to 2.5, dco 3 to 4 (two temperatures at once), div 4.4 to 4.7, dtc 20 to 30, tdc 16 to 20, and over 30 for loop and cycles, which stop at their limits.
+The whole spec check of that run took 4350 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints.
 
+| Bench | tt | ss | ff | Mismatch samples at tt |
+|---|---|---|---|---|
+| bias (-40 C, 125 C) | 2.2, 2.0 | 2.1, 2.1 | 2.3, 2.4 |  |
+| dco (-40 C, 125 C) | 7.3, 6.4 | 7.1, 6.3 | 7.9, 6.6 |  |
+| div | 4.7 | 4.4 | 4.8 |  |
+| dtc | 22.2 | 22.3 | 23.5 | 23.2, 22.5, 22.5 |
+| tdc | 20.2 | 19.0 | 21.1 | 20.2, 21.2, 21.5 |
+| loop (preparation + deck) | 23.4 (2.6 + 20.8) | 23.3 (3.5 + 19.9) | 25.8 (2.8 + 23.0) |  |
+| cycles | 29.0, stopped at its limit | 26.7 | 29.0, stopped at its limit |  |
 
 ## Sign-off
 
