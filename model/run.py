@@ -714,26 +714,25 @@ wrdata settle.dat v(div_o) v(ref_d)
     words = [cycle["word"] for cycle in log[first:first + cycles]]
     if len(words) < cycles:
         raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
-    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps),
-                start_error_ps=deck_start_error(sim_folder, plan, log[release]["time"]))
+    time_s, (div_o, ref_d) = read_wrdata(sim_folder / "settle.dat", 2)
+    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps, time_s),
+                start_error_ps=deck_start_error(time_s, div_o, ref_d, plan, log[release]["time"]))
 
 
-def deck_cost(folder, tag, plan, stop_ps):
+def deck_cost(folder, tag, plan, stop_ps, time_s):
     """Accepted time points in each reference cycle and the rejected points of the whole deck."""
     text = (folder / f"{tag}.log").read_text(errors="replace")
     rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", text)
     if not rejected:
         raise MeasureError(f"{tag}: no count of rejected time points in the log")
-    time_s, _ = read_wrdata(folder / "settle.dat", 2)
     first_ps = plan["reference_first_ps"]
     cycles = int((stop_ps - first_ps) // T_REF_PS)
     accepted = loop_check.points_per_cycle(time_s, 1e-12 * first_ps, 1e-12 * T_REF_PS, cycles)
     return dict(accepted=accepted, rejected=int(rejected.group(1)), reference_cycles=stop_ps / T_REF_PS)
 
 
-def deck_start_error(folder, plan, release_logged_ps):
+def deck_start_error(time_s, div_o, ref_d, plan, release_logged_ps):
     """How late divider edge FIRST_VALID meets its ref_d edge, from the analog waveforms."""
-    time_s, (div_o, ref_d) = read_wrdata(folder / "settle.dat", 2)
     level = 0.5 * float(np.max(ref_d))
     first_ps = plan["reference_first_ps"]
     release_ps = first_ps + T_REF_PS * round((release_logged_ps - first_ps) / T_REF_PS)
@@ -1242,8 +1241,7 @@ def ten_cycles(sim, channel):
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
-    deck_point = start_point
-    points = [converter_point(sim, plan["trim"]), deck_point]
+    points = [converter_point(sim, plan["trim"]), start_point]
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports how far it reached.
     elapsed = (time.monotonic() - started) / 60
