@@ -787,12 +787,14 @@ def settling_run(sim, channel):
 # The wrapper's boot pulses take the controller through its reset, load the presets and
 # drop restart before reference edge 1 (edges counted from 1, at 2 ns). The divider starts
 # from the state it has half a period after a restart fell, so it and the controller's
-# accumulator both start on edge 1. Comparison j meets reference edge START_EDGE + j.
+# accumulator both start on edge 1. Comparison j meets reference edge START_EDGE + j, and
+# the deck ends with comparison REFERENCE_CYCLES, just after the tenth reference cycle.
 CYCLES_RESET_PS = 100.0
 BOOT_PS = 150.0
 BOOT_PULSES = 4
 START_EDGE = 1
-CYCLES_JUDGED = 10
+REFERENCE_CYCLES = 10
+POWER_CYCLES = (3, 10)
 RESTART_FALL_PS = CYCLES_RESET_PS + (2 * BOOT_PULSES - 1) * BOOT_PS + 1.0
 KICK_NOMINAL_PS = 500.0
 # The kick's 1 pC puts the tank near its full swing at once, where 10 fC took 10 ns.
@@ -817,6 +819,66 @@ CYCLES_STEP_PS = 10.0
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
 # DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
 CYCLES_CHANNEL = 19
+
+
+def band_reaches(band_hz, track_hz, target_hz):
+    """Whether a band, measured at tracking count 8, reaches the target with a tracking count of
+    1 to 15, which leaves the start run's retune a unit either way."""
+    return 0.5 <= 8 + (target_hz - band_hz) / track_hz <= 15.5
+
+
+def reachable_band(sim, target_hz):
+    """fit_dco, keeping the band of the first DCO transient wherever its tracking bank reaches
+    the target.
+
+    fit_dco runs a second transient whenever the rescaled table prefers a neighbouring band,
+    which costs a minute. Adjacent bands overlap by about 30%, so the band measured first
+    mostly reaches the target with a tracking preset inside the bank, and the start run
+    retunes the presets from its own frequency in either case.
+    """
+    table = dco_resonances(sim, list(range(32)))
+    coarse = nearest_band(table, SWING_RATIO, target_hz)
+    for attempt in range(2):
+        settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
+        band_hz, low_fine, high_fine, next_track = dco_frequencies(
+            sim, settings, 2500.0, 2000.0, f"steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
+        track_hz = next_track - band_hz
+        if not track_hz < 0:
+            raise MeasureError(f"tracking step {track_hz:.4g} Hz does not lower the frequency")
+        best = nearest_band(table, band_hz / table[coarse], target_hz)
+        if best == coarse or band_reaches(band_hz, track_hz, target_hz):
+            break
+        coarse = best
+    fine_hz = (high_fine - low_fine) / 64
+    if not fine_hz < 0:
+        raise MeasureError(f"fine step {fine_hz:.4g} Hz does not lower the frequency")
+    track = tracking_preset(band_hz, track_hz, target_hz)
+    return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
+                fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
+                fine_upper_hz=(high_fine - band_hz) / 32)
+
+
+def cycles_plan(sim, channel):
+    """prepare(sim, channel, choose_trim=True) with the DCO fit of reachable_band."""
+    integer_part, p, fraction = channel_plan(channel)
+    target = (integer_part + fraction / 100) * F_REF
+    dco = reachable_band(sim, target)
+    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
+    trim = 4
+    delays, first_edge_ps = dtc_delays(sim, [0, 255])
+    if nearest_trim(delays[1] - delays[0]) != trim:
+        trim = nearest_trim(delays[1] - delays[0])
+        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
+    lsb = (delays[1] - delays[0]) / 255
+    k_gain = int(round(256 / target / lsb))
+    if not 0 < k_gain < 1 << 16:
+        raise MeasureError(f"DTC gain {k_gain / 256:.1f} codes a DCO period does not fit the 8.8 register "
+                           f"(full scale {255e12 * lsb:.0f} ps at trim {trim})")
+    (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
+    code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
+    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
+                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
+                reference_first_ps=first_edge_ps)
 
 
 def divider_start_state(start_p, vdd):
@@ -968,6 +1030,7 @@ cw_ref ref vss 20f
 {divider_start_lines(plan["p"], vdd, "", ".ic")}
 {kick("", kick_ps)}
 {TRAN_OPTIONS}
+.save v(ck_div) v(div_o) v(ref) v(xdiv.rst)
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
@@ -1064,6 +1127,7 @@ def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_min
     compile_verilog(folder, "loop_cycles")
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
+    saved = "v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) v(xpll.xdiv.rst) i(vdd)"
     body = f"""
 {supplies(corner)}
 xpll
@@ -1078,12 +1142,13 @@ cout out vss 50f
 {divider_start_lines(start_p, corner.vdd, "xpll.", ".ic")}
 {kick("xpll.", kick_ps)}
 {TRAN_OPTIONS}
+.save {saved}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
 run
 rusage totiter tranpoints
-wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
+wrdata cycles.dat {saved}
 .endc
 """
     try:
@@ -1097,10 +1162,11 @@ wrdata cycles.dat v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) i(vdd)
         raise
     check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    time_s, (ck_div, div_o, ref, ref_d, current) = read_wrdata(sim_folder / "cycles.dat", 5)
+    time_s, (ck_div, div_o, ref, ref_d, chain_reset, current) = read_wrdata(sim_folder / "cycles.dat", 6)
     level = corner.vdd / 2
     edges = dict(ref=crossings(time_s, ref, level, "rise"), div=crossings(time_s, div_o, level, "rise"),
-                 ck=crossings(time_s, ck_div, level, "rise"), ref_d=crossings(time_s, ref_d, level, "rise"))
+                 ck=crossings(time_s, ck_div, level, "rise"), ref_d=crossings(time_s, ref_d, level, "rise"),
+                 release=crossings(time_s, chain_reset, level, "fall"))
     return cycles, edges, time_s, -current
 
 
@@ -1135,6 +1201,52 @@ def comparisons(cycles, edges, count):
             raise MeasureError(f"no single ref_d edge after reference edge {START_EDGE + j}")
         pairs.append((divider[j - 1], near[0], reference))
     return pairs
+
+
+def expected_counts(cycles, p, start_p, start_counted, periods):
+    """DCO periods in divider periods 1 to `periods` after the divider's start, as the start
+    sequence and the controller's carries set them.
+
+    The first period is set by the divider's reset state and counts what the start run counted.
+    The second counts the start word and the third p, because the carry registers are empty for
+    two periods. From the fourth on, period j adds the carry logged on line j - 3.
+    """
+    expected = [start_counted, 16 + start_p, 16 + p]
+    for j in range(4, periods + 1):
+        expected.append(16 + p + cycles[START_EDGE - 1 + j - 3]["carry"])
+    return expected[:periods]
+
+
+def start_periods(clock_rises, release, divider_rises, periods):
+    """DCO rising edges in divider periods 1 to `periods`, the first counted from the release."""
+    if divider_rises.size < periods:
+        raise MeasureError(f"only {divider_rises.size} divider edges after the start, {periods} needed")
+    return [int(count) for count in loop_check.divider_counts(clock_rises, np.concatenate([[release], divider_rises[:periods]]))]
+
+
+def acted_corrections(cycles, fine_preset, ki, last):
+    """Words of comparisons FIRST_VALID to `last`, the fine counts they set, and whether each
+    correction has the right sign.
+
+    The word of comparison m is captured on the falling reference edge after it and acts on
+    the next rising edge, START_EDGE + m + 1, whose log line shows both the word and the fine
+    count it set.
+    """
+    if len(cycles) < START_EDGE + last + 1:
+        raise MeasureError(f"{len(cycles)} log lines, comparison {last} acts on line {START_EDGE + last}")
+    lines = [cycles[START_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
+    words = [line["word"] for line in lines[1:]]
+    right = loop_check.corrections_right(words + [0], [line["fine"] for line in lines],
+                                         [line["track"] for line in lines], fine_preset, ki)
+    return words, [line["fine"] for line in lines[1:]], right
+
+
+def power_window(reference_rises, first_cycle, last_cycle):
+    """Start and end of reference cycles first_cycle to last_cycle, cycle 1 starting on START_EDGE."""
+    if reference_rises.size < START_EDGE + last_cycle:
+        raise MeasureError(f"only {reference_rises.size} reference edges, cycle {last_cycle} ends on "
+                           f"edge {START_EDGE + last_cycle}")
+    return reference_rises[START_EDGE + first_cycle - 2], reference_rises[START_EDGE + last_cycle - 1]
 
 
 # The whole loop's operating point does not converge from ngspice's own start, while the
@@ -1221,8 +1333,7 @@ def nodeset_lines(values, prefix):
 def ten_cycles(sim, channel):
     corner = sim.corner
     started = time.monotonic()
-    plan = prepare(sim, channel, choose_trim=True)
-    last = FIRST_VALID + CYCLES_JUDGED - 1
+    plan = cycles_plan(sim, channel)
 
     # Start word and kick time. The divider's first period after its start is fixed by its reset
     # state, its second counts START_P + 16 and its third p + 16, because its carry registers
@@ -1240,7 +1351,9 @@ def ten_cycles(sim, channel):
     _, start_p, shift, predicted_error = min(choices)
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
-    stop_ps = reference_edge_ps(START_EDGE + last + 1) + 300
+    # The deck ends once the last divider edge has met its ref_d edge, which the DTC delays by
+    # at most tau_k.
+    stop_ps = reference_edge_ps(START_EDGE + REFERENCE_CYCLES) + 1e12 * plan["tau_k"] + 200
     points = [converter_point(sim, plan["trim"]), start_point]
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports how far it reached.
@@ -1249,42 +1362,45 @@ def ten_cycles(sim, channel):
     cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
                                                  loop_nodesets(points, "xpll."), "cycles",
                                                  timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed)
-    pairs = comparisons(cycles, edges, last)
+    pairs = comparisons(cycles, edges, REFERENCE_CYCLES)
 
-    # counts of periods FIRST_VALID .. last against the carries the controller launched
-    counts, expected = [], []
-    for j in range(FIRST_VALID, last + 1):
-        counts.append(int(loop_check.divider_counts(edges["ck"], [pairs[j - 2][0], pairs[j - 1][0]])[0]))
-        step = j - 3
-        carry = cycles[START_EDGE - 1 + step]["carry"] if step >= 1 else 0
-        expected.append(16 + plan["p"] + carry)
+    # every divider period from the start
+    releases = edges["release"][edges["release"] > edges["ref"][START_EDGE - 1]]
+    if releases.size != 1:
+        raise MeasureError(f"cycles: the divider's reset falls {releases.size} times after its start edge")
+    divider = np.array([edge for edge, _, _ in pairs])
+    counts = start_periods(edges["ck"], releases[0], divider, REFERENCE_CYCLES)
+    expected = expected_counts(cycles, plan["p"], start_p, start["counted"], REFERENCE_CYCLES)
 
-    # words of comparisons FIRST_VALID .. last and the fine counts they set, on the same lines
-    lines = [cycles[START_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
-    words = [line["word"] for line in lines[1:]] + [0]
-    right = loop_check.corrections_right(words, [line["fine"] for line in lines],
-                                         [line["track"] for line in lines], loop_presets(plan)[1],
-                                         plan["ki_value"])
-    errors = [1e12 * (divider - reference_d) for divider, reference_d, _ in pairs[FIRST_VALID - 1:]]
-    codes = [cycles[START_EDGE + j - 2]["code"] for j in range(FIRST_VALID, last + 1)]
+    # every correction the controller acts on before the deck ends
+    last_acted = REFERENCE_CYCLES - 1
+    words, fines, right = acted_corrections(cycles, loop_presets(plan)[1], plan["ki_value"], last_acted)
+    errors = [1e12 * (edge - reference_d) for edge, reference_d, _ in pairs]
+    codes = [cycles[START_EDGE + j - 2]["code"] for j in range(1, REFERENCE_CYCLES + 1)]
 
-    judged_edges = [reference for _, _, reference in pairs[FIRST_VALID - 1:]]
-    figure("correct", int(counts == expected and right.size == CYCLES_JUDGED and bool(np.all(right))))
-    figure("power_mw", loop_check.average_power_mw(time_s, current, np.full_like(time_s, corner.vdd),
-                                                  judged_edges[2], judged_edges[-1] + 1e-12 * T_REF_PS))
+    window = power_window(edges["ref"], *POWER_CYCLES)
+    judged = last_acted - FIRST_VALID + 1
+    figure("correct", int(counts == expected and right.size == judged and bool(np.all(right))))
+    figure("power_mw", loop_check.average_power_mw(time_s, current, np.full_like(time_s, corner.vdd), *window))
     figure("miscounts", sum(int(a != b) for a, b in zip(counts, expected)))
+    figure("periods_judged", len(counts))
     figure("corrections_judged", right.size)
     figure("corrections_wrong", int(np.count_nonzero(~right)))
     figure("start_offset_mhz", (start["measured_hz"] - plan["target"]) / 1e6)
     figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
     figure("kick_ps", kick_ps)
     figure("start_p", start_p)
-    figure("first_error_ps", errors[0])
-    figure("shortest_code", min(codes))
-    print("# counts " + " ".join(map(str, counts)) + " expected " + " ".join(map(str, expected)))
-    print("# words " + " ".join(map(str, words[:-1])))
-    print("# codes " + " ".join(map(str, codes)))
-    print("# errors_ps " + " ".join(f"{error:.1f}" for error in errors))
+    figure("first_error_ps", errors[FIRST_VALID - 1])
+    figure("shortest_code", min(codes[FIRST_VALID - 1:]))
+    print(f"# divider periods 1 to {REFERENCE_CYCLES}: counts " + " ".join(map(str, counts))
+          + " expected " + " ".join(map(str, expected)))
+    print(f"# comparisons {FIRST_VALID} to {last_acted}, acted on by reference edge {START_EDGE + REFERENCE_CYCLES}: "
+          "words " + " ".join(map(str, words)) + ", fine counts set " + " ".join(map(str, fines))
+          + ", right " + " ".join(str(int(value)) for value in right))
+    print(f"# comparisons 1 to {REFERENCE_CYCLES} ({FIRST_VALID - 1} ignored by the controller): codes "
+          + " ".join(map(str, codes)) + ", errors_ps " + " ".join(f"{error:.1f}" for error in errors))
+    print(f"# power over reference cycles {POWER_CYCLES[0]} to {POWER_CYCLES[1]}, "
+          f"{1e9 * window[0]:.2f} to {1e9 * window[1]:.2f} ns")
     print(f"# presets: track and fine {fitted_presets[0]} {fitted_presets[1]} from the fit, "
           f"{loop_presets(plan)[0]} {loop_presets(plan)[1]} after the start run")
     print(f"# start run: first divider edge after {start['counted']} DCO edges, "

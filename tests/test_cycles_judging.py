@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from model import run
+from model.waveform import MeasureError
+
+PERIOD = 10e-9
+
+
+def log_lines(count, carries=None, words=None, fines=None, tracks=None):
+    carries = carries or [0] * count
+    words = words or [0] * count
+    fines = fines or [32] * count
+    tracks = tracks or [8] * count
+    return [dict(time=2050.0 + 1e4 * index + 1.0, word=words[index], fine=fines[index], track=tracks[index],
+                 code=0, carry=carries[index], restart=0) for index in range(count)]
+
+
+# EXPECTED COUNTS
+
+def test_expected_counts_of_the_start_and_the_carries():
+    cycles = log_lines(11, carries=[0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0])
+    # p = 7: the first period as the start run counted it, then START_P + 16, then p + 16 with no
+    # carry, then p + 16 + the carry logged on line j - 3
+    expected = run.expected_counts(cycles, 7, 4, 32, 10)
+    assert expected == [32, 20, 23, 24, 23, 24, 24, 23, 23, 24]
+
+
+def test_expected_counts_keep_start_word_and_base_apart():
+    cycles = log_lines(11)
+    assert run.expected_counts(cycles, 7, 2, 33, 3) == [33, 18, 23]
+    assert run.expected_counts(cycles, 2, 7, 33, 3) == [33, 23, 18]
+
+
+# MEASURED COUNTS
+
+def test_start_periods_count_from_the_release():
+    period = 400e-12
+    clock = 1e-9 + period * np.arange(400)
+    release = 2.3e-9                       # clock edges from 2.6 ns on are counted
+    counts = [32, 20, 23, 24]
+    divider = []
+    edge = 2.6e-9 - period
+    for count in counts:
+        edge += count * period
+        divider.append(edge + 150e-12)     # the divider's output lags its last clock edge
+    assert run.start_periods(clock, release, np.array(divider), 4) == counts
+
+
+def test_start_periods_need_every_divider_edge():
+    clock = 1e-9 + 400e-12 * np.arange(100)
+    with pytest.raises(MeasureError, match="only 2 divider edges"):
+        run.start_periods(clock, 2e-9, np.array([15e-9, 24e-9]), 3)
+
+
+# CORRECTIONS ACTED ON
+
+def test_acted_corrections_take_each_word_with_the_fine_count_it_set():
+    # comparison m's word and the fine count it set are on line START_EDGE + m (edge m + 2)
+    words = [0, 0, 0, 0, 3, -1, 1, -1, -1, -1, 1, 1]
+    fines = [32, 32, 32, 32, 24, 35, 31, 35, 36, 36, 30, 30]
+    cycles = log_lines(12, words=words, fines=fines)
+    acted, set_fines, right = run.acted_corrections(cycles, 32, 1 / 64, 9)
+    assert acted == [3, -1, 1, -1, -1, -1, 1]
+    assert set_fines == [24, 35, 31, 35, 36, 36, 30]
+    assert right.tolist() == [True] * 7
+
+
+def test_acted_corrections_flag_a_wrong_sign():
+    words = [0, 0, 0, 0, 3, -1, 1, -1, -1, -1, 1]
+    fines = [32, 32, 32, 32, 24, 29, 31, 35, 36, 36, 30]    # -1 lowered the count: wrong
+    cycles = log_lines(11, words=words, fines=fines)
+    _, _, right = run.acted_corrections(cycles, 32, 1 / 64, 9)
+    assert right.tolist() == [True, False, True, True, True, True, True]
+
+
+def test_acted_corrections_need_the_last_line():
+    with pytest.raises(MeasureError, match="10 log lines"):
+        run.acted_corrections(log_lines(10), 32, 1 / 64, 9)
+
+
+# POWER WINDOW
+
+def test_power_window_spans_cycles_three_to_ten():
+    reference = 2.05e-9 + PERIOD * np.arange(11)
+    start, stop = run.power_window(reference, 3, 10)
+    # cycle 1 starts on edge START_EDGE, so cycle 3 starts two periods later and cycle 10 ends
+    # ten periods after edge START_EDGE
+    assert start == pytest.approx(reference[run.START_EDGE - 1] + 2 * PERIOD)
+    assert stop == pytest.approx(reference[run.START_EDGE - 1] + 10 * PERIOD)
+
+
+def test_power_window_needs_the_closing_edge():
+    with pytest.raises(MeasureError, match="only 10 reference edges"):
+        run.power_window(2.05e-9 + PERIOD * np.arange(10), 3, 10)
+
+
+# BAND KEPT FROM THE FIRST TRANSIENT
+
+def test_band_reaches_within_the_tracking_bank():
+    # 1.28 MHz a tracking unit, lowering the frequency: 6.7 MHz high needs 5.2 units more
+    assert run.band_reaches(2.40661e9, -1.28e6, 2.3999e9)
+    # 8.5 MHz high at 1.15 MHz a unit needs 7.4 more, count 15
+    assert run.band_reaches(2.4084e9, -1.147e6, 2.3999e9)
+    # 10 MHz high needs 7.8 more, count 16, the bank's end
+    assert not run.band_reaches(2.4099e9, -1.28e6, 2.3999e9)
+    # low bands need fewer units, down to count 1
+    assert run.band_reaches(2.3999e9 - 9e6, -1.28e6, 2.3999e9)
+    assert not run.band_reaches(2.3999e9 - 9.7e6, -1.28e6, 2.3999e9)
