@@ -855,7 +855,7 @@ def reachable_band(sim, target_hz):
     track = tracking_preset(band_hz, track_hz, target_hz)
     return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
                 fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
-                fine_upper_hz=(high_fine - band_hz) / 32)
+                fine_upper_hz=(high_fine - band_hz) / 32, transient=f"dco_steps{attempt}")
 
 
 def cycles_plan(sim, channel):
@@ -913,21 +913,43 @@ def divider_start_lines(start_p, vdd, prefix, card):
     return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in divider_start_state(start_p, vdd).items())
 
 
-def check_divider_start(log_path, prefix, start_p, vdd):
-    """The divider's latches in the deck's initial solution, against the intended start state."""
-    text = Path(log_path).read_text(errors="replace")
+def initial_solution(log_path):
+    """Node voltages of a transient's initial solution, as ngspice prints it in batch mode."""
+    log_path = Path(log_path)
+    text = log_path.read_text(errors="replace") if log_path.exists() else ""
     if "Initial Transient Solution" not in text:
         raise MeasureError(f"{log_path.name}: no initial transient solution printed")
-    solution = text.split("Initial Transient Solution", 1)[1]
+    values = {}
+    lines = text.split("Initial Transient Solution", 1)[1].splitlines()
+    heading = next((index for index, line in enumerate(lines) if line.split()[:1] == ["Node"]), len(lines))
+    for line in lines[heading + 1:]:
+        fields = line.split()
+        if not fields or set(line.strip()) <= {"-", " "}:
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            values[fields[0]] = value
+    if not values:
+        raise MeasureError(f"{log_path.name}: the initial solution holds no node voltage")
+    return values
+
+
+def check_divider_start(log_path, prefix, start_p, vdd):
+    """The divider's latches in the deck's initial solution, against the intended start state."""
+    solution = initial_solution(log_path)
     wrong = []
     for name, value in divider_start_state(start_p, vdd).items():
-        match = re.search(rf"^\s*{re.escape(prefix + name)}\s+(\S+)\s*$", solution, re.M)
-        if not match:
-            raise MeasureError(f"{log_path.name}: {prefix}{name} missing from the initial solution")
-        if abs(float(match.group(1)) - value) > vdd / 4:
-            wrong.append(f"{name} {float(match.group(1)):.3g}")
+        if prefix + name not in solution:
+            raise MeasureError(f"{Path(log_path).name}: {prefix}{name} missing from the initial solution")
+        if abs(solution[prefix + name] - value) > vdd / 4:
+            wrong.append(f"{name} {solution[prefix + name]:.3g}")
     if wrong:
-        raise MeasureError(f"{log_path.name}: divider starts from the wrong state: {', '.join(wrong)}")
+        raise MeasureError(f"{Path(log_path).name}: divider starts from the wrong state: {', '.join(wrong)}")
 
 
 def reference_edge_ps(index):
@@ -1064,7 +1086,8 @@ wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
     counted = clock[(clock > release) & (clock < divider[0])]
     return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
-                release=release, period=period, reference=ref_rises, kick=1e-12 * kick_ps)
+                release=release, period=period, reference=ref_rises, kick=1e-12 * kick_ps,
+                solution=initial_solution(folder / "start.log"))
 
 
 def retuned(plan, start):
@@ -1249,9 +1272,9 @@ def power_window(reference_rises, first_cycle, last_cycle):
     return reference_rises[START_EDGE + first_cycle - 2], reference_rises[START_EDGE + last_cycle - 1]
 
 
-# The whole loop's operating point does not converge from ngspice's own start, while the
-# oscillator with the divider and the DTC with the TDC each converge in seconds once the bias
-# is held at its settled state. Their node voltages then guide the whole loop's.
+# From ngspice's own start the whole loop's operating point takes 1.5 minutes at tt, and the
+# oscillator's with the divider 1.4 minutes at ff. Guided by the node voltages of smaller runs,
+# with the bias held at its settled state, each converges in under half a minute.
 PLL_NETS = ["lp", "ln", "ck_div", "ck_out", "div_o", "ref_d", "ib_dtc", "ib_dco", "ib_tdc", "vref"]
 PLL_BLOCKS = ("xbias.", "xcoil.", "xdco.", "xbuf.", "xdiv.", "xdtc.", "xtdc.")
 
@@ -1280,25 +1303,6 @@ def optional_operating_point(sim, body, tag):
         return {}
 
 
-def oscillator_point(sim, plan, start_p):
-    """Operating point of the oscillator and divider with the deck's levels, which guides the
-    start run's and the deck's."""
-    corner = sim.corner
-    levels = start_levels(plan, start_p)
-    controls = "\n".join(logic_source(f"b_{name}", name, levels[name], corner)
-                         for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4))
-    return optional_operating_point(sim, f"""
-{supplies(corner)}
-{bias_with_loads()}
-{sim.bias_ic()}
-{oscillator()}
-xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
-{controls}
-{logic_source('carry', 'carry', 0, corner)}
-{logic_source('restart', 'restart', 1, corner)}
-""", f"op_oscillator_p{start_p}")
-
-
 def converter_point(sim, trim):
     """Operating point of the DTC and TDC with the deck's levels."""
     corner = sim.corner
@@ -1315,8 +1319,8 @@ xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 
 
 def loop_nodesets(points, prefix):
-    """.nodeset lines from operating points, for the nets of the analog top, except the divider's
-    latches that the decks set with .ic."""
+    """.nodeset lines from operating points or initial solutions, for the nets of the analog top,
+    except the divider's latches that the decks set with .ic. A later point overrides an earlier."""
     kept = {}
     for point in points:
         kept.update({name: value for name, value in point.items() if name.startswith(PLL_BLOCKS) or name in PLL_NETS})
@@ -1339,8 +1343,10 @@ def ten_cycles(sim, channel):
     # state, its second counts START_P + 16 and its third p + 16, because its carry registers
     # are empty for two periods. The start word sets the divider's phase in whole DCO periods
     # and the kick sets the DCO's phase within one.
-    start_point = oscillator_point(sim, plan, plan["p"])
-    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([start_point], ""))
+    # The DCO fit's last transient guides the start run's operating point, and the start run's
+    # guides the deck's, where a point of their own cost 0.7 to 0.8 minutes.
+    steps_log = corner.folder / plan["dco"]["transient"] / f"{plan['dco']['transient']}.log"
+    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([initial_solution(steps_log)], ""))
     fitted_presets = loop_presets(plan)
     plan, start = retuned(plan, start)
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
@@ -1354,7 +1360,7 @@ def ten_cycles(sim, channel):
     # The deck ends once the last divider edge has met its ref_d edge, which the DTC delays by
     # at most tau_k.
     stop_ps = reference_edge_ps(START_EDGE + REFERENCE_CYCLES) + 1e12 * plan["tau_k"] + 200
-    points = [converter_point(sim, plan["trim"]), start_point]
+    points = [converter_point(sim, plan["trim"]), start["solution"]]
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports how far it reached.
     elapsed = (time.monotonic() - started) / 60

@@ -107,3 +107,38 @@ def test_band_reaches_within_the_tracking_bank():
     # low bands need fewer units, down to count 1
     assert run.band_reaches(2.3999e9 - 9e6, -1.28e6, 2.3999e9)
     assert not run.band_reaches(2.3999e9 - 9.7e6, -1.28e6, 2.3999e9)
+
+
+# INITIAL SOLUTION
+
+LOG = """Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.26
+xdco.fine_sd0                      3.3516e-07
+xdiv.hold2                                1.2
+vdd#branch                        -0.00159687
+
+
+No. of Data Rows : 26
+Total iterations = 437
+"""
+
+
+def test_initial_solution_reads_node_voltages_only(tmp_path):
+    path = tmp_path / "start.log"
+    path.write_text(LOG)
+    assert run.initial_solution(path) == {"vdd": 1.26, "xdco.fine_sd0": 3.3516e-07, "xdiv.hold2": 1.2}
+
+
+def test_initial_solution_missing(tmp_path):
+    path = tmp_path / "start.log"
+    path.write_text(LOG.replace("Initial Transient Solution", "Transient aborted"))
+    with pytest.raises(MeasureError, match="no initial transient solution"):
+        run.initial_solution(path)
+    with pytest.raises(MeasureError, match="no initial transient solution"):
+        run.initial_solution(tmp_path / "absent.log")
