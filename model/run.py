@@ -807,14 +807,17 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # collapsed to nothing within the first nanosecond, at the DCO's fine switches or the supply
 # branches, once the initial conditions were released or the kick came. 2e-3 ran both start
 # runs tried with it and took 15% fewer points than the default of 1e-3 there. KLU stopped
-# the deck at 82 ns with "timestep too small", so the sparse solver stays. The 10 ps step limit
+# the deck at 82 ns with "timestep too small", so the sparse solver stays. The 15 ps step limit
 # resolves the DTC's slow ramps on its few-fF nodes, so the charge tolerance stays at its
-# default: the DTC's delays at codes 0 and 255 (trim 3, tt) lie within 0.2 ps of a run at 2 ps
-# steps with chgtol 1e-16, where 50 ps steps put code 255 4.3 ps long. 10 ps is 42 steps a
-# DCO period, and the presets follow the start run at that step.
+# default: the DTC's delays at codes 0, 128 and 255 (trim 3, tt) lie within 0.26 ps of a run
+# at 2 ps steps with chgtol 1e-16 (0.21 ps at 10 ps, 0.21 ps at 12.5 ps), where 50 ps steps
+# put code 255 4.3 ps long. A voltage tolerance of 0.1 mV saved only 2% of the iterations and
+# moved code 255 by 0.35 ps. 15 ps is 28 steps a DCO period, and the DCO is pinned at that
+# step, which cuts its points by a quarter against 10 ps. Trap's frequency error grows with
+# the step, so the presets follow the start run at the same step.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
-CYCLES_STEP_PS = 10.0
+CYCLES_STEP_PS = 15.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
 # DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
@@ -878,7 +881,7 @@ def cycles_plan(sim, channel):
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
                 tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
-                reference_first_ps=first_edge_ps)
+                reference_first_ps=first_edge_ps, dtc_transient="dtc_codes" if trim == 4 else "dtc_trimmed")
 
 
 def divider_start_state(start_p, vdd):
@@ -1303,13 +1306,22 @@ def optional_operating_point(sim, body, tag):
         return {}
 
 
-def converter_point(sim, trim):
-    """Operating point of the DTC and TDC with the deck's levels."""
+def converter_point(sim, trim, dtc_solution):
+    """Operating point of the DTC and TDC with the deck's levels.
+
+    An operating point ignores .ic, so the bias's settled state and the DTC run's initial
+    solution guide it as node sets. Without them it needed gmin and source stepping and took
+    twice as long (tt).
+    """
     corner = sim.corner
+    dtc_nets = {name: value for name, value in dtc_solution.items()
+                if name.startswith("xdtc.") or name in ("ref_d", "ib_dtc", "vref")}
     return optional_operating_point(sim, f"""
 {supplies(corner)}
 {bias_with_loads()}
 {sim.bias_ic()}
+{bias_nodesets(sim.settled_bias())}
+{nodeset_lines(dtc_nets, "")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(logic_source(name, name, 0, corner) for name in bus('code', 8) + ['div_o'])}
@@ -1360,7 +1372,8 @@ def ten_cycles(sim, channel):
     # The deck ends once the last divider edge has met its ref_d edge, which the DTC delays by
     # at most tau_k.
     stop_ps = reference_edge_ps(START_EDGE + REFERENCE_CYCLES) + 1e12 * plan["tau_k"] + 200
-    points = [converter_point(sim, plan["trim"]), start["solution"]]
+    dtc_log = corner.folder / plan["dtc_transient"] / f"{plan['dtc_transient']}.log"
+    points = [converter_point(sim, plan["trim"], initial_solution(dtc_log)), start["solution"]]
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports how far it reached.
     elapsed = (time.monotonic() - started) / 60
