@@ -1,7 +1,9 @@
 """Transistor loop benches: `loop` (settling run) and `cycles` (ten cycles on transistors alone)."""
 
 import argparse
+import multiprocessing
 import os
+import queue
 import re
 import resource
 import subprocess
@@ -861,17 +863,64 @@ def reachable_band(sim, target_hz):
                 fine_upper_hz=(high_fine - band_hz) / 32, transient=f"dco_steps{attempt}")
 
 
-def cycles_plan(sim, channel):
-    """prepare(sim, channel, choose_trim=True) with the DCO fit of reachable_band."""
-    integer_part, p, fraction = channel_plan(channel)
-    target = (integer_part + fraction / 100) * F_REF
-    dco = reachable_band(sim, target)
-    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-    trim = 4
+def converter_setup(sim):
+    """DTC trim and delays at codes 0 and 255 as prepare() sets them, and the DTC and TDC's
+    operating point at that trim."""
+    trim, tag = 4, "dtc_codes"
     delays, first_edge_ps = dtc_delays(sim, [0, 255])
     if nearest_trim(delays[1] - delays[0]) != trim:
-        trim = nearest_trim(delays[1] - delays[0])
-        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
+        trim, tag = nearest_trim(delays[1] - delays[0]), "dtc_trimmed"
+        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag=tag)
+    point = converter_point(sim, trim, initial_solution(sim.corner.folder / tag / f"{tag}.log"))
+    return dict(trim=trim, delays=delays, first_edge_ps=first_edge_ps, point=point)
+
+
+def in_background(sim, work):
+    """Starts work(sim) in a forked process beside the caller's own runs, and returns a function
+    that waits for its result and adds its runs' minutes, CPU and points to sim's.
+
+    Each process counts only its own ngspice children, and the wait must fall between two of
+    the caller's runs, so that no run's CPU takes in the other process's.
+    """
+    context = multiprocessing.get_context("fork")
+    results = context.Queue()
+    inherited = set(sim.minutes)
+
+    def child():
+        try:
+            outcome = ("done", work(sim))
+        except Exception as error:
+            outcome = ("failed", f"{type(error).__name__}: {error}")
+        results.put((outcome, sim.minutes, sim.cpu_seconds, sim.points))
+
+    process = context.Process(target=child)
+    process.start()
+
+    def wait():
+        try:
+            (status, value), minutes, cpu_seconds, points = results.get(timeout=60 * LOOP_BENCH_MINUTES)
+        except queue.Empty:
+            raise MeasureError(f"the background runs gave no result in {LOOP_BENCH_MINUTES} minutes") from None
+        finally:
+            process.join(timeout=60)
+        for name in set(minutes) - inherited:
+            sim.minutes[name] = minutes[name]
+            sim.cpu_seconds[name] = cpu_seconds[name]
+            if name in points:
+                sim.points[name] = points[name]
+        if status != "done":
+            raise MeasureError(value)
+        return value
+
+    return wait
+
+
+def cycles_plan(channel, dco, converter):
+    """prepare(sim, channel, choose_trim=True) from the fit of reachable_band and converter_setup."""
+    integer_part, p, fraction = channel_plan(channel)
+    target = (integer_part + fraction / 100) * F_REF
+    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
+    delays, trim = converter["delays"], converter["trim"]
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
@@ -881,7 +930,7 @@ def cycles_plan(sim, channel):
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
                 tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
-                reference_first_ps=first_edge_ps, dtc_transient="dtc_codes" if trim == 4 else "dtc_trimmed")
+                reference_first_ps=converter["first_edge_ps"])
 
 
 def divider_start_state(start_p, vdd):
@@ -1349,7 +1398,14 @@ def nodeset_lines(values, prefix):
 def ten_cycles(sim, channel):
     corner = sim.corner
     started = time.monotonic()
-    plan = cycles_plan(sim, channel)
+
+    # The DTC runs and the converter's operating point go beside the DCO fit and the start run,
+    # which alone need the oscillator's presets.
+    integer_part, p, fraction = channel_plan(channel)
+    target_hz = (integer_part + fraction / 100) * F_REF
+    sim.settled_bias()
+    waiting_converter = in_background(sim, converter_setup)
+    dco = reachable_band(sim, target_hz)
 
     # Start word and kick time. The divider's first period after its start is fixed by its reset
     # state, its second counts START_P + 16 and its third p + 16, because its carry registers
@@ -1357,8 +1413,11 @@ def ten_cycles(sim, channel):
     # and the kick sets the DCO's phase within one.
     # The DCO fit's last transient guides the start run's operating point, and the start run's
     # guides the deck's, where a point of their own cost 0.7 to 0.8 minutes.
-    steps_log = corner.folder / plan["dco"]["transient"] / f"{plan['dco']['transient']}.log"
-    start = first_divider_edge(sim, plan, KICK_NOMINAL_PS, loop_nodesets([initial_solution(steps_log)], ""))
+    steps_log = corner.folder / dco["transient"] / f"{dco['transient']}.log"
+    start = first_divider_edge(sim, dict(p=p, target=target_hz, dco=dco), KICK_NOMINAL_PS,
+                               loop_nodesets([initial_solution(steps_log)], ""))
+    converter = waiting_converter()
+    plan = cycles_plan(channel, dco, converter)
     fitted_presets = loop_presets(plan)
     plan, start = retuned(plan, start)
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
@@ -1372,8 +1431,7 @@ def ten_cycles(sim, channel):
     # The deck ends once the last divider edge has met its ref_d edge, which the DTC delays by
     # at most tau_k.
     stop_ps = reference_edge_ps(START_EDGE + REFERENCE_CYCLES) + 1e12 * plan["tau_k"] + 200
-    dtc_log = corner.folder / plan["dtc_transient"] / f"{plan['dtc_transient']}.log"
-    points = [converter_point(sim, plan["trim"], initial_solution(dtc_log)), start["solution"]]
+    points = [converter["point"], start["solution"]]
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports how far it reached.
     elapsed = (time.monotonic() - started) / 60

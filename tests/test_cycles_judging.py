@@ -142,3 +142,31 @@ def test_initial_solution_missing(tmp_path):
         run.initial_solution(path)
     with pytest.raises(MeasureError, match="no initial transient solution"):
         run.initial_solution(tmp_path / "absent.log")
+
+
+# BACKGROUND RUNS
+
+class RunRecords:
+    def __init__(self):
+        self.minutes, self.cpu_seconds, self.points = {"bias_state": 0.5}, {"bias_state": 30.0}, {}
+
+
+def test_background_result_and_its_runs_come_back():
+    def work(sim):
+        sim.minutes["dtc_codes"], sim.cpu_seconds["dtc_codes"] = 0.25, 15.0
+        return dict(trim=3)
+
+    records = RunRecords()
+    wait = run.in_background(records, work)
+    records.minutes["dco_bands"], records.cpu_seconds["dco_bands"] = 0.35, 20.0
+    assert wait() == dict(trim=3)
+    assert records.minutes == {"bias_state": 0.5, "dco_bands": 0.35, "dtc_codes": 0.25}
+    assert records.cpu_seconds["dtc_codes"] == 15.0 and records.cpu_seconds["bias_state"] == 30.0
+
+
+def test_background_failure_is_raised():
+    def work(sim):
+        raise MeasureError("dtc_codes: ngspice failed")
+
+    with pytest.raises(MeasureError, match="dtc_codes: ngspice failed"):
+        run.in_background(RunRecords(), work)()
