@@ -1407,12 +1407,8 @@ def ten_cycles(sim, channel):
     waiting_converter = in_background(sim, converter_setup)
     dco = reachable_band(sim, target_hz)
 
-    # Start word and kick time. The divider's first period after its start is fixed by its reset
-    # state, its second counts START_P + 16 and its third p + 16, because its carry registers
-    # are empty for two periods. The start word sets the divider's phase in whole DCO periods
-    # and the kick sets the DCO's phase within one.
     # The DCO fit's last transient guides the start run's operating point, and the start run's
-    # guides the deck's, where a point of their own cost 0.7 to 0.8 minutes.
+    # guides the deck's, where a point of their own took 0.7 to 0.8 minutes.
     steps_log = corner.folder / dco["transient"] / f"{dco['transient']}.log"
     start = first_divider_edge(sim, dict(p=p, target=target_hz, dco=dco), KICK_NOMINAL_PS,
                                loop_nodesets([initial_solution(steps_log)], ""))
@@ -1420,6 +1416,11 @@ def ten_cycles(sim, channel):
     plan = cycles_plan(channel, dco, converter)
     fitted_presets = loop_presets(plan)
     plan, start = retuned(plan, start)
+
+    # Start word and kick time. The divider's first period after its start is fixed by its reset
+    # state, its second counts START_P + 16 and its third p + 16, because its carry registers
+    # are empty for two periods. The start word sets the divider's phase in whole DCO periods
+    # and the kick sets the DCO's phase within one.
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
     choices = []
     for start_p in range(16):
