@@ -814,9 +814,10 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # default: the DTC's delays at codes 0, 128 and 255 (trim 3, tt) lie within 0.26 ps of a run
 # at 2 ps steps with chgtol 1e-16 (0.21 ps at 10 ps, 0.21 ps at 12.5 ps), where 50 ps steps
 # put code 255 4.3 ps long. A voltage tolerance of 0.1 mV saved only 2% of the iterations and
-# moved code 255 by 0.35 ps. 15 ps is 28 steps a DCO period, and the DCO is pinned at that
-# step, which cuts its points by a quarter against 10 ps. Trap's frequency error grows with
-# the step, so the presets follow the start run at the same step.
+# moved code 255 by 0.35 ps. 15 ps is 28 steps a DCO period. Most points fall on the edges
+# of the divider and buffers, where truncation error sets the step, so 15 ps saves only 3%
+# of the start run's iterations against 10 ps. Trap's frequency error grows with the step,
+# so the presets follow the start run at the same step.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
 CYCLES_STEP_PS = 15.0
