@@ -809,18 +809,19 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # collapsed to nothing within the first nanosecond, at the DCO's fine switches or the supply
 # branches, once the initial conditions were released or the kick came. 2e-3 ran both start
 # runs tried with it and took 15% fewer points than the default of 1e-3 there. KLU stopped
-# the deck at 82 ns with "timestep too small", so the sparse solver stays. The 15 ps step limit
+# the deck at 82 ns with "timestep too small", so the sparse solver stays. The 10 ps step limit
 # resolves the DTC's slow ramps on its few-fF nodes, so the charge tolerance stays at its
-# default: the DTC's delays at codes 0, 128 and 255 (trim 3, tt) lie within 0.26 ps of a run
-# at 2 ps steps with chgtol 1e-16 (0.21 ps at 10 ps, 0.21 ps at 12.5 ps), where 50 ps steps
-# put code 255 4.3 ps long. A voltage tolerance of 0.1 mV saved only 2% of the iterations and
-# moved code 255 by 0.35 ps. 15 ps is 28 steps a DCO period. Most points fall on the edges
-# of the divider and buffers, where truncation error sets the step, so 15 ps saves only 3%
-# of the start run's iterations against 10 ps. Trap's frequency error grows with the step,
-# so the presets follow the start run at the same step.
+# default: the DTC's delays at codes 0, 128 and 255 (trim 3, tt) lie within 0.21 ps of a run
+# at 2 ps steps with chgtol 1e-16, where 50 ps steps put code 255 4.3 ps long. 10 ps is 42
+# steps a DCO period, and the presets follow the start run at that step. Longer steps save
+# little, because truncation error sets the step on the divider's and buffers' edges: 15 ps
+# took 3% fewer iterations in the start run and 1.5% fewer than 12.5 ps in the deck (tt), and
+# trap's frequency error, which grows with the step, then drifted the deck's phase away from
+# the start run's by about 4 ps a cycle at ss. A voltage tolerance of 0.1 mV saved 2% of the
+# iterations and moved code 255 by 0.35 ps.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
-CYCLES_STEP_PS = 15.0
+CYCLES_STEP_PS = 10.0
 
 # Channel 19 (N = 23.99) starts its residues at 0.99, so the second judged comparison has the
 # DTC's shortest code of the loop, round(K / 100), next to the longest, K, in the first.
