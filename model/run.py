@@ -815,10 +815,11 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # at 2 ps steps with chgtol 1e-16, where 50 ps steps put code 255 4.3 ps long. 10 ps is 42
 # steps a DCO period, and the presets follow the start run at that step. Longer steps save
 # little, because truncation error sets the step on the divider's and buffers' edges: 15 ps
-# took 3% fewer iterations in the start run and 1.5% fewer than 12.5 ps in the deck (tt), and
-# trap's frequency error, which grows with the step, then drifted the deck's phase away from
-# the start run's by about 4 ps a cycle at ss. A voltage tolerance of 0.1 mV saved 2% of the
-# iterations and moved code 255 by 0.35 ps.
+# took 3% fewer iterations in the start run and 1.5% fewer than 12.5 ps in the deck (tt). At
+# 15 ps the error at ss also ran from -18 to -52 ps over seven comparisons, where at 10 ps it
+# held near -25 ps, as trap's frequency error grows with the step and the deck's steps fall
+# differently from the start run's. A voltage tolerance of 0.1 mV saved 2% of the iterations
+# and moved code 255 by 0.35 ps.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
 CYCLES_STEP_PS = 10.0
