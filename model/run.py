@@ -1329,7 +1329,7 @@ def power_window(reference_rises, first_cycle, last_cycle):
 
 # From ngspice's own start the whole loop's operating point takes 1.5 minutes at tt, and the
 # oscillator's with the divider 1.4 minutes at ff. Guided by the node voltages of smaller runs,
-# with the bias held at its settled state, each converges in under half a minute.
+# with the bias held at its settled state, each took 35 s or less with the same solution.
 PLL_NETS = ["lp", "ln", "ck_div", "ck_out", "div_o", "ref_d", "ib_dtc", "ib_dco", "ib_tdc", "vref"]
 PLL_BLOCKS = ("xbias.", "xcoil.", "xdco.", "xbuf.", "xdiv.", "xdtc.", "xtdc.")
 
