@@ -814,12 +814,12 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # default: the DTC's delays at codes 0, 128 and 255 (trim 3, tt) lie within 0.21 ps of a run
 # at 2 ps steps with chgtol 1e-16, where 50 ps steps put code 255 4.3 ps long. 10 ps is 42
 # steps a DCO period, and the presets follow the start run at that step. Longer steps save
-# little, because truncation error sets the step on the divider's and buffers' edges: 15 ps
-# took 3% fewer iterations in the start run and 1.5% fewer than 12.5 ps in the deck (tt). At
-# 15 ps the error at ss also ran from -18 to -52 ps over seven comparisons, where at 10 ps it
-# held near -25 ps, as trap's frequency error grows with the step and the deck's steps fall
-# differently from the start run's. A voltage tolerance of 0.1 mV saved 2% of the iterations
-# and moved code 255 by 0.35 ps.
+# little, because truncation error sets the step on the divider's and buffers' edges: the tt
+# decks took 46500 iterations at 10 ps, 44100 at 12.5 ps and 43400 at 15 ps. 12.5 ps gave the
+# same words and errors within 1 ps. At 15 ps the errors at tt sat 6 ps lower, and at ss they
+# ran from -18 to -52 ps over seven comparisons, as trap's frequency error grows with the step
+# and the deck's steps fall differently from the start run's. A voltage tolerance of 0.1 mV
+# saved 2% of the iterations and moved code 255 by 0.35 ps.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
 CYCLES_STEP_PS = 10.0
