@@ -30,7 +30,6 @@ FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
 LOCK_WINDOW = 32
-CYCLES_RUN = 10
 LOOP_BENCH_MINUTES = 30
 LOGIC_EDGE_PS = 40.0    # controller output cells
 RESET_PS = 1000.0       # reset released before the first reference edge, restart falls on the fourth
@@ -439,12 +438,21 @@ def tracking_preset(centre_hz, track_hz, target_hz):
     return int(np.clip(8 + round((target_hz - centre_hz) / track_hz), 0, 16))
 
 
-def fit_dco(sim, target_hz):
+def band_reaches(band_hz, track_hz, target_hz):
+    """Whether a band, measured at tracking count 8, reaches the target with a tracking count of
+    1 to 15, which leaves the start run's retune a unit either way."""
+    return 0.5 <= 8 + (target_hz - band_hz) / track_hz <= 15.5
+
+
+def fit_dco(sim, target_hz, keep_reachable=False):
     """Coarse band, tracking preset and the fine and tracking steps for a target frequency.
 
     The AC table of every band picks the band, and a transient at that band gives its
     oscillating frequency and steps. The measured ratio of the two then rescales the table,
-    and a second transient follows only where the rescaled table prefers another band.
+    and a second transient follows only where the rescaled table prefers another band. With
+    keep_reachable the first band stays wherever its tracking bank reaches the target, which
+    saves that minute: adjacent bands overlap by about 30%, and a start run retunes the
+    presets from its own frequency in either case.
     """
     table = dco_resonances(sim, list(range(32)))
     coarse = nearest_band(table, SWING_RATIO, target_hz)
@@ -452,18 +460,20 @@ def fit_dco(sim, target_hz):
         settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
         band_hz, low_fine, high_fine, next_track = dco_frequencies(
             sim, settings, 2500.0, 2000.0, f"steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
+        track_hz = next_track - band_hz
+        if not track_hz < 0:
+            raise MeasureError(f"tracking step {track_hz:.4g} Hz does not lower the frequency")
         best = nearest_band(table, band_hz / table[coarse], target_hz)
-        if best == coarse:
+        if best == coarse or (keep_reachable and band_reaches(band_hz, track_hz, target_hz)):
             break
         coarse = best
     fine_hz = (high_fine - low_fine) / 64
     if not fine_hz < 0:
         raise MeasureError(f"fine step {fine_hz:.4g} Hz does not lower the frequency")
-    track_hz = next_track - band_hz
     track = tracking_preset(band_hz, track_hz, target_hz)
     return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
                 fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
-                fine_upper_hz=(high_fine - band_hz) / 32)
+                fine_upper_hz=(high_fine - band_hz) / 32, transient=f"dco_steps{attempt}")
 
 
 # STEP CONTROL OF THE DTC AND SETTLING DECKS
@@ -598,21 +608,31 @@ def nearest_trim(full_scale_s, trim=4):
     return int(np.argmin(np.abs(scales - FULL_SCALE_TARGET_S)))
 
 
-def prepare(sim, channel, choose_trim=False):
-    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs.
+def trimmed_dtc(sim, choose_trim=True):
+    """DTC trim, delays at codes 0 and 255 and the run that measured them.
 
     With choose_trim the DTC's trim is set for the full scale nearest 500 ps, as the dtc bench
     trims it. Without it the DTC keeps trim 4.
     """
-    integer_part, p, fraction = channel_plan(channel)
-    target = (integer_part + fraction / 100) * F_REF
-    dco = fit_dco(sim, target)
-    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-    trim = 4
+    trim, tag = 4, "dtc_codes"
     delays, first_edge_ps = dtc_delays(sim, [0, 255])
     if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
-        trim = nearest_trim(delays[1] - delays[0])
-        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag="dtc_trimmed")
+        trim, tag = nearest_trim(delays[1] - delays[0]), "dtc_trimmed"
+        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag=tag)
+    return dict(trim=trim, delays=delays, first_edge_ps=first_edge_ps, tag=tag)
+
+
+def channel_target_hz(channel):
+    integer_part, _, fraction = channel_plan(channel)
+    return (integer_part + fraction / 100) * F_REF
+
+
+def loop_plan(channel, dco, dtc):
+    """Preset codes, DTC gain and loop gains for a channel, from the DCO fit and the DTC's delays."""
+    _, p, _ = channel_plan(channel)
+    target = channel_target_hz(channel)
+    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
+    delays, trim = dtc["delays"], dtc["trim"]
     lsb = (delays[1] - delays[0]) / 255
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
@@ -622,7 +642,13 @@ def prepare(sim, channel, choose_trim=False):
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
                 tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
-                reference_first_ps=first_edge_ps)
+                reference_first_ps=dtc["first_edge_ps"])
+
+
+def prepare(sim, channel, choose_trim=False):
+    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs."""
+    dco = fit_dco(sim, channel_target_hz(channel))
+    return loop_plan(channel, dco, trimmed_dtc(sim, choose_trim))
 
 
 def controller_params(plan, reset_ps):
@@ -829,53 +855,12 @@ CYCLES_STEP_PS = 10.0
 CYCLES_CHANNEL = 19
 
 
-def band_reaches(band_hz, track_hz, target_hz):
-    """Whether a band, measured at tracking count 8, reaches the target with a tracking count of
-    1 to 15, which leaves the start run's retune a unit either way."""
-    return 0.5 <= 8 + (target_hz - band_hz) / track_hz <= 15.5
-
-
-def reachable_band(sim, target_hz):
-    """fit_dco, keeping the band of the first DCO transient wherever its tracking bank reaches
-    the target.
-
-    fit_dco runs a second transient whenever the rescaled table prefers a neighbouring band,
-    which costs a minute. Adjacent bands overlap by about 30%, so the band measured first
-    mostly reaches the target with a tracking preset inside the bank, and the start run
-    retunes the presets from its own frequency in either case.
-    """
-    table = dco_resonances(sim, list(range(32)))
-    coarse = nearest_band(table, SWING_RATIO, target_hz)
-    for attempt in range(2):
-        settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
-        band_hz, low_fine, high_fine, next_track = dco_frequencies(
-            sim, settings, 2500.0, 2000.0, f"steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
-        track_hz = next_track - band_hz
-        if not track_hz < 0:
-            raise MeasureError(f"tracking step {track_hz:.4g} Hz does not lower the frequency")
-        best = nearest_band(table, band_hz / table[coarse], target_hz)
-        if best == coarse or band_reaches(band_hz, track_hz, target_hz):
-            break
-        coarse = best
-    fine_hz = (high_fine - low_fine) / 64
-    if not fine_hz < 0:
-        raise MeasureError(f"fine step {fine_hz:.4g} Hz does not lower the frequency")
-    track = tracking_preset(band_hz, track_hz, target_hz)
-    return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
-                fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
-                fine_upper_hz=(high_fine - band_hz) / 32, transient=f"dco_steps{attempt}")
-
-
 def converter_setup(sim):
-    """DTC trim and delays at codes 0 and 255 as prepare() sets them, and the DTC and TDC's
-    operating point at that trim."""
-    trim, tag = 4, "dtc_codes"
-    delays, first_edge_ps = dtc_delays(sim, [0, 255])
-    if nearest_trim(delays[1] - delays[0]) != trim:
-        trim, tag = nearest_trim(delays[1] - delays[0]), "dtc_trimmed"
-        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag=tag)
-    point = converter_point(sim, trim, initial_solution(sim.corner.folder / tag / f"{tag}.log"))
-    return dict(trim=trim, delays=delays, first_edge_ps=first_edge_ps, point=point)
+    """The DTC's trim and delays as the settling run's preparation sets them, and the DTC and
+    TDC's operating point at that trim."""
+    dtc = trimmed_dtc(sim)
+    dtc["point"] = converter_point(sim, dtc["trim"], initial_solution(sim.corner.folder / dtc["tag"] / f"{dtc['tag']}.log"))
+    return dtc
 
 
 def in_background(sim, work):
@@ -916,24 +901,6 @@ def in_background(sim, work):
         return value
 
     return wait
-
-
-def cycles_plan(channel, dco, converter):
-    """prepare(sim, channel, choose_trim=True) from the fit of reachable_band and converter_setup."""
-    integer_part, p, fraction = channel_plan(channel)
-    target = (integer_part + fraction / 100) * F_REF
-    fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-    delays, trim = converter["delays"], converter["trim"]
-    lsb = (delays[1] - delays[0]) / 255
-    k_gain = int(round(256 / target / lsb))
-    if not 0 < k_gain < 1 << 16:
-        raise MeasureError(f"DTC gain {k_gain / 256:.1f} codes a DCO period does not fit the 8.8 register "
-                           f"(full scale {255e12 * lsb:.0f} ps at trim {trim})")
-    (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
-    code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
-    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
-                reference_first_ps=converter["first_edge_ps"])
 
 
 def divider_start_state(start_p, vdd):
@@ -1404,11 +1371,11 @@ def ten_cycles(sim, channel):
 
     # The DTC runs and the converter's operating point go beside the DCO fit and the start run,
     # which alone need the oscillator's presets.
-    integer_part, p, fraction = channel_plan(channel)
-    target_hz = (integer_part + fraction / 100) * F_REF
+    _, p, _ = channel_plan(channel)
+    target_hz = channel_target_hz(channel)
     sim.settled_bias()
     waiting_converter = in_background(sim, converter_setup)
-    dco = reachable_band(sim, target_hz)
+    dco = fit_dco(sim, target_hz, keep_reachable=True)
 
     # The DCO fit's last transient guides the start run's operating point, and the start run's
     # guides the deck's, where a point of their own took 0.7 to 0.8 minutes.
@@ -1416,7 +1383,7 @@ def ten_cycles(sim, channel):
     start = first_divider_edge(sim, dict(p=p, target=target_hz, dco=dco), KICK_NOMINAL_PS,
                                loop_nodesets([initial_solution(steps_log)], ""))
     converter = waiting_converter()
-    plan = cycles_plan(channel, dco, converter)
+    plan = loop_plan(channel, dco, converter)
     fitted_presets = loop_presets(plan)
     plan, start = retuned(plan, start)
 
