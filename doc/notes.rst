@@ -15,7 +15,9 @@ Bias
 - A 1 Ohm supply source stopped trap integration with "timestep too small" during the 10 us ramp. The ramp drives vdd directly.
 - Loose tolerances with 2 ns steps left the switched capacitor's charge unresolved, and ib_tdc read 12.8 uA instead of 18.4 uA. The bench keeps the default tolerances.
 - An average over a window past the end of a run returned 0 without failing. A late sample feeds every figure, so a short run shows as failed.
-- A rework for settling within 1 us and for vref's supply rejection (cascoded beta multiplier, vref from vflat through an op-amp and a resistor ratio, a faster switched-capacitor loop) settled in 0.55 to 0.70 us and held vref to 0.05 mV/mV or better at tt -40 C, ss and ff -40 C. It stopped the bias bench with "timestep too small" at node en at tt and ff 125 C, for a cause not found, its ib_tdc wandered by 0.5% at ff -40 C, and vref spread from 0.859 to 1.038 V with vflat. It is not in the product, and the bias still takes about 2 us.
+- A rework for settling within 1 us and for vref's supply rejection (cascoded beta multiplier, vref from vflat through an op-amp and a resistor ratio, a faster switched-capacitor loop) stopped the bias bench with "timestep too small" at node en at 125 C. en was only the first node in matrix order to fail the convergence test: the stop came at random ref edges, needed the clock to reach the bias's logic, and persisted with gear, KLU and tighter step control. A step of up to 1 ns spanning a buffered ref edge failed at every smaller retry. The bench now has a pulse source that drives nothing and puts time points just before each ref edge, and en and ref come from kit cells. The ib_tdc wander of 0.2 to 2.4% at ff -40 C was the same step pattern's noise and went with it. The bench now takes 9 to 10 minutes a run.
+- The rework's single NOR phase generator let both switched-capacitor switches conduct at ff (pha at 0.78 V while phb was still at 0.36 V). The phases come from a cross-coupled NOR pair with L 0.5 um delays.
+- The rework settles in 0.40 to 0.71 us at every corner and temperature, with vref following vdd by 0.05 mV/mV or less (bias bench, signoff sim, branch bias). vref spreads from 0.859 V (ff) to 1.038 V (ss) with the threshold of the flat-voltage NMOS, and only a trim would hold it nearer 0.95 V. The rework is not in the product: with it and the TDC rework of the branch tdc the ten-cycle run took 26.2 minutes at tt against 24.4 without, and the settling run at ss read w = +-3 among its last 32 comparisons (locked = 0, where main locks). Which of the two changes caused each was not separated, and the bias still takes about 2 us.
 
 DCO and coil
 ------------
@@ -56,6 +58,9 @@ DTC
 - In the schematic each DAC bit is one cap_cmim of the bit's whole capacitance (2^k units of 2.30 fF, sidewall included), because each cap_cmim adds an inner node and a resistor to every loop deck. Matched by area alone, bit 7 came out 8% light. The drawn array keeps its units.
 - The comparator and output gates switch nodes of a few fF, whose charge lies below ngspice's default chgtol, so the delay followed the step limit: 14 ps long with 200 ps steps, 52 ps short with reltol 3e-3. The loop decks hold a 50 ps step limit, and the settling run's DTC preparation uses the same control as its deck.
 - A rework of the start path onto vdd_dtc, own latch clocks, a ramp current from vdd_dtc across rppd and a live cascode (dtc_inl attempt 3, dtc_supply attempt 1) cut the DNL at code 128 from 2.75 to 0.61 ps. Its bench ran while the bias's vref was still rising (14 mV of vdd_dtc over the sweep), which bowed the INL to 12.8 ps, and at ss the regulator's pass device dropped out. It is not in the product yet: it needs a bias that settles first.
+- In the settling run at tt of the whole run of the README, a fit of the ref_d edges per bit against the 63 codes the loop visited weighs bit 0 at -0.14 ps and bit 3 at 11.73 ps, against 1.95 and 15.58 ps, with 2.1 ps rms left. These low-bit errors move the phase at the TDC by several ps from one comparison to the next.
+- In the rework, the regulator's pass device dropped out at ss, where vref reaches 1.02 to 1.04 V on a 1.14 V supply. The rail sits at 0.9 of vref through an rppd divider and the pass device is 540/0.5 um (dtc_inl attempt 4, not in the product).
+- The settling run's preparation reads codes 0 and 255 on the first two edges after the operating point. With the rework the rail dips 36 mV at the first preset there, so the full scale read 489.7 ps against 533.8 ps from the loop's own delays, and K was set 8.3% wrong. Not fixed yet: the preparation must let the DTC settle for about ten cycles first.
 - The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
 
 TDC
@@ -72,6 +77,8 @@ TDC
 - The loop never read w = +-1, because once ib_tdc had settled near 19 uA the first sampler read the slow line as leading even at a zero time difference. The sampler's decision time does not scale with ib_tdc and the entry cell's delay does, so the old bench, which swept while ib_tdc was still 14 to 16 uA, showed a first transition at +7.7 ps and hid the fault. The entry cell's capacitor grew from 1.9 to 2.15 um, which puts the first transition about 15 ps from zero on either sign.
 - The sixteen sense latches and the restart-hold flops had no DC state, and at ff and -40 C the latches sat at mid-rail with held2 low, so the operating point needed source stepping. Restart now clears each latch and sets the hold flops.
 - At ss an output can still be resolving 3 ns after its edges when a sweep point lands on a threshold, as q13 did at +265 ps. Not fixed yet.
+- In the settling run at tt the TDC read count 1 at dt near 0 right after a comparison that read count 1 (three times in the last 32). Each strongarm sampler read the slow cell's output against its own mid, which cross near 0.28 V, below the input pair's threshold, so near dt = 0 the sampler stopped at half swing and its set-reset latch kept the previous bit. A sampler that reads against the next slow cell's mid removed the history in a front-end deck of bias, DTC and TDC, but still stopped at half swing, and the loop still showed it (branch tdc, 7b1440e). A mutex between the slow and fast edges of each stage, with the stage latch closed during the line reset, always ends at full swing and reads no history in that deck, but it nearly doubled the step (18.9 ps) and leaves the first stage nearly blind to dt within about -5 to +10 ps (branch tdc, 3c28f08). Not in the product yet.
+- The second-edge NAND was 7 ps slower when dn arrived last than when up did, because of its series stack, which put the count-0 bin 3.5 ps off the sign threshold. Two half stacks with the inputs in both orders fix it (branch tdc, not in the product yet).
 
 Controller
 ----------
@@ -112,5 +119,6 @@ Co-simulation and loop benches
 - The ten-cycle run's words were -9 to -5 because the kick search kept clock edges 80 ps from the divider's start, so the best first error it could reach was -66.6 ps. The window is 15 ps on the side the start run showed, and the first error is now 3.5 ps at tt and -3.3 ps at ss.
 - The DCO fit runs at an 8 ps step and the ten-cycle deck at 10 ps, and trap's frequency error depends on the step: the start run read -0.84 to -1.55 MHz at the fitted presets. The presets are retuned from the start run.
 - A 10 fC kick took about 10 ns to build the swing. The ten-cycle deck kicks with 1 pC, which gives the steady period from the first cycle.
-- The ten-cycle run takes about 29 minutes at tt (5.9 minutes of preparation, operating points and start run, and about 12.4 s a nanosecond for the 132 ns deck, CPU-bound), against 25. Not fixed yet.
-- With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps and at times near 0 ps on the negative side, against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's errors scatter the phase at the TDC by about +-9 ps from cycle to cycle. Not fixed yet: the TDC's count in the loop and the DTC's INL both need work.
+- The ten-cycle run took about 29 minutes at tt (5.9 minutes of preparation, operating points and start run, and about 12.4 s a nanosecond for a 132 ns deck), and stopped at the bench's 30 minutes in the whole run. The deck now ends just after the tenth reference cycle (103.7 ns) and judges every divider period in it, the two start periods against their own counts, and the seven corrections the controller makes in it. The DTC runs and the converter's operating point run in a second process beside the DCO fit and the start run, the operating points are guided by the runs before them, the DCO fit keeps its first band where the tracking bank reaches the target, and the deck saves only the vectors it writes out. At tt it took 24.4 minutes with the machine loaded (signoff sim).
+- A 15 ps step in the ten-cycle deck saved little, because the edges set most of its time points, and its frequency error drifted the phase by up to -52 ps at ss. The step stays at 10 ps.
+- With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Not fixed yet.
