@@ -127,12 +127,12 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The settling run took about 350 accepted points and 13 s a reference cycle at tt, so 200 cycles needed 43 minutes against the bench's 30.
      - The run starts 50 ps late, lasts 64 reference cycles and is judged on the last 32. Each DAC bit is one cap_cmim in the schematic.
-     - Settling run (bench loop) in the whole run of the README: 23.4 minutes at tt, 23.3 at ss and 25.8 at ff, each with its preparation. It locks at ss and ff, not at tt (pending rows lock_typical and loop_budget).
+     - Settling run (bench loop) in the whole run of the README: 23.5 minutes at tt, 24.1 at ss and 25.9 at ff, each with its preparation. It locks at ss and ff, not at tt (pending rows lock_typical and loop_budget).
    * - L3
      - high
      - The ten-cycle bench never started its loop: its alignment run logged no reference edge in 15 minutes.
-     - The cause was ngspice's Icarus shim, which reads only 32 bits of a Verilog port and hung on the controller's 99-bit port. The wrapper's ports are at most 32 bits, and the run starts from the DCO fit and a divider-only run.
-     - cycles bench in the whole run of the README: correct = 1 and 6.48 mW at ss in 26.7 minutes; tt and ff stop at the bench's 30 minutes. By hand at tt it printed correct = 1 and 7.20 mW in 27.7 minutes after preparation (pending rows cycles_typical, power, cycles_corners, loop_budget).
+     - The cause was ngspice's Icarus shim, which reads only 32 bits of a Verilog port and hung on the controller's 99-bit port. The wrapper's ports are at most 32 bits, and the run starts from the DCO fit and a divider-only run. It lasts ten reference cycles, and the DTC runs go beside the DCO fit.
+     - cycles bench in the whole run of the README: correct = 1 at tt, ss and ff, 7.21 mW at tt, in 24.9 minutes at tt, 20.7 at ss and 27.3 at ff (pending row loop_budget for ff).
    * - L4
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
@@ -147,12 +147,12 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The ramp cascode was in triode (vcas 17 mV), and vref followed vdd by 0.64 mV/mV through uncascoded mirrors.
      - Cascode bias near 0.2 V, and vref from the flat voltage through an op-amp and a resistor ratio or cascoded mirrors.
-     - Not in the product yet. The DTC's cascode was fixed in the rework of dtc_inl attempt 3, and a bias rework held vref to 0.05 mV/mV but stopped its bench at 125 C (pending row review_l6).
+     - Not in the product yet. The DTC's cascode was fixed in the rework of dtc_inl attempt 3, and the bias rework of branch bias holds vref to 0.05 mV/mV or less at every corner and temperature (bias bench, signoff sim); neither is in the product yet (pending row review_l6).
    * - L7
      - high
      - The block benches measured while the bias settled: vdd_dtc moved 12.5 mV over the DTC sweep, ib_tdc 12.6 mV over the TDC sweep.
      - The bias settles within 1 us, and each bench measures only once its bias has settled, printing the drift over its window.
-     - The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5%. On today's bias it fails at tt (11.5%) and ff (5.5%), signoff sim. The bias still takes about 2 us (pending rows review_l7 and bias_start).
+     - The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5%. On the product's bias it fails at tt (11.8%, whole run of the README). The bias rework of branch bias settles in 0.40 to 0.71 us at every corner, and with it ib_tdc drifted 0.013% over the tdc sweep at tt (signoff sim); it is not in the product yet (pending rows review_l7 and bias_start).
    * - L8
      - high
      - The TDC's starve devices worked in triode, so xin, not ib_tdc, set the current. The step read 16.3 ps at tt and 23.7 ps at ss with an ideal bias, and the sweep covered one sign only.
@@ -185,7 +185,7 @@ Review of the changed plan
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
      - 64 cycles judged on the last 32, and the bench's own measurements cut to what the deck needs, in at most 4 minutes.
-     - Settling run's preparation in the whole run of the README: 2.6 minutes at tt, 3.5 at ss and 2.8 at ff.
+     - Settling run's preparation in the whole run of the README: 2.4 minutes at tt, 3.4 at ss and 2.9 at ff.
    * - P3
      - high
      - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.

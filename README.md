@@ -33,25 +33,25 @@ Every figure below comes from one whole run of `signoff run signoff/pll.toml` on
 | tdc.step_ps | tdc_step | 8 to 12 ps at tt | no figure: the bench fails while ib_tdc rises 11.8% over the sweep (its sweep read 12.68) | tdc, tt | schematic, simulation; not met |
 | tdc.range_ps | tdc_range | at least 140 ps | no figure: ib_tdc drifts at tt and ff (sweeps read 182.1 and 144.6), and at ss the negative side never reaches its last code by 282 ps | tdc, tt ss ff | schematic, simulation; not met |
 | tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | no figure while ib_tdc drifts (the sweeps at tt, ff and in the three samples read no missing code) | tdc, tt ss ff, tt with 3 mismatch samples | schematic, simulation; not met |
-| loop.locked | lock_typical | 1 at tt | 0: abs(w) <= 1 from cycle 17, then w = +-3 at 6 of the last 32 | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt; not met |
+| loop.locked | lock_typical | 1 at tt | 0: abs(w) <= 1 from cycle 17, then w = +-3 at 4 of the last 32 | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt; not met |
 | loop.locked | lock_corners | 1 at every corner | 1 at ss and ff (settled in 19 cycles), 0 at tt | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner; not met at tt |
-| cycles.correct | cycles_typical | 1 at tt | no figure: the run stops at the bench's 30 minutes at tt, 112 of 132 ns in | cycles, tt | schematic; not met |
-| cycles.correct | cycles_corners | 1 at every corner | 1 at ss (counts 23 23 24 x8, every correction right); tt and ff stop at 30 minutes | cycles, tt ss ff | schematic; not met at tt and ff |
-| cycles.power_mw | power | at most 30 mW at tt | no figure at tt (6.48 mW at ss) | cycles, tt ss | schematic; not met |
+| cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 20 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
+| cycles.correct | cycles_corners | 1 at every corner | 1 at tt, ss and ff | cycles, tt ss ff | schematic, simulation |
+| cycles.power_mw | power | at most 30 mW at tt | 7.21 at tt (6.48 at ss, 8.00 at ff) | cycles, tt ss ff | schematic, simulation |
 
-The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
+The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 4350 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints.
+The whole spec check of that run took 4399 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints.
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| bias (-40 C, 125 C) | 2.2, 2.0 | 2.1, 2.1 | 2.3, 2.4 |  |
-| dco (-40 C, 125 C) | 7.3, 6.4 | 7.1, 6.3 | 7.9, 6.6 |  |
-| div | 4.7 | 4.4 | 4.8 |  |
-| dtc | 22.2 | 22.3 | 23.5 | 23.2, 22.5, 22.5 |
-| tdc | 20.2 | 19.0 | 21.1 | 20.2, 21.2, 21.5 |
-| loop (preparation + deck) | 23.4 (2.6 + 20.8) | 23.3 (3.5 + 19.9) | 25.8 (2.8 + 23.0) |  |
-| cycles | 29.0, stopped at its limit | 26.7 | 29.0, stopped at its limit |  |
+| bias (-40 C, 125 C) | 2.4, 2.0 | 2.1, 1.9 | 2.4, 2.2 |  |
+| dco (-40 C, 125 C) | 7.1, 6.4 | 7.0, 6.3 | 7.6, 6.5 |  |
+| div | 5.0 | 4.7 | 5.2 |  |
+| dtc | 23.8 | 22.6 | 24.8 | 23.3, 24.2, 23.5 |
+| tdc | 21.2 | 20.3 | 23.4 | 22.3, 22.3, 22.0 |
+| loop (preparation + deck) | 23.5 (2.4 + 21.1) | 24.1 (3.4 + 20.7) | 25.9 (2.9 + 22.9) |  |
+| cycles (preparation + deck) | 24.9 (4.4 + 20.5) | 20.7 (3.9 + 16.8) | 27.3 (5.9 + 21.3) |  |
 
 ## Sign-off
 
