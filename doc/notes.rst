@@ -17,7 +17,7 @@ Bias
 - An average over a window past the end of a run returned 0 without failing. A late sample feeds every figure, so a short run shows as failed.
 - A rework for settling within 1 us and for vref's supply rejection (cascoded beta multiplier, vref from vflat through an op-amp and a resistor ratio, a faster switched-capacitor loop) stopped the bias bench with "timestep too small" at node en at 125 C. en was only the first node in matrix order to fail the convergence test: the stop came at random ref edges, needed the clock to reach the bias's logic, and persisted with gear, KLU and tighter step control. A step of up to 1 ns spanning a buffered ref edge failed at every smaller retry. The bench now has a pulse source that drives nothing and puts time points just before each ref edge, and en and ref come from kit cells. The ib_tdc wander of 0.2 to 2.4% at ff -40 C was the same step pattern's noise and went with it. The bench now takes 9 to 10 minutes a run.
 - The rework's single NOR phase generator let both switched-capacitor switches conduct at ff (pha at 0.78 V while phb was still at 0.36 V). The phases come from a cross-coupled NOR pair with L 0.5 um delays.
-- The rework settles in 0.40 to 0.71 us at every corner and temperature, with vref following vdd by 0.05 mV/mV or less (bias bench, signoff sim, branch bias). vref spreads from 0.859 V (ff) to 1.038 V (ss) with the threshold of the flat-voltage NMOS, and only a trim would hold it nearer 0.95 V. The rework is not in the product: with it and the TDC rework of the branch tdc the ten-cycle run took 26.2 minutes at tt against 24.4 without, and the settling run at ss read w = +-3 among its last 32 comparisons (locked = 0, where main locks). Which of the two changes caused each was not separated, and the bias still takes about 2 us.
+- The rework settles in 0.40 to 0.71 us at every corner and temperature, with vref following vdd by 0.05 mV/mV or less (bias bench, signoff sim, branch bias). vref spreads from 0.859 V (ff) to 1.038 V (ss) with the threshold of the flat-voltage NMOS, and only a trim would hold it nearer 0.95 V. The rework is not in the product: with it and the TDC rework of the branch tdc the ten-cycle run took 26.2 minutes at tt against 24.4 without, and the settling run at ss read w = +-3 among its last 32 comparisons (locked = 0, where main locks). With the bias rework alone (signoff sim, main at bb79e14 with branch bias) the settling run at ss still read w = +-3 among its last 32 comparisons (locked = 0), and the ten-cycle run at tt printed correct = 1 and 7.01 mW in 25.2 minutes, so the loss of lock at ss comes with the bias rework. The product's bias still takes about 2 us.
 
 DCO and coil
 ------------
