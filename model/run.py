@@ -423,12 +423,18 @@ FIT_KICK = "ikick {prefix}lp {prefix}ln pwl(0 0 1p 10m 11p 10m 12p 0)"
 SWING_RATIO = 1.01
 
 
-def nearest_band(table_hz, ratio, target_hz):
-    """Coarse code whose resonance, scaled by the measured swing ratio, lies nearest the target."""
+def bands_by_distance(table_hz, ratio, target_hz):
+    """Coarse codes ordered by how near their resonance, scaled by the measured swing ratio, lies
+    to the target."""
     table_hz = np.asarray(table_hz, dtype=float)
     if table_hz.size != 32 or not np.all(np.isfinite(table_hz)):
         raise MeasureError(f"band table holds {table_hz.size} usable bands, 32 needed")
-    return int(np.argmin(np.abs(table_hz * ratio - target_hz)))
+    return [int(code) for code in np.argsort(np.abs(table_hz * ratio - target_hz), kind="stable")]
+
+
+def nearest_band(table_hz, ratio, target_hz):
+    """Coarse code whose resonance, scaled by the measured swing ratio, lies nearest the target."""
+    return bands_by_distance(table_hz, ratio, target_hz)[0]
 
 
 def tracking_preset(centre_hz, track_hz, target_hz):
@@ -444,36 +450,60 @@ def band_reaches(band_hz, track_hz, target_hz):
     return 0.5 <= 8 + (target_hz - band_hz) / track_hz <= 15.5
 
 
-def fit_dco(sim, target_hz, keep_reachable=False):
+def band_steps(sim, coarse, tag):
+    """Frequencies at mid-scale, at both fine ends and one tracking unit up, in one transient."""
+    settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
+    return dco_frequencies(sim, settings, 2500.0, 2000.0, tag, start_ps=8000.0, kick=FIT_KICK)
+
+
+def fit_dco(sim, target_hz, keep_reachable=False, table=None):
     """Coarse band, tracking preset and the fine and tracking steps for a target frequency.
 
     The AC table of every band picks the band, and a transient at that band gives its
     oscillating frequency and steps. The measured ratio of the two then rescales the table,
     and a second transient follows only where the rescaled table prefers another band. With
     keep_reachable the first band stays wherever its tracking bank reaches the target, which
-    saves that minute: adjacent bands overlap by about 30%, and a start run retunes the
+    saves that transient: adjacent bands overlap by about 30%, and a start run retunes the
     presets from its own frequency in either case.
+
+    The second transient takes as long as the first, so the band next nearest in the table runs
+    beside the first at once, and a later transient runs only where the rescaled table prefers
+    a third band. In the last whole run the second band taken, by the ten-cycle run at ff and
+    by the settling run at ss, was that one.
     """
-    table = dco_resonances(sim, list(range(32)))
-    coarse = nearest_band(table, SWING_RATIO, target_hz)
+    if table is None:
+        table = dco_resonances(sim, list(range(32)))
+    coarse, spare = bands_by_distance(table, SWING_RATIO, target_hz)[:2]
+    waiting_spare = in_background(sim, lambda sim: band_steps(sim, spare, "steps1"))
+    measured = {coarse: (band_steps(sim, coarse, "steps0"), "dco_steps0")}
+
+    # A failed spare fails the fit only where its band is taken.
+    try:
+        measured[spare] = (waiting_spare(), "dco_steps1")
+    except MeasureError as error:
+        measured[spare] = (error, "dco_steps1")
     for attempt in range(2):
-        settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
-        band_hz, low_fine, high_fine, next_track = dco_frequencies(
-            sim, settings, 2500.0, 2000.0, f"steps{attempt}", start_ps=8000.0, kick=FIT_KICK)
+        if coarse not in measured:
+            measured[coarse] = (band_steps(sim, coarse, "steps2"), "dco_steps2")
+        frequencies, transient = measured[coarse]
+        if isinstance(frequencies, MeasureError):
+            raise frequencies
+        band_hz, low_fine, high_fine, next_track = frequencies
         track_hz = next_track - band_hz
         if not track_hz < 0:
             raise MeasureError(f"tracking step {track_hz:.4g} Hz does not lower the frequency")
         best = nearest_band(table, band_hz / table[coarse], target_hz)
-        if best == coarse or (keep_reachable and band_reaches(band_hz, track_hz, target_hz)):
+        if attempt or best == coarse or (keep_reachable and band_reaches(band_hz, track_hz, target_hz)):
             break
         coarse = best
+    print(f"# DCO fit: coarse {coarse} from {transient}, bands {', '.join(str(code) for code in measured)} run")
     fine_hz = (high_fine - low_fine) / 64
     if not fine_hz < 0:
         raise MeasureError(f"fine step {fine_hz:.4g} Hz does not lower the frequency")
     track = tracking_preset(band_hz, track_hz, target_hz)
     return dict(coarse=coarse, track=track, band_hz=band_hz, centre_hz=band_hz + (track - 8) * track_hz,
                 fine_hz=fine_hz, track_hz=track_hz, table_hz=table, fine_lower_hz=(band_hz - low_fine) / 32,
-                fine_upper_hz=(high_fine - band_hz) / 32, transient=f"dco_steps{attempt}")
+                fine_upper_hz=(high_fine - band_hz) / 32, transient=transient)
 
 
 # STEP CONTROL OF THE DTC AND SETTLING DECKS
@@ -646,9 +676,16 @@ def loop_plan(channel, dco, dtc):
 
 
 def prepare(sim, channel, choose_trim=False):
-    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs."""
-    dco = fit_dco(sim, channel_target_hz(channel))
-    return loop_plan(channel, dco, trimmed_dtc(sim, choose_trim))
+    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs.
+
+    The DTC runs go beside the AC band table, so that no more than two runs share the machine
+    when the DCO fit's two transients run.
+    """
+    sim.settled_bias()
+    waiting_dtc = in_background(sim, lambda sim: trimmed_dtc(sim, choose_trim))
+    table = dco_resonances(sim, list(range(32)))
+    dtc = waiting_dtc()
+    return loop_plan(channel, fit_dco(sim, channel_target_hz(channel), table=table), dtc)
 
 
 def controller_params(plan, reset_ps):
@@ -1369,13 +1406,13 @@ def ten_cycles(sim, channel):
     corner = sim.corner
     started = time.monotonic()
 
-    # The DTC runs and the converter's operating point go beside the DCO fit and the start run,
-    # which alone need the oscillator's presets.
+    # The DTC runs and the converter's operating point go beside the start run, which alone
+    # needs the oscillator's presets. The DCO fit runs two transients at once before it.
     _, p, _ = channel_plan(channel)
     target_hz = channel_target_hz(channel)
     sim.settled_bias()
-    waiting_converter = in_background(sim, converter_setup)
     dco = fit_dco(sim, target_hz, keep_reachable=True)
+    waiting_converter = in_background(sim, converter_setup)
 
     # The DCO fit's last transient guides the start run's operating point, and the start run's
     # guides the deck's, where a point of their own took 0.7 to 0.8 minutes.

@@ -83,3 +83,90 @@ def test_nearest_trim_at_the_ends():
 def test_nearest_trim_rejects_a_falling_delay():
     with pytest.raises(MeasureError):
         run.nearest_trim(-20e-12)
+
+
+def test_bands_by_distance_orders_both_sides():
+    # with the 1% swing band 20 lies 1.9 MHz below 2.381 GHz, band 19 11.4 MHz above
+    assert run.bands_by_distance(band_table(), 1.01, 2.381e9)[:3] == [20, 19, 21]
+    assert run.bands_by_distance(band_table(), 1.0, 2.3784e9)[:3] == [18, 19, 17]
+    with pytest.raises(MeasureError):
+        run.bands_by_distance(band_table()[:30], 1.0, 2.381e9)
+
+
+# DCO FIT
+
+def synchronous(sim, work):
+    """in_background without the fork: the work runs at once and its wait returns or raises."""
+    try:
+        value, failure = work(sim), None
+    except MeasureError as error:
+        value, failure = None, error
+
+    def wait():
+        if failure is not None:
+            raise failure
+        return value
+
+    return wait
+
+
+def fake_fit(monkeypatch, ratio, failing=()):
+    """A tank that oscillates at ratio times its table resonance, fine steps of -50 kHz and
+    tracking steps of -1.2 MHz, and the transients it was asked for."""
+    asked = []
+
+    def band_steps(sim, coarse, tag):
+        asked.append((tag, coarse))
+        if coarse in failing:
+            raise MeasureError(f"dco_{tag}: the tank does not oscillate")
+        band = band_table()[coarse] * ratio
+        return band, band + 32 * 50e3, band - 32 * 50e3, band - 1.2e6
+
+    monkeypatch.setattr(run, "band_steps", band_steps)
+    monkeypatch.setattr(run, "in_background", synchronous)
+    return asked
+
+
+def test_fit_keeps_the_first_band_where_it_stays_nearest(monkeypatch):
+    asked = fake_fit(monkeypatch, 1.01)
+    dco = run.fit_dco(None, 2.381e9, table=band_table())
+    assert sorted(asked) == [("steps0", 20), ("steps1", 19)]
+    assert dco["coarse"] == 20 and dco["transient"] == "dco_steps0"
+    assert dco["band_hz"] == pytest.approx(band_table()[20] * 1.01)
+    assert dco["fine_hz"] == pytest.approx(-50e3)
+    assert dco["track_hz"] == pytest.approx(-1.2e6)
+
+
+def test_fit_takes_the_spare_band(monkeypatch):
+    # at a ratio of 1.005 band 19 reads 0.4 MHz below the target and band 20 13.7 MHz below
+    asked = fake_fit(monkeypatch, 1.005)
+    dco = run.fit_dco(None, 2.381e9, table=band_table())
+    assert sorted(asked) == [("steps0", 20), ("steps1", 19)]
+    assert dco["coarse"] == 19 and dco["transient"] == "dco_steps1"
+    assert dco["band_hz"] == pytest.approx(band_table()[19] * 1.005)
+
+
+def test_fit_runs_a_third_band_after_both(monkeypatch):
+    # at a ratio of 0.999 band 18 is nearest, neither of the two run first
+    asked = fake_fit(monkeypatch, 0.999)
+    dco = run.fit_dco(None, 2.381e9, table=band_table())
+    assert asked[-1] == ("steps2", 18) and len(asked) == 3
+    assert dco["coarse"] == 18 and dco["transient"] == "dco_steps2"
+
+
+def test_fit_keeps_a_reachable_first_band(monkeypatch):
+    # at 1.007 band 20 reads 5.5 MHz below the target, within its tracking bank's reach
+    fake_fit(monkeypatch, 1.007)
+    assert run.fit_dco(None, 2.381e9, table=band_table())["coarse"] == 19
+    assert run.fit_dco(None, 2.381e9, keep_reachable=True, table=band_table())["coarse"] == 20
+
+
+def test_fit_fails_only_on_a_spare_it_takes(monkeypatch):
+    fake_fit(monkeypatch, 1.01, failing=(19,))
+    assert run.fit_dco(None, 2.381e9, table=band_table())["coarse"] == 20
+    fake_fit(monkeypatch, 1.005, failing=(19,))
+    with pytest.raises(MeasureError, match="dco_steps1: the tank does not oscillate"):
+        run.fit_dco(None, 2.381e9, table=band_table())
+    fake_fit(monkeypatch, 1.01, failing=(20,))
+    with pytest.raises(MeasureError, match="dco_steps0"):
+        run.fit_dco(None, 2.381e9, table=band_table())
