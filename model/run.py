@@ -376,7 +376,7 @@ def resonances(frequency, voltage_real, voltage_imag):
     return f0 - imag[index] * (f1 - f0) / (imag[index + 1] - imag[index])
 
 
-def dco_resonances(sim, coarse_codes, track=8, fine=32):
+def dco_resonances(sim, coarse_codes, track=8, fine=32, tag="dco_bands"):
     """Small-signal resonance of the tank at each coarse code, one AC run at each operating point.
 
     The bands are set at the operating point, where every bank switch finds its on or off
@@ -405,13 +405,13 @@ itank lp ln dc 0 ac 1
 {chr(10).join(steps)}
 .endc
 """
-    folder = sim.run("dco_bands", body, timeout_minutes=10)
+    folder = sim.run(tag, body, timeout_minutes=10)
     table = []
     for index, coarse in enumerate(coarse_codes):
         frequency, (real, imag) = read_wrdata(folder / f"band{index}.dat", 2)
         found = resonances(frequency, real, imag)
         if found.size != 1:
-            raise MeasureError(f"dco_bands: {found.size} resonances at coarse {coarse}")
+            raise MeasureError(f"{tag}: {found.size} resonances at coarse {coarse}")
         table.append(found[0])
     return np.array(table)
 
@@ -450,6 +450,17 @@ def band_reaches(band_hz, track_hz, target_hz):
     return 0.5 <= 8 + (target_hz - band_hz) / track_hz <= 15.5
 
 
+def band_table(sim):
+    """Resonance of every coarse band, the two halves of the table in runs side by side.
+
+    Each AC run solves its own operating point, so the halves read the same resonances as one
+    run of all 32 bands (to the last digit of every band's response at ff).
+    """
+    waiting_upper = in_background(sim, lambda sim: dco_resonances(sim, list(range(16, 32)), tag="dco_bands1"))
+    lower = dco_resonances(sim, list(range(16)), tag="dco_bands0")
+    return np.concatenate([lower, waiting_upper()])
+
+
 def band_steps(sim, coarse, tag):
     """Frequencies at mid-scale, at both fine ends and one tracking unit up, in one transient."""
     settings = [(coarse, 8, 32), (coarse, 8, 0), (coarse, 8, 64), (coarse, 9, 32)]
@@ -472,7 +483,7 @@ def fit_dco(sim, target_hz, keep_reachable=False, table=None):
     by the settling run at ss, was that one.
     """
     if table is None:
-        table = dco_resonances(sim, list(range(32)))
+        table = band_table(sim)
     coarse, spare = bands_by_distance(table, SWING_RATIO, target_hz)[:2]
     waiting_spare = in_background(sim, lambda sim: band_steps(sim, spare, "steps1"))
     measured = {coarse: (band_steps(sim, coarse, "steps0"), "dco_steps0")}
@@ -1407,7 +1418,8 @@ def ten_cycles(sim, channel):
     started = time.monotonic()
 
     # The DTC runs and the converter's operating point go beside the start run, which alone
-    # needs the oscillator's presets. The DCO fit runs two transients at once before it.
+    # needs the oscillator's presets. Before it the band table's halves run side by side, and
+    # then the DCO fit's two transients.
     _, p, _ = channel_plan(channel)
     target_hz = channel_target_hz(channel)
     sim.settled_bias()

@@ -170,3 +170,16 @@ def test_fit_fails_only_on_a_spare_it_takes(monkeypatch):
     fake_fit(monkeypatch, 1.01, failing=(20,))
     with pytest.raises(MeasureError, match="dco_steps0"):
         run.fit_dco(None, 2.381e9, table=band_table())
+
+
+def test_band_table_joins_its_halves_in_order(monkeypatch):
+    asked = []
+
+    def resonances(sim, codes, track=8, fine=32, tag="dco_bands"):
+        asked.append((tag, codes[0], codes[-1]))
+        return band_table()[codes]
+
+    monkeypatch.setattr(run, "dco_resonances", resonances)
+    monkeypatch.setattr(run, "in_background", synchronous)
+    assert np.array_equal(run.band_table(None), band_table())
+    assert sorted(asked) == [("dco_bands0", 0, 15), ("dco_bands1", 16, 31)]
