@@ -894,6 +894,11 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 # ran from -18 to -52 ps over seven comparisons, as trap's frequency error grows with the step
 # and the deck's steps fall differently from the start run's. A voltage tolerance of 0.1 mV
 # saved 2% of the iterations and moved code 255 by 0.35 ps.
+#
+# Device evaluation takes about 80% of the deck's time (1756 PSP transistors, about 10 us each an
+# iteration, ff), and ngspice's OSDI models have no bypass. Over the first 10 ns KLU cut the
+# factoring from 14 to 6 s but took as much longer in the load, and itl4 20 left every
+# iteration and edge unchanged, because no time point is rejected for want of convergence.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
 CYCLES_STEP_PS = 10.0
