@@ -897,7 +897,7 @@ CYCLES_WIRES = "cw_ck_div ck_div vss 8f\ncw_ck_out ck_out vss 8f\ncw_div_o div_o
 #
 # Device evaluation takes about 80% of the deck's time (1756 PSP transistors, about 10 us each an
 # iteration, ff), and ngspice's OSDI models have no bypass. Over the first 10 ns KLU cut the
-# factoring from 14 to 6 s but took as much longer in the load, and itl4 20 left every
+# factoring from 14 to 6 s, yet the run took as long (113 s against 111 s), and itl4 20 left every
 # iteration and edge unchanged, because no time point is rejected for want of convergence.
 TRAN_CONTROL = "set xtrtol=7"
 TRAN_OPTIONS = ".option reltol=2e-3"
