@@ -18,6 +18,7 @@ Bias
 - A rework for settling within 1 us and for vref's supply rejection (cascoded beta multiplier, vref from vflat through an op-amp and a resistor ratio, a faster switched-capacitor loop) stopped the bias bench with "timestep too small" at node en at 125 C. en was only the first node in matrix order to fail the convergence test: the stop came at random ref edges, needed the clock to reach the bias's logic, and persisted with gear, KLU and tighter step control. A step of up to 1 ns spanning a buffered ref edge failed at every smaller retry. The bench now has a pulse source that drives nothing and puts time points just before each ref edge, and en and ref come from kit cells. The ib_tdc wander of 0.2 to 2.4% at ff -40 C was the same step pattern's noise and went with it. The bench now takes 9 to 10 minutes a run.
 - The rework's single NOR phase generator let both switched-capacitor switches conduct at ff (pha at 0.78 V while phb was still at 0.36 V). The phases come from a cross-coupled NOR pair with L 0.5 um delays.
 - The rework settles in 0.40 to 0.71 us at every corner and temperature, with vref following vdd by 0.05 mV/mV or less (bias bench, signoff sim, branch bias). vref spreads from 0.859 V (ff) to 1.038 V (ss) with the threshold of the flat-voltage NMOS, and only a trim would hold it nearer 0.95 V. The rework is not in the product: with it and the TDC rework of the branch tdc the ten-cycle run took 26.2 minutes at tt against 24.4 without, and the settling run at ss read w = +-3 among its last 32 comparisons (locked = 0, where main locks). With the bias rework alone (signoff sim, main at bb79e14 with branch bias) the settling run at ss still read w = +-3 among its last 32 comparisons (locked = 0), and the ten-cycle run at tt printed correct = 1 and 7.01 mW in 25.2 minutes, so the loss of lock at ss comes with the bias rework. The product's bias still takes about 2 us.
+- With the bias rework and the product's DTC, the settling run at ss (signoff sim, main at 9d9abf1 with branch bias) read dt from -20.4 to +18.4 ps over its last 32 comparisons. A line fitted to ref_d's delay against the code in that run gives 1.943 ps a code where K assumed 2.049 ps (-5.2%), with 6.5 ps rms left: the preparation read a full scale of 522.4 ps on the first two edges after the operating point, and the loop's own edges give 495.4 ps. With the product's bias the same fit gives -2.8% at ss, -0.5% at tt and +0.6% at ff, with 5.1, 3.5 and 2.7 ps rms left (the whole run before this round's). The loss of lock at ss comes through the DTC's gain read, and the bias rework lands with the DTC's warm-up (see DTC).
 
 DCO and coil
 ------------
@@ -61,6 +62,10 @@ DTC
 - In the settling run at tt of the whole run of the README, a fit of the ref_d edges per bit against the 63 codes the loop visited weighs bit 0 at -0.14 ps and bit 3 at 11.73 ps, against 1.95 and 15.58 ps, with 2.1 ps rms left. These low-bit errors move the phase at the TDC by several ps from one comparison to the next.
 - In the rework, the regulator's pass device dropped out at ss, where vref reaches 1.02 to 1.04 V on a 1.14 V supply. The rail sits at 0.9 of vref through an rppd divider and the pass device is 540/0.5 um (dtc_inl attempt 4, not in the product).
 - The settling run's preparation reads codes 0 and 255 on the first two edges after the operating point. With the rework the rail dips 36 mV at the first preset there, so the full scale read 489.7 ps against 533.8 ps from the loop's own delays, and K was set 8.3% wrong. Not fixed yet: the preparation must let the DTC settle for about ten cycles first.
+- The preparation of branch dtc runs ten DTC cycles at code 128 before it reads codes 0 and 255 (by hand at tt, the full scale read 499.2 ps after ten cycles and 502.4 ps after thirty). With it, the DTC rework and the bias rework, the settling run at tt locked (signoff sim, branch dtc at a0366bf: locked = 1, settled in 25 cycles, 4.0 minutes of preparation and 23.5 of deck). K came within 0.35% of a fit to the loop's own edges, and after edge 30 a fit per bit leaves 1.22 ps rms. Over the last 32 comparisons dt ran from 2.9 to 8.7 ps, and w flipped between -1 and +1 near 5.5 ps. That DTC is not in the product: its bench took 26.6 and 28.1 minutes at tt with five or six ngspice processes on the machine, and at ss 26.8 minutes once and over its 30 minutes once, so the met row dtc_full_scale would fail on a time-out in the whole run. The warm-up while the bias settles from the operating point is about 20% of that deck and the 10 ps edge grid about 12%. Its figures at tt: INL 2.98 ps, full scale 501.4 ps, supply shift 14.6 ps, of which 2.4 ps through the DTC's own supply.
+- The rework's post compared every sweep sample with the rail at the supply-step codes, but the rail follows the held code, so the post failed at ss with no drift. On branch dtc the settling is judged on the mean rail at code 128 before and after the sweep, against the same 0.5 mV.
+- The step control puts an error into the INL. The comparator trips about 325 ps before ref_d on 50 ps steps counted from the ref edge, and the output stage's delay follows where the trip falls among them: 1.6 ps peak to peak at tt, repeating every 25 codes. One breakpoint 370 ps before each expected ref_d edge cut that share from 1.07 to 0.24 ps rms and the INL from 2.98 to 2.78 ps, and moved the supply shift from 14.59 to 16.68 ps (hand run, tt, branch dtc, not committed). The figures carry about 2 ps of numerical scatter.
+- At ss the rework's vdd_dtc wanders 0.7 mV from cycle to cycle at one code, with 1.8 ps of repeat spread, and the pattern changed with small numerical changes to the deck. Not explained yet.
 - The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
 
 TDC
@@ -79,6 +84,7 @@ TDC
 - At ss an output can still be resolving 3 ns after its edges when a sweep point lands on a threshold, as q13 did at +265 ps. Not fixed yet.
 - In the settling run at tt the TDC read count 1 at dt near 0 right after a comparison that read count 1 (three times in the last 32). Each strongarm sampler read the slow cell's output against its own mid, which cross near 0.28 V, below the input pair's threshold, so near dt = 0 the sampler stopped at half swing and its set-reset latch kept the previous bit. A sampler that reads against the next slow cell's mid removed the history in a front-end deck of bias, DTC and TDC, but still stopped at half swing, and the loop still showed it (branch tdc, 7b1440e). A mutex between the slow and fast edges of each stage, with the stage latch closed during the line reset, always ends at full swing and reads no history in that deck, but it nearly doubled the step (18.9 ps) and leaves the first stage nearly blind to dt within about -5 to +10 ps (branch tdc, 3c28f08). Not in the product yet.
 - The second-edge NAND was 7 ps slower when dn arrived last than when up did, because of its series stack, which put the count-0 bin 3.5 ps off the sign threshold. Two half stacks with the inputs in both orders fix it (branch tdc, not in the product yet).
+- Branch tdcclear clears every stage latch and the sign latch at the start of each conversion, from a pulse made at the PFD outputs, and each line's entry has two more inverters so the pulse ends about one fast cell before the first sampler clock at tt, ss and ff (hand runs). A pulse taken from lead_b through three inverters had risen 160 ps after lead, over the first sampler clock. A clear device on q pulled it only to 0.3 to 0.6 V against the hold PMOS and the capture load. q is now driven through an inverter from the latch, whose hold PMOS is weak and long. With the bias rework the tdc bench at tt read a step of 10.18 ps, range 150.0 ps, no missing code, count 0 from -10.0 to +10.0 ps and an ib_tdc drift of -0.002% (signoff sim), and its front-end decks read no history. The settling run at tt still read count 1 at dt from about -4 to +6 ps, unrelated to the previous word or the code, and the tdc bench took 29 minutes at tt and ran past 30 at ff, so it is not in the product. With it, the DTC rework and the bias rework together, the settling deck ran past its 24.7 minutes and read w = +-3 in about half of its last comparisons, where the same branch with the product's TDC locked (see DTC). Not explained yet.
 
 Controller
 ----------
@@ -122,3 +128,5 @@ Co-simulation and loop benches
 - The ten-cycle run took about 29 minutes at tt (5.9 minutes of preparation, operating points and start run, and about 12.4 s a nanosecond for a 132 ns deck), and stopped at the bench's 30 minutes in the whole run. The deck now ends just after the tenth reference cycle (103.7 ns) and judges every divider period in it, the two start periods against their own counts, and the seven corrections the controller makes in it. The DTC runs and the converter's operating point run in a second process beside the DCO fit and the start run, the operating points are guided by the runs before them, the DCO fit keeps its first band where the tracking bank reaches the target, and the deck saves only the vectors it writes out. At tt it took 24.4 minutes with the machine loaded (signoff sim).
 - A 15 ps step in the ten-cycle deck saved little, because the edges set most of its time points, and its frequency error drifted the phase by up to -52 ps at ss. The step stays at 10 ps.
 - With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Not fixed yet.
+- The preparation ran the DCO fit's second band after the first. The next band now runs beside the first, the band table runs in two halves, and the ten-cycle run's DTC and converter runs go beside the start run, with at most two ngspice processes at once. The ten-cycle preparation at ff fell from 5.95 to 4.55 minutes and the settling run's at ss from 3.43 to 1.99, with every deck and printed figure unchanged (signoff sim).
+- The ten-cycle deck's time is about 80% device evaluation, 1756 PSP transistors at about 10 us each an iteration, 54% of them in the TDC and DTC, and about half its steps are 6 to 8 ps, set by the truncation error on the DCO's waveform. In 10 ns runs at ff, KLU cut the factoring from 14 to 6 s and left the run as long (113 against 111 s), and a limit of 20 Newton iterations a point changed nothing. ngspice's OSDI models have no bypass. The run at ff stays near 26 minutes.

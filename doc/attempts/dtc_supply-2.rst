@@ -23,3 +23,5 @@ With the regulator's sink back at 10 uA the ss deck gave 4.14 ps for the DTC's o
 The tt rerun with that sink and the later bias gave 2.43 ps for the DTC's own step (vdd_dtc 0.35 mV) and 13.88 ps for the whole step (vref 2.03 mV, vdd_dtc 3.30 mV).
 
 This design is not in the product (see dtc_inl attempt 4). It is kept on the branch dtc.
+
+``signoff sim signoff/pll.toml dtc --corner tt --samples 0`` on the changed bench (16:32 to 16:59) gave 2.40 ps for the DTC's own step (vdd_dtc 0.34 mV) and 14.59 ps for the whole step (vref 2.03 mV, vdd_dtc 3.28 mV): start path -5.23 ps, ramp -8.21 ps, output stage -4.30 ps. The ss deck (16:35 to 17:02) gave 6.51 ps for the DTC's own step and 17.44 ps for the whole step (vref 4.21 mV, vdd_dtc 5.08 mV).
