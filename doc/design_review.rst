@@ -137,17 +137,17 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
      - The reference buffers, steering drivers and first output gate run from a regulated rail, and the start path is shorter.
-     - Not fixed in the product. The rework of dtc_inl attempt 3 moved the delay by 2.37 ps at tt for a step of the DTC's own supply, and its bench cannot give a figure until the bias settles (pending row review_l4).
+     - Not fixed in the product. On branch dtc, with the bias rework, the rework moves the delay by 2.40 ps at tt for a step of the DTC's own supply (dtc bench, signoff sim), and the settling run at tt on that branch locks. Its bench took 26.6 to 28.1 minutes at tt and ran past 30 minutes once at ss, so it is not landed yet (pending row review_l4).
    * - L5
      - high
      - The code latches' pass gates loaded the ramp's start signals by about 1 fF a set bit, which gave +2.75 ps of DNL at 127 to 128.
      - The latches are clocked from their own buffer off ref.
-     - Not in the product yet. The rework of dtc_inl attempt 3 cut the DNL at code 128 to 0.61 ps in the dtc bench at tt and ss (pending row review_l5).
+     - Not in the product yet. The rework cut the DNL at code 128 to -0.35 ps in the dtc bench at tt (signoff sim, branch dtc), which is not landed while its bench runs too long (pending row review_l5).
    * - L6
      - high
      - The ramp cascode was in triode (vcas 17 mV), and vref followed vdd by 0.64 mV/mV through uncascoded mirrors.
      - Cascode bias near 0.2 V, and vref from the flat voltage through an op-amp and a resistor ratio or cascoded mirrors.
-     - Not in the product yet. The DTC's cascode was fixed in the rework of dtc_inl attempt 3, and the bias rework of branch bias holds vref to 0.05 mV/mV or less at every corner and temperature (bias bench, signoff sim); neither is in the product yet (pending row review_l6).
+     - Not in the product yet. The DTC's cascode sits at 0.403 V in the rework at tt (dtc bench, signoff sim, branch dtc), and the bias rework of branch bias holds vref to 0.05 mV/mV or less at every corner and temperature (bias bench, signoff sim). The bias rework lands with the DTC rework, because with the product's DTC it set K 5.2% off at ss (doc/notes.rst, Bias) (pending row review_l6).
    * - L7
      - high
      - The block benches measured while the bias settled: vdd_dtc moved 12.5 mV over the DTC sweep, ib_tdc 12.6 mV over the TDC sweep.
@@ -190,7 +190,7 @@ Review of the changed plan
      - high
      - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.
      - The ramp current comes from the regulated rail across an rppd resistor in the DTC.
-     - Not in the product yet. In the rework of dtc_inl attempt 3 the ramp slope moved 0.05% for a step of the DTC's own supply at tt (pending row review_p3).
+     - Not in the product yet. In the DTC rework the ramp slope moved 0.15% for a step of the DTC's own supply at tt (dtc bench, signoff sim, branch dtc) (pending row review_p3).
    * - P4
      - high
      - One DC-path resistance could not serve both DCO banks: tracking units need 35 kOhm or more, the coarse MSB 2.6 kOhm or less.
