@@ -41,17 +41,17 @@ Every figure below comes from one whole run of `signoff run signoff/pll.toml` on
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 4399 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints.
+The whole spec check of that run took 4667 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The same benches ran 3 to 15% longer than in the whole run before, with the same figures, so the ten-cycle run at ff (28.6 minutes) leaves little of its 30.
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| bias (-40 C, 125 C) | 2.4, 2.0 | 2.1, 1.9 | 2.4, 2.2 |  |
-| dco (-40 C, 125 C) | 7.1, 6.4 | 7.0, 6.3 | 7.6, 6.5 |  |
-| div | 5.0 | 4.7 | 5.2 |  |
-| dtc | 23.8 | 22.6 | 24.8 | 23.3, 24.2, 23.5 |
-| tdc | 21.2 | 20.3 | 23.4 | 22.3, 22.3, 22.0 |
-| loop (preparation + deck) | 23.5 (2.4 + 21.1) | 24.1 (3.4 + 20.7) | 25.9 (2.9 + 22.9) |  |
-| cycles (preparation + deck) | 24.9 (4.4 + 20.5) | 20.7 (3.9 + 16.8) | 27.3 (5.9 + 21.3) |  |
+| bias (-40 C, 125 C) | 2.8, 2.6 | 2.4, 2.2 | 2.9, 2.8 |  |
+| dco (-40 C, 125 C) | 8.1, 7.7 | 8.1, 7.4 | 9.0, 7.7 |  |
+| div | 5.6 | 5.0 | 5.6 |  |
+| dtc | 25.2 | 25.1 | 25.8 | 25.7, 25.2, 25.0 |
+| tdc | 22.1 | 21.2 | 24.1 | 23.4, 24.7, 24.6 |
+| loop (preparation + deck) | 25.3 (2.5 + 22.8) | 23.9 (2.5 + 21.4) | 27.7 (2.9 + 24.8) |  |
+| cycles (preparation + deck) | 26.9 (4.9 + 21.9) | 22.4 (4.8 + 17.6) | 28.6 (5.4 + 23.2) |  |
 
 ## Sign-off
 
