@@ -66,6 +66,7 @@ DTC
 - The rework's post compared every sweep sample with the rail at the supply-step codes, but the rail follows the held code, so the post failed at ss with no drift. On branch dtc the settling is judged on the mean rail at code 128 before and after the sweep, against the same 0.5 mV.
 - The step control puts an error into the INL. The comparator trips about 325 ps before ref_d on 50 ps steps counted from the ref edge, and the output stage's delay follows where the trip falls among them: 1.6 ps peak to peak at tt, repeating every 25 codes. One breakpoint 370 ps before each expected ref_d edge cut that share from 1.07 to 0.24 ps rms and the INL from 2.98 to 2.78 ps, and moved the supply shift from 14.59 to 16.68 ps (hand run, tt, branch dtc, not committed). The figures carry about 2 ps of numerical scatter.
 - At ss the rework's vdd_dtc wanders 0.7 mV from cycle to cycle at one code, with 1.8 ps of repeat spread, and the pattern changed with small numerical changes to the deck. Not explained yet.
+- Main at de4dec2 with branch dtc merged (branch candx, the bias and DTC reworks with the ten-cycle warm-up), six runs side by side on the machine (signoff sim): the settling run at tt locked again (settled in 25 cycles, 4.3 + 23.5 minutes), while at ss it ran away, its words growing from -5 to -31 and dt from about 200 to 421 ps, where the same bias with the product's DTC stayed within +-20 ps. The ten-cycle run printed correct = 1 at tt (6.95 mW, first error -15.3 ps) and at ss (6.34 mW, first error -43.3 ps), and at ff its deck ran past its limit after 8.0 minutes of preparation. The dtc bench at ss gave INL 3.58 ps, full scale 561.0 ps and supply shift 17.4 ps in 29.8 minutes. The runaway at ss is not explained yet.
 - The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
 
 TDC
