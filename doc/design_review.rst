@@ -137,7 +137,7 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
      - The reference buffers, steering drivers and first output gate run from a regulated rail, and the start path is shorter.
-     - Not fixed in the product. On branch dtc, with the bias rework, the rework moves the delay by 2.40 ps at tt for a step of the DTC's own supply (dtc bench, signoff sim), and the settling run at tt on that branch locks. Its bench took 26.6 to 28.1 minutes at tt and ran past 30 minutes once at ss, so it is not landed yet (pending row review_l4).
+     - Not fixed in the product. On branch dtc, with the bias rework, the rework moves the delay by 2.40 ps at tt for a step of the DTC's own supply (dtc bench, signoff sim), and the settling run at tt on that branch locks, while at ss it runs away (doc/notes.rst, DTC). Its bench took 26.6 to 28.1 minutes at tt and 26.8 to 29.8 at ss, and once ran past 30 minutes at ss, so it is not landed yet (pending row review_l4).
    * - L5
      - high
      - The code latches' pass gates loaded the ramp's start signals by about 1 fF a set bit, which gave +2.75 ps of DNL at 127 to 128.
