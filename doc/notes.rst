@@ -3,6 +3,8 @@ Design notes
 
 Failures met while building the first loop, each with its cause and fix.
 
+The branches named below (bias, dtc, tdc, tdcclear, candx) held reworks that were run but not landed. They are not kept in the repository; doc/attempts and these notes record their changes and figures.
+
 Bias
 ----
 
@@ -59,7 +61,7 @@ DTC
 - In the schematic each DAC bit is one cap_cmim of the bit's whole capacitance (2^k units of 2.30 fF, sidewall included), because each cap_cmim adds an inner node and a resistor to every loop deck. Matched by area alone, bit 7 came out 8% light. The drawn array keeps its units.
 - The comparator and output gates switch nodes of a few fF, whose charge lies below ngspice's default chgtol, so the delay followed the step limit: 14 ps long with 200 ps steps, 52 ps short with reltol 3e-3. The loop decks hold a 50 ps step limit, and the settling run's DTC preparation uses the same control as its deck.
 - A rework of the start path onto vdd_dtc, own latch clocks, a ramp current from vdd_dtc across rppd and a live cascode (dtc_inl attempt 3, dtc_supply attempt 1) cut the DNL at code 128 from 2.75 to 0.61 ps. Its bench ran while the bias's vref was still rising (14 mV of vdd_dtc over the sweep), which bowed the INL to 12.8 ps, and at ss the regulator's pass device dropped out. It is not in the product yet: it needs a bias that settles first.
-- In the settling run at tt of the whole run of the README, a fit of the ref_d edges per bit against the 63 codes the loop visited weighs bit 0 at -0.14 ps and bit 3 at 11.73 ps, against 1.95 and 15.58 ps, with 2.1 ps rms left. These low-bit errors move the phase at the TDC by several ps from one comparison to the next.
+- In the settling run at tt of the whole run of the README, a fit of the ref_d edges per bit against the 63 codes the loop visited weighs bit 0 at -0.14 ps and bit 3 at 11.73 ps, against 1.95 and 15.58 ps, with 2.1 ps rms left. These low-bit errors move the phase at the TDC by several ps from one comparison to the next. They came mostly from the controller's code changing while the DTC's latches closed (see Controller): with the code retimed on the falling edge the same fit at tt weighs the bits 0.55, 3.61, 7.31, 14.72, 29.71, 62.57, 124.95 and 252.20 ps with 1.05 ps rms left, and a line leaves 1.50 ps rms (signoff sim of the settling run, hand fit of its edges).
 - In the rework, the regulator's pass device dropped out at ss, where vref reaches 1.02 to 1.04 V on a 1.14 V supply. The rail sits at 0.9 of vref through an rppd divider and the pass device is 540/0.5 um (dtc_inl attempt 4, not in the product).
 - The settling run's preparation reads codes 0 and 255 on the first two edges after the operating point. With the rework the rail dips 36 mV at the first preset there, so the full scale read 489.7 ps against 533.8 ps from the loop's own delays, and K was set 8.3% wrong. Not fixed yet: the preparation must let the DTC settle for about ten cycles first.
 - The preparation of branch dtc runs ten DTC cycles at code 128 before it reads codes 0 and 255 (by hand at tt, the full scale read 499.2 ps after ten cycles and 502.4 ps after thirty). With it, the DTC rework and the bias rework, the settling run at tt locked (signoff sim, branch dtc at a0366bf: locked = 1, settled in 25 cycles, 4.0 minutes of preparation and 23.5 of deck). K came within 0.35% of a fit to the loop's own edges, and after edge 30 a fit per bit leaves 1.22 ps rms. Over the last 32 comparisons dt ran from 2.9 to 8.7 ps, and w flipped between -1 and +1 near 5.5 ps. That DTC is not in the product: its bench took 26.6 and 28.1 minutes at tt with five or six ngspice processes on the machine, and at ss 26.8 minutes once and over its 30 minutes once, so the met row dtc_full_scale would fail on a time-out in the whole run. The warm-up while the bias settles from the operating point is about 20% of that deck and the 10 ps edge grid about 12%. Its figures at tt: INL 2.98 ps, full scale 501.4 ps, supply shift 14.6 ps, of which 2.4 ps through the DTC's own supply.
@@ -94,6 +96,7 @@ Controller
 - Yosys ``read_verilog`` refused ``return`` in a function. The function assigns its result to its own name.
 - Icarus warned that constant part selects in ``always_*`` blocks are not fully supported. The combinational selects were moved into continuous assignments.
 - Icarus prints its own "Time: ... Scope:" line after ``$fatal``, so on a failure the bench's count line is carried inside the ``$fatal`` message.
+- The controller registered the DTC code on the rising reference edge, the edge on which the DTC's code latches close. In the loop decks the new code reached the latches 50 to 90 ps after the reference's mid-swing, while they closed, and part of the next code's preset leaked into the edge. A hand run of the bias and the DTC at tt on 17 codes (hand deck, not committed) moved the delays by -9.5 to +19.4 ps when the codes changed 2 ps after the reference's mid-swing, as the loop's bridges change them, against the same codes changed at the falling edge, which gave the preparation's delays within 1.5 ps. No block bench showed it, because the dtc bench and the preparation change codes 2.5 and 1 ns after the rising edge. The code is now registered on the rising edge and retimed on the falling edge, so it is held for half a period on either side of the latches' closing and the latency is unchanged. rtl/tb/tb_ctrl.sv checks that the code does not move from 1 ns before to 0.5 ns after each rising edge, and pairs the code read 1 ns before each edge with its carry. A first try registered the code on the falling edge from the same residue, which fired each code one edge early: the settling run then started 389 ps late and read w = 31 every fifth comparison, and the pairing check now fails on that form.
 
 Co-simulation and loop benches
 ------------------------------
@@ -128,6 +131,6 @@ Co-simulation and loop benches
 - A 10 fC kick took about 10 ns to build the swing. The ten-cycle deck kicks with 1 pC, which gives the steady period from the first cycle.
 - The ten-cycle run took about 29 minutes at tt (5.9 minutes of preparation, operating points and start run, and about 12.4 s a nanosecond for a 132 ns deck), and stopped at the bench's 30 minutes in the whole run. The deck now ends just after the tenth reference cycle (103.7 ns) and judges every divider period in it, the two start periods against their own counts, and the seven corrections the controller makes in it. The DTC runs and the converter's operating point run in a second process beside the DCO fit and the start run, the operating points are guided by the runs before them, the DCO fit keeps its first band where the tracking bank reaches the target, and the deck saves only the vectors it writes out. At tt it took 24.4 minutes with the machine loaded (signoff sim).
 - A 15 ps step in the ten-cycle deck saved little, because the edges set most of its time points, and its frequency error drifted the phase by up to -52 ps at ss. The step stays at 10 ps.
-- With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Not fixed yet.
+- With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Those errors came from the code race at the DTC's latches (see Controller). With the code retimed on the falling edge the settling run locked at tt, ss and ff (signoff sim: settled in 19, 18 and 15 cycles), and over its last 40 comparisons at tt the divider's edge met ref_d within -2.5 to +3.4 ps (hand fit of its edges).
 - The preparation ran the DCO fit's second band after the first. The next band now runs beside the first, the band table runs in two halves, and the ten-cycle run's DTC and converter runs go beside the start run, with at most two ngspice processes at once. The ten-cycle preparation at ff fell from 5.95 to 4.55 minutes and the settling run's at ss from 3.43 to 1.99, with every deck and printed figure unchanged (signoff sim).
 - The ten-cycle deck's time is about 80% device evaluation, 1756 PSP transistors at about 10 us each an iteration, 54% of them in the TDC and DTC, and about half its steps are 6 to 8 ps, set by the truncation error on the DCO's waveform. In 10 ns runs at ff, KLU cut the factoring from 14 to 6 s and left the run as long (113 against 111 s), and a limit of 20 Newton iterations a point changed nothing. ngspice's OSDI models have no bypass. The run at ff stays near 26 minutes.

@@ -109,9 +109,21 @@ module orislope_ctrl (
     .code   (code_next)
   );
 
+  // The code is registered on the rising edge and retimed on the falling edge, because the
+  // DTC's code latches close on the rising edge: a code that changed on that edge reached the
+  // latches while they closed, and up to 19 ps of the next code's delay leaked into the edge
+  // (doc/notes.rst, Controller). The retiming keeps the latency: the DTC fires the code on the
+  // rising edge after the one that registered it.
+  logic [7:0] code_registered;
+
   always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) code_registered <= '0;
+    else code_registered <= code_next;
+  end
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) dtc_code <= '0;
-    else dtc_code <= code_next;
+    else dtc_code <= code_registered;
   end
 
   // FALLING EDGE CAPTURE

@@ -203,7 +203,9 @@ module tb_ctrl;
     int carry_n;
     int acc_n;
     int bad = 0;
+    int moved = 0;
     logic carry_early;
+    logic [7:0] code_before;
     channel = 7'(ch);
     k_gain = 16'(gain);
     fraction = (80 + ch) % 100;
@@ -211,19 +213,14 @@ module tb_ctrl;
 
     // Step 1 happens on the next edge and its carry is seen one edge later. The divider
     // registers that carry on div_o and counts it two periods later, whose edge meets
-    // the reference fired with the code registered two edges after the carry is seen.
+    // the reference fired with the code registered two edges after the carry is seen. The
+    // code that an edge fires is read 1 ns before that edge, where the DTC's latches close.
     @(posedge ref_clk);
     for (int n = 1; n <= 102; n++) begin
       @(posedge ref_clk);
       #(SETTLE);
       carry_early = carry;
-      if (n > 2) begin
-        acc_n = (fraction * (n - 2)) % 100;
-        if (dtc_code !== 8'(expected_code(gain, acc_n))) begin
-          bad++;
-          if (bad <= 3) $display("  step %0d: code %0d, expected %0d", n - 2, dtc_code, expected_code(gain, acc_n));
-        end
-      end
+      if (n > 1 && dtc_code !== code_before) moved++;
       if (n <= 100) begin
         carry_n = (fraction * n) / 100 - (fraction * (n - 1)) / 100;
         if (carry !== 1'(carry_n)) begin
@@ -234,8 +231,18 @@ module tb_ctrl;
       end
       #(HALF_PERIOD - SETTLE - 100);
       if (carry !== carry_early) bad++;
+      #(HALF_PERIOD + 100 - 1000);
+      code_before = dtc_code;  // 1 ns before the rising edge on which the DTC's latches close
+      if (n > 2) begin
+        acc_n = (fraction * (n - 2)) % 100;
+        if (code_before !== 8'(expected_code(gain, acc_n))) begin
+          bad++;
+          if (bad <= 3) $display("  step %0d: code %0d, expected %0d", n - 2, code_before, expected_code(gain, acc_n));
+        end
+      end
     end
     check(bad == 0, $sformatf("channel %0d K %0d/256: carry and code paired per step", ch, gain));
+    check(moved == 0, $sformatf("channel %0d K %0d/256: code held from 1 ns before to 0.5 ns after each rising edge", ch, gain));
     check(carries == carries_expected,
           $sformatf("channel %0d: %0d carries in 100 steps, expected %0d", ch, carries, carries_expected));
   endtask
