@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all tables test pytest rtl-lint rtl-test loop signoff
+.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset loop signoff
 
 all: tables test
 
@@ -11,7 +11,7 @@ tables:
 	$(PYTHON) -m sizing.delay
 
 # TESTS
-test: pytest rtl-lint rtl-test
+test: pytest rtl-lint rtl-test rtl-reset
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,9 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_ctrl.vvp $(RTL) rtl/tb/tb_ctrl.sv
 	vvp -n build/rtl/tb_ctrl.vvp
+
+rtl-reset:
+	$(PYTHON) -m model.logic
 
 # TYPICAL-CORNER LOOP
 loop:

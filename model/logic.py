@@ -1,0 +1,150 @@
+"""Logic bench: the controller's reset test in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "orislope_ctrl"
+CASES = ("driven", "unknown")
+
+COUNT_LINE = re.compile(r"reset_unknowns = (\d+)")
+PORT_LINE = re.compile(r"case (\w+) port (\w+) width (\d+) unknown (\d+)")
+WINDOW_LINE = re.compile(r"window (\d+) ps to (\d+) ps, samples (\d+)")
+PORTLIST_LINE = re.compile(r"(input|output|inout) \[(\d+):(\d+)\] (\w+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+# LOG
+
+def reset_unknowns(log):
+    """The count of the one reset_unknowns line."""
+    lines = [line.strip() for line in log.splitlines() if line.strip().startswith("reset_unknowns")]
+    if not lines:
+        raise BenchError("the reset test printed no reset_unknowns line")
+    if len(lines) > 1:
+        raise BenchError(f"the reset test printed {len(lines)} reset_unknowns lines")
+    match = COUNT_LINE.fullmatch(lines[0])
+    if match is None:
+        raise BenchError(f"unreadable count line: {lines[0]!r}")
+    return int(match.group(1))
+
+
+def port_counts(log):
+    """{(case, port): (width, unknown bits)} from the bench's port lines."""
+    counts = {}
+    for line in log.splitlines():
+        if not line.startswith("case "):
+            continue
+        match = PORT_LINE.fullmatch(line.strip())
+        if match is None:
+            raise BenchError(f"unreadable port line: {line!r}")
+        case, port, width, unknown = match.groups()
+        if (case, port) in counts:
+            raise BenchError(f"port {port} printed twice in case {case}")
+        counts[(case, port)] = (int(width), int(unknown))
+    return counts
+
+
+def samples(log):
+    matches = [WINDOW_LINE.fullmatch(line.strip()) for line in log.splitlines() if line.startswith("window")]
+    if len(matches) != 1 or matches[0] is None:
+        raise BenchError("the reset test printed no readable window line")
+    count = int(matches[0].group(3))
+    if count == 0:
+        raise BenchError("the reset test took no sample")
+    return count
+
+
+def judged(log, outputs):
+    """The count, once every output port is accounted for in both cases and the ports add up to it."""
+    count = reset_unknowns(log)
+    counts = port_counts(log)
+    samples(log)
+
+    for case in CASES:
+        seen = {port: width for (name, port), (width, _) in counts.items() if name == case}
+        if seen != outputs:
+            missing = sorted(set(outputs) - set(seen))
+            extra = sorted(set(seen) - set(outputs))
+            raise BenchError(f"case {case} watches {seen}, not the outputs {outputs} "
+                             f"(missing {missing}, not outputs {extra})")
+    cases = {name for name, _ in counts}
+    if cases != set(CASES):
+        raise BenchError(f"cases {sorted(cases)} instead of {list(CASES)}")
+
+    total = sum(unknown for _, unknown in counts.values())
+    if total != count:
+        raise BenchError(f"port lines add up to {total} unknown bits, the count line says {count}")
+    return count
+
+
+# TOOLS
+
+def run(command, cwd):
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise BenchError(f"{command[0]} not found") from error
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command))} exited with {result.returncode}:\n"
+                         f"{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def output_ports(sources, work):
+    """{port: width} of the controller's outputs, from Yosys."""
+    listing = work / "ports.txt"
+    names = " ".join(str(source) for source in sources)
+    run(["yosys", "-q", "-p",
+         f"read_verilog -sv {names}; hierarchy -top {TOP}; tee -q -o {listing} portlist {TOP}"], work)
+    ports = {}
+    for line in listing.read_text().splitlines():
+        match = PORTLIST_LINE.fullmatch(line.strip())
+        if match and match.group(1) == "output":
+            ports[match.group(4)] = abs(int(match.group(2)) - int(match.group(3))) + 1
+        elif match and match.group(1) == "inout":
+            raise BenchError(f"inout port {match.group(4)} is not watched by the reset test")
+    if not ports:
+        raise BenchError(f"no output port of {TOP} in {listing}")
+    return ports
+
+
+def reset_test(rtl, work):
+    """Compiles and runs rtl/tb/tb_reset.sv on the RTL in rtl, and returns the count and the log."""
+    work.mkdir(parents=True, exist_ok=True)
+    sources = sorted(Path(rtl).resolve().glob("*.sv"))
+    if not sources:
+        raise BenchError(f"no RTL in {rtl}")
+    bench = Path(rtl).resolve() / "tb" / "tb_reset.sv"
+    image = work / "tb_reset.vvp"
+
+    run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(bench)], work)
+    log = run(["vvp", "-n", str(image)], work)
+    (work / "reset.log").write_text(log)
+
+    return judged(log, output_ports(sources, work)), log
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    try:
+        count, log = reset_test(ROOT / "rtl", work)
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    for line in log.splitlines():
+        if not line.endswith("unknown 0") and not line.startswith("reset_unknowns"):
+            print(line, file=sys.stderr)
+    print(f"reset_unknowns = {count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
