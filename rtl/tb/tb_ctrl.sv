@@ -459,7 +459,7 @@ module tb_ctrl;
     watch_unknowns = 1'b0;
     #(PERIOD);
     check(unknowns == 0, $sformatf("%0d unknown outputs after reset", unknowns));
-    $display("reset_unknowns = %0d", unknowns);
+    $display("outputs unknown after the reset checks: %0d", unknowns);
 
     if (failed > 0) $fatal(1, "%0d passed, %0d failed", passed, failed);
     $display("%0d passed, %0d failed", passed, failed);
