@@ -127,12 +127,12 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The settling run took about 350 accepted points and 13 s a reference cycle at tt, so 200 cycles needed 43 minutes against the bench's 30.
      - The run starts 50 ps late, lasts 64 reference cycles and is judged on the last 32. Each DAC bit is one cap_cmim in the schematic.
-     - Settling run (bench loop) in the whole run of the README: 25.3 minutes at tt, 23.9 at ss and 27.7 at ff, each with its preparation. It locks at ss and ff, not at tt (pending rows lock_typical and loop_budget).
+     - Settling run (bench loop) in the whole run of the README: 21.1 minutes at tt, 20.2 at ss and 21.0 at ff, each with its preparation, and locked = 1 at all three (settled in 19, 18 and 15 cycles). It locked at tt only once the controller retimed the DTC code on the falling reference edge (doc/notes.rst, Controller).
    * - L3
      - high
      - The ten-cycle bench never started its loop: its alignment run logged no reference edge in 15 minutes.
      - The cause was ngspice's Icarus shim, which reads only 32 bits of a Verilog port and hung on the controller's 99-bit port. The wrapper's ports are at most 32 bits, and the run starts from the DCO fit and a divider-only run. It lasts ten reference cycles, and the DTC runs go beside the DCO fit.
-     - cycles bench in the whole run of the README: correct = 1 at tt, ss and ff, 7.21 mW at tt, in 26.9 minutes at tt, 22.4 at ss and 28.6 at ff (pending row loop_budget for tt and ff).
+     - cycles bench in the whole run of the README: correct = 1 at tt, ss and ff, 7.21 mW at tt, in 20.4 minutes at tt, 15.9 at ss and 18.3 at ff.
    * - L4
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
@@ -185,7 +185,7 @@ Review of the changed plan
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
      - 64 cycles judged on the last 32, and the bench's own measurements cut to what the deck needs, in at most 4 minutes.
-     - Settling run's preparation in the whole run of the README: 2.5 minutes at tt, 2.5 at ss and 2.9 at ff.
+     - Settling run's preparation in the whole run of the README: 3.5 minutes at tt, 3.3 at ss and 3.0 at ff, with other design runs sharing the machine.
    * - P3
      - high
      - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.

@@ -17,7 +17,7 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/pll.toml` on a clean clone of the project (`.ci/run`, 21 December 2026, before these figures were written in), from simulations of the schematics: no layout is drawn yet, so nothing is extracted, and nothing comes from the phase-domain model, which is not built yet. Nothing here is an estimate. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner; every other bench is transistors only.
+Every figure below comes from one whole run of `signoff run signoff/pll.toml` on a clean clone of the project (`.ci/run` on commit b117cdc, 21 December 2026, before these figures were written in), from simulations of the schematics: no layout is drawn yet, so nothing is extracted, and nothing comes from the phase-domain model, which is not built yet. Nothing here is an estimate. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner; every other bench is transistors only. The reset test (bench logic) came in after that run; its figure is from `signoff sim` of the bench on the commit that added it.
 
 | Figure | Row | Limit | Value | Run (bench, corners) | Source |
 |---|---|---|---|---|---|
@@ -33,25 +33,26 @@ Every figure below comes from one whole run of `signoff run signoff/pll.toml` on
 | tdc.step_ps | tdc_step | 8 to 12 ps at tt | no figure: the bench fails while ib_tdc rises 11.8% over the sweep (its sweep read 12.68) | tdc, tt | schematic, simulation; not met |
 | tdc.range_ps | tdc_range | at least 140 ps | no figure: ib_tdc drifts at tt and ff (sweeps read 182.1 and 144.6), and at ss the negative side never reaches its last code by 282 ps | tdc, tt ss ff | schematic, simulation; not met |
 | tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | no figure while ib_tdc drifts (the sweeps at tt, ff and in the three samples read no missing code) | tdc, tt ss ff, tt with 3 mismatch samples | schematic, simulation; not met |
-| loop.locked | lock_typical | 1 at tt | 0: abs(w) <= 1 from cycle 17, then w = +-3 at 4 of the last 32 | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt; not met |
-| loop.locked | lock_corners | 1 at every corner | 1 at ss and ff (settled in 19 cycles), 0 at tt | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner; not met at tt |
+| loop.locked | lock_typical | 1 at tt | 1 (settled in 19 cycles, abs(w) <= 1 over the last 32) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
+| loop.locked | lock_corners | 1 at every corner | 1 at tt, ss and ff (settled in 19, 18 and 15 cycles) | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner |
 | cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 20 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
 | cycles.correct | cycles_corners | 1 at every corner | 1 at tt, ss and ff | cycles, tt ss ff | schematic, simulation |
 | cycles.power_mw | power | at most 30 mW at tt | 7.21 at tt (6.48 at ss, 8.00 at ff) | cycles, tt ss ff | schematic, simulation |
+| logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner (RTL) | RTL, Icarus simulation (signoff sim on 87e8231) |
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 4667 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The same benches ran 3 to 15% longer than in the whole run before, with the same figures, so the ten-cycle run at ff (28.6 minutes) leaves little of its 30.
+The whole spec check of that run took 3648 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. During that run three design runs of up to two ngspice processes each shared the machine (load average 13 to 18 on 8 cores), so these minutes are longer than on a machine that runs CI alone. The reset test takes a few seconds.
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| bias (-40 C, 125 C) | 2.8, 2.6 | 2.4, 2.2 | 2.9, 2.8 |  |
-| dco (-40 C, 125 C) | 8.1, 7.7 | 8.1, 7.4 | 9.0, 7.7 |  |
-| div | 5.6 | 5.0 | 5.6 |  |
-| dtc | 25.2 | 25.1 | 25.8 | 25.7, 25.2, 25.0 |
-| tdc | 22.1 | 21.2 | 24.1 | 23.4, 24.7, 24.6 |
-| loop (preparation + deck) | 25.3 (2.5 + 22.8) | 23.9 (2.5 + 21.4) | 27.7 (2.9 + 24.8) |  |
-| cycles (preparation + deck) | 26.9 (4.9 + 21.9) | 22.4 (4.8 + 17.6) | 28.6 (5.4 + 23.2) |  |
+| bias (-40 C, 125 C) | 2.5, 2.6 | 2.8, 2.7 | 3.9, 4.0 |  |
+| dco (-40 C, 125 C) | 3.1, 2.4 | 2.9, 2.4 | 3.4, 2.7 |  |
+| div | 4.9 | 4.5 | 5.1 |  |
+| dtc | 24.1 | 21.7 | 24.9 | 22.0, 24.4, 24.4 |
+| tdc | 23.1 | 22.2 | 20.6 | 20.4, 20.7, 21.0 |
+| loop (preparation + deck) | 21.1 (3.5 + 17.6) | 20.2 (3.3 + 17.0) | 21.0 (3.0 + 18.0) |  |
+| cycles (preparation, whole run) | 3.6, 20.4 | 2.4, 15.9 | 3.6, 18.3 |  |
 
 ## Sign-off
 
