@@ -123,29 +123,35 @@ Xmclear ramp clear vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=
 Xmcharge ramp load_n vdd_dtc vdd_dtc sg13_lv_pmos w=64u l=0.13u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u  $ 50 Ohm, 0.1 ns on 2 pF
 
 * CODE LATCHES
-Xlatchn0 held0 ref_n code0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp0 held0 ref_p code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The pass gates load their clock by the held bit, so they get their own pair off ref and leave ref_n
+* and ref_p, which start the ramp, the same load at every code.
+Xlatchclkn latch_n ref vdd vss sg13g2_inv_1
+Xlatchclkp latch_p latch_n vdd vss sg13g2_inv_1
+Cwlatch_n latch_n vss 3f  $ wire
+Cwlatch_p latch_p vss 3f  $ wire
+Xlatchn0 held0 latch_n code0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp0 held0 latch_p code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld0 held0 vss 1f  $ wire
-Xlatchn1 held1 ref_n code1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp1 held1 ref_p code1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn1 held1 latch_n code1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp1 held1 latch_p code1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld1 held1 vss 1f  $ wire
-Xlatchn2 held2 ref_n code2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp2 held2 ref_p code2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn2 held2 latch_n code2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp2 held2 latch_p code2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld2 held2 vss 1f  $ wire
-Xlatchn3 held3 ref_n code3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp3 held3 ref_p code3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn3 held3 latch_n code3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp3 held3 latch_p code3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld3 held3 vss 1f  $ wire
-Xlatchn4 held4 ref_n code4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp4 held4 ref_p code4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn4 held4 latch_n code4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp4 held4 latch_p code4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld4 held4 vss 1f  $ wire
-Xlatchn5 held5 ref_n code5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp5 held5 ref_p code5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn5 held5 latch_n code5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp5 held5 latch_p code5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld5 held5 vss 1f  $ wire
-Xlatchn6 held6 ref_n code6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp6 held6 ref_p code6 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn6 held6 latch_n code6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp6 held6 latch_p code6 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld6 held6 vss 1f  $ wire
-Xlatchn7 held7 ref_n code7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlatchp7 held7 ref_p code7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchn7 held7 latch_n code7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatchp7 held7 latch_p code7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwheld7 held7 vss 1f  $ wire
 
 * DAC DRIVERS ON VDD_DTC
