@@ -67,18 +67,14 @@ Cwvdd_dtc vdd_dtc vss 10f  $ wire
 Xrefn ref_n ref vdd vss sg13g2_inv_1
 Xrefp ref_p ref_n vdd vss sg13g2_inv_2
 Xrefpn ref_pn ref_p vdd vss sg13g2_inv_2
+* The ramp stops once the comparator fires, so the mirror never collapses and never kicks ib_dtc
+Xsteer steer ref_p fired_b vdd vss sg13g2_nand2_2
+Xsteerb steer_b steer vdd vss sg13g2_inv_2
+Xsteerr steer_ramp steer_b vdd vss sg13g2_inv_8
+Xsteerd steer_dump steer vdd vss sg13g2_inv_8
 Cwref_n ref_n vss 2f  $ wire
 Cwref_p ref_p vss 2f  $ wire
 Cwref_pn ref_pn vss 2f  $ wire
-
-* START PATH ON VDD_DTC
-* ref starts the ramp through three gates on the regulated rail, so a step of vdd reaches the start only
-* through vdd_dtc. The ramp stops once the comparator fires, so the mirror never collapses and never
-* kicks ib_dtc.
-Xsteer steer ref fired_b vdd_dtc vss sg13g2_nand2_2
-Xsteerb steer_b steer vdd_dtc vss sg13g2_inv_4
-Xsteerr steer_ramp steer_b vdd_dtc vss sg13g2_inv_16  $ 240 um switch gate, about 0.35 pF
-Xsteerd steer_dump steer vdd_dtc vss sg13g2_inv_8
 Cwsteer steer vss 2f  $ wire
 Cwsteer_b steer_b vss 2f  $ wire
 Cwsteer_ramp steer_ramp vss 5f  $ wire
@@ -289,8 +285,8 @@ Xcdac7 ramp plate7 cap_cmim w=13.945u l=13.945u  $ 128 units
 Xcompn fired_n ramp comp_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcompf comp_foot comp_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ off while ref is low: no preset crowbar current
 Xcompp fired_n ramp vdd_dtc vdd_dtc sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=3.74p ps=23.36u pd=23.36u  $ trip near 0.6 V behind the footer
-Xout1 fired fired_n vdd_dtc vss sg13g2_inv_1
-Xfiredb fired_b fired vdd_dtc vss sg13g2_inv_1
+Xout1 fired fired_n vdd vss sg13g2_inv_1
+Xfiredb fired_b fired vdd vss sg13g2_inv_1
 Xout2 out_n fired comp_en vdd vss sg13g2_nand2_2
 Xout3 ref_d out_n vdd vss sg13g2_inv_4
 Cwfired_n fired_n vss 1f  $ wire
