@@ -5,7 +5,7 @@ The design of dtc_inl attempt 6 (second version) with the start path on the regu
 
 In a hand transient at tt (the bench's deck, 45 ns, trim 7) msteer's gate reached 80% of its swing 345 ps after ref, against 417 ps through the five gates on vdd, and its fall from 80% to 20% took 107 ps. Three gates at 0.95 V are barely faster than five at 1.2 V.
 
-Run: ``signoff sim`` of the dtc bench at tt with ``--samples 0`` (8.5 minutes, about twelve other ngspice processes on the machine).
+Run: ``signoff sim`` of the dtc bench at tt with ``--samples 0`` (8.2 minutes, about twelve other ngspice processes on the machine).
 
 ==============================  =======
 Figure                          tt
