@@ -24,8 +24,8 @@ Cwgtrim2 gtrim2 vss 2f  $ wire
 * CASCODE AND REGULATOR BIAS
 Xmcopy nbias ib_dtc vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
 Xmnbias nbias nbias vss vss sg13_lv_nmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u  $ 50 uA at 14.5 uA/um, vgs 0.55 (L 1)
-Xmncas vcas nbias vss vss sg13_lv_nmos w=0.7u l=1u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ 10 uA
-Xmpcas vcas vcas vdd vdd sg13_lv_pmos w=0.7u l=1u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ 14 uA/um, vgs 0.93: 0.28 V across mbase at every corner, where it leaves 0.3% per 10 mV
+Xmncas vcas nbias vss vss sg13_lv_nmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+Xmpcas vcas vcas vdd vdd sg13_lv_pmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ |vgs| near 1 V sets 0.33 V across mbase
 Xcvcas vcas vdd cap_cmim w=18u l=18u
 Cwnbias nbias vss 2f  $ wire
 Cwvcas vcas vss 4f  $ wire
@@ -33,10 +33,10 @@ Cwvcas vcas vss 4f  $ wire
 * CURRENT STEERING
 * The switches sit below the cascode, so the mirror always carries its current and the ramp sees only
 * an off PMOS while it holds its preset.
-Xmcasramp ncas vcas nsrc vdd sg13_lv_pmos w=800u l=1u ng=160 as=272p ad=272p ps=1709u pd=1709u  $ 1.1 mA at 1.37 uA/um, gm/id 10.5, vdsat 0.18 V: saturated up to the trip at ss
-Xmsteer ramp steer_ramp ncas vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=81.6p ad=81.6p ps=512.6u pd=512.6u  $ 4.6 uA/um, vgs 0.51: ncas near 0.6 V leaves the cascode its headroom
-Xmdump vss steer_dump ncas vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=81.6p ad=81.6p ps=512.6u pd=512.6u  $ same as msteer, so ncas holds its level across the switch-over
-Cwncas ncas vss 12f  $ wire
+Xmcasramp ncas vcas nsrc vdd sg13_lv_pmos w=100u l=0.26u ng=20 as=34p ad=34p ps=213.6u pd=213.6u  $ 1.1 mA at 11 uA/um, current within 0.2% from 0.1 to 0.5 V
+Xmsteer ramp steer_ramp ncas vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u  $ gate on vss, ncas settles near 0.7 V
+Xmdump vss steer_dump ncas vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u  $ same as msteer, so ncas holds its level across the switch-over
+Cwncas ncas vss 4f  $ wire
 
 * SUPPLY REGULATOR
 Xmtail tail nbias vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u  $ 40 uA
@@ -77,8 +77,8 @@ Cwref_p ref_p vss 2f  $ wire
 Cwref_pn ref_pn vss 2f  $ wire
 Cwsteer steer vss 2f  $ wire
 Cwsteer_b steer_b vss 2f  $ wire
-Cwsteer_ramp steer_ramp vss 5f  $ wire
-Cwsteer_dump steer_dump vss 5f  $ wire
+Cwsteer_ramp steer_ramp vss 3f  $ wire
+Cwsteer_dump steer_dump vss 3f  $ wire
 
 Xcompen comp_en ref_pn vdd vss sg13g2_inv_1
 Cwcomp_en comp_en vss 2f  $ wire
