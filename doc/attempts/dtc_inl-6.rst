@@ -45,3 +45,7 @@ trip_v                          0.629         0.624
 ==============================  ============  ============
 
 The DNL at code 128 fell to 0.06 ps. The INL stays near 6.7 ps because vdd_dtc drifts by 12.4 mV over the sweep while the product's bias settles, and the largest steps (3 to 4 ps at codes 4, 5, 123, 124 and 220) belong to no bit. The supply shift moved from 11.71 ps (attempt 5) to 13.64 ps. A hand split of the supply-step edges into start, ramp and output on the run's waveforms gives about -4, -3 and -3.5 ps at every code in both runs, with vdd_dtc moving 5.7 to 6.2 mV for the 10 mV step. Outside the bench's edge grid the waveform is sampled every 50 ps, so the split and the difference between the runs lie within the bench's numerical scatter of about 2 ps.
+
+The second version at ss (``signoff sim`` of the dtc bench, ``--samples 0``, 7.9 minutes) gave trim 5, full scale 488.37 ps, INL 11.69 ps, DNL 0.44, 0.56, 0.29 and 0.29 ps at codes 16, 32, 64 and 128, supply shift 20.83 ps, repeat spread 1.46 ps and a vdd_dtc span of 5.63 mV. The INL is a smooth bow of -11 ps with its peak near code 86, and a fit to eight bit weights leaves 3.0 ps rms, so it follows the rail's drift over the sweep rather than the bits. The first cut read 7.00 ps at ss in the whole run on main.
+
+The settling run at tt with the second version (``signoff sim`` of the loop bench, ``--samples 0``, 8.8 minutes) printed locked = 0. The words read +-1 from cycle 29 on, with a run of +-3 at cycles 48 to 54 and one -3 at cycle 69, inside the last 32. The same run with the design of attempt 5 locked (below), and the phase at the TDC did not spread more with the cascode: from ref_d to the divider's edge, at half the supply, the last 31 comparisons ran from -1.75 to 3.99 ps, against -2.60 to 4.24 ps with attempt 5's design. Why the TDC read +-3 there was not found. The second version's 240 um switches and the 800/1 um cascode load the mirror's nodes (nsrc, ncas, vcas) with several pF and the steering drivers with 0.33 pF, which switch at the trip, shortly before the TDC samples. The cascode change was reverted (commit 60b1903), so the product keeps the first cut's cascode in triode.
