@@ -44,6 +44,6 @@ vdd_dtc_v                       0.912    0.970
 vdd_dtc_span_mv                 5.91     8.68
 ==============================  =======  =======
 
-Against the whole run on main (7.00 ps at ss and 5.79 ps at ff) the INL moved by less than the rail's drift explains. At ff the largest steps (4 to 6.5 ps at codes 149 to 169) belong to no bit. The DNL at code 128 stays between 1.6 and 1.9 ps at every corner, so some of L5's step is left. A fit to eight bit weights gives bit 7 a weight of 1.007 to 1.008 LSB a unit at ss and ff.
+The INL is 6.28 ps at ss against 7.00 ps in the whole run on main, and 6.14 ps at ff against 5.79 ps, while vdd_dtc drifts by 5.9 and 8.7 mV over the sweep. At ff the largest steps (4 to 6.5 ps at codes 149 to 169) belong to no bit. The DNL at code 128 stays between 1.6 and 1.9 ps at every corner, so some of L5's step is left. A fit to eight bit weights gives bit 7 a weight of 1.007 to 1.008 LSB a unit at ss and ff.
 
 The settling run printed locked = 1 at tt (settled in 27 cycles, 0.9 minutes of preparation and 9.4 of deck) and at ss (24 cycles, 0.8 and 8.3 minutes). Over the last 31 comparisons the phase from ref_d to the divider's edge ran from -2.60 to 4.24 ps at tt and from -3.32 to 12.27 ps at ss (hand fit of the runs' waveforms).
