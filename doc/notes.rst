@@ -69,6 +69,9 @@ DTC
 - The step control puts an error into the INL. The comparator trips about 325 ps before ref_d on 50 ps steps counted from the ref edge, and the output stage's delay follows where the trip falls among them: 1.6 ps peak to peak at tt, repeating every 25 codes. One breakpoint 370 ps before each expected ref_d edge cut that share from 1.07 to 0.24 ps rms and the INL from 2.98 to 2.78 ps, and moved the supply shift from 14.59 to 16.68 ps (hand run, tt, branch dtc, not committed). The figures carry about 2 ps of numerical scatter.
 - At ss the rework's vdd_dtc wanders 0.7 mV from cycle to cycle at one code, with 1.8 ps of repeat spread, and the pattern changed with small numerical changes to the deck. Not explained yet.
 - Main at de4dec2 with branch dtc merged (branch candx, the bias and DTC reworks with the ten-cycle warm-up), six runs side by side on the machine (signoff sim): the settling run at tt locked again (settled in 25 cycles, 4.3 + 23.5 minutes), while at ss it ran away, its words growing from -5 to -31 and dt from about 200 to 421 ps, where the same bias with the product's DTC stayed within +-20 ps. The ten-cycle run printed correct = 1 at tt (6.95 mW, first error -15.3 ps) and at ss (6.34 mW, first error -43.3 ps), and at ff its deck ran past its limit after 8.0 minutes of preparation. The dtc bench at ss gave INL 3.58 ps, full scale 561.0 ps and supply shift 17.4 ps in 29.8 minutes. The runaway at ss is not explained yet.
+- The eight code-latch pass gates took their clocks from ref_n and ref_p, which also start the ramp, and loaded them by the held bit (review L5). They have their own inverter pair off ref. At tt the DNL fell from 2.75 to 1.58 ps at code 128 and from 1.55 to 0.29 ps at code 16, and 1.6 to 1.9 ps is left at code 128 at ss and ff. The INL did not follow (6.84 ps at tt, 6.28 at ss, 6.14 at ff, signoff sim, dtc_inl attempt 5): it bows with vdd_dtc, which moves 6 to 12 mV over the sweep while the product's bias settles, at about 4 ps per mV of the rail.
+- A saturated ramp cascode (review L6) first starved the mirror: the 0.6/3 um bias diode could not carry 50 uA, and a stronger diode left the mirror itself in triode with 0.12 V across it, so the ramp current fell 22% and no trim reached 500 ps. An 800/1 um cascode with 240 um switches held the current within 0.09% at tt and 0.63% at ss, but at ss and 125 C the cascode still sat 16 mV under its saturation voltage, and with it the settling run at tt read w = +-3 at cycles 48 to 54 (locked = 0) although its phase errors spread no more than without it. The cause was not found and the change was reverted (dtc_inl attempt 6).
+- The start path on vdd_dtc (review L4) was only about 70 ps faster than five gates on vdd, because its three gates run at 0.95 V, and it made the start follow vdd_dtc's drift while the bias settles: INL 17 ps at tt, supply shift still 13.9 ps. Reverted (dtc_supply attempt 3). A 10 mV supply step moves vdd_dtc by 5.7 to 6.3 mV at tt and about 8 mV at ss through vref, so dtc_supply waits for a vref that holds.
 - The rows dtc_inl and dtc_supply are still missed. The records are in doc/attempts.
 
 TDC
