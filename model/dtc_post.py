@@ -33,6 +33,17 @@ def endpoint_inl(tau):
     return tau - tau[0] - codes / (CODES - 1) * full_scale
 
 
+MAJOR_CODES = (16, 32, 64, 128)
+
+
+def major_dnl(tau):
+    """DNL at the major transitions, the step into each code less the mean step (s)."""
+    tau = np.asarray(tau, dtype=float)
+    endpoint_inl(tau)
+    lsb = (tau[-1] - tau[0]) / (CODES - 1)
+    return {code: float(tau[code] - tau[code - 1] - lsb) for code in MAJOR_CODES}
+
+
 def worst_inl(tau):
     inl = endpoint_inl(tau)
     return float(np.max(np.abs(inl)))
@@ -153,6 +164,8 @@ def main():
     figure("full_scale_ps", full_scale * 1e12)
     figure("inl_ps", float(np.max(np.abs(inl))) * 1e12)
     figure("supply_shift_ps", shift * 1e12)
+    for code, value in major_dnl(tau).items():
+        figure(f"dnl{code}_ps", value * 1e12)
     figure("tau0_ps", tau[0] * 1e12)
     figure("lsb_ps", full_scale / (CODES - 1) * 1e12)
     figure("repeat_spread_ps", repeat_spread * 1e12)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import dtc_post
-from model.dtc_post import (CODES, MeasureError, check_resolution, choose_trim, edge_delays, endpoint_inl,
+from model.dtc_post import (CODES, MeasureError, major_dnl, check_resolution, choose_trim, edge_delays, endpoint_inl,
                             read_chosen, read_trim_search, supply_shift, worst_inl)
 
 LSB = 1.96e-12
@@ -145,3 +145,24 @@ def test_coarse_time_step_at_an_edge_raises():
     check_resolution(time, np.array([1e-12, 55e-12]))
     with pytest.raises(MeasureError, match="coarser"):
         check_resolution(time, np.array([1e-12, 30e-12]))
+
+
+def test_major_dnl_of_a_step_at_code_128():
+    tau = 2e-12 * np.arange(CODES)
+    tau[128:] += 3e-12
+    dnl = major_dnl(tau)
+    lsb = (tau[-1] - tau[0]) / (CODES - 1)
+    assert dnl[128] == pytest.approx(2e-12 + 3e-12 - lsb, abs=1e-16)
+    assert dnl[64] == pytest.approx(2e-12 - lsb, abs=1e-16)
+    assert dnl[128] > 2.9e-12 and abs(dnl[16]) < 0.02e-12
+
+
+def test_major_dnl_sign_follows_a_short_step():
+    tau = 2e-12 * np.arange(CODES)
+    tau[16:] -= 1e-12
+    assert major_dnl(tau)[16] < -0.9e-12
+
+
+def test_major_dnl_rejects_short_delays():
+    with pytest.raises(MeasureError):
+        major_dnl(np.zeros(10))
