@@ -6,11 +6,20 @@ XMenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.1
 
 * BETA MULTIPLIER
 * Weak inversion, so the current is PTAT: I = n VT ln(8) / Rs, about 5 uA.
+* The NMOS cascodes hold XMn2's drain at XMn1's, so the ratio no longer follows vdd.
 XMn1 ng ng vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 0.5 uA/um, gm/ID 21 at L 1u
-XMn2 pg ng ns vss sg13_lv_nmos w=80u l=1u ng=16 as=13p ad=13p ps=95.2u pd=95.2u $ 8 units of XMn1
+XMn2 n2 ng ns vss sg13_lv_nmos w=80u l=1u ng=16 as=13p ad=13p ps=95.2u pd=95.2u $ 8 units of XMn1
 XRs ns vss vss rppd w=0.5u l=28u $ 14.6 kOhm, 75 mV of delta Vgs at 5 uA
-XMp1 ng pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 0.5 uA/um, gm/ID 16 at L 1u
+XMnc1 nc nc ng vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.4u pd=42.4u $ 0.25 uA/um, gm/ID 25 at L 1u, low Vgs leaves XMp1 0.3 V at ss
+XMnc2 pg nc n2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.4u pd=42.4u $ same density as XMnc1
+XMp1 p1 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 0.5 uA/um, gm/ID 16 at L 1u
+XMp1c nc pc p1 vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ holds XMp1's drain a fixed step under vdd
 XMp2 pg pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+
+* PMOS CASCODE BIAS
+* pc sits a strong-inversion Vsg under vdd, so the cascodes hold their mirrors' Vsd as vdd moves.
+XMncb pc ng vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u $ 2.5 uA
+XMpcb pc pc vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 8 uA/um, Vsg near 0.75 V against 0.42 V at 0.4 uA/um
 
 * START-UP
 XMsp st enb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ weak pull-up, tens of nA
@@ -21,17 +30,19 @@ XMkick pg st ng vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=
 * POWER DOWN
 XMoffpg pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffng ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMoffnc nc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffg1 g1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffg2 g2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffg2f g2f en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMoffpw pw en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMoffgs gs enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffd1 nd1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMoffd2 nd2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * FLAT VOLTAGE
 * Vgs of XMnf falls with temperature and the PTAT drop on XRf rises, so vflat stays near 0.4 V.
-XMpf vflat pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-XRf vflat nf vss rppd w=0.5u l=47u $ 24 kOhm, 0.15 V PTAT
+XMpf pf pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+XMpfc vflat pc pf vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+XRf vflat nf vss rppd w=0.5u l=52.6u $ 27.4 kOhm, 0.17 V PTAT, so vflat rises slightly with temperature and vref spreads less over corners
 XMnf nf nf vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ gm/ID 21, Vgs 0.26 V falling 0.47 mV/K
 XCf vflat vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
@@ -56,26 +67,35 @@ XMnd1 nd1 nd1 vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=21.2u pd=2
 XMno1 ib_dtc nd1 vss vss sg13_lv_nmos w=45u l=2u ng=9 as=7.25p ad=7.25p ps=52.9u pd=52.9u $ 4.5 fingers, 50 uA with its higher Vds
 
 * REFERENCE VOLTAGE
-* vref sits 0.19 V under vdd at ss, so its source XMvr works in weak inversion. vref and vsc are rppd ratios of vflat.
-XMnv pw nd1 vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 10 uA
-XMpw pw pw vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=7.25p ad=7.25p ps=52.9u pd=52.9u $ 0.25 uA/um, gm/ID 20 at L 1u
-XMvr vref pw vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=7.25p ad=7.25p ps=52.9u pd=52.9u $ Vdsat near 0.1 V
-XR4a vref vsc vss rppd w=0.5u l=91.1u $ 47.5 kOhm
-XR4b vsc vss vss rppd w=0.5u l=66.1u $ 34.5 kOhm, vsc 0.4 V
+* A shunt regulator: XMsrc feeds vref and XMsh sinks what the divider does not take. The op-amp's output
+* and XMsh's gate are both referred to vss, so vref follows vdd only through vflat.
+XMt3 t3 pg vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u $ 2.5 uA tail
+XMa3 o3 vsc t3 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 1.25 uA/um, as the resistor loop
+XMb3 gs vflat t3 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMl3a o3 o3 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ L 2u, gm/gds of 35 at L 1u left too little gain
+XMl3b gs o3 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMsrc vref pg vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=13p ad=13p ps=95.2u pd=95.2u $ about 20 uA at 0.25 uA/um, weak inversion keeps it saturated with 0.12 V at ss
+XMsh vref gs vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u $ 2 uA/um, gm/ID 17 at L 1u, takes most of XMsrc's current
+XR4a vref vsc vss rppd w=0.5u l=282.8u $ 147.4 kOhm, vref 2.47 vflat
+XR4b vsc vss vss rppd w=0.5u l=192u $ 100 kOhm, 4 uA leaves most of XMsrc's current to XMsh
+XCc3 gs z3 cap_cmim w=18.3u l=18.3u $ 0.5 pF Miller
+XRz3 z3 vref vss rppd w=0.5u l=19u $ 10 kOhm
 XCvref vref vss cap_cmim w=36.5u l=36.5u $ 2 pF
 XCvsc vsc vss cap_cmim w=25.8u l=25.8u $ 1 pF
+XCa vref vsc cap_cmim w=21.3u l=21.3u $ 0.68 pF, XR4b over XR4a times XCvsc, so the divider adds no pole to the loop
 
 * SWITCHED-CAPACITOR LOOP
-XMt2 t2 pg vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u $ 2.5 uA tail
-XMa2 o2 sc t2 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
-XMb2 g2 vsc t2 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMl2a o2 o2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMl2b g2 o2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMt2 t2 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 5 uA tail slews Cc2 0.5 V in 0.2 us
+XMa2 o2 sc t2 vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
+XMb2 g2 vsc t2 vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl2a o2 o2 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+XMl2b g2 o2 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 XMq2 sc g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ 2 fingers, 20 uA
-XCc2 g2 z2 cap_cmim w=36.5u l=36.5u $ 2 pF Miller
+XCc2 g2 z2 cap_cmim w=25.8u l=25.8u $ 1 pF Miller, settles ib_tdc in 0.75 us where 2 pF took 1.05 us
 XRz2 z2 sc vss rppd w=0.5u l=19u $ 10 kOhm, cancels the right-half-plane zero
 * The switches never overlap, so sc has no DC path through Csw: XRsc gives it one at the operating point.
-XRsc sc vsc vss rppd w=0.5u l=385u $ 200 kOhm, carries only the OTA offset once ref runs
+* It returns to vss, because a path into vsc dragged vref's divider while sc started from zero.
+XRsc sc vss vss rppd w=0.5u l=1920u $ 1 MOhm, 0.4 uA or 2% of ib_tdc
 XCx sc vss cap_cmim w=57.7u l=57.7u $ 5 pF, 40 mV ripple
 
 * SWITCHED CAPACITOR
@@ -101,8 +121,8 @@ XMnobn pha phb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 
 * TDC CURRENT
 * Filter g2 before the copy, so the 100 MHz ripple of the loop stays out of ib_tdc.
-XRg2 g2 g2f vss rppd w=0.5u l=385u $ 200 kOhm
-XCg2 g2f vdd cap_cmim w=36.5u l=36.5u $ 2 pF, pole near 400 kHz
+XRg2 g2 g2f vss rppd w=0.5u l=57.7u $ 30 kOhm
+XCg2 g2f vdd cap_cmim w=36.5u l=36.5u $ 2 pF, 60 ns, ripple down 38 times at 100 MHz
 XMtdc nd2 g2f vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ copy of XMq2, 20 uA
 XMnd2 nd2 nd2 vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 XMno2 ib_tdc nd2 vss vss sg13_lv_nmos w=9u l=2u ng=2 as=2.61p ad=2.61p ps=19.2u pd=19.2u $ 20 uA with its higher Vds
@@ -112,6 +132,11 @@ Cw_en en vss 2f
 Cw_ref ref vss 2f
 Cw_enb enb vss 2f
 Cw_ng ng vss 4f
+Cw_nc nc vss 3f
+Cw_p1 p1 vss 1f
+Cw_pc pc vss 3f
+Cw_pf pf vss 1f
+Cw_n2 n2 vss 2f
 Cw_pg pg vss 6f
 Cw_ns ns vss 1f
 Cw_st st vss 1f
@@ -125,7 +150,10 @@ Cw_y1 y1 vss 2f
 Cw_dco ib_dco vss 4f
 Cw_nd1 nd1 vss 2f
 Cw_dtc ib_dtc vss 4f
-Cw_pw pw vss 3f
+Cw_t3 t3 vss 1f
+Cw_o3 o3 vss 1f
+Cw_gs gs vss 2f
+Cw_z3 z3 vss 1f
 Cw_vref vref vss 4f
 Cw_vsc vsc vss 2f
 Cw_t2 t2 vss 1f
