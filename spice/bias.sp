@@ -85,13 +85,13 @@ XCvsc vsc vss cap_cmim w=25.8u l=25.8u $ 1 pF
 XCa vref vsc cap_cmim w=21.3u l=21.3u $ 0.68 pF, XR4b over XR4a times XCvsc, so the divider adds no pole to the loop
 
 * SWITCHED-CAPACITOR LOOP
-XMt2 t2 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u $ 5 uA tail slews Cc2 0.5 V in 0.2 us
-XMa2 o2 sc t2 vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
-XMb2 g2 vsc t2 vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMl2a o2 o2 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
-XMl2b g2 o2 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+XMt2 t2 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.4u pd=42.4u $ 10 uA tail slews Cc2 0.5 V in 0.1 us
+XMa2 o2 sc t2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
+XMb2 g2 vsc t2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl2a o2 o2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+XMl2b g2 o2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 XMq2 sc g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ 2 fingers, 20 uA
-XCc2 g2 z2 cap_cmim w=25.8u l=25.8u $ 1 pF Miller, settles ib_tdc in 0.75 us where 2 pF took 1.05 us
+XCc2 g2 z2 cap_cmim w=36.5u l=36.5u $ 2 pF Miller
 XRz2 z2 sc vss rppd w=0.5u l=19u $ 10 kOhm, cancels the right-half-plane zero
 * The switches never overlap, so sc has no DC path through Csw: XRsc gives it one at the operating point.
 * It returns to vss, because a path into vsc dragged vref's divider while sc started from zero.
