@@ -86,10 +86,10 @@ XCa vref vsc cap_cmim w=21.3u l=21.3u $ 0.68 pF, XR4b over XR4a times XCvsc, so 
 
 * SWITCHED-CAPACITOR LOOP
 XMt2 t2 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.4u pd=42.4u $ 10 uA tail slews Cc2 0.5 V in 0.1 us
-XMa2 o2 sc t2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
-XMb2 g2 vsc t2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMl2a o2 o2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
-XMl2b g2 o2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+XMa2 o2 sc t2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1.25 uA/um, Vsg near 0.5 V lifts t2
+XMb2 g2 vsc t2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMl2a o2 o2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u
+XMl2b g2 o2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u
 XMq2 sc g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ 2 fingers, 20 uA
 XCc2 g2 z2 cap_cmim w=36.5u l=36.5u $ 2 pF Miller
 XRz2 z2 sc vss rppd w=0.5u l=19u $ 10 kOhm, cancels the right-half-plane zero
