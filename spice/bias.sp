@@ -74,8 +74,8 @@ XMa3 o3 vsc t3 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.5
 XMb3 gs vflat t3 vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMl3a o3 o3 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ L 2u, gm/gds of 35 at L 1u left too little gain
 XMl3b gs o3 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMsrc vref pg vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=13p ad=13p ps=95.2u pd=95.2u $ about 20 uA at 0.25 uA/um, weak inversion keeps it saturated with 0.12 V at ss
-XMsh vref gs vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u $ 2 uA/um, gm/ID 17 at L 1u, takes most of XMsrc's current
+XMsrc vref pg vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=13p ad=13p ps=95.2u pd=95.2u $ about 20 uA at L 2u, 0.12 V across it at ss and 125 C
+XMsh vref gs vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u $ 2 uA/um, gm/ID 14 at L 1u, takes most of XMsrc's current
 XR4a vref vsc vss rppd w=0.5u l=282.8u $ 147.4 kOhm, vref 2.47 vflat
 XR4b vsc vss vss rppd w=0.5u l=192u $ 100 kOhm, 4 uA leaves most of XMsrc's current to XMsh
 XCc3 gs z3 cap_cmim w=18.3u l=18.3u $ 0.5 pF Miller
