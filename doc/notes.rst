@@ -19,8 +19,17 @@ Bias
 - An average over a window past the end of a run returned 0 without failing. A late sample feeds every figure, so a short run shows as failed.
 - A rework for settling within 1 us and for vref's supply rejection (cascoded beta multiplier, vref from vflat through an op-amp and a resistor ratio, a faster switched-capacitor loop) stopped the bias bench with "timestep too small" at node en at 125 C. en was only the first node in matrix order to fail the convergence test: the stop came at random ref edges, needed the clock to reach the bias's logic, and persisted with gear, KLU and tighter step control. A step of up to 1 ns spanning a buffered ref edge failed at every smaller retry. The bench now has a pulse source that drives nothing and puts time points just before each ref edge, and en and ref come from kit cells. The ib_tdc wander of 0.2 to 2.4% at ff -40 C was the same step pattern's noise and went with it. The bench now takes 9 to 10 minutes a run.
 - The rework's single NOR phase generator let both switched-capacitor switches conduct at ff (pha at 0.78 V while phb was still at 0.36 V). The phases come from a cross-coupled NOR pair with L 0.5 um delays.
-- The rework settles in 0.40 to 0.71 us at every corner and temperature, with vref following vdd by 0.05 mV/mV or less (bias bench, signoff sim, branch bias). vref spreads from 0.859 V (ff) to 1.038 V (ss) with the threshold of the flat-voltage NMOS, and only a trim would hold it nearer 0.95 V. The rework is not in the product: with it and the TDC rework of the branch tdc the ten-cycle run took 26.2 minutes at tt against 24.4 without, and the settling run at ss read w = +-3 among its last 32 comparisons (locked = 0, where main locks). With the bias rework alone (signoff sim, main at bb79e14 with branch bias) the settling run at ss still read w = +-3 among its last 32 comparisons (locked = 0), and the ten-cycle run at tt printed correct = 1 and 7.01 mW in 25.2 minutes, so the loss of lock at ss comes with the bias rework. The product's bias still takes about 2 us.
+- The rework settles in 0.40 to 0.71 us at every corner and temperature, with vref following vdd by 0.05 mV/mV or less (bias bench, signoff sim, branch bias). vref spreads from 0.859 V (ff) to 1.038 V (ss) with the threshold of the flat-voltage NMOS, and only a trim would hold it nearer 0.95 V. The rework is not in the product: with it and the TDC rework of the branch tdc the ten-cycle run took 26.2 minutes at tt against 24.4 without, and the settling run at ss read w = +-3 among its last 32 comparisons (locked = 0, where main locks). With the bias rework alone (signoff sim, main at bb79e14 with branch bias) the settling run at ss still read w = +-3 among its last 32 comparisons (locked = 0), and the ten-cycle run at tt printed correct = 1 and 7.01 mW in 25.2 minutes, so the loss of lock at ss comes with the bias rework. That rework was not landed (see the second rework below).
 - With the bias rework and the product's DTC, the settling run at ss (signoff sim, main at 9d9abf1 with branch bias) read dt from -20.4 to +18.4 ps over its last 32 comparisons. A line fitted to ref_d's delay against the code in that run gives 1.943 ps a code where K assumed 2.049 ps (-5.2%), with 6.5 ps rms left: the preparation read a full scale of 522.4 ps on the first two edges after the operating point, and the loop's own edges give 495.4 ps. With the product's bias the same fit gives -2.8% at ss, -0.5% at tt and +0.6% at ff, with 5.1, 3.5 and 2.7 ps rms left (the whole run before this round's). The loss of lock at ss comes through the DTC's gain read, and the bias rework lands with the DTC's warm-up (see DTC).
+- A second rework (branch bias, merged) keeps the aims of the first and its lessons. The first form drove a PMOS pass device for vref from an op-amp whose output is referred to vss, so the pass device's gate followed vdd only through the op-amp's gain, and vref moved 0.13 to 0.63 mV for a mV of vdd (hand DC sweeps at tt, ss and ff). vref is now a shunt regulator: a PMOS source from pg feeds it, and an NMOS shunt driven by the op-amp sinks what a resistor divider does not take, so the op-amp's output and the shunt's gate are both referred to vss. vref is 2.47 vflat.
+- With NMOS cascodes alone vflat still moved 0.016 to 0.024 mV/mV through the PMOS mirrors, whose source-drain voltage followed vdd. PMOS cascodes biased a strong-inversion Vsg under vdd bring it to 0.007 to 0.012 mV/mV. The resistor loop's op-amp has the same vss-referred output into a PMOS from vdd, so ib_dco and ib_dtc still move about 0.5% for 10 mV of vdd.
+- A DC sweep with ref stopped read vref 5 to 55 mV low, because the switched-capacitor op-amp railed and the DC-path resistor on sc pushed up to 1.2 uA into vsc (ff, 125 C). In the transient the same resistor held the shunt off while sc started from zero, and vref overshot to 1.18 V. The resistor returns to vss through 1 MOhm.
+- The divider's 59 kOhm with the 1 pF on vsc put a pole near the vref loop's crossover and left a 0.3 us tail. 0.68 pF across the upper resistor compensates the divider.
+- The filter on g2 (200 kOhm and 2 pF, a 400 ns pole) alone took about 2 us to settle. It is 30 kOhm. With a 2.5 uA tail the switched-capacitor op-amp slewed its Miller capacitor for 0.4 us, and with 5 uA ib_tdc still took 1.07 us at ss and -40 C. With 10 uA every output settles within 0.84 us of en at every corner and temperature (bias bench, signoff sim), and the loop overshoots by up to 47% of ib_tdc for about 0.1 us at ff and -40 C (hand deck).
+- With the second rework and the controller's code retimed on the falling edge (see Controller) the settling run locked at tt, ss and ff (settled in 20, 11 and 13 cycles, signoff sim, branch bias at b138478), so the loss of lock at ss through the DTC's gain read did not come back.
+- vflat spreads about +-9% over process with the threshold of the flat-voltage NMOS, against the started window's +-10% (0.855 to 1.045 V). A larger flat-voltage resistor (27.4 kOhm) makes vflat rise slightly with temperature, which gives vref 0.862 V at ff and -40 C and 1.030 V at ss and -40 C.
+- At ss and 125 C vref is 1.017 V, 0.12 V under vdd. Its PMOS source leaves saturation, so vref follows vdd by 0.070 mV/mV there against 0.020 to 0.039 elsewhere, and the DTC's regulator, which holds vdd_dtc at vref, drops out (vdd_dtc 0.924 V in the dtc bench at ss). Not fixed. The ten-cycle run at ss failed once on this bias with the DTC's latches still on ref_n and ref_p (the divider's edges came about 0.8 ns after their ref_d edges, so the start alignment missed), and printed correct = 1 with the latches on their own clock pair.
+- The bias bench's en through a kit buffer stopped the run with "timestep too small" at xenable.net1 at 16 us (tt, -40 C). A pulse source that drives nothing puts time points before each ref edge, as in the first rework. Its control block ran the deck's .tran twice in batch mode, and the second pass failed every param measure, so the block ends with quit.
 
 DCO and coil
 ------------
