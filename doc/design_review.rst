@@ -142,22 +142,22 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The code latches' pass gates loaded the ramp's start signals by about 1 fF a set bit, which gave +2.75 ps of DNL at 127 to 128.
      - The latches are clocked from their own buffer off ref.
-     - Not in the product yet. The rework cut the DNL at code 128 to -0.35 ps in the dtc bench at tt (signoff sim, branch dtc), which is not landed while its bench runs too long (pending row review_l5).
+     - The latches take their clocks from their own inverter pair off ref (merged from branch dtc). In hand fits of signoff sim runs of the dtc bench the DNL at code 128 fell to 1.58 ps at tt, 1.57 at ss and 1.94 at ff (dtc_inl attempt 5), and the bench now prints dnl16_ps to dnl128_ps. With the settling bias it printed 1.46 ps at tt, -0.20 at ss and 4.10 at ff at code 128 (signoff sim), so at ff a step is left at the MSB (pending row review_l5).
    * - L6
      - high
      - The ramp cascode was in triode (vcas 17 mV), and vref followed vdd by 0.64 mV/mV through uncascoded mirrors.
      - Cascode bias near 0.2 V, and vref from the flat voltage through an op-amp and a resistor ratio or cascoded mirrors.
-     - Not in the product yet. The DTC's cascode sits at 0.403 V in the rework at tt (dtc bench, signoff sim, branch dtc), and the bias rework of branch bias holds vref to 0.05 mV/mV or less at every corner and temperature (bias bench, signoff sim). The bias rework lands with the DTC rework, because with the product's DTC it set K 5.2% off at ss (doc/notes.rst, Bias) (pending row review_l6).
+     - Partly fixed. The bias's vref comes from vflat through a shunt regulator and a resistor ratio, with a cascoded multiplier, and follows vdd by 0.020 to 0.039 mV/mV, 0.070 at ss and 125 C (bias bench, signoff sim). The DTC's ramp cascode is still in triode: a saturated one made the settling run at tt read w = +-3 and was reverted (dtc_inl attempt 6, pending row review_l6).
    * - L7
      - high
      - The block benches measured while the bias settled: vdd_dtc moved 12.5 mV over the DTC sweep, ib_tdc 12.6 mV over the TDC sweep.
      - The bias settles within 1 us, and each bench measures only once its bias has settled, printing the drift over its window.
-     - The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5%. On the product's bias it fails at tt (11.8%, whole run of the README). The bias rework of branch bias settles in 0.40 to 0.71 us at every corner, and with it ib_tdc drifted 0.013% over the tdc sweep at tt (signoff sim); it is not in the product yet (pending rows review_l7 and bias_start).
+     - The bias settles within 0.84 us of en at every corner and temperature, and the bias bench prints each output's settling time and vref's supply shift. The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5% (0.015% at tt, signoff sim), and the dtc bench prints vdd_dtc's span (0.6 to 2.6 mV at tt, ss and ff, signoff sim).
    * - L8
      - high
      - The TDC's starve devices worked in triode, so xin, not ib_tdc, set the current. The step read 16.3 ps at tt and 23.7 ps at ss with an ideal bias, and the sweep covered one sign only.
      - Starve devices in moderate inversion with a wider diode, and the sweep covers both signs past the 15th step.
-     - Not fixed: the starve devices still work in triode. The tdc bench now sweeps both signs to 280 ps and reads 12.68 ps at tt and 10.18 ps at ff while ib_tdc drifts (signoff sim). A starve device in moderate inversion moved the step only 7% for 10.5% of current, in hand runs (pending row review_l8).
+     - Not fixed: the starve devices still work in triode, and the step reads 12.14 ps at tt, 17.32 at ss and 10.89 at ff (tdc bench, signoff sim). A rework in moderate inversion read 10.90, 10.18 and 10.00 ps but widened count 0 to +-45 ps and was not landed (doc/notes.rst, TDC; pending row review_l8).
    * - L9
      - high
      - The tdc bench had no operating point at ff and -40 C: the sense latches and the restart-hold flops had no DC state.
