@@ -127,12 +127,12 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The settling run took about 350 accepted points and 13 s a reference cycle at tt, so 200 cycles needed 43 minutes against the bench's 30.
      - The run starts 50 ps late, lasts 64 reference cycles and is judged on the last 32. Each DAC bit is one cap_cmim in the schematic.
-     - Settling run (bench loop) in the whole run of the README: 21.1 minutes at tt, 20.2 at ss and 21.0 at ff, each with its preparation, and locked = 1 at all three (settled in 19, 18 and 15 cycles). It locked at tt only once the controller retimed the DTC code on the falling reference edge (doc/notes.rst, Controller).
+     - Settling run (bench loop) in the whole run of the README: 10.2 minutes at tt, 9.8 at ss and 9.7 at ff, each with its preparation, and locked = 1 at all three (settled in 20, 11 and 14 cycles). It locked at tt only once the controller retimed the DTC code on the falling reference edge (doc/notes.rst, Controller).
    * - L3
      - high
      - The ten-cycle bench never started its loop: its alignment run logged no reference edge in 15 minutes.
      - The cause was ngspice's Icarus shim, which reads only 32 bits of a Verilog port and hung on the controller's 99-bit port. The wrapper's ports are at most 32 bits, and the run starts from the DCO fit and a divider-only run. It lasts ten reference cycles, and the DTC runs go beside the DCO fit.
-     - cycles bench in the whole run of the README: correct = 1 at tt, ss and ff, 7.21 mW at tt, in 20.4 minutes at tt, 15.9 at ss and 18.3 at ff.
+     - cycles bench in the whole run of the README: correct = 1 at tt, ss and ff, 6.90 mW at tt, in 11.2 minutes at tt, 9.4 at ss and 10.8 at ff.
    * - L4
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
@@ -142,22 +142,22 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - The code latches' pass gates loaded the ramp's start signals by about 1 fF a set bit, which gave +2.75 ps of DNL at 127 to 128.
      - The latches are clocked from their own buffer off ref.
-     - The latches take their clocks from their own inverter pair off ref (merged from branch dtc). In hand fits of signoff sim runs of the dtc bench the DNL at code 128 fell to 1.58 ps at tt, 1.57 at ss and 1.94 at ff (dtc_inl attempt 5), and the bench now prints dnl16_ps to dnl128_ps. With the settling bias it printed 1.46 ps at tt, -0.20 at ss and 4.10 at ff at code 128 (signoff sim), so at ff a step is left at the MSB (pending row review_l5).
+     - The latches take their clocks from their own inverter pair off ref (merged from branch dtc). In hand fits of signoff sim runs of the dtc bench the DNL at code 128 fell to 1.58 ps at tt, 1.57 at ss and 1.94 at ff (dtc_inl attempt 5), and the bench now prints dnl16_ps to dnl128_ps. With the settling bias it printed 1.46 ps at tt, -0.20 at ss and 4.10 at ff at code 128 (whole run of the README), so at ff a step is left at the MSB (pending row review_l5).
    * - L6
      - high
      - The ramp cascode was in triode (vcas 17 mV), and vref followed vdd by 0.64 mV/mV through uncascoded mirrors.
      - Cascode bias near 0.2 V, and vref from the flat voltage through an op-amp and a resistor ratio or cascoded mirrors.
-     - Partly fixed. The bias's vref comes from vflat through a shunt regulator and a resistor ratio, with a cascoded multiplier, and follows vdd by 0.020 to 0.039 mV/mV, 0.070 at ss and 125 C (bias bench, signoff sim). The DTC's ramp cascode is still in triode: a saturated one made the settling run at tt read w = +-3 and was reverted (dtc_inl attempt 6, pending row review_l6).
+     - Partly fixed. The bias's vref comes from vflat through a shunt regulator and a resistor ratio, with a cascoded multiplier, and follows vdd by 0.020 to 0.039 mV/mV, 0.070 at ss and 125 C (bias bench, whole run of the README). The DTC's ramp cascode is still in triode: a saturated one made the settling run at tt read w = +-3 and was reverted (dtc_inl attempt 6, pending row review_l6).
    * - L7
      - high
      - The block benches measured while the bias settled: vdd_dtc moved 12.5 mV over the DTC sweep, ib_tdc 12.6 mV over the TDC sweep.
      - The bias settles within 1 us, and each bench measures only once its bias has settled, printing the drift over its window.
-     - The bias settles within 0.84 us of en at every corner and temperature, and the bias bench prints each output's settling time and vref's supply shift. The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5% (0.015% at tt, signoff sim), and the dtc bench prints vdd_dtc's span (0.6 to 2.6 mV at tt, ss and ff, signoff sim).
+     - The bias settles within 0.84 us of en at every corner and temperature (whole run of the README), and the bias bench prints each output's settling time and vref's supply shift. The tdc bench prints ib_tdc's drift over its sweep and fails above 0.5% (0.015% at tt, whole run of the README), and the dtc bench prints vdd_dtc's span (0.6 to 2.6 mV at tt, ss and ff, whole run of the README).
    * - L8
      - high
      - The TDC's starve devices worked in triode, so xin, not ib_tdc, set the current. The step read 16.3 ps at tt and 23.7 ps at ss with an ideal bias, and the sweep covered one sign only.
      - Starve devices in moderate inversion with a wider diode, and the sweep covers both signs past the 15th step.
-     - Not fixed: the starve devices still work in triode, and the step reads 12.14 ps at tt, 17.32 at ss and 10.89 at ff (tdc bench, signoff sim). A rework in moderate inversion read 10.90, 10.18 and 10.00 ps but widened count 0 to +-45 ps and was not landed (doc/notes.rst, TDC; pending row review_l8).
+     - Not fixed: the starve devices still work in triode, and the step reads 12.14 ps at tt, 17.32 at ss and 10.89 at ff (tdc bench, whole run of the README). A rework in moderate inversion read 10.90, 10.18 and 10.00 ps but widened count 0 to +-45 ps and was not landed (doc/notes.rst, TDC; pending row review_l8).
    * - L9
      - high
      - The tdc bench had no operating point at ff and -40 C: the sense latches and the restart-hold flops had no DC state.
@@ -185,7 +185,7 @@ Review of the changed plan
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
      - 64 cycles judged on the last 32, and the bench's own measurements cut to what the deck needs, in at most 4 minutes.
-     - Settling run's preparation in the whole run of the README: 3.5 minutes at tt, 3.3 at ss and 3.0 at ff, with other design runs sharing the machine.
+     - Settling run's preparation in the whole run of the README: 0.8 minutes at tt, 1.0 at ss and 1.0 at ff.
    * - P3
      - high
      - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.

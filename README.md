@@ -17,42 +17,43 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/pll.toml` on a clean clone of the project (`.ci/run` on commit b117cdc, 21 December 2026, before these figures were written in), from simulations of the schematics: no layout is drawn yet, so nothing is extracted, and nothing comes from the phase-domain model, which is not built yet. Nothing here is an estimate. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner; every other bench is transistors only. The reset test (bench logic) came in after that run; its figure is from `signoff sim` of the bench on the commit that added it.
+Every figure below comes from one whole run of `signoff run signoff/pll.toml` on a clean clone of the project (`.ci/run` on commit f943168, 22 December 2026, before these figures were written in), from simulations of the schematics: no layout is drawn yet, so nothing is extracted, and nothing comes from the phase-domain model, which is not built yet. Nothing here is an estimate. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL, and every other bench is transistors only.
 
 | Figure | Row | Limit | Value | Run (bench, corners) | Source |
 |---|---|---|---|---|---|
-| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.119 (ss 125 C) to 2.331 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
-| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.555 (ss 125 C) to 2.774 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
-| dco.overlap_pct | band_overlap | at least 30% | 38.9 (tt 125 C) to 46.3 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
+| dco.fmin_ghz | range_low | at most 2.38 GHz | 2.117 (ss 125 C) to 2.329 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
+| dco.fmax_ghz | range_high | at least 2.50 GHz | 2.554 (ss 125 C) to 2.777 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
+| dco.overlap_pct | band_overlap | at least 30% | 38.8 (tt 125 C) to 44.7 (ff -40 C) | dco, tt ss ff at -40 and 125 C | schematic, simulation |
 | div.miscounts | div_modulus | 0 | 0 at tt, ss and ff | div, tt ss ff | schematic, simulation |
-| bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C | bias, tt ss ff at -40 and 125 C | schematic, simulation |
-| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 7.00 at ss (6.32 at tt, 5.79 at ff) | dtc, tt ss ff | schematic, simulation; not met |
-| dtc.inl_ps | dtc_inl_mismatch | at most 1.2 ps | 7.87 to 8.47 in three samples | dtc, tt with 3 mismatch samples | schematic, simulation; not met |
-| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 492.7 at ss (trim 6), 497.7 at tt (trim 3), 498.4 at ff (trim 0) | dtc, tt ss ff | schematic, simulation |
-| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 21.17 at ss, 12.93 at tt, 11.62 at ff | dtc, tt ss ff | schematic, simulation; not met |
-| tdc.step_ps | tdc_step | 8 to 12 ps at tt | no figure: the bench fails while ib_tdc rises 11.8% over the sweep (its sweep read 12.68) | tdc, tt | schematic, simulation; not met |
-| tdc.range_ps | tdc_range | at least 140 ps | no figure: ib_tdc drifts at tt and ff (sweeps read 182.1 and 144.6), and at ss the negative side never reaches its last code by 282 ps | tdc, tt ss ff | schematic, simulation; not met |
-| tdc.missing_codes | tdc_codes, tdc_codes_mismatch | 0 | no figure while ib_tdc drifts (the sweeps at tt, ff and in the three samples read no missing code) | tdc, tt ss ff, tt with 3 mismatch samples | schematic, simulation; not met |
-| loop.locked | lock_typical | 1 at tt | 1 (settled in 19 cycles, abs(w) <= 1 over the last 32) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
-| loop.locked | lock_corners | 1 at every corner | 1 at tt, ss and ff (settled in 19, 18 and 15 cycles) | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner |
-| cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 20 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
+| bias.started | bias_startup | 1 | 1 at tt, ss and ff, each at -40 and 125 C; every output settles within 0.84 us of en | bias, tt ss ff at -40 and 125 C | schematic, simulation |
+| dtc.inl_ps | dtc_inl | at most 1.2 ps at ss | 5.73 at ss (3.91 at tt, 4.73 at ff) | dtc, tt ss ff | schematic, simulation; not met |
+| dtc.inl_ps | dtc_inl_mismatch | at most 1.2 ps | 5.91 to 7.11 in three samples | dtc, tt with 3 mismatch samples | schematic, simulation; not met |
+| dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 511.1 at ss (trim 7), 499.4 at tt (trim 4), 487.1 at ff (trim 0) | dtc, tt ss ff | schematic, simulation |
+| dtc.supply_shift_ps | dtc_supply | at most 2 ps | 20.51 at ss, 12.58 at tt, 14.03 at ff | dtc, tt ss ff | schematic, simulation; not met |
+| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 12.14 at tt | tdc, tt | schematic, simulation; not met |
+| tdc.range_ps | tdc_range | at least 140 ps | 176.7 at tt, 257.1 at ss, 160.7 at ff | tdc, tt ss ff | schematic, simulation |
+| tdc.missing_codes | tdc_codes | 0 | 0 at tt, ss and ff | tdc, tt ss ff | schematic, simulation |
+| tdc.missing_codes | tdc_codes_mismatch | 0 | 0 in samples 1 and 3; no figure in sample 2, which reads count 1 at dt = +2.65 ps | tdc, tt with 3 mismatch samples | schematic, simulation; not met |
+| loop.locked | lock_typical | 1 at tt | 1 (settled in 20 cycles, abs(w) <= 1 over the last 32) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
+| loop.locked | lock_corners | 1 at every corner | 1 at tt, ss and ff (settled in 20, 11 and 14 cycles) | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner |
+| cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 19 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
 | cycles.correct | cycles_corners | 1 at every corner | 1 at tt, ss and ff | cycles, tt ss ff | schematic, simulation |
-| cycles.power_mw | power | at most 30 mW at tt | 7.21 at tt (6.48 at ss, 8.00 at ff) | cycles, tt ss ff | schematic, simulation |
-| logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner (RTL) | RTL, Icarus simulation (signoff sim on 87e8231) |
+| cycles.power_mw | power | at most 30 mW at tt | 6.90 at tt (6.23 at ss, 7.48 at ff) | cycles, tt ss ff | schematic, simulation |
+| logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner | RTL, Icarus simulation |
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 3648 s (report.json). report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. During that run three design runs of up to two ngspice processes each shared the machine (load average 13 to 18 on 8 cores), so these minutes are longer than on a machine that runs CI alone. The reset test takes a few seconds.
+The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds.
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| bias (-40 C, 125 C) | 2.5, 2.6 | 2.8, 2.7 | 3.9, 4.0 |  |
-| dco (-40 C, 125 C) | 3.1, 2.4 | 2.9, 2.4 | 3.4, 2.7 |  |
-| div | 4.9 | 4.5 | 5.1 |  |
-| dtc | 24.1 | 21.7 | 24.9 | 22.0, 24.4, 24.4 |
-| tdc | 23.1 | 22.2 | 20.6 | 20.4, 20.7, 21.0 |
-| loop (preparation + deck) | 21.1 (3.5 + 17.6) | 20.2 (3.3 + 17.0) | 21.0 (3.0 + 18.0) |  |
-| cycles (preparation, whole run) | 3.6, 20.4 | 2.4, 15.9 | 3.6, 18.3 |  |
+| bias (-40 C, 125 C) | 3.2, 3.5 | 3.4, 3.4 | 3.8, 3.7 |  |
+| dco (-40 C, 125 C) | 2.4, 2.1 | 2.3, 2.1 | 2.5, 2.2 |  |
+| div | 1.6 | 1.5 | 1.8 |  |
+| dtc | 8.3 | 8.0 | 8.7 | 8.2, 8.4, 8.4 |
+| tdc | 7.2 | 6.5 | 8.3 | 7.7, 7.7, 8.2 |
+| loop (preparation + deck) | 10.2 (0.8 + 9.4) | 9.8 (1.0 + 8.9) | 9.7 (1.0 + 8.7) |  |
+| cycles (preparation, whole run) | 1.8, 11.2 | 1.7, 9.4 | 1.9, 10.8 |  |
 
 ## Sign-off
 
