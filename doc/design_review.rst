@@ -137,7 +137,7 @@ The blocks, benches and loop scripts of the first landing were read and run at t
      - high
      - A 10 mV step on the DTC's vdd moved the delay by -8.7 ps at code 0 and -11.4 ps at code 255, mostly through the 435 ps start path on vdd.
      - The reference buffers, steering drivers and first output gate run from a regulated rail, and the start path is shorter.
-     - Not fixed in the product. On branch dtc, with the bias rework, the rework moves the delay by 2.40 ps at tt for a step of the DTC's own supply (dtc bench, signoff sim), and the settling run at tt on that branch locks, while at ss it runs away (doc/notes.rst, DTC). Its bench took 26.6 to 28.1 minutes at tt and 26.8 to 29.8 at ss, and once ran past 30 minutes at ss, so it is not landed yet (pending row review_l4).
+     - Not fixed. An earlier rework on vdd_dtc moved the delay by 2.40 ps for a step of the DTC's own supply at tt, but was not landed (dtc_supply attempt 2). Moved onto vdd_dtc in the product's DTC, the start path was only about 70 ps faster and gave a supply shift of 13.86 ps and an INL of 17 ps at tt under the first-cut bias, and was reverted (dtc_supply attempt 3). With the settling bias a 10 mV supply step still moves the delay 12.58 ps at tt, mostly through vref (pending rows review_l4 and dtc_supply).
    * - L5
      - high
      - The code latches' pass gates loaded the ramp's start signals by about 1 fF a set bit, which gave +2.75 ps of DNL at 127 to 128.
@@ -190,7 +190,7 @@ Review of the changed plan
      - high
      - With vref held, ib_dtc still moved 0.61% for 10 mV of vdd, 3 ps at code 255.
      - The ramp current comes from the regulated rail across an rppd resistor in the DTC.
-     - Not in the product yet. In the DTC rework the ramp slope moved 0.15% for a step of the DTC's own supply at tt (dtc bench, signoff sim, branch dtc) (pending row review_p3).
+     - Not fixed. The ramp current still comes from ib_dtc; the earlier rework that took it from vdd_dtc across rppd moved the ramp slope 0.15% for a step of the DTC's own supply at tt, but was not landed (dtc_inl attempts 3 and 4, pending row review_p3).
    * - P4
      - high
      - One DC-path resistance could not serve both DCO banks: tracking units need 35 kOhm or more, the coarse MSB 2.6 kOhm or less.
