@@ -1,26 +1,33 @@
-// Reference-rate controller loop path from preset codes.
+// Reference-rate controller of the PLL: sequencer, band search, PI filter, LMS and registers.
 `timescale 1ps/1fs
 
 module orislope_ctrl (
   input  logic        ref_clk,
   input  logic        rst_n,
-  input  logic [6:0]  channel,
-  input  logic [5:0]  kp,
-  input  logic [5:0]  ki,
-  input  logic [15:0] k_gain,
-  input  logic [4:0]  coarse_preset,
-  input  logic [4:0]  track_preset,
-  input  logic [6:0]  fine_preset,
+
+  // REGISTER PORT
+  input  logic [3:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  input  logic        reg_write_enable,
+  output logic [15:0] reg_read_data,
+
+  // TDC
   input  logic [14:0] q,
   input  logic        sign,
+
+  // DCO, DTC AND DIVIDER
   output logic [4:0]  coarse,
   output logic [15:0] track,
   output logic [63:0] fine,
   output logic [7:0]  dtc_code,
+  output logic [2:0]  trim,
   output logic [3:0]  p,
   output logic        carry,
   output logic        restart,
-  output logic signed [5:0] word
+
+  // OBSERVATION
+  output logic signed [5:0] word,
+  output logic        locked
 );
 
   // RESET
@@ -34,24 +41,134 @@ module orislope_ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // REGISTERS
+  logic        enable, direct, lms_hold, channel_written;
+  logic [6:0]  channel;
+  logic [5:0]  kp_acquire, ki_acquire, kp_lock, ki_lock;
+  logic [2:0]  mu;
+  logic [15:0] k_seed, k_gain;
+  logic [2:0]  trim_seed;
+  logic [4:0]  band_seed, track_seed, track_count;
+  logic [6:0]  fine_seed, fine_count;
+  logic [9:0]  fine_per_mhz_seed, fine_per_track_seed, fine_per_mhz, fine_per_track;
+  logic [2:0]  state;
+  logic        range_error, calibration_error;
+  logic [4:0]  band;
+
+  registers u_registers (
+    .clk                 (ref_clk),
+    .reset_n             (reset_n),
+    .address             (reg_address),
+    .write_data          (reg_write_data),
+    .write_enable        (reg_write_enable),
+    .read_data           (reg_read_data),
+    .enable              (enable),
+    .direct              (direct),
+    .lms_hold            (lms_hold),
+    .channel_written     (channel_written),
+    .channel             (channel),
+    .kp_acquire          (kp_acquire),
+    .ki_acquire          (ki_acquire),
+    .kp_lock             (kp_lock),
+    .ki_lock             (ki_lock),
+    .mu                  (mu),
+    .k_seed              (k_seed),
+    .trim_seed           (trim_seed),
+    .band_seed           (band_seed),
+    .track_seed          (track_seed),
+    .fine_seed           (fine_seed),
+    .fine_per_mhz_seed   (fine_per_mhz_seed),
+    .fine_per_track_seed (fine_per_track_seed),
+    .k                   (k_gain),
+    .trim                (trim),
+    .band                (coarse),
+    .track_count         (track_count),
+    .fine_count          (fine_count),
+    .fine_per_mhz        (fine_per_mhz),
+    .fine_per_track      (fine_per_track),
+    .state               (state),
+    .locked              (locked),
+    .range_error         (range_error),
+    .calibration_error   (calibration_error)
+  );
+
+  // SEQUENCER
+  logic search_busy, search_done, search_range_error, search_restart, search_start, search_codes;
+  logic settled, lost, track_end, gain_done, gain_abort, gain_start, gain_stop, measuring;
+  logic restart_request, seeds_load, start_from_seeds, pi_hold, lock_gains, lms_run, lock_clear;
+
+  sequencer u_sequencer (
+    .clk                (ref_clk),
+    .reset_n            (reset_n),
+    .enable             (enable),
+    .direct             (direct),
+    .lms_hold           (lms_hold),
+    .channel_written    (channel_written),
+    .search_busy        (search_busy),
+    .search_done        (search_done),
+    .search_range_error (search_range_error),
+    .search_restart     (search_restart),
+    .settled            (settled),
+    .lost               (lost),
+    .track_end          (track_end),
+    .gain_done          (gain_done),
+    .gain_abort         (gain_abort),
+    .calibration_error  (calibration_error),
+    .state              (state),
+    .restart_request    (restart_request),
+    .seeds_load         (seeds_load),
+    .search_start       (search_start),
+    .search_codes       (search_codes),
+    .start_from_seeds   (start_from_seeds),
+    .pi_hold            (pi_hold),
+    .lock_gains         (lock_gains),
+    .lms_run            (lms_run),
+    .lock_clear         (lock_clear),
+    .gain_start         (gain_start),
+    .gain_stop          (gain_stop),
+    .measuring          (measuring),
+    .locked             (locked),
+    .range_error        (range_error)
+  );
+
   // RESTART
-  logic restart_wait;
+  // Registered, so the divider, the TDC's PFD, the accumulator and the filter's load all see one edge.
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) restart <= 1'b1;
+    else restart <= restart_request;
+  end
+
+  // BAND SEARCH
+  logic [4:0] search_coarse, search_track;
+
+  band_search u_search (
+    .clk             (ref_clk),
+    .reset_n         (reset_n),
+    .start           (search_start),
+    .word            (word),
+    .coarse          (search_coarse),
+    .track_preset    (search_track),
+    .restart_request (search_restart),
+    .busy            (search_busy),
+    .done            (search_done),
+    .range_error     (search_range_error)
+  );
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      restart_wait <= 1'b0;
-      restart      <= 1'b1;
-    end else begin
-      restart_wait <= 1'b1;
-      if (restart_wait) restart <= 1'b0;
-    end
+    if (!reset_n) band <= 5'd16;
+    else if (seeds_load && direct) band <= band_seed;
+    else if (search_done) band <= search_coarse;
   end
+
+  assign coarse = search_codes ? search_coarse : band;
 
   // CHANNEL PLAN
   // Taken only during restart, so the divider never sees its base change mid-run.
   logic [3:0] plan_p;
   logic [6:0] plan_fraction;
   logic [6:0] fraction;
+  logic [6:0] fraction_used;
+  logic signed [1:0] fraction_offset;
 
   channel_plan u_plan (
     .channel  (channel),
@@ -63,13 +180,14 @@ module orislope_ctrl (
     if (!reset_n) begin
       p        <= 4'd7;
       fraction <= '0;
-      coarse   <= '0;
     end else if (restart) begin
       p        <= plan_p;
       fraction <= plan_fraction;
-      coarse   <= coarse_preset;
     end
   end
+
+  // The gain measurement moves the channel by one fraction unit, 1 MHz.
+  assign fraction_used = 7'(signed'({1'b0, fraction}) + 8'(fraction_offset));
 
   // ACCUMULATOR AND DTC CODE
   logic [6:0] acc;
@@ -80,7 +198,7 @@ module orislope_ctrl (
     .clk      (ref_clk),
     .reset_n  (reset_n),
     .clear    (restart),
-    .fraction (fraction),
+    .fraction (fraction_used),
     .acc      (acc),
     .carry    (carry_step)
   );
@@ -113,21 +231,35 @@ module orislope_ctrl (
   // DTC's code latches close on the rising edge: a code that changed on that edge reached the
   // latches while they closed, and up to 19 ps of the next code's delay leaked into the edge
   // (doc/notes.rst, Controller). The retiming keeps the latency: the DTC fires the code on the
-  // rising edge after the one that registered it.
+  // rising edge after the one that registered it. During restart the code is zero, so the
+  // divider is released by a reference edge at code 0.
   logic [7:0] code_registered;
+  logic [6:0] residue_registered, residue_fired;
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) code_registered <= '0;
-    else code_registered <= code_next;
+    if (!reset_n) begin
+      code_registered    <= '0;
+      residue_registered <= '0;
+    end else begin
+      code_registered    <= restart ? 8'd0 : code_next;
+      residue_registered <= restart ? 7'd0 : acc_held_twice;
+    end
   end
 
   always_ff @(negedge ref_clk or negedge reset_n) begin
-    if (!reset_n) dtc_code <= '0;
-    else dtc_code <= code_registered;
+    if (!reset_n) begin
+      dtc_code      <= '0;
+      residue_fired <= '0;
+    end else begin
+      dtc_code      <= code_registered;
+      residue_fired <= residue_registered;
+    end
   end
 
   // FALLING EDGE CAPTURE
   logic signed [5:0] word_next;
+  logic [6:0]        word_residue;
+  logic              word_valid;
 
   tdc_word u_word (
     .q    (q),
@@ -138,34 +270,114 @@ module orislope_ctrl (
   // q settles by ref + 2 ns at slow, so it is captured on the falling edge.
   // After a restart the divider counts its first two periods without carries, so
   // those comparisons hold a residue step and are ignored, with the two captures
-  // before the divider's first edge.
+  // before the divider's first edge. The residue kept with a word is the one of
+  // the code that made its comparison.
   logic [2:0] ignored;
 
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      carry   <= 1'b0;
-      word    <= '0;
-      ignored <= 3'd4;
+      carry        <= 1'b0;
+      word         <= '0;
+      word_residue <= '0;
+      word_valid   <= 1'b0;
+      ignored      <= 3'd4;
     end else begin
-      carry <= carry_step;
+      carry        <= carry_step;
+      word_residue <= residue_fired;
       if (restart) ignored <= 3'd4;
       else if (ignored != 3'd0) ignored <= ignored - 3'd1;
-      word <= (restart || ignored != 3'd0) ? '0 : word_next;
+      word_valid <= !(restart || ignored != 3'd0);
+      word       <= (restart || ignored != 3'd0) ? '0 : word_next;
     end
   end
 
   // LOOP FILTER
+  logic [4:0]        track_start;
+  logic [6:0]        fine_start;
+  logic signed [1:0] track_step;
+
+  always_comb begin
+    if (search_codes) begin
+      track_start = search_track;
+      fine_start  = 7'd32;
+    end else if (start_from_seeds) begin
+      track_start = track_seed;
+      fine_start  = fine_seed;
+    end else begin
+      track_start = 5'd8;
+      fine_start  = 7'd32;
+    end
+  end
+
   pi_filter u_filter (
-    .clk          (ref_clk),
-    .reset_n      (reset_n),
-    .load         (restart),
-    .word         (word),
-    .kp           (kp),
-    .ki           (ki),
-    .track_preset (track_preset),
-    .fine_preset  (fine_preset),
-    .track        (track),
-    .fine         (fine)
+    .clk            (ref_clk),
+    .reset_n        (reset_n),
+    .load           (restart),
+    .hold           (pi_hold),
+    .handover_hold  (measuring),
+    .track_step     (track_step),
+    .word           (word),
+    .kp             (lock_gains ? kp_lock : kp_acquire),
+    .ki             (lock_gains ? ki_lock : ki_acquire),
+    .fine_per_mhz   (fine_per_mhz),
+    .fine_per_track (fine_per_track),
+    .track_start    (track_start),
+    .fine_start     (fine_start),
+    .track          (track),
+    .fine           (fine),
+    .track_count    (track_count),
+    .fine_count     (fine_count),
+    .track_end      (track_end)
+  );
+
+  // DTC GAIN
+  lms u_lms (
+    .clk               (ref_clk),
+    .reset_n           (reset_n),
+    .load              (seeds_load),
+    .k_seed            (k_seed),
+    .trim_seed         (trim_seed),
+    .run               (lms_run && !measuring),
+    .word_valid        (word_valid),
+    .word              (word),
+    .residue           (word_residue),
+    .fraction          (fraction),
+    .mu                (mu),
+    .k                 (k_gain),
+    .trim              (trim),
+    .calibration_error (calibration_error)
+  );
+
+  // DCO GAIN
+  dco_gain u_dco_gain (
+    .clk                 (ref_clk),
+    .reset_n             (reset_n),
+    .load                (seeds_load),
+    .fine_per_mhz_seed   (fine_per_mhz_seed),
+    .fine_per_track_seed (fine_per_track_seed),
+    .start               (gain_start),
+    .stop                (gain_stop),
+    .fine_count          (fine_count),
+    .fraction            (fraction),
+    .word_valid          (word_valid),
+    .word                (word),
+    .done                (gain_done),
+    .abort               (gain_abort),
+    .track_step          (track_step),
+    .fraction_offset     (fraction_offset),
+    .fine_per_mhz        (fine_per_mhz),
+    .fine_per_track      (fine_per_track)
+  );
+
+  // LOCK DETECTION
+  lock_detect u_lock (
+    .clk        (ref_clk),
+    .reset_n    (reset_n),
+    .clear      (lock_clear || restart),
+    .word_valid (word_valid),
+    .word       (word),
+    .settled    (settled),
+    .lost       (lost)
   );
 
 endmodule
