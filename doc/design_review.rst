@@ -196,3 +196,81 @@ Review of the changed plan
      - One DC-path resistance could not serve both DCO banks: tracking units need 35 kOhm or more, the coarse MSB 2.6 kOhm or less.
      - DC paths sized per bit: coarse pull-downs of 180 Ohm (MSB) to 2.8 kOhm (bit 0) with 26 kOhm pull-ups, tracking pull-ups of 51 to 99 kOhm.
      - dco bench at tt, ss and ff, each at -40 and 125 C (signoff sim): overlap 38.9 to 46.3%, and every band set at the operating point and after the start agree within 0.07%.
+
+Review of landings two to four
+------------------------------
+
+The landed project was run on a clean clone one bench at a time, and the waveforms of the dtc bench and of the settling runs were read cycle by cycle. The first loop stood. These findings remain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The DTC's INL is a smooth bow: every ramp starts near twice its settled slope and takes 300 to 500 ps to settle, so the shortest codes trip early and the delay bends at low codes (5.7 ps at ss).
+     - Remove what injects the start transient, or start every ramp far enough below code 0's preset that it has died before the trip.
+     - Not fixed. It is a cause for the DTC's INL rows, which stay pending with their attempts until every part of the specification is built (pending rows dtc_inl and dtc_inl_mismatch).
+   * - V2
+     - high
+     - At ss (1.14 V, 125 C) vref is 1.017 V and the DTC's regulator has no headroom (vdd_dtc 0.924 V), so the rail follows vdd and a 10 mV step moves the delay 20.5 ps.
+     - A rail low enough to stay in regulation at 1.14 V and 125 C, with the whole path from ref to ref_d on it.
+     - Not fixed. It is a cause for the DTC's supply row, which stays pending with its attempts (pending row dtc_supply).
+   * - V3
+     - medium
+     - The tdc bench steps dt by 5 ps, so the step of 12.14 ps at tt is known only to about 0.36 ps.
+     - Each transition resolved to 0.5 ps or better, the step as the least-squares slope of the transitions, with the resolution printed.
+     - Not built yet: it comes with the TDC's rework (pending row tdc_step).
+   * - V4
+     - medium
+     - In mismatch sample 2 at tt the first stage reads count 1 at +2.65 ps, and the post stops there, so tdc_codes_mismatch has no figure.
+     - The post finds each code's bin wherever it lies and prints both edges of the count-0 bin.
+     - Not built yet: it comes with the TDC's rework (pending row tdc_codes_mismatch).
+   * - V5
+     - high
+     - In lock the TDC's words disagree with the analog error at its inputs: wrong signs for errors up to +4 ps at tt and +9.6 ps at ss, and words of +3 for errors near +5 ps on a channel that no bench uses.
+     - The tdc bench drives its inputs from the DTC's output stage and the divider's retiming flop, compares in the loop's order and prints the largest misreading; the loop bench prints each word beside the analog error.
+     - Not built yet: it comes with the TDC's rework (pending row review_v5).
+
+Review of the plan changed for V1 to V5
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P5
+     - high
+     - After a restart the divider's first period was 32 or 33 DCO periods whatever p was, so its first edge came 1.6 to 2 ns late, and a band up to 7.6 MHz fast still read slow in band search.
+     - PLACEHOLDER_P5_FIX
+     - PLACEHOLDER_P5_COVER
+   * - P6
+     - high
+     - The PI filter handed over from fine to tracking with a fixed 32 fine codes, but the built fine step spreads 30 to 134 kHz over corners (84 kHz at tt against a tracking step of 1.18 MHz), so a handover jumped about 1.5 MHz at tt. The loop benches rescaled kp and ki to each corner's fine step, which the product cannot do.
+     - The controller measures the fine codes in one tracking unit and in one MHz in closed loop after its first settle, and uses them as the handover span and to normalise the PI gains (rtl/dco_gain.sv, rtl/pi_filter.sv). The loop benches use the controller's reset gains and normalisation.
+     - PLACEHOLDER_P6_COVER
+   * - P7
+     - high
+     - The model's lock time, LMS time, spur and jitter would come from a copy of the controller in Python that no case checks against the RTL cycle by cycle.
+     - The model runs the RTL itself, or a copy checked in lockstep against the RTL on the same TDC words.
+     - Not built yet: it comes with the phase-domain model (pending row model).
+   * - P8
+     - high
+     - Lock needs 64 cycles with abs(w) <= 1, so it depends on the count-0 bin, which in mismatch sample 2 at tt closes at +2.65 ps.
+     - The first Vernier stage's offset is designed so each edge of the count-0 bin lies at least half a step from zero in every sample, and the lock cases also run on the sample tables.
+     - Not built yet: it comes with the TDC's rework (pending row tdc_codes_mismatch) and the model's lock cases.
+   * - P9
+     - high
+     - Benches share no results, so the model bench would repeat each block's sweeps at every corner, 25 to 50 CPU-minutes a corner.
+     - The model bench measures only what the model uses, and its minutes are recorded before any fault is added.
+     - Not built yet: it comes with the phase-domain model (pending row model).

@@ -55,6 +55,32 @@ The whole spec check of that run took 1921 s (report.json), with no other run on
 | loop (preparation + deck) | 10.2 (0.8 + 9.4) | 9.8 (1.0 + 8.9) | 9.7 (1.0 + 8.7) |  |
 | cycles (preparation, whole run) | 1.8, 11.2 | 1.7, 9.4 | 1.9, 10.8 |  |
 
+## Controller
+
+The controller in rtl/ runs at the reference rate. After enable it waits 128 cycles for the bias, searches the 32 coarse bands by the PFD sign (MSB first, tracking four units toward high frequency, 32 cycles a step and 64 for the last two), and acquires from mid-scale tracking with the acquisition gains. After its first settle it measures its own DCO gain in closed loop: the fine codes in one tracking unit (a forced tracking step) and in one MHz (the channel moved by one fraction unit). These set the fine-to-tracking handover and normalise the PI gains, which are given at 16 fine codes a MHz. Lock is declared after 64 cycles with abs(w) <= 1, and the lock gains take over. Eight full-scale words in a row, or tracking at an end in lock, rerun band search, and so do a channel write while enabled and an acquisition that takes over 1500 cycles. Sign-sign LMS on (1/2 - r) trims the DTC gain K, frozen on integer channels, at full-scale words and during the gain measurement. When K reaches 255 or 128 codes the DTC trim steps and LMS resumes. With no trim left a calibration error is raised and the sequencer parks, as it does with a range error, which is raised only after band 0 (or 31) has been measured at its tracking extreme.
+
+The direct mode starts from the codes written in band, codes, k_seed and trim, with no bias wait, search or gain measurement. The loop benches use it, with LMS held, and the controller's reset gains.
+
+The register port is synchronous to ref: address, write data and write enable are taken on the rising edge, and read data is registered on the rising edge.
+
+| Address | Name | Width | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | ctrl | 3 | rw | 0 | bit 0 enable, bit 1 direct (start from the written codes), bit 2 LMS hold |
+| 0x1 | channel | 7 | rw | 0 | 0 to 120, f = 2380 + channel MHz; a write while enabled reruns band search |
+| 0x2 | kp_acquire | 6 | rw | 13 (2) | {mantissa[1:0], shift[3:0]}, (4 + mantissa) / 4 * 2^(shift - 12) fine codes per word unit at 16 fine codes a MHz |
+| 0x3 | ki_acquire | 6 | rw | 37 (3/256) | as kp_acquire |
+| 0x4 | kp_lock | 6 | rw | KP_LOCK_RESET | as kp_acquire, after lock |
+| 0x5 | ki_lock | 6 | rw | KI_LOCK_RESET | as kp_acquire, after lock |
+| 0x6 | mu | 3 | rw | 4 | LMS step of 2^-mu codes after the first 256 in-range cycles, 1 code before |
+| 0x7 | k_seed | 16 | rw | 53504 (209.0) | DTC gain seed in 8.8 codes a DCO period |
+| 0x8 | k | 16 | ro | 53504 | DTC gain in use, 8.8 |
+| 0x9 | trim | 3 | rw | 4 | write: DTC trim at start; read: trim in use |
+| 0xA | band | 5 | rw | 16 | write: band of the direct mode; read: coarse band in use |
+| 0xB | codes | 12 | rw | 1056 (8, 32) | {track[4:0], fine[6:0]}; write: start codes of the direct mode; read: counts in use |
+| 0xC | fine_per_mhz | 10 | rw | 190 (11.9) | fine codes a MHz in 6.4; write: seed; read: measured |
+| 0xD | fine_per_track | 10 | rw | 224 (14.0) | fine codes a tracking unit in 6.4; write: seed; read: measured |
+| 0xE | status | 6 | ro | 0 | {calibration error, range error, locked, state[2:0]}; state 0 idle, 1 bias wait, 2 search, 3 acquire, 4 gain measurement, 5 lock, 6 parked |
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). It runs every bench of signoff/pll.toml at the typical, slow and fast corners and holds each figure to the specification's rows in signoff/pll.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built, with its reason.
