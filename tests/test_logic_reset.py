@@ -112,7 +112,7 @@ def test_planted_flop_without_reset_is_counted(tmp_path):
 
 
 def test_planted_reset_value_from_an_input_is_counted(tmp_path):
-    count, log = logic.reset_test(rtl_copy(tmp_path, "coarse_reset_from_preset.patch"), tmp_path / "work")
+    count, log = logic.reset_test(rtl_copy(tmp_path, "coarse_reset_from_write_data.patch"), tmp_path / "work")
     assert count == 5
     assert unknown_bits(log) == {("unknown", "coarse"): 5}
 
@@ -129,7 +129,9 @@ def test_output_port_without_a_bench_signal_fails(tmp_path):
     rtl = rtl_copy(tmp_path)
     source = rtl / "orislope_ctrl.sv"
     text = source.read_text()
-    text = text.replace("output logic signed [5:0] word\n", "output logic signed [5:0] word,\n  output logic spare\n")
+    last = "output logic        locked\n"
+    assert last in text
+    text = text.replace(last, "output logic        locked,\n  output logic spare\n")
     source.write_text(text.replace("\nendmodule", "\n  assign spare = 1'b0;\n\nendmodule"))
     with pytest.raises(BenchError, match="spare"):
         logic.reset_test(rtl, tmp_path / "work")

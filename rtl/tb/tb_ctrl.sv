@@ -1,4 +1,4 @@
-// Self-checking testbench of the controller loop path.
+// Self-checking testbench of the controller loop path in the direct mode.
 `timescale 1ps/1fs
 
 module tb_ctrl;
@@ -7,51 +7,43 @@ module tb_ctrl;
   localparam time HALF_PERIOD = PERIOD / 2;
   localparam time SETTLE = 500;  // after an edge, before the divider's div_o edge
 
-  localparam logic [5:0] KP_2P5 = {2'd1, 4'd9};   // 5/4 * 2^1
-  localparam logic [5:0] KI_1_16 = {2'd0, 4'd4};  // 2^-4
+  // REGISTER ADDRESSES
+  localparam logic [3:0] CTRL           = 4'h0;
+  localparam logic [3:0] CHANNEL        = 4'h1;
+  localparam logic [3:0] KP_ACQUIRE     = 4'h2;
+  localparam logic [3:0] KI_ACQUIRE     = 4'h3;
+  localparam logic [3:0] K_SEED         = 4'h7;
+  localparam logic [3:0] K_GAIN         = 4'h8;
+  localparam logic [3:0] TRIM           = 4'h9;
+  localparam logic [3:0] BAND           = 4'hA;
+  localparam logic [3:0] CODES          = 4'hB;
+  localparam logic [3:0] FINE_PER_MHZ   = 4'hC;
+  localparam logic [3:0] FINE_PER_TRACK = 4'hD;
+  localparam logic [3:0] STATUS         = 4'hE;
+
+  localparam logic [15:0] DIRECT_HELD = 16'd7;  // enable, direct, lms_hold
 
   // DUT
   logic        ref_clk = 1'b0;
   logic        rst_n;
-  logic [6:0]  channel = '0;
-  logic [5:0]  kp = KP_2P5;
-  logic [5:0]  ki = KI_1_16;
-  logic [15:0] k_gain = 16'd54784;
-  logic [4:0]  coarse_preset = 5'd12;
-  logic [4:0]  track_preset = 5'd8;
-  logic [6:0]  fine_preset = 7'd32;
+  logic [3:0]  reg_address = '0;
+  logic [15:0] reg_write_data = '0;
+  logic        reg_write_enable = 1'b0;
+  logic [15:0] reg_read_data;
   logic [14:0] q = '0;
   logic        sign = 1'b0;
   logic [4:0]  coarse;
   logic [15:0] track;
   logic [63:0] fine;
   logic [7:0]  dtc_code;
+  logic [2:0]  trim;
   logic [3:0]  p;
   logic        carry;
   logic        restart;
   logic signed [5:0] word;
+  logic        locked;
 
-  orislope_ctrl dut (
-    .ref_clk       (ref_clk),
-    .rst_n         (rst_n),
-    .channel       (channel),
-    .kp            (kp),
-    .ki            (ki),
-    .k_gain        (k_gain),
-    .coarse_preset (coarse_preset),
-    .track_preset  (track_preset),
-    .fine_preset   (fine_preset),
-    .q             (q),
-    .sign          (sign),
-    .coarse        (coarse),
-    .track         (track),
-    .fine          (fine),
-    .dtc_code      (dtc_code),
-    .p             (p),
-    .carry         (carry),
-    .restart       (restart),
-    .word          (word)
-  );
+  orislope_ctrl dut (.*);
 
   always #(HALF_PERIOD) ref_clk = ~ref_clk;
 
@@ -65,6 +57,18 @@ module tb_ctrl;
     .acc    (encoder_acc),
     .code   (encoder_code)
   );
+
+  // SETTINGS OF A RUN
+  int channel = 0;
+  int k_seed = 214 * 256;
+  int band = 12;
+  int track_start = 8;
+  int fine_start = 32;
+  int trim_start = 4;
+  logic [5:0] kp = {2'd0, 4'd13};
+  logic [5:0] ki = {2'd2, 4'd5};
+  int fine_per_mhz = 190;    // 6.4
+  int fine_per_track = 224;  // 6.4
 
   // CHECKS
   int passed = 0;
@@ -83,7 +87,7 @@ module tb_ctrl;
 
   // Icarus 13 reports a wide concatenation as unknown in $isunknown, so a reduction is used.
   function automatic bit outputs_unknown();
-    return (^{coarse, track, fine, dtc_code, p, carry, restart, word}) === 1'bx;
+    return (^{reg_read_data, coarse, track, fine, dtc_code, trim, p, carry, restart, word, locked}) === 1'bx;
   endfunction
 
   // every output known on both phases once reset has been asserted
@@ -91,8 +95,9 @@ module tb_ctrl;
     #200;
     if (watch_unknowns && outputs_unknown()) begin
       unknowns++;
-      if (unknowns <= 5) $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b", $time,
-                                  coarse, track, fine, dtc_code, p, carry, restart, word);
+      if (unknowns <= 5) $display("FAIL at %0t ps: unknown output %h %b %b %b %b %b %b %b %b %b %b", $time,
+                                  reg_read_data, coarse, track, fine, dtc_code, trim, p, carry, restart, word,
+                                  locked);
     end
   end
 
@@ -123,42 +128,107 @@ module tb_ctrl;
     return bits;
   endfunction
 
-  function automatic real gain_value(input logic [5:0] gain);
-    return (4.0 + gain[5:4]) / 4.0 * 2.0 ** (int'(gain[3:0]) - 8);
+  // PI MODEL
+  // In integers of 2^-10 fine codes. A gain is (4 + m) / 4 * 2^(shift - 12) fine codes a word unit
+  // at 16 fine codes a MHz, scaled by the fine codes a MHz in use (6.4), and floored as the shift does.
+  localparam longint ONE = 1024;
+
+  function automatic longint scaled(input logic [5:0] gain, input int w, input int per_mhz);
+    longint product;
+    product = longint'(4 + int'(gain[5:4])) * longint'(w) * longint'(per_mhz);
+    if (gain[3:0] >= 12) return product <<< (int'(gain[3:0]) - 12);
+    return product >>> (12 - int'(gain[3:0]));
   endfunction
 
-  // PI model in reals, exact because every value is a short dyadic fraction
-  real model_integral;
-  int  model_track;
-  int  model_fine;
+  longint model_integral;
+  int     model_track;
+  int     model_fine;
 
   task automatic model_step(input int w);
-    real target;
-    model_integral = model_integral - gain_value(ki) * w;
-    if (model_integral > 48.0 && model_track < 16) begin
-      model_track++;
-      model_integral -= 32.0;
-    end else if (model_integral < 16.0 && model_track > 0) begin
-      model_track--;
-      model_integral += 32.0;
+    longint level;
+    longint target;
+    longint span;
+    longint reach;
+    span = longint'(fine_per_track) * 64;
+    reach = span / 2 + 4 * ONE;
+    if (reach > 28 * ONE) reach = 28 * ONE;
+
+    level = model_integral - scaled(ki, w, fine_per_mhz);
+    if (level > 32 * ONE + reach) begin
+      if (model_track < 16) begin
+        model_track++;
+        level -= span;
+      end
+    end else if (level < 32 * ONE - reach) begin
+      if (model_track > 0) begin
+        model_track--;
+        level += span;
+      end
     end
-    if (model_integral < 0.0) model_integral = 0.0;
-    if (model_integral > 64.0) model_integral = 64.0;
-    target = $floor(model_integral - gain_value(kp) * w + 0.5);
-    model_fine = (target < 0.0) ? 0 : (target > 64.0) ? 64 : int'(target);
+    if (level < 0) level = 0;
+    if (level > 64 * ONE) level = 64 * ONE;
+    model_integral = level;
+
+    target = level - scaled(kp, w, fine_per_mhz) + ONE / 2;
+    model_fine = (target < 0) ? 0 : (target >= 64 * ONE) ? 64 : int'(target / ONE);
+  endtask
+
+  // REGISTER PORT
+  // Written and read on the rising edge; the bench drives the port 1 ns after an edge.
+  task automatic reg_write(input logic [3:0] address, input int data);
+    @(posedge ref_clk);
+    #1000;
+    reg_address = address;
+    reg_write_data = 16'(data);
+    reg_write_enable = 1'b1;
+    @(posedge ref_clk);
+    #1000;
+    reg_write_enable = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [3:0] address, output int data);
+    @(posedge ref_clk);
+    #1000;
+    reg_address = address;
+    @(posedge ref_clk);
+    #1000;
+    data = int'(reg_read_data);
   endtask
 
   // RUN CONTROL
-  // Reset, release, and return just after the edge on which restart falls.
+  // Reset, write the settings, enable the direct mode with K and trim held, and return
+  // just after the edge on which restart falls.
   task automatic start_run(input bit live_words = 1'b0);
     int edges;
+    int value;
     @(negedge ref_clk);
     rst_n = 1'b0;
     #1000;
-    check(restart === 1'b1 && carry === 1'b0 && word === 6'sd0 && dtc_code === 8'd0,
-          "asynchronous reset clears the outputs");
+    check(restart === 1'b1 && carry === 1'b0 && word === 6'sd0 && dtc_code === 8'd0 && locked === 1'b0
+          && reg_read_data === 16'd0, "asynchronous reset clears the outputs");
     repeat (3) @(posedge ref_clk);
     #1000 rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+
+    reg_write(CHANNEL, channel);
+    reg_write(K_SEED, k_seed);
+    reg_write(BAND, band);
+    reg_write(CODES, track_start * 128 + fine_start);
+    reg_write(TRIM, trim_start);
+    reg_write(KP_ACQUIRE, int'(kp));
+    reg_write(KI_ACQUIRE, int'(ki));
+    reg_write(FINE_PER_MHZ, fine_per_mhz);
+    reg_write(FINE_PER_TRACK, fine_per_track);
+    check(restart === 1'b1, "restart held while disabled");
+
+    @(posedge ref_clk);
+    #1000;
+    reg_address = CTRL;
+    reg_write_data = DIRECT_HELD;
+    reg_write_enable = 1'b1;
+    @(posedge ref_clk);
+    #1;
+    reg_write_enable = 1'b0;
 
     edges = 0;
     while (restart === 1'b1) begin
@@ -171,13 +241,14 @@ module tb_ctrl;
       end
       if (edges > 10) break;
     end
-    check(edges == 4, $sformatf("restart falls on the 4th edge after release (two after the synchroniser), got %0d", edges));
+    check(edges == 4, $sformatf("restart falls on the 4th edge after the enable write, got %0d", edges));
     #(SETTLE - 1);
     check(p === expected_p(channel), $sformatf("p %0d at channel %0d", p, channel));
-    check(coarse === coarse_preset, "coarse at its preset");
-    check(ones(64'(track)) == int'(track_preset) && is_thermometer(64'(track), 16), "track at its preset");
-    check(ones(fine) == int'(fine_preset) && is_thermometer(fine, 64), "fine at its preset");
-    check(dtc_code === 8'(expected_code(int'(k_gain), 0)), "code of acc 0 during restart");
+    check(coarse === 5'(band), "coarse at the band register");
+    check(ones(64'(track)) == track_start && is_thermometer(64'(track), 16), "track at the written code");
+    check(ones(fine) == fine_start && is_thermometer(fine, 64), "fine at the written code");
+    check(trim === 3'(trim_start), "trim at the trim register");
+    check(dtc_code === 8'd0, "code 0 at the release edge");
 
     // the four captures until the divider's carry registers have filled read as zero
     if (live_words) begin
@@ -192,8 +263,8 @@ module tb_ctrl;
     end
   endtask
 
-  function automatic logic [3:0] expected_p(input logic [6:0] ch);
-    return 4'(7 + (80 + int'(ch)) / 100);
+  function automatic logic [3:0] expected_p(input int ch);
+    return 4'(7 + (80 + ch) / 100);
   endfunction
 
   // Pairing of carry and code over 100 steps against the closed form of step n.
@@ -206,8 +277,8 @@ module tb_ctrl;
     int moved = 0;
     logic carry_early;
     logic [7:0] code_before;
-    channel = 7'(ch);
-    k_gain = 16'(gain);
+    channel = ch;
+    k_seed = gain;
     fraction = (80 + ch) % 100;
     start_run();
 
@@ -270,9 +341,9 @@ module tb_ctrl;
     q = thermometer(count);
     sign = direction;
     start_run(1'b1);
-    model_integral = real'(fine_preset);
-    model_track = int'(track_preset);
-    model_fine = int'(fine_preset);
+    model_integral = longint'(fine_start) * ONE;
+    model_track = track_start;
+    model_fine = fine_start;
     w = direction ? 2 * count + 1 : -(2 * count + 1);
     fine_trace[0] = ones(fine);
     track_trace[0] = ones(64'(track));
@@ -310,7 +381,9 @@ module tb_ctrl;
         w = direction ? 2 * count + 1 : -(2 * count + 1);
       end
     end
-    check(bad == 0, $sformatf("filter follows the model over %0d cycles (kp %b ki %b)", cycles, kp, ki));
+    check(locked === 1'b0, "no lock claimed on a constant or random word");
+    check(bad == 0, $sformatf("filter follows the model over %0d cycles (kp %b ki %b, %0d and %0d /16)",
+                              cycles, kp, ki, fine_per_mhz, fine_per_track));
   endtask
 
   // SEQUENCE
@@ -319,14 +392,14 @@ module tb_ctrl;
   int counts[4] = '{0, 1, 7, 15};
   int bad;
   int saturated = 0;
+  int value;
 
   initial begin
     $timeformat(-12, 0, "", 0);
     #100;
     rst_n = 1'b0;
     #1;
-    check(!outputs_unknown(),
-          "outputs known on reset before any clock edge");
+    check(!outputs_unknown(), "outputs known on reset before any clock edge");
     watch_unknowns = 1'b1;
 
     // channel 1 pairing, then the integer ends and other fractions
@@ -338,8 +411,14 @@ module tb_ctrl;
     known_answer(20, 210 * 256, 0);
     known_answer(119, 204 * 256 + 77, 99);
     known_answer(50, 212 * 256 + 3, 30);
-    check(expected_p(7'd0) == 4'd7 && expected_p(7'd19) == 4'd7 && expected_p(7'd20) == 4'd8
-          && expected_p(7'd120) == 4'd9, "reference p");
+    check(expected_p(0) == 4'd7 && expected_p(19) == 4'd7 && expected_p(20) == 4'd8
+          && expected_p(120) == 4'd9, "reference p");
+
+    // K held by lms_hold in the direct mode
+    reg_read(K_GAIN, value);
+    check(value == 212 * 256 + 3, $sformatf("K held at its seed with lms_hold, read %0d", value));
+    reg_read(STATUS, value);
+    check(value == 13, $sformatf("status lock with no error after 100 words of -1, read %0d", value));
 
     // code formula over every acc
     begin
@@ -377,7 +456,7 @@ module tb_ctrl;
     end
 
     // TDC word
-    channel = 7'd20;
+    channel = 20;
     q = '1;
     sign = 1'b1;
     start_run(1'b1);
@@ -391,70 +470,95 @@ module tb_ctrl;
       word_case(15'b000_0000_0000_0010, 1'b1, 3, 700);
     end
 
-    // proportional step then integral ramp, both signs
-    kp = KP_2P5;
-    ki = KI_1_16;
-    track_preset = 5'd8;
-    fine_preset = 7'd32;
+    // PROPORTIONAL STEP AND INTEGRAL RAMP
+    // At 16 fine codes a MHz the gains are kp 2 and ki 1/16 fine codes a word unit, and one
+    // tracking unit is 14 fine codes, so the handover thresholds lie 11 codes from the centre.
+    channel = 21;
+    kp = {2'd0, 4'd13};
+    ki = {2'd0, 4'd8};
+    fine_per_mhz = 256;
+    fine_per_track = 224;
+    track_start = 8;
+    fine_start = 32;
     pi_run(100, 1, 1'b1, 1'b0);
-    check(fine_trace[1] == 24, $sformatf("w = +3 proportional step to 24, got %0d", fine_trace[1]));
-    check(fine_trace[40] == 17, $sformatf("w = +3 ramp to 17 after 40 cycles, got %0d", fine_trace[40]));
-    check(track_trace[85] == 8 && fine_trace[85] == 9 && track_trace[86] == 7 && fine_trace[86] == 40,
-          "w = +3 integral overflow steps track down at cycle 86 and recentres fine");
+    check(fine_trace[1] == 26, $sformatf("w = +3 proportional step to 26, got %0d", fine_trace[1]));
+    check(fine_trace[40] == 19, $sformatf("w = +3 ramp to 19 after 40 cycles, got %0d", fine_trace[40]));
+    check(track_trace[58] == 8 && fine_trace[58] == 15 && track_trace[59] == 7 && fine_trace[59] == 29,
+          "w = +3 integral below 21 steps track down at cycle 59 and moves fine up by 14");
     begin
       bad = 0;
       for (int n = 2; n <= 100; n++) begin
-        if (fine_trace[n] + 32 * track_trace[n] > fine_trace[n - 1] + 32 * track_trace[n - 1]) bad++;
-        if (fine_trace[n - 1] + 32 * track_trace[n - 1] - fine_trace[n] - 32 * track_trace[n] > 1) bad++;
+        if (fine_trace[n] + 14 * track_trace[n] > fine_trace[n - 1] + 14 * track_trace[n - 1]) bad++;
+        if (fine_trace[n - 1] + 14 * track_trace[n - 1] - fine_trace[n] - 14 * track_trace[n] > 1) bad++;
       end
-      check(bad == 0, "w = +3 bank total falls by at most one code a cycle");
+      check(bad == 0, "w = +3 bank total at 14 fine codes a unit falls by at most one code a cycle");
     end
 
     pi_run(100, 1, 1'b0, 1'b0);
-    check(fine_trace[1] == 40, $sformatf("w = -3 proportional step to 40, got %0d", fine_trace[1]));
-    check(fine_trace[40] == 47, $sformatf("w = -3 ramp to 47 after 40 cycles, got %0d", fine_trace[40]));
-    check(track_trace[85] == 8 && fine_trace[85] == 55 && track_trace[86] == 9 && fine_trace[86] == 24,
-          "w = -3 integral overflow steps track up at cycle 86 and recentres fine");
+    check(fine_trace[1] == 38, $sformatf("w = -3 proportional step to 38, got %0d", fine_trace[1]));
+    check(fine_trace[40] == 46, $sformatf("w = -3 ramp to 46 after 40 cycles, got %0d", fine_trace[40]));
+    check(track_trace[58] == 8 && fine_trace[58] == 49 && track_trace[59] == 9 && fine_trace[59] == 35,
+          "w = -3 integral above 43 steps track up at cycle 59 and moves fine down by 14");
+
+    // A measured fine step of 84 kHz (11.9 codes a MHz) scales both gains by 0.74.
+    fine_per_mhz = 190;
+    pi_run(100, 1, 1'b1, 1'b0);
+    check(fine_trace[1] == 27, $sformatf("w = +3 at 11.9 codes a MHz: proportional step to 27, got %0d",
+                                         fine_trace[1]));
+    fine_per_mhz = 256;
 
     // tracking ends
-    ki = {2'd0, 4'd8};
-    track_preset = 5'd2;
+    ki = {2'd0, 4'd12};
+    track_start = 2;
     pi_run(30, 15, 1'b1, 1'b0, 20);
     check(track_trace[1] == 1 && track_trace[2] == 0 && track_trace[20] == 0 && fine_trace[20] == 0,
           "w = +31 clamps track and fine at 0");
-    check(fine_trace[21] == 4, $sformatf("recovery from the low end to 4, got %0d", fine_trace[21]));
-    track_preset = 5'd14;
+    check(fine_trace[21] == 3, $sformatf("recovery from the low end to 3, got %0d", fine_trace[21]));
+    track_start = 14;
     pi_run(30, 15, 1'b0, 1'b0, 20);
     check(track_trace[1] == 15 && track_trace[2] == 16 && track_trace[20] == 16 && fine_trace[20] == 64,
           "w = -31 clamps track at 16 and fine at 64");
     check(fine_trace[21] == 61, $sformatf("recovery from the high end to 61, got %0d", fine_trace[21]));
 
-    // other gains with varying words
-    kp = {2'd3, 4'd7};
-    ki = {2'd2, 4'd2};
-    track_preset = 5'd8;
-    fine_preset = 7'd20;
+    // other gains, spans and measured steps with varying words
+    kp = {2'd3, 4'd11};
+    ki = {2'd2, 4'd6};
+    fine_per_mhz = 130;
+    fine_per_track = 100;
+    track_start = 8;
+    fine_start = 20;
     pi_run(199, 3, 1'b1, 1'b1);
-    kp = {2'd2, 4'd10};
-    ki = {2'd1, 4'd5};
-    fine_preset = 7'd50;
+    kp = {2'd2, 4'd14};
+    ki = {2'd1, 4'd9};
+    fine_per_mhz = 700;
+    fine_per_track = 760;
+    fine_start = 50;
     pi_run(199, 0, 1'b0, 1'b1);
 
-    // out-of-range presets are clamped
-    kp = KP_2P5;
-    ki = KI_1_16;
-    track_preset = 5'd31;
-    fine_preset = 7'd127;
-    channel = 7'd5;
+    // out-of-range writes are clamped
+    kp = {2'd0, 4'd13};
+    ki = {2'd2, 4'd5};
+    fine_per_mhz = 190;
+    fine_per_track = 224;
+    channel = 127;
+    band = 5;
     q = '0;
     sign = 1'b1;
     @(negedge ref_clk);
     rst_n = 1'b0;
     repeat (2) @(posedge ref_clk);
     rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+    reg_write(CODES, 31 * 128 + 127);
+    reg_write(CHANNEL, channel);
+    reg_write(BAND, band);
+    reg_write(CTRL, DIRECT_HELD);
     @(negedge restart);
     #(SETTLE);
-    check(ones(64'(track)) == 16 && ones(fine) == 64, "presets above range clamp at 16 and 64");
+    check(ones(64'(track)) == 16 && ones(fine) == 64, "codes above range clamp at 16 and 64");
+    check(p === 4'd9, "channel above 120 held at 120");
+    reg_read(CHANNEL, value);
+    check(value == 120, $sformatf("channel reads 120 after a write of 127, read %0d", value));
 
     watch_unknowns = 1'b0;
     #(PERIOD);
