@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset loop signoff
+.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset cycle-tables loop signoff
 
 all: tables test
 
@@ -29,6 +29,19 @@ rtl-test:
 
 rtl-reset:
 	$(PYTHON) -m model.logic
+
+# CYCLE MODEL TABLES
+# Block benches at tt, each into its own folder, then the nominal tables from their waveforms.
+# The dco bench's rows run at -40 and 125 C, so it is run here at 27 C.
+CYCLE_RUNS := build/signoff/cycle
+
+cycle-tables:
+	signoff sim signoff/pll.toml dco --corner tt --at temp=27 -j 1 --out $(CYCLE_RUNS)_dco
+	signoff sim signoff/pll.toml dtc --corner tt --samples 0 -j 1 --out $(CYCLE_RUNS)_dtc
+	signoff sim signoff/pll.toml tdc --corner tt --samples 0 -j 1 --out $(CYCLE_RUNS)_tdc
+	signoff sim signoff/pll.toml div --corner tt -j 1 --out $(CYCLE_RUNS)_div
+	$(PYTHON) -m model.cycle_tables $(CYCLE_RUNS)_dco $(CYCLE_RUNS)_dtc $(CYCLE_RUNS)_tdc $(CYCLE_RUNS)_div \
+		tests/cases/cycle_tables_tt.txt
 
 # TYPICAL-CORNER LOOP
 loop:

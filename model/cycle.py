@@ -165,8 +165,8 @@ class Outputs:
     """Controller outputs as seen just after a rising ref edge."""
 
     coarse: int
-    track: int
-    fine: int
+    track_count: int
+    fine_count: int
     dtc_code: int
     trim: int
     p: int
@@ -314,7 +314,7 @@ class AnalogSide:
         dco, dtc = self.tables.dco, self.tables.dtc
 
         # DCO over this cycle
-        frequency = dco.frequency(outputs.coarse, outputs.track, outputs.fine)
+        frequency = dco.frequency(outputs.coarse, outputs.track_count, outputs.fine_count)
         if self.jump is not None and k >= self.jump[0]:
             frequency += self.jump[1]
         self.segments.append((start, self.phase_at(start), frequency))

@@ -67,6 +67,7 @@ On a fresh machine of the project's kind (IHP SG13G2 under $PDK_ROOT, ngspice, I
 |---|---|
 | Main job: the typical-corner loop (settling run and ten cycles on transistors) and its figures | `python3 -m pip install -r requirements.txt && make tables loop` |
 | Tests: measurement code, controller bench and lint | `python3 -m pip install -r requirements.txt && make test` |
+| Nominal tables of the cycle model, from the dco, dtc, tdc and div benches at tt (about 35 minutes) | `make cycle-tables` |
 | Whole sign-off, as CI runs it | `bash .ci/run` |
 
 Every package that the specification names is served here (NumPy, SciPy, Icarus Verilog, ngspice, Yosys, OpenROAD). cocotb and gdstk are not used yet.
@@ -77,9 +78,9 @@ Every package that the specification names is served here (NumPy, SciPy, Icarus 
 |---|---|
 | spice/ | one subcircuit a file, and the analog top pll.sp |
 | benches/ | block benches as plain ngspice decks |
-| model/ | measurement scripts of the benches, the loop benches (model/run.py) and their co-simulated Verilog |
+| model/ | measurement scripts of the benches, the loop benches (model/run.py) and their co-simulated Verilog, the cycle model of the analog side (model/cycle.py) and its tables (model/cycle_tables.py) |
 | rtl/, rtl/tb/ | controller and its self-checking bench |
 | sizing/ | gm/ID and inverter delay tables from the kit's models (`make tables`) |
 | signoff/ | pll.toml, the locked pll.limits.toml and pending |
-| tests/ | known-answer tests of the measurement code |
+| tests/ | known-answer tests of the measurement code and the cycle model; tests/cases holds the generated tables |
 | doc/ | design_review.rst, notes.rst, attempts/ |
