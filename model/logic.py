@@ -1,5 +1,8 @@
-"""Logic bench: the controller's reset test in Icarus."""
+"""Logic bench: the controller's RTL in Icarus under cocotb against the cycle model, and its reset test."""
 
+import argparse
+import contextlib
+import json
 import os
 import re
 import subprocess
@@ -9,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "orislope_ctrl"
 CASES = ("driven", "unknown")
+TABLES = ROOT / "tests" / "cases" / "cycle_tables_tt.txt"
 
 COUNT_LINE = re.compile(r"reset_unknowns = (\d+)")
 PORT_LINE = re.compile(r"case (\w+) port (\w+) width (\d+) unknown (\d+)")
@@ -131,17 +135,81 @@ def reset_test(rtl, work):
     return judged(log, output_ports(sources, work)), log
 
 
-def main():
+# COCOTB BENCH
+
+def bench_failures(results):
+    """Failed checks of every case, with a case that left no result counted as one failure."""
+    planned = results.get("planned")
+    if not planned:
+        raise BenchError("the logic bench planned no case")
+    done = {result["name"]: result for result in results.get("results", [])}
+    lines = []
+    for name in planned:
+        if name not in done:
+            lines.append(f"{name}: no result (the simulation ended before it)")
+            continue
+        lines += [f"{name}: {failure}" for failure in done[name]["failures"]]
+    return lines
+
+
+def logic_bench(rtl, work, tables, cases=None):
+    """Builds the RTL with its cocotb top and runs the cases; returns the results the test module wrote."""
+    from cocotb_tools.runner import get_runner
+
+    rtl = Path(rtl).resolve()
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    results = work / "logic_results.json"
+    results.unlink(missing_ok=True)
+    sources = sorted(rtl.glob("*.sv")) + [rtl / "tb" / "logic_top.sv"]
+    environment = {
+        "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+        "LOGIC_TABLES": str(Path(tables).resolve()),
+        "LOGIC_RESULTS": str(results),
+        "COCOTB_LOG_LEVEL": "WARNING",
+    }
+    if cases:
+        environment["LOGIC_CASES"] = cases
+
+    runner = get_runner("icarus")
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            runner.build(sources=sources, hdl_toplevel="logic_top", build_dir=work / "sim", always=True,
+                         log_file=work / "build.log")
+            runner.test(test_module="test_logic", hdl_toplevel="logic_top", hdl_toplevel_lang="verilog",
+                        build_dir=work / "sim", test_dir=rtl / "tb", extra_env=environment,
+                        results_xml=str(work / "results.xml"), log_file=work / "bench.log")
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"cocotb run failed ({error}); see {work / 'bench.log'}") from error
+    if not results.exists():
+        raise BenchError(f"the logic bench wrote no results; see {work / 'bench.log'}")
+    return json.loads(results.read_text())
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.logic")
+    parser.add_argument("--tables", default=str(TABLES), help="cycle model tables")
+    parser.add_argument("--cases", help="comma-separated case names, for a partial run")
+    parser.add_argument("--reset-only", action="store_true", help="the reset test alone")
+    options = parser.parse_args(arguments)
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+
     try:
         count, log = reset_test(ROOT / "rtl", work)
+        for line in log.splitlines():
+            if not line.endswith("unknown 0") and not line.startswith("reset_unknowns"):
+                print(line, file=sys.stderr)
+        if options.reset_only:
+            print(f"reset_unknowns = {count}")
+            return 0
+        failures = bench_failures(logic_bench(ROOT / "rtl", work, options.tables, options.cases))
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for line in log.splitlines():
-        if not line.endswith("unknown 0") and not line.startswith("reset_unknowns"):
-            print(line, file=sys.stderr)
+    for line in failures:
+        print(f"logic: {line}", file=sys.stderr)
+    print(f"failures = {len(failures)}")
     print(f"reset_unknowns = {count}")
     return 0
 

@@ -4,7 +4,8 @@
 module accumulator (
   input  logic       clk,
   input  logic       reset_n,
-  input  logic       clear,
+  input  logic       clear,     // restart: load the start residue
+  input  logic [6:0] start,     // 0..99
   input  logic [6:0] fraction,  // 0..99
   output logic [6:0] acc,       // 0..99
   output logic       carry
@@ -19,7 +20,7 @@ module accumulator (
       acc   <= '0;
       carry <= 1'b0;
     end else if (clear) begin
-      acc   <= '0;
+      acc   <= start;
       carry <= 1'b0;
     end else if (sum >= 8'd100) begin
       acc   <= 7'(sum - 8'd100);

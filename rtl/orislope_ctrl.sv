@@ -166,6 +166,7 @@ module orislope_ctrl (
   // Taken only during restart, so the divider never sees its base change mid-run.
   logic [3:0] plan_p;
   logic [6:0] plan_fraction;
+  logic [3:0] p_base;
   logic [6:0] fraction;
   logic [6:0] fraction_used;
   logic signed [1:0] fraction_offset;
@@ -178,11 +179,43 @@ module orislope_ctrl (
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      p        <= 4'd7;
+      p_base   <= 4'd7;
       fraction <= '0;
     end else if (restart) begin
-      p        <= plan_p;
+      p_base   <= plan_p;
       fraction <= plan_fraction;
+    end
+  end
+
+  // START PHASE
+  // The divider counts its first three periods after a release without carries, and the release
+  // edge fires code 0 where the codes after it hold a whole period at r = 0, so a restart from a
+  // zero accumulator lands 1 + 3 * fraction / 100 DCO periods early and band search reads a
+  // biased sign. The accumulator therefore starts from the residue of 1 + 3 * fraction / 100
+  // periods, and each whole period adds one to p at one of the first div_o edges, where the
+  // divider takes p for its third period on. p is launched on the falling edges, half a period
+  // away from the release and from every div_o edge.
+  logic [8:0] start_phase;     // 100 + 3 * fraction, in hundredths of a DCO period
+  logic [1:0] start_periods;   // 1..3
+  logic [6:0] start_residue;
+  logic       restart_before;
+  logic [1:0] periods_left;
+
+  assign start_phase   = 9'd100 + 9'(plan_fraction) * 9'd3;
+  assign start_periods = (start_phase >= 9'd300) ? 2'd3 : (start_phase >= 9'd200) ? 2'd2 : 2'd1;
+  assign start_residue = 7'(start_phase - 9'(start_periods) * 9'd100);
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      p              <= 4'd7;
+      restart_before <= 1'b1;
+      periods_left   <= '0;
+    end else begin
+      restart_before <= restart;
+      if (restart) periods_left <= '0;
+      else if (restart_before) periods_left <= start_periods;
+      else if (periods_left != 2'd0) periods_left <= periods_left - 2'd1;
+      p <= (!restart && !restart_before && periods_left != 2'd0) ? p_base + 4'd1 : p_base;
     end
   end
 
@@ -198,6 +231,7 @@ module orislope_ctrl (
     .clk      (ref_clk),
     .reset_n  (reset_n),
     .clear    (restart),
+    .start    (start_residue),
     .fraction (fraction_used),
     .acc      (acc),
     .carry    (carry_step)
@@ -268,9 +302,9 @@ module orislope_ctrl (
   );
 
   // q settles by ref + 2 ns at slow, so it is captured on the falling edge.
-  // After a restart the divider counts its first two periods without carries, so
-  // those comparisons hold a residue step and are ignored, with the two captures
-  // before the divider's first edge. The residue kept with a word is the one of
+  // After a restart the divider's first div_o edge meets the second capture, and
+  // the start phase is complete only after the third (see START PHASE), so the
+  // first six captures are ignored. The residue kept with a word is the one of
   // the code that made its comparison.
   logic [2:0] ignored;
 
@@ -280,11 +314,11 @@ module orislope_ctrl (
       word         <= '0;
       word_residue <= '0;
       word_valid   <= 1'b0;
-      ignored      <= 3'd4;
+      ignored      <= 3'd6;
     end else begin
       carry        <= carry_step;
       word_residue <= residue_fired;
-      if (restart) ignored <= 3'd4;
+      if (restart) ignored <= 3'd6;
       else if (ignored != 3'd0) ignored <= ignored - 3'd1;
       word_valid <= !(restart || ignored != 3'd0);
       word       <= (restart || ignored != 3'd0) ? '0 : word_next;

@@ -250,16 +250,16 @@ module tb_ctrl;
     check(trim === 3'(trim_start), "trim at the trim register");
     check(dtc_code === 8'd0, "code 0 at the release edge");
 
-    // the four captures until the divider's carry registers have filled read as zero
+    // the six captures until the divider's start phase is complete read as zero
     if (live_words) begin
-      repeat (4) begin
+      repeat (6) begin
         @(negedge ref_clk);
         #(SETTLE);
         check(word === 6'sd0, "word held at 0 while the divider fills");
       end
       @(negedge ref_clk);
       #(SETTLE);
-      check(word !== 6'sd0, "word live on the fifth capture after restart");
+      check(word !== 6'sd0, "word live on the seventh capture after restart");
     end
   endtask
 
@@ -267,19 +267,26 @@ module tb_ctrl;
     return 4'(7 + (80 + ch) / 100);
   endfunction
 
-  // Pairing of carry and code over 100 steps against the closed form of step n.
+  // Pairing of carry and code over 100 steps against the closed form of step n. The accumulator
+  // starts from the residue of 1 + 3 * fraction / 100 DCO periods, and p is one higher for the
+  // whole periods, from the second falling edge after restart falls.
   task automatic known_answer(input int ch, input int gain, input int carries_expected);
     int fraction;
+    int start;
+    int periods;
     int carries = 0;
     int carry_n;
     int acc_n;
     int bad = 0;
     int moved = 0;
+    int boosted = 0;
     logic carry_early;
     logic [7:0] code_before;
     channel = ch;
     k_seed = gain;
     fraction = (80 + ch) % 100;
+    periods = (100 + 3 * fraction) / 100;
+    start = (100 + 3 * fraction) % 100;
     start_run();
 
     // Step 1 happens on the next edge and its carry is seen one edge later. The divider
@@ -292,8 +299,13 @@ module tb_ctrl;
       #(SETTLE);
       carry_early = carry;
       if (n > 1 && dtc_code !== code_before) moved++;
+      if (p !== expected_p(ch) + 4'(n <= periods)) begin
+        bad++;
+        if (bad <= 3) $display("  step %0d: p %0d, expected %0d", n, p, expected_p(ch) + 4'(n <= periods));
+      end
+      boosted += int'(p !== expected_p(ch));
       if (n <= 100) begin
-        carry_n = (fraction * n) / 100 - (fraction * (n - 1)) / 100;
+        carry_n = (start + fraction * n) / 100 - (start + fraction * (n - 1)) / 100;
         if (carry !== 1'(carry_n)) begin
           bad++;
           if (bad <= 3) $display("  step %0d: carry %b, expected %0d", n, carry, carry_n);
@@ -305,7 +317,7 @@ module tb_ctrl;
       #(HALF_PERIOD + 100 - 1000);
       code_before = dtc_code;  // 1 ns before the rising edge on which the DTC's latches close
       if (n > 2) begin
-        acc_n = (fraction * (n - 2)) % 100;
+        acc_n = (start + fraction * (n - 2)) % 100;
         if (code_before !== 8'(expected_code(gain, acc_n))) begin
           bad++;
           if (bad <= 3) $display("  step %0d: code %0d, expected %0d", n - 2, code_before, expected_code(gain, acc_n));
@@ -316,6 +328,8 @@ module tb_ctrl;
     check(moved == 0, $sformatf("channel %0d K %0d/256: code held from 1 ns before to 0.5 ns after each rising edge", ch, gain));
     check(carries == carries_expected,
           $sformatf("channel %0d: %0d carries in 100 steps, expected %0d", ch, carries, carries_expected));
+    check(boosted == periods, $sformatf("channel %0d: p raised for %0d cycles after restart, expected %0d",
+                                        ch, boosted, periods));
   endtask
 
   // Word captured on the falling edge, q moved late after the rising edge.
