@@ -264,9 +264,12 @@ def dtc_tau(folder):
 # FIGURES PRINTED BY A BENCH
 
 def printed_figures(folder):
-    """name = value lines of a run's log and its post script's output."""
+    """name = value lines of a run's deck output and its post script's output."""
     found = {}
-    for path in sorted(glob.glob(os.path.join(folder, "*.log"))):
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
         for line in open(path, errors="replace"):
             parts = line.split("=")
             if len(parts) != 2:
@@ -279,6 +282,14 @@ def printed_figures(folder):
             except (ValueError, IndexError):
                 continue
     return found
+
+
+def run_temperature(folder):
+    """Temperature the run's simulator reported, in C."""
+    for line in open(os.path.join(folder, "run.log"), errors="replace"):
+        if "TEMP =" in line:
+            return float(line.split("TEMP =")[1].split()[0])
+    raise MeasureError(f"{folder}/run.log names no temperature")
 
 
 def run_folder(path):
@@ -298,12 +309,14 @@ def generate(dco_folder, dtc_folder, tdc_folder, div_folder):
 
     # DCO
     readings = dco_readings(dco_folder)
+    temperature = run_temperature(dco_folder)
     dco = dco_from_readings(readings)
     ends, middle = dco_residuals(dco, readings)
     centres = [dco.frequency(k, 8, 32) for k in range(BANDS)]
     half = FINE_UNITS // 2
     header += [
-        f"dco: bench at 27 C; L {COIL_H * 1e9:g} nH, tank capacitance fitted to the band ends and the mid-band points",
+        f"dco: bench at {temperature:g} C; L {COIL_H * 1e9:g} nH, tank capacitance fitted to the band ends and the "
+        "mid-band points",
         f"dco: bands {min(centres) / 1e9:.4f} to {max(centres) / 1e9:.4f} GHz at track 8 fine 32, "
         f"ends {dco.frequency(BANDS - 1, TRACK_UNITS, FINE_UNITS) / 1e9:.4f} to {dco.frequency(0, 0, 0) / 1e9:.4f} GHz",
         f"dco: at coarse 16 fine step {(dco.frequency(16, 8, 0) - dco.frequency(16, 8, half)) / half / 1e3:.1f} kHz "
@@ -330,7 +343,8 @@ def generate(dco_folder, dtc_folder, tdc_folder, div_folder):
     ]
 
     # TDC
-    figures, _, _, _, points = tdc_post.measure(tdc_folder)
+    figures, dt, _, _, points = tdc_post.measure(tdc_folder)
+    grid = float(np.median(np.diff(np.sort(dt))))
     positive = points[1]
     negative = -points[-1]
     if "word_zero_ps" in figures:
@@ -341,7 +355,8 @@ def generate(dco_folder, dtc_folder, tdc_folder, div_folder):
         sign_note = "taken as 0, because the word changes sign more than once in the sweep"
     tdc = TdcTable(positive, negative, sign_offset)
     header += [
-        f"tdc: transitions are midpoints of the bench's 5 ps grid, so each is known to 2.5 ps; step {tdc.step() * 1e12:.2f} ps",
+        f"tdc: transitions are midpoints of the bench's {grid * 1e12:.1f} ps grid, so each is known to "
+        f"{grid / 2 * 1e12:.1f} ps; mean step {tdc.step() * 1e12:.2f} ps",
         f"tdc: first transitions {positive[0] * 1e12:+.1f} and {negative[0] * 1e12:+.1f} ps, "
         f"sign offset {sign_offset * 1e12:+.1f} ps ({sign_note})",
     ]
