@@ -19,7 +19,7 @@ First review
      - high
      - On channel 1 (N = 23.81) the divider edge is early by r T_dco. A DTC delay of r T_dco doubles the error, LMS drives K to its limit and no fractional channel locks.
      - The DTC delays the reference by (1 - r) T_dco, with code = round(K (1 - r)).
-     - rtl/tb/tb_ctrl.sv checks the (carry, code) pairs at N = 23.81. The settling run and the ten-cycle run use channel 1. The time model's 200-cycle hold is not built yet.
+     - rtl/tb/tb_ctrl.sv checks the (carry, code) pairs at N = 23.81. The settling run and the ten-cycle run use channel 1. In the cycle model an ideal DTC with K = T_dco / LSB, driven by the controller's codes and carries at the divider's latency, holds the time error within one LSB over 200 cycles at N = 23.81, and one carry latency more or less breaks the hold (tests/test_cycle.py).
    * - R2
      - high
      - Channels 0 to 19 toggle p between 0111 and 1000. The 2/3 cells read their bits at different times, so a change within a cycle gives N from 16 to 31.
@@ -87,7 +87,7 @@ Second review
      - high
      - A search step ends with div_o behind ref_d, and the divider restart leaves the PFD set by ref_d with no matching div_o. The first edge of the next band then only clears the stale state, and the sign read after 64 cycles can still say slow.
      - The TDC has a restart input, and its PFD stays in reset until two falling edges of ref_d have passed after restart falls, so the divider's first div_o meets its own ref_d. The controller also ignores the comparisons while the divider's carry registers fill. The model must keep the PFD's edge memory during search.
-     - The TDC's restart hold is built and was checked once in a hand deck outside the benches, where the first comparison after the hold paired div_o with its own ref_d. Band search and the model's PFD memory are not built yet (pending row review_s1).
+     - The TDC's restart hold is built and was checked once in a hand deck outside the benches, where the first comparison after the hold paired div_o with its own ref_d. The cycle model keeps the PFD's edge memory and its hold after restart, and its first comparison after a restart pairs the first div_o with its own ref_d (tests/test_cycle.py). Band search is not built yet (pending row review_s1).
    * - S2
      - high
      - Capacitors 10% low and ramp current 10% high at the reset trim give 409 ps of full scale against the 420 ps needed at 2.38 GHz. K saturates, and nothing moves the trim after reset.
