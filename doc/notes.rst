@@ -52,6 +52,7 @@ Divider
 - Kit flip-flops of 34 devices made 20 ns of the bench take 2.3 minutes. The reference-rate registers are own flops of 16 to 20 devices.
 - At 3 GHz and ss the word register missed its bit 3 (a count of 16 instead of 24), because a load on the slave node could not be written within the one-period clock pulse. The output is buffered from the slave, with a larger master inverter and a stronger register clock driver.
 - The divider counts the word loaded one div_o edge before the period starts, and that word holds the carry sampled one edge earlier still. The controller first paired the code of a step with the carry of the same edge, which put the DTC two periods out of step with the divider. The controller now takes the code from the residue held twice, and rtl/tb/tb_ctrl.sv checks that latency.
+- After a restart the word register is loaded with p during the hold and the carry flop is cleared, so the second and third periods after the release count p + 16 with no carry, while the controller's DTC codes for those edges still come from the zeroed accumulator. In the cycle model each of these periods moves the time error by -(fraction/100) T_dco, and the hold that follows sits there: on channel 1 the first live comparison reads about -1.05 ns with an ideal DTC and -1.21 ns on the tt tables, beyond the TDC's range and of the size that misleads band search (review P5). Not fixed. Either the carries of the two filling periods reach the divider during the hold, or band search allows for the offset.
 
 DTC
 ---

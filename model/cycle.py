@@ -307,6 +307,10 @@ class AnalogSide:
         return self.time_of_phase(self.divider.next_edge) + self.divider.edge_delay()
 
     def step(self, outputs):
+        """Cycle k from the controller's outputs after rising ref edge k; (count, sign) as captured on falling edge k.
+
+        dtc_code and carry are the values driven on falling edge k - 1; the DCO codes hold until edge k + 1.
+        """
         k = self.cycle
         start = self.edge_time(k)
         end = self.edge_time(k + 1)
@@ -359,6 +363,7 @@ class AnalogSide:
         time, _, kind, value = event
         if kind == "restart":
             self.restart = value
+            # the chain is held from this edge, a little before the real divider's hold flops take it
             if value:
                 self.divider.hold()
                 self.pfd.hold()

@@ -204,12 +204,17 @@ class ControllerFormula:
         return seen
 
 
-def hold_errors(latency, channel=1, cycles=210):
+def hold_errors(latency=2, channel=1, cycles=210, base=None):
+    """Time errors of a run at channel `channel` with the DCO exactly on N and K = T_dco / LSB at trim 4."""
     controller = ControllerFormula(channel, 0)
-    n = 23 + (80 + channel) / 100
-    frequency = n / T_REF
-    controller.k_gain = round(1 / frequency / LSB * 256)
-    side = AnalogSide(tables(frequency, latency=latency), start_phase=0.6)
+    frequency = (23 + (80 + channel) / 100) / T_REF
+    if base is None:
+        side_tables = tables(frequency, latency=latency)
+    else:
+        side_tables = dco_offset(base, frequency - base.dco.frequency(16, 8, 32))
+    lsb = side_tables.dtc.full_scale(4) / 255
+    controller.k_gain = round(1 / frequency / lsb * 256)
+    side = AnalogSide(side_tables, start_phase=0.6)
     for k in range(cycles):
         restart = int(k < 4)
         carry, code = controller.rising(restart)
@@ -222,8 +227,13 @@ def test_divider_latency_pairs_with_the_controller():
     held_part = errors[10:]
     assert len(held_part) == 200 and not np.any(np.isnan(held_part))
     assert np.ptp(held_part) <= LSB
-    # the landing after the restart stays within one DCO period
-    assert abs(errors[6]) < T_REF / 23.81
+
+    # periods 2 and 3 after the release count p + 16 with no carry, while the codes hold the zeroed residue
+    period = T_REF / 23.81
+    assert errors[7] - errors[6] == pytest.approx(23 * period - T_REF, abs=1e-15)
+    assert errors[8] - errors[7] == pytest.approx(23 * period - T_REF, abs=1e-15)
+    assert np.mean(held_part) == pytest.approx(errors[8], abs=LSB)
+    assert -1.81 * period + 150e-12 < errors[6] <= -0.81 * period + 150e-12
 
 
 @pytest.mark.parametrize("latency", [1, 3])
@@ -295,3 +305,13 @@ def test_nominal_tables():
     assert any(440e-12 < dtc.full_scale(trim) < 650e-12 for trim in range(8))
     assert np.all(np.diff([dtc.full_scale(trim) for trim in range(8)]) < 0)
     assert 50e-12 < nominal.divider.delay < 400e-12
+
+
+def test_nominal_tables_hold_channel_1():
+    # the measured DTC's INL alone sets the spread
+    nominal = read_tables(NOMINAL)
+    delays = nominal.dtc.delays[4]
+    inl = delays - delays[0] - np.arange(256) * nominal.dtc.full_scale(4) / 255
+    errors = hold_errors(base=nominal)[10:]
+    assert not np.any(np.isnan(errors))
+    assert np.ptp(errors) <= np.ptp(inl) + 2 * nominal.dtc.full_scale(4) / 255
