@@ -101,8 +101,9 @@ class DtcTable:
 class TdcTable:
     """Vernier TDC behind its PFD, dt = t(div_o) - t(ref_d).
 
-    sign is 1 for dt above sign_offset (ref_d first). Count k is reached at positive[k - 1] on that
-    side and at negative[k - 1] (a negative time) on the other.
+    The count reaches k at positive[k - 1] for dt >= 0 and at negative[k - 1] (a negative time) for
+    dt < 0, as the tdc bench reads its sweep. sign is 1 (ref_d first) for dt above sign_offset, so a
+    mismatched first stage can read count 1 with either sign.
     """
 
     positive: np.ndarray  # (15,) s, rising
@@ -114,17 +115,16 @@ class TdcTable:
         negative = np.asarray(self.negative, dtype=float)
         if positive.shape != (TDC_STAGES,) or negative.shape != (TDC_STAGES,):
             raise TableError(f"TDC table needs {TDC_STAGES} transitions a side")
-        if np.any(np.diff(positive) <= 0) or np.any(np.diff(negative) >= 0):
-            raise TableError("TDC transitions must move away from zero")
-        if not (negative[0] < self.sign_offset < positive[0]):
-            raise TableError("TDC sign offset must lie inside the count-0 bin")
+        if positive[0] <= 0 or negative[0] >= 0 or np.any(np.diff(positive) <= 0) or np.any(np.diff(negative) >= 0):
+            raise TableError("TDC transitions must move away from zero on each side")
+        if not negative[-1] < self.sign_offset < positive[-1]:
+            raise TableError("TDC sign offset must lie inside the TDC's range")
         object.__setattr__(self, "positive", positive)
         object.__setattr__(self, "negative", negative)
 
     def read(self, dt):
-        if dt > self.sign_offset:
-            return int(np.count_nonzero(dt >= self.positive)), 1
-        return int(np.count_nonzero(dt <= self.negative)), 0
+        count = np.count_nonzero(dt >= self.positive) if dt >= 0 else np.count_nonzero(dt <= self.negative)
+        return int(count), int(dt > self.sign_offset)
 
     def step(self):
         return 0.5 * ((self.positive[-1] - self.positive[0]) - (self.negative[-1] - self.negative[0])) / (TDC_STAGES - 1)

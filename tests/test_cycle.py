@@ -128,6 +128,15 @@ def test_sides_in_the_other_order():
     assert set(constant_error(mirrored, -17e-12)) == {(1, 0)}
 
 
+def test_count_follows_the_side_of_dt_and_sign_its_own_offset():
+    # a first stage that reads count 1 before the sign turns, as in a mismatch sample
+    tdc = TdcTable((2.65 + 12 * np.arange(15)) * 1e-12, -(9 + 12 * np.arange(15)) * 1e-12, 5e-12)
+    assert tdc.read(3e-12) == (1, 0)
+    assert tdc.read(6e-12) == (1, 1)
+    assert tdc.read(-3e-12) == (0, 0)
+    assert tdc.read(-10e-12) == (1, 0)
+
+
 # PFD
 
 def test_pfd_keeps_the_first_edge_of_each_input():
