@@ -56,13 +56,15 @@ module pi_filter (
   assign low   = CENTRE - reach;
 
   // STATE
-  logic [16:0] integral;      // 0..64 fine codes
+  logic [16:0]     integral;  // 0..64 fine codes
+  logic [FRAC-1:0] residue;   // part of a code left from the last target
 
   // NEXT STATE
   logic signed [W-1:0] level;
   logic signed [W-1:0] target;
   logic [4:0]          track_next;
   logic [6:0]          fine_next;
+  logic [FRAC-1:0]     residue_next;
   logic                at_end;
 
   always_comb begin
@@ -88,16 +90,25 @@ module pi_filter (
     if (level < 0) level = '0;
     if (level > FULL) level = FULL;
 
-    target = level - scaled(kp, word, fine_per_mhz) + HALF;
+    // The part of the target below one code is carried into the next cycle's code rather than
+    // rounded away, so a proportional kick under half a code still moves the mean frequency. In
+    // lock the words are +-1 and kp moves less than a code: rounded, the bang-bang loop acted only
+    // at the edges of the TDC's count-0 bin.
+    target = level - scaled(kp, word, fine_per_mhz) + W'(residue);
+    residue_next = HALF[FRAC-1:0];
     if (target < 0) fine_next = 7'd0;
     else if (target >= FULL) fine_next = 7'd64;
-    else fine_next = 7'(target >>> FRAC);
+    else begin
+      fine_next    = 7'(target >>> FRAC);
+      residue_next = target[FRAC-1:0];
+    end
   end
 
   // The banks take registered thermometers, so no decode glitch reaches a switch.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       integral    <= 17'(32) << FRAC;
+      residue     <= HALF[FRAC-1:0];
       track_count <= 5'd8;
       fine_count  <= 7'd32;
       track_end   <= 1'b0;
@@ -105,6 +116,7 @@ module pi_filter (
       fine        <= 64'h0000_0000_ffff_ffff;
     end else if (load) begin
       integral    <= 17'(fine_start) << FRAC;
+      residue     <= HALF[FRAC-1:0];
       track_count <= track_start;
       fine_count  <= fine_start;
       track_end   <= 1'b0;
@@ -112,6 +124,7 @@ module pi_filter (
       for (int i = 0; i < 64; i++) fine[i] <= (7'(i) < fine_start);
     end else if (!hold) begin
       integral    <= level[16:0];
+      residue     <= residue_next;
       track_count <= track_next;
       fine_count  <= fine_next;
       track_end   <= at_end;

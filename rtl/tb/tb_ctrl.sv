@@ -141,6 +141,7 @@ module tb_ctrl;
   endfunction
 
   longint model_integral;
+  longint model_residue;
   int     model_track;
   int     model_fine;
 
@@ -169,8 +170,15 @@ module tb_ctrl;
     if (level > 64 * ONE) level = 64 * ONE;
     model_integral = level;
 
-    target = level - scaled(kp, w, fine_per_mhz) + ONE / 2;
-    model_fine = (target < 0) ? 0 : (target >= 64 * ONE) ? 64 : int'(target / ONE);
+    // the part of a code below the target's whole codes carries into the next code
+    target = level - scaled(kp, w, fine_per_mhz) + model_residue;
+    model_residue = ONE / 2;
+    if (target < 0) model_fine = 0;
+    else if (target >= 64 * ONE) model_fine = 64;
+    else begin
+      model_fine = int'(target / ONE);
+      model_residue = target % ONE;
+    end
   endtask
 
   // REGISTER PORT
@@ -355,9 +363,12 @@ module tb_ctrl;
     q = thermometer(count);
     sign = direction;
     start_run(1'b1);
-    model_integral = longint'(fine_start) * ONE;
-    model_track = track_start;
-    model_fine = fine_start;
+    // The filter runs on zero words while the first captures are ignored, and a start outside the
+    // handover thresholds hands over there, so the model starts from the filter's own state.
+    model_integral = longint'(dut.u_filter.integral);
+    model_residue = longint'(dut.u_filter.residue);
+    model_track = ones(64'(track));
+    model_fine = ones(fine);
     w = direction ? 2 * count + 1 : -(2 * count + 1);
     fine_trace[0] = ones(fine);
     track_trace[0] = ones(64'(track));
@@ -496,16 +507,16 @@ module tb_ctrl;
     fine_start = 32;
     pi_run(100, 1, 1'b1, 1'b0);
     check(fine_trace[1] == 26, $sformatf("w = +3 proportional step to 26, got %0d", fine_trace[1]));
-    check(fine_trace[40] == 19, $sformatf("w = +3 ramp to 19 after 40 cycles, got %0d", fine_trace[40]));
+    check(fine_trace[40] == 18, $sformatf("w = +3 ramp to 18 after 40 cycles, got %0d", fine_trace[40]));
     check(track_trace[58] == 8 && fine_trace[58] == 15 && track_trace[59] == 7 && fine_trace[59] == 29,
           "w = +3 integral below 21 steps track down at cycle 59 and moves fine up by 14");
     begin
       bad = 0;
-      for (int n = 2; n <= 100; n++) begin
-        if (fine_trace[n] + 14 * track_trace[n] > fine_trace[n - 1] + 14 * track_trace[n - 1]) bad++;
-        if (fine_trace[n - 1] + 14 * track_trace[n - 1] - fine_trace[n] - 14 * track_trace[n] > 1) bad++;
-      end
-      check(bad == 0, "w = +3 bank total at 14 fine codes a unit falls by at most one code a cycle");
+      for (int n = 2; n <= 100; n++)
+        if (fine_trace[n] + 14 * track_trace[n] - fine_trace[n - 1] - 14 * track_trace[n - 1] > 1
+            || fine_trace[n - 1] + 14 * track_trace[n - 1] - fine_trace[n] - 14 * track_trace[n] > 1) bad++;
+      check(bad == 0 && (fine_trace[10] + 14 * track_trace[10]) - (fine_trace[50] + 14 * track_trace[50]) == 7,
+            "w = +3 bank total at 14 fine codes a unit falls 3/16 of a code a cycle with no jump at the handover");
     end
 
     pi_run(100, 1, 1'b0, 1'b0);

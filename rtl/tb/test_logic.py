@@ -19,6 +19,8 @@ ENABLE, DIRECT, LMS_HOLD = 1, 2, 4
 IDLE, BIAS, SEARCH, ACQUIRE, MEASURE, LOCK, PARKED = range(7)
 
 LOCK_LIMIT = 3000  # 30 us of reference cycles
+IGNORED = 6  # captures after a restart
+LMS_CYCLES = 4000  # from enable, past the lock budget's LMS time
 K_RESET = 53504
 TRIM_RESET = 4
 
@@ -358,19 +360,23 @@ async def case_slow_search_step(case):
     found = await h.read(BAND)
     case.check(found == band, f"search ended in band {found}, the table gives {band}")
 
-    # the first comparison after each release within one DCO period
+    # Each trial's start within one DCO period: the error drifts linearly at the trial's frequency
+    # from the release, so a line through the words the controller uses is taken back to the
+    # first div_o edge, one cycle after the release.
     period = 1 / channel_frequency(chosen)
     restarts = h.history["restart"]
-    releases = [k for k in range(start, h.cycles - 20) if restarts[k - 1] and not restarts[k]]
+    releases = [k for k in range(start, h.cycles - 40) if restarts[k - 1] and not restarts[k]]
     worst = 0.0
     for release in releases:
-        errors = h.errors(release, release + 20)
-        finite = errors[np.isfinite(errors)]
-        if case.check(len(finite) > 0, f"no comparison within 20 cycles of the release at {release}"):
-            worst = max(worst, abs(finite[0]))
+        used = np.arange(IGNORED, 30)
+        errors = h.errors(release + IGNORED, release + 30)
+        if not case.check(np.all(np.isfinite(errors)), f"a cycle without a comparison after the release at {release}"):
+            continue
+        slope, offset = np.polyfit(used, errors, 1)
+        worst = max(worst, abs(offset + slope))
     case.check(len(releases) >= 5, f"{len(releases)} releases in the search, not one a trial")
-    case.check(worst < period, f"a first comparison {worst * 1e12:.0f} ps from ref_d, over a DCO period")
-    case.figure("first_comparison_ps", worst * 1e12)
+    case.check(worst < period, f"a trial started {worst * 1e12:.0f} ps from ref_d, over a DCO period")
+    case.figure("start_offset_ps", worst * 1e12)
     await lock_check(case, h, start, f"channel {chosen}")
 
 
@@ -398,7 +404,7 @@ async def case_k_seed(case, channel, factor):
     if await lock_check(case, h, start, f"channel {channel}") is None:
         return
     # the fast window's 256 in-range cycles and the slow steps after it
-    await h.run(max(0, 2500 - (h.cycles - start)))
+    await h.run(max(0, LMS_CYCLES - (h.cycles - start)))
     k = await h.read(K_GAIN) / 256
     trim = await h.read(TRIM)
     truth = true_k(tables, channel, trim)
