@@ -52,7 +52,7 @@ Divider
 - Kit flip-flops of 34 devices made 20 ns of the bench take 2.3 minutes. The reference-rate registers are own flops of 16 to 20 devices.
 - At 3 GHz and ss the word register missed its bit 3 (a count of 16 instead of 24), because a load on the slave node could not be written within the one-period clock pulse. The output is buffered from the slave, with a larger master inverter and a stronger register clock driver.
 - The divider counts the word loaded one div_o edge before the period starts, and that word holds the carry sampled one edge earlier still. The controller first paired the code of a step with the carry of the same edge, which put the DTC two periods out of step with the divider. The controller now takes the code from the residue held twice, and rtl/tb/tb_ctrl.sv checks that latency.
-- After a restart the word register is loaded with p during the hold and the carry flop is cleared, so the second and third periods after the release count p + 16 with no carry, while the controller's DTC codes for those edges still come from the zeroed accumulator. In the cycle model each of these periods moves the time error by -(fraction/100) T_dco, and the hold that follows sits there: on channel 1 the first live comparison reads about -1.05 ns with an ideal DTC and -1.21 ns on the tt tables, beyond the TDC's range and of the size that misleads band search (review P5). Not fixed. Either the carries of the two filling periods reach the divider during the hold, or band search allows for the offset.
+- After a restart the word register is loaded with p during the hold and the carry flop is cleared, so the second and third periods after the release count p + 16 with no carry, while the controller's DTC codes for those edges still come from the zeroed accumulator. In the cycle model each of these periods moves the time error by -(fraction/100) T_dco, and the hold that follows sits there: on channel 1 the first live comparison reads about -1.05 ns with an ideal DTC and -1.21 ns on the tt tables, beyond the TDC's range and of the size that misleads band search (review P5). The controller now starts each restart in phase (see Controller).
 
 DTC
 ---
@@ -112,6 +112,10 @@ Controller
 - Icarus warned that constant part selects in ``always_*`` blocks are not fully supported. The combinational selects were moved into continuous assignments.
 - Icarus prints its own "Time: ... Scope:" line after ``$fatal``, so on a failure the bench's count line is carried inside the ``$fatal`` message.
 - The controller registered the DTC code on the rising reference edge, the edge on which the DTC's code latches close. In the loop decks the new code reached the latches 50 to 90 ps after the reference's mid-swing, while they closed, and part of the next code's preset leaked into the edge. A hand run of the bias and the DTC at tt on 17 codes (hand deck, not committed) moved the delays by -9.5 to +19.4 ps when the codes changed 2 ps after the reference's mid-swing, as the loop's bridges change them, against the same codes changed at the falling edge, which gave the preparation's delays within 1.5 ps. No block bench showed it, because the dtc bench and the preparation change codes 2.5 and 1 ns after the rising edge. The code is now registered on the rising edge and retimed on the falling edge, so it is held for half a period on either side of the latches' closing and the latency is unchanged. rtl/tb/tb_ctrl.sv checks that the code does not move from 1 ns before to 0.5 ns after each rising edge, and pairs the code read 1 ns before each edge with its carry. A first try registered the code on the falling edge from the same residue, which fired each code one edge early: the settling run then started 389 ps late and read w = 31 every fifth comparison, and the pairing check now fails on that form.
+- After a restart the divider counts its first three periods without carries, and the release edge fires code 0 while the codes after it hold a whole DCO period at r = 0. The logic bench measured the start at -(1 + 3 fraction/100) DCO periods plus the release phase, -1.4 to -4.2 periods (0.6 to 1.8 ns), so band search read a biased sign: on a development table (not from the benches) it kept a band 4 MHz slow and ten of 54 swept targets never locked. The accumulator now starts from the residue of 1 + 3 fraction/100 periods, and p is one higher at the first one to three div_o edges for the whole periods. p is launched on the falling edges, half a period from the release and from each div_o edge. The start then lies within -0.64 to +0.37 DCO periods at every channel and release phase (cycle model), the search trials start within 193 ps of ref_d on the tt tables, and every swept target locks on its first search. The divider's start phase is complete after the third div_o edge, so the first six captures are ignored instead of four.
+- The PI filter rounded its target to a whole fine code. In lock the words are +-1 and the lock gains move the target by about 0.37 codes, so a word moved nothing and the phase drifted across the TDC's count-0 bin to its edges (-9.8 and +15.2 ps at tt) before any correction. The part of a code below the target is now carried into the next cycle's code, so the mean fine code follows the target. On integer channel 20 the phase then settles to 0.2 ps mean and 0.17 ps rms, and the bandwidth from a 2 ps reference modulation reads 0.94 MHz with a plain low-pass shape, where the rounded filter gave 1.36 MHz with a dip at 0.8 MHz.
+- On the tt tables the time error over the 64 cycles after lock reaches 14 to 21 ps on the fractional channels, over the TDC step of 12.1 ps. The phase sits near +14 ps when lock is declared and takes about 400 cycles with the lock gains to settle within 4 ps. A lock rule that also asks for both signs in the 64 words was tried and changed little, so it was not kept. Not fixed.
+- With the fine step scaled to 30 kHz (one tracking unit is 39.6 fine codes and 1 MHz is 34), the loop did not lock within 30 us on the tt tables. On a development table the DCO gain measurement aborted twice there and kept its seeds (11.9 codes a MHz and 14 a unit), because a tracking step or a 1 MHz offset from the fine bank's centre runs past its end. Not fixed.
 
 Co-simulation and loop benches
 ------------------------------

@@ -370,9 +370,11 @@ async def case_slow_search_step(case):
     for release in releases:
         used = np.arange(IGNORED, 30)
         errors = h.errors(release + IGNORED, release + 30)
-        if not case.check(np.all(np.isfinite(errors)), f"a cycle without a comparison after the release at {release}"):
+        # a fast trial slips cycles once its error passes a reference period
+        kept = np.isfinite(errors) & (np.abs(errors) < T_REF / 2)
+        if not case.check(np.count_nonzero(kept[:8]) >= 4, f"fewer than 4 comparisons after the release at {release}"):
             continue
-        slope, offset = np.polyfit(used, errors, 1)
+        slope, offset = np.polyfit(used[:8][kept[:8]], errors[:8][kept[:8]], 1)
         worst = max(worst, abs(offset + slope))
     case.check(len(releases) >= 5, f"{len(releases)} releases in the search, not one a trial")
     case.check(worst < period, f"a trial started {worst * 1e12:.0f} ps from ref_d, over a DCO period")
@@ -614,7 +616,7 @@ def plan():
         ("bandwidth", case_bandwidth, ()),
         ("handover_fine_30k", case_handover, (30e3,)),
         ("handover_fine_134k", case_handover, (134e3,)),
-        ("search_sweep", case_search_sweep, ([1e6 * n for n in range(-13, 14)], ("early", "late"))),
+        ("search_sweep", case_search_sweep, ([0.25e6 * n for n in range(-52, 53)], ("early", "late"))),
         ("registers", case_registers, ()),
     ]
     chosen = os.environ.get("LOGIC_CASES")
