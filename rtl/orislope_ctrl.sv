@@ -94,8 +94,8 @@ module orislope_ctrl (
 
   // SEQUENCER
   logic search_busy, search_done, search_range_error, search_restart, search_start, search_codes;
-  logic settled, lost, track_end, gain_done, gain_abort, gain_start, gain_stop, measuring;
-  logic restart_request, seeds_load, start_from_seeds, pi_hold, lock_gains, lms_run, lock_clear;
+  logic settled, lost, track_end, gain_done, gain_abort, gain_start, gain_stop, measuring, gain_measuring;
+  logic restart_request, realigning, slipping, seeds_load, k_load, start_from_seeds, pi_hold, lock_gains, lms_run, lock_clear;
 
   sequencer u_sequencer (
     .clk                (ref_clk),
@@ -110,13 +110,16 @@ module orislope_ctrl (
     .search_restart     (search_restart),
     .settled            (settled),
     .lost               (lost),
+    .slipping           (slipping),
     .track_end          (track_end),
     .gain_done          (gain_done),
     .gain_abort         (gain_abort),
     .calibration_error  (calibration_error),
     .state              (state),
     .restart_request    (restart_request),
+    .realigning         (realigning),
     .seeds_load         (seeds_load),
+    .k_load             (k_load),
     .search_start       (search_start),
     .search_codes       (search_codes),
     .start_from_seeds   (start_from_seeds),
@@ -169,7 +172,7 @@ module orislope_ctrl (
   logic [3:0] p_base;
   logic [6:0] fraction;
   logic [6:0] fraction_used;
-  logic signed [1:0] fraction_offset;
+  logic signed [2:0] fraction_offset;
 
   channel_plan u_plan (
     .channel  (channel),
@@ -219,7 +222,7 @@ module orislope_ctrl (
     end
   end
 
-  // The gain measurement moves the channel by one fraction unit, 1 MHz.
+  // The gain measurement moves the channel by one or two fraction units, 1 MHz each.
   assign fraction_used = 7'(signed'({1'b0, fraction}) + 8'(fraction_offset));
 
   // ACCUMULATOR AND DTC CODE
@@ -346,9 +349,9 @@ module orislope_ctrl (
   pi_filter u_filter (
     .clk            (ref_clk),
     .reset_n        (reset_n),
-    .load           (restart),
-    .hold           (pi_hold),
-    .handover_hold  (measuring),
+    .load           (restart && !realigning),
+    .hold           (pi_hold || realigning),
+    .handover_hold  (gain_measuring),
     .track_step     (track_step),
     .word           (word),
     .kp             (lock_gains ? kp_lock : kp_acquire),
@@ -368,8 +371,10 @@ module orislope_ctrl (
   lms u_lms (
     .clk               (ref_clk),
     .reset_n           (reset_n),
-    .load              (seeds_load),
+    .load              (k_load),
     .k_seed            (k_seed),
+    .scale_seed        (!direct),
+    .channel           (channel),
     .trim_seed         (trim_seed),
     .run               (lms_run && !measuring),
     .word_valid        (word_valid),
@@ -397,6 +402,7 @@ module orislope_ctrl (
     .word                (word),
     .done                (gain_done),
     .abort               (gain_abort),
+    .measuring           (gain_measuring),
     .track_step          (track_step),
     .fraction_offset     (fraction_offset),
     .fine_per_mhz        (fine_per_mhz),
@@ -411,7 +417,8 @@ module orislope_ctrl (
     .word_valid (word_valid),
     .word       (word),
     .settled    (settled),
-    .lost       (lost)
+    .lost       (lost),
+    .slipping   (slipping)
   );
 
 endmodule

@@ -65,7 +65,7 @@ module registers (
   // Gains are in fine codes per word unit at 16 fine codes a MHz, as (4 + mantissa) / 4 * 2^(shift - 12).
   localparam logic [5:0]  KP_ACQUIRE_RESET = {2'd0, 4'd13};  // 2, a 125 kHz step per word unit
   localparam logic [5:0]  KI_ACQUIRE_RESET = {2'd2, 4'd5};   // 3/256
-  localparam logic [5:0]  KP_LOCK_RESET    = {2'd0, 4'd11};  // 1/2
+  localparam logic [5:0]  KP_LOCK_RESET    = {2'd2, 4'd10};  // 3/8
   localparam logic [5:0]  KI_LOCK_RESET    = {2'd2, 4'd3};   // 3/1024
   localparam logic [2:0]  MU_RESET         = 3'd4;           // 1/16 code
   localparam logic [15:0] K_SEED_RESET     = 16'd53504;      // 209 codes, 500 ps full scale at 2.44 GHz

@@ -18,6 +18,7 @@ module sequencer (
   input  logic       search_restart,
   input  logic       settled,
   input  logic       lost,
+  input  logic       slipping,
   input  logic       track_end,
   input  logic       gain_done,
   input  logic       gain_abort,
@@ -26,7 +27,9 @@ module sequencer (
   // CONTROL
   output logic [2:0] state,
   output logic       restart_request,
+  output logic       realigning,        // a restart that keeps the bank codes
   output logic       seeds_load,        // take the seed registers
+  output logic       k_load,            // take the DTC gain and trim seeds, for a new channel
   output logic       search_start,
   output logic       search_codes,      // the search drives the bank codes
   output logic       start_from_seeds,  // the acquisition starts from the written codes
@@ -71,21 +74,25 @@ module sequencer (
       state         <= IDLE;
       timer         <= '0;
       restart_count <= '0;
+      realigning    <= 1'b0;
       gain_aborts   <= '0;
       measured      <= 1'b0;
       from_seeds    <= 1'b0;
       range_error   <= 1'b0;
       seeds_load    <= 1'b0;
+      k_load        <= 1'b0;
       search_start  <= 1'b0;
       gain_start    <= 1'b0;
       lock_clear    <= 1'b0;
     end else begin
       seeds_load   <= 1'b0;
+      k_load       <= 1'b0;
       search_start <= 1'b0;
       gain_start   <= 1'b0;
       lock_clear   <= 1'b0;
       timer        <= timer + 11'd1;
       if (restart_count != 2'd0) restart_count <= restart_count - 2'd1;
+      if (restart_count == 2'd0) realigning <= 1'b0;
 
       if (!enable) begin
         state       <= IDLE;
@@ -97,6 +104,7 @@ module sequencer (
         range_error <= 1'b0;
         lock_clear  <= 1'b1;
         timer       <= '0;
+        k_load      <= channel_written;
         if (direct) begin
           state         <= ACQUIRE;
           restart_count <= RESTART_CYCLES;
@@ -108,6 +116,7 @@ module sequencer (
         case (state)
           IDLE: begin
             seeds_load  <= 1'b1;
+            k_load      <= 1'b1;
             measured    <= direct;
             from_seeds  <= direct;
             gain_aborts <= '0;
@@ -134,7 +143,13 @@ module sequencer (
               from_seeds    <= 1'b0;
             end
           end
-          ACQUIRE: if (settled && restart_count == 2'd0) begin
+          // A phase error past the TDC's range is left to grow for 32 cycles at most: the divider is
+          // realigned with the codes kept, so the integral never winds up on nanoseconds of phase
+          // that it must then unwind by overshooting the frequency.
+          ACQUIRE: if (slipping && restart_count == 2'd0) begin
+            restart_count <= RESTART_CYCLES;
+            realigning    <= 1'b1;
+          end else if (settled && restart_count == 2'd0) begin
             lock_clear <= 1'b1;
             if (measured) state <= LOCK;
             else begin

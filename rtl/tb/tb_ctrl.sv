@@ -305,6 +305,7 @@ module tb_ctrl;
     for (int n = 1; n <= 102; n++) begin
       @(posedge ref_clk);
       #(SETTLE);
+      sign = 1'(n);  // words of +-1 in turn, a settled bang-bang loop
       carry_early = carry;
       if (n > 1 && dtc_code !== code_before) moved++;
       if (p !== expected_p(ch) + 4'(n <= periods)) begin
@@ -443,7 +444,7 @@ module tb_ctrl;
     reg_read(K_GAIN, value);
     check(value == 212 * 256 + 3, $sformatf("K held at its seed with lms_hold, read %0d", value));
     reg_read(STATUS, value);
-    check(value == 13, $sformatf("status lock with no error after 100 words of -1, read %0d", value));
+    check(value == 13, $sformatf("status lock with no error after 100 words of +-1 in turn, read %0d", value));
 
     // code formula over every acc
     begin

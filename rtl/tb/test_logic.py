@@ -21,7 +21,6 @@ IDLE, BIAS, SEARCH, ACQUIRE, MEASURE, LOCK, PARKED = range(7)
 LOCK_LIMIT = 3000  # 30 us of reference cycles
 IGNORED = 6  # captures after a restart
 LMS_CYCLES = 4000  # from enable, past the lock budget's LMS time
-K_RESET = 53504
 TRIM_RESET = 4
 
 # LSB first, as logic_top concatenates them
@@ -277,6 +276,7 @@ async def case_short_dtc(case):
     await h.reset(short)
     start = await enable_normal(h, channel)
     await lock_check(case, h, start, "short DTC")
+    await h.run(max(0, LMS_CYCLES - (h.cycles - start)))
     trim = await h.read(TRIM)
     k = await h.read(K_GAIN) / 256
     status = await h.read(STATUS)
@@ -389,9 +389,10 @@ async def case_integer(case, channel):
     await lock_check(case, h, start, f"channel {channel}")
     if h.cycles - start < 2000:
         await h.run(2000 - (h.cycles - start))
-    ks = set(h.history["k"][start:])
-    case.check(ks == {K_RESET}, f"K took {len(ks)} values over {h.cycles - start} cycles: "
-                                f"{sorted(k / 256 for k in ks)[:4]}")
+    # the seed, scaled to the channel, is taken two cycles after the enable
+    ks = set(h.history["k"][start + 2:])
+    case.check(len(ks) == 1, f"K took {len(ks)} values over {h.cycles - start} cycles: "
+                             f"{sorted(k / 256 for k in ks)[:4]}")
     case.check(not h.now.calibration_error and h.now.locked, "calibration error or loss of lock")
     case.figure("cycles", h.cycles - start)
 
@@ -399,8 +400,9 @@ async def case_integer(case, channel):
 async def case_k_seed(case, channel, factor):
     h = case.harness
     tables = nominal()
+    # the seed register holds K at 2.44 GHz, which the controller scales to the channel
     truth = true_k(tables, channel, TRIM_RESET)
-    seed = round(truth * factor * 256)
+    seed = round(truth * channel_frequency(channel) / 2.44e9 * factor * 256)
     await h.reset(tables)
     start = await enable_normal(h, channel, [(K_SEED, seed)])
     if await lock_check(case, h, start, f"channel {channel}") is None:
@@ -504,11 +506,15 @@ async def case_handover(case, step_hz):
     if await lock_check(case, h, start, f"fine step {step_hz / 1e3:.0f} kHz") is None:
         return
 
-    # measured DCO gain against the table at the operating point
-    band, track = h.now.coarse, h.now.track_count
-    fine_step = tables.dco.fine_step(band, track)
-    per_mhz_true = 1e6 / fine_step
-    per_track_true = tables.dco.track_step(band, 32) / fine_step
+    # measured DCO gain against the table at the operating point: the mean fine step over the
+    # 32 codes around the locked fine code, where the measurement's steps move the code
+    band, track, fine = h.now.coarse, h.now.track_count, h.now.fine_count
+    low, high = max(fine - 16, 0), min(fine + 16, 64)
+    local_step = (tables.dco.frequency(band, track, low) - tables.dco.frequency(band, track, high)) / (high - low)
+    step_track = max(track - 1, 0)
+    track_hz = tables.dco.frequency(band, step_track, fine) - tables.dco.frequency(band, step_track + 1, fine)
+    per_mhz_true = 1e6 / local_step
+    per_track_true = track_hz / local_step
     per_mhz = await h.read(FINE_PER_MHZ) / 16
     per_track = await h.read(FINE_PER_TRACK) / 16
     case.figure("fine_per_mhz", [per_mhz, per_mhz_true])
@@ -650,6 +656,10 @@ async def logic_bench(dut):
             case.failures.append(f"could not run: {type(error).__name__}: {error}")
         if case.checks == 0 and not case.failures:
             case.failures.append("no check ran")
+        # the history of each case, for reading its cycles by hand
+        if os.environ.get("LOGIC_TRACE"):
+            with open(os.environ["LOGIC_TRACE"] + f"/{name}.json", "w") as out:
+                json.dump({"history": h.history, "error": [float(e) for e in h.side.error]}, out)
         results.append({"name": name, "checks": case.checks, "failures": case.failures, "figures": case.figures,
                         "cycles": h.cycles, "seconds": round(time.perf_counter() - began, 1)})
         save(results_path, planned, results)
