@@ -117,7 +117,7 @@ Controller
 - On the tt tables the time error over the 64 cycles after lock reaches 14 to 21 ps on the fractional channels, over the TDC step of 12.1 ps. The phase sits near +14 ps when lock is declared and takes about 400 cycles with the lock gains to settle within 4 ps. A lock rule that also asks for both signs in the 64 words was tried and changed little, so it was not kept. Not fixed.
 - With the fine step scaled to 30 kHz (one tracking unit is 39.6 fine codes and 1 MHz is 34), the loop did not lock within 30 us on the tt tables. On a development table the DCO gain measurement aborted twice there and kept its seeds (11.9 codes a MHz and 14 a unit), because a tracking step or a 1 MHz offset from the fine bank's centre runs past its end. Not fixed.
 - The logic bench read a lock on channels 0 and 119 with the time error reaching 15 to 28 ps, because lock was declared while the phase sat at one edge of the count-0 bin, held there by a frequency error the integral had not yet taken up. Lock now needs both signs among the 64 words, at least 16 of each.
-- K walked 10 to 40 codes away during pull-in. Sign-sign LMS on (1/2 - r) acted on an error of one sign, and the sign of (1/2 - r) over the residues a channel visits is seldom balanced (3 of 5 on fraction 80; on fraction 99 the residue falls one unit a cycle, so its sign holds for 50 cycles). A limit of abs(w) <= 7 and a high-pass of the word (the word less its 16-cycle mean) were tried; the high-pass's own lag after each wrap of the residue walked K down on channel 119. LMS now takes the change of the word between comparisons against the change of the residue, so an error of one sign does not act, and the seed is scaled to the channel's frequency (K at 2.44 GHz in the register). With these every lock, K and trim case of the logic bench passes.
+- K walked 10 to 40 codes away during pull-in. Sign-sign LMS on (1/2 - r) acted on an error of one sign, and the sign of (1/2 - r) over the residues a channel visits is seldom balanced (3 of 5 on fraction 80; on fraction 99 the residue falls one unit a cycle, so its sign holds for 50 cycles). Only words with abs(w) <= 7 act now, which stops the walk through long pull-ins but not through an error parked inside the count-0 bin. A high-pass of the word (the word less its 16-cycle mean) was tried, and its own lag after each wrap of the residue walked K down on channel 119. LMS now takes the change of the word between comparisons against the change of the residue, so an error of one sign does not act, and the seed is scaled to the channel's frequency (K at 2.44 GHz in the register). With these every lock, K and trim case of the logic bench passes.
 - The first DCO gain measurement stepped tracking by one unit and the channel by 1 MHz, each from the fine code at lock. At a 30 kHz fine step these are 46 and 33 fine codes and neither fits the 64-code bank from its centre, so the measurement aborted and the seeds stood, with gains 2.8 times low. The measurement now steps tracking with the channel one unit the other way (fine moves by the difference, 13 codes), then the channel alone from there, and takes the phase drift of each window out using the words at its ends. It reads within 4% of the table at 30 and 134 kHz.
 - Acquisition at a 30 kHz fine step wound the PFD's phase up to 2 ns while fine sat at its end, and the loop overshot the frequency to unwind it, so the first settle took over 1500 cycles. After 32 full-scale words in a row the divider is realigned with the bank codes kept.
 - With kp_lock 1/2 the bandwidth from the reference modulation read 1.31 to 1.36 MHz once the lock words were carried below a code. kp_lock is 3/8, which reads 0.96 MHz.
