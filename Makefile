@@ -32,14 +32,16 @@ rtl-reset:
 
 # CYCLE MODEL TABLES
 # Block benches at tt, each into its own folder, then the nominal tables from their waveforms.
-# The dco bench's rows run at -40 and 125 C, so it is run here at 27 C.
+# The dco bench's rows run at -40 and 125 C, so it is run here at 27 C. signoff sim exits 1 when
+# a row misses (dtc_inl, dtc_supply and tdc_step are pending), so its status is ignored; it empties
+# each folder first, and the generator fails on any file that a run did not write.
 CYCLE_RUNS := build/signoff/cycle
 
 cycle-tables:
-	signoff sim signoff/pll.toml dco --corner tt --at temp=27 -j 1 --out $(CYCLE_RUNS)_dco
-	signoff sim signoff/pll.toml dtc --corner tt --samples 0 -j 1 --out $(CYCLE_RUNS)_dtc
-	signoff sim signoff/pll.toml tdc --corner tt --samples 0 -j 1 --out $(CYCLE_RUNS)_tdc
-	signoff sim signoff/pll.toml div --corner tt -j 1 --out $(CYCLE_RUNS)_div
+	-signoff sim signoff/pll.toml dco --corner tt --at temp=27 -j 1 --out $(CYCLE_RUNS)_dco
+	-signoff sim signoff/pll.toml dtc --corner tt --samples 0 -j 1 --out $(CYCLE_RUNS)_dtc
+	-signoff sim signoff/pll.toml tdc --corner tt --samples 0 -j 1 --out $(CYCLE_RUNS)_tdc
+	-signoff sim signoff/pll.toml div --corner tt -j 1 --out $(CYCLE_RUNS)_div
 	$(PYTHON) -m model.cycle_tables $(CYCLE_RUNS)_dco $(CYCLE_RUNS)_dtc $(CYCLE_RUNS)_tdc $(CYCLE_RUNS)_div \
 		tests/cases/cycle_tables_tt.txt
 
