@@ -197,7 +197,8 @@ module orislope_ctrl (
   // biased sign. The accumulator therefore starts from the residue of 1 + 3 * fraction / 100
   // periods, and each whole period adds one to p at one of the first div_o edges, where the
   // divider takes p for its third period on. p is launched on the falling edges, half a period
-  // away from the release and from every div_o edge.
+  // away from the release and from every div_o edge. The direct mode takes no start phase: it
+  // starts from codes that were written for a known phase, as the loop benches write them.
   logic [8:0] start_phase;     // 100 + 3 * fraction, in hundredths of a DCO period
   logic [1:0] start_periods;   // 1..3
   logic [6:0] start_residue;
@@ -205,8 +206,9 @@ module orislope_ctrl (
   logic [1:0] periods_left;
 
   assign start_phase   = 9'd100 + 9'(plan_fraction) * 9'd3;
-  assign start_periods = (start_phase >= 9'd300) ? 2'd3 : (start_phase >= 9'd200) ? 2'd2 : 2'd1;
-  assign start_residue = 7'(start_phase - 9'(start_periods) * 9'd100);
+  assign start_periods = direct ? 2'd0
+                       : (start_phase >= 9'd300) ? 2'd3 : (start_phase >= 9'd200) ? 2'd2 : 2'd1;
+  assign start_residue = direct ? 7'd0 : 7'(start_phase - 9'(start_periods) * 9'd100);
 
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -307,9 +309,12 @@ module orislope_ctrl (
   // q settles by ref + 2 ns at slow, so it is captured on the falling edge.
   // After a restart the divider's first div_o edge meets the second capture, and
   // the start phase is complete only after the third (see START PHASE), so the
-  // first six captures are ignored. The residue kept with a word is the one of
-  // the code that made its comparison.
+  // first six captures are ignored, four in the direct mode. The residue kept
+  // with a word is the one of the code that made its comparison.
   logic [2:0] ignored;
+  logic [2:0] ignored_start;
+
+  assign ignored_start = direct ? 3'd4 : 3'd6;
 
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -321,7 +326,7 @@ module orislope_ctrl (
     end else begin
       carry        <= carry_step;
       word_residue <= residue_fired;
-      if (restart) ignored <= 3'd6;
+      if (restart) ignored <= ignored_start;
       else if (ignored != 3'd0) ignored <= ignored - 3'd1;
       word_valid <= !(restart || ignored != 3'd0);
       word       <= (restart || ignored != 3'd0) ? '0 : word_next;

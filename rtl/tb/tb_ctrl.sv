@@ -258,16 +258,16 @@ module tb_ctrl;
     check(trim === 3'(trim_start), "trim at the trim register");
     check(dtc_code === 8'd0, "code 0 at the release edge");
 
-    // the six captures until the divider's start phase is complete read as zero
+    // the four captures of the direct mode's restart read as zero
     if (live_words) begin
-      repeat (6) begin
+      repeat (4) begin
         @(negedge ref_clk);
         #(SETTLE);
         check(word === 6'sd0, "word held at 0 while the divider fills");
       end
       @(negedge ref_clk);
       #(SETTLE);
-      check(word !== 6'sd0, "word live on the seventh capture after restart");
+      check(word !== 6'sd0, "word live on the fifth capture after restart");
     end
   endtask
 
@@ -293,8 +293,9 @@ module tb_ctrl;
     channel = ch;
     k_seed = gain;
     fraction = (80 + ch) % 100;
-    periods = (100 + 3 * fraction) / 100;
-    start = (100 + 3 * fraction) % 100;
+    // the direct mode takes no start phase: no p raised, the accumulator from zero
+    periods = 0;
+    start = 0;
     start_run();
 
     // Step 1 happens on the next edge and its carry is seen one edge later. The divider
