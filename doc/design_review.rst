@@ -252,8 +252,8 @@ Review of the plan changed for V1 to V5
    * - P5
      - high
      - After a restart the divider's first period was 32 or 33 DCO periods whatever p was, so its first edge came 1.6 to 2 ns late, and a band up to 7.6 MHz fast still read slow in band search.
-     - PLACEHOLDER_P5_FIX
-     - PLACEHOLDER_P5_COVER
+     - While held, the divider's chain is loaded with the state just after a division edge, so its first period counts p + 16, and it is released by ref_d, which the controller holds at code 0 through the restart. The controller starts the accumulator from the residue of the remaining start offset and raises p for its whole periods at the first div_o edges (rtl/orislope_ctrl.sv, START PHASE), so the first comparison lands in phase. The retiming flop's rising div_o edge was made faster so the first edge stays within one DCO period at ss.
+     - div bench at tt, ss and ff (signoff sim): first_count is p + 16 and the first edge's offset from the releasing edge plus p + 16 periods lies within one DCO period over five releases 0.2 periods apart (-28 to 301 ps at tt, 31 to 359 ps at ss, -151 to 177 ps at ff, T_ck 410 ps); a hand run at ss with the clock phase stepped puts the window's end near 409 ps, under 1 ps inside (doc/notes.rst, Divider). Logic bench: search targets swept across two bands with the first edge at both ends of its spread (case search_sweep), and a search step that ends with div_o behind ref_d (case slow_search_step).
    * - P6
      - high
      - The PI filter handed over from fine to tracking with a fixed 32 fine codes, but the built fine step spreads 30 to 134 kHz over corners (84 kHz at tt against a tracking step of 1.18 MHz), so a handover jumped about 1.5 MHz at tt. The loop benches rescaled kp and ki to each corner's fine step, which the product cannot do.

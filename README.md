@@ -41,7 +41,7 @@ Every figure below comes from one whole run of `signoff run signoff/pll.toml` on
 | cycles.power_mw | power | at most 30 mW at tt | 6.90 at tt (6.23 at ss, 7.48 at ff) | cycles, tt ss ff | schematic, simulation |
 | logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner | RTL, Icarus simulation |
 
-The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from preset codes, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
+The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
 The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds.
 
@@ -57,9 +57,15 @@ The whole spec check of that run took 1921 s (report.json), with no other run on
 
 ## Controller
 
-The controller in rtl/ runs at the reference rate. After enable it waits 128 cycles for the bias, searches the 32 coarse bands by the PFD sign (MSB first, tracking four units toward high frequency, 32 cycles a step and 64 for the last two), and acquires from mid-scale tracking with the acquisition gains. After its first settle it measures its own DCO gain in closed loop: the fine codes in one tracking unit (a forced tracking step) and in one MHz (the channel moved by one fraction unit). These set the fine-to-tracking handover and normalise the PI gains, which are given at 16 fine codes a MHz. Lock is declared after 64 cycles with abs(w) <= 1, and the lock gains take over. Eight full-scale words in a row, or tracking at an end in lock, rerun band search, and so do a channel write while enabled and an acquisition that takes over 1500 cycles. Sign-sign LMS on (1/2 - r) trims the DTC gain K, frozen on integer channels, at full-scale words and during the gain measurement. When K reaches 255 or 128 codes the DTC trim steps and LMS resumes. With no trim left a calibration error is raised and the sequencer parks, as it does with a range error, which is raised only after band 0 (or 31) has been measured at its tracking extreme.
+The controller in rtl/ runs at the reference rate. After enable it waits 128 cycles for the bias, then searches the 32 coarse bands by the PFD sign, MSB first, with tracking four units toward high frequency, 32 cycles a step and 64 for the last two. Each restart of the search holds the divider and the TDC's PFD, zeroes the DTC code, and starts the accumulator and the divider's word so that the first comparison lands in phase. The acquisition starts from mid-scale tracking with the acquisition gains. After 32 full-scale words in a row the divider is realigned with the bank codes kept, so no more than 32 cycles of phase build up during a frequency pull-in.
 
-The direct mode starts from the codes written in band, codes, k_seed and trim, with no bias wait, search or gain measurement. The loop benches use it, with LMS held, and the controller's reset gains.
+After its first settle the controller measures its own DCO gain in closed loop. A tracking step paired with a 1 MHz channel step the other way, then a 1 MHz step alone, give the fine codes in one tracking unit and in one MHz, each from the mean fine code over 128 cycles with the phase drift over the window taken out. These set the fine-to-tracking handover and normalise the PI gains, which are given at 16 fine codes a MHz.
+
+Lock is declared after 64 cycles with abs(w) <= 1 and at least 16 words of each sign, and the lock gains take over. Eight full-scale words in a row, or tracking at an end in lock, rerun band search, and so do a channel write while enabled and an acquisition that takes over 1500 cycles. A range error is raised only after band 0 (or 31) has been measured at its tracking extreme, and the sequencer then parks.
+
+Sign-sign LMS trims the DTC gain K on the change of the word between comparisons against the change of the residue, the difference form of the update on (1/2 - r), with abs(w) <= 7, frozen on integer channels and during the gain measurement. K is seeded from the channel (k_seed holds K at 2.44 GHz). When K has pushed 16 steps more past 255 or 128 codes than it moved, the DTC trim steps and LMS resumes. With no trim left a calibration error is raised and the sequencer parks.
+
+The direct mode starts from the codes written in band, codes, k_seed and trim, with no bias wait, search, start phase or gain measurement. The loop benches use it, with LMS held, and the controller's reset gains.
 
 The register port is synchronous to ref: address, write data and write enable are taken on the rising edge, and read data is registered on the rising edge.
 
@@ -69,10 +75,10 @@ The register port is synchronous to ref: address, write data and write enable ar
 | 0x1 | channel | 7 | rw | 0 | 0 to 120, f = 2380 + channel MHz; a write while enabled reruns band search |
 | 0x2 | kp_acquire | 6 | rw | 13 (2) | {mantissa[1:0], shift[3:0]}, (4 + mantissa) / 4 * 2^(shift - 12) fine codes per word unit at 16 fine codes a MHz |
 | 0x3 | ki_acquire | 6 | rw | 37 (3/256) | as kp_acquire |
-| 0x4 | kp_lock | 6 | rw | KP_LOCK_RESET | as kp_acquire, after lock |
-| 0x5 | ki_lock | 6 | rw | KI_LOCK_RESET | as kp_acquire, after lock |
-| 0x6 | mu | 3 | rw | 4 | LMS step of 2^-mu codes after the first 256 in-range cycles, 1 code before |
-| 0x7 | k_seed | 16 | rw | 53504 (209.0) | DTC gain seed in 8.8 codes a DCO period |
+| 0x4 | kp_lock | 6 | rw | 42 (3/8) | as kp_acquire, after lock |
+| 0x5 | ki_lock | 6 | rw | 35 (3/1024) | as kp_acquire, after lock |
+| 0x6 | mu | 3 | rw | 4 | LMS step of 2^-mu codes after the first 512 steps, 1/4 code before |
+| 0x7 | k_seed | 16 | rw | 53504 (209.0) | DTC gain seed in 8.8 codes a DCO period at 2.44 GHz, scaled to the channel (taken as written in the direct mode) |
 | 0x8 | k | 16 | ro | 53504 | DTC gain in use, 8.8 |
 | 0x9 | trim | 3 | rw | 4 | write: DTC trim at start; read: trim in use |
 | 0xA | band | 5 | rw | 16 | write: band of the direct mode; read: coarse band in use |
@@ -96,7 +102,7 @@ On a fresh machine of the project's kind (IHP SG13G2 under $PDK_ROOT, ngspice, I
 | Nominal tables of the cycle model, from the dco, dtc, tdc and div benches at tt (about 35 minutes) | `make cycle-tables` |
 | Whole sign-off, as CI runs it | `bash .ci/run` |
 
-Every package that the specification names is served here (NumPy, SciPy, Icarus Verilog, ngspice, Yosys, OpenROAD). cocotb and gdstk are not used yet.
+Every package that the specification names is served here (NumPy, SciPy, cocotb, Icarus Verilog, ngspice, Yosys, OpenROAD). gdstk is not used yet.
 
 ## Layout of the repository
 
@@ -105,7 +111,7 @@ Every package that the specification names is served here (NumPy, SciPy, Icarus 
 | spice/ | one subcircuit a file, and the analog top pll.sp |
 | benches/ | block benches as plain ngspice decks |
 | model/ | measurement scripts of the benches, the loop benches (model/run.py) and their co-simulated Verilog, the cycle model of the analog side (model/cycle.py) and its tables (model/cycle_tables.py) |
-| rtl/, rtl/tb/ | controller and its self-checking bench |
+| rtl/, rtl/tb/ | controller; its self-checking Icarus bench, reset test and the logic bench's cocotb cases |
 | sizing/ | gm/ID and inverter delay tables from the kit's models (`make tables`) |
 | signoff/ | pll.toml, the locked pll.limits.toml and pending |
 | tests/ | known-answer tests of the measurement code and the cycle model; tests/cases holds the generated tables |
