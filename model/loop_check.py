@@ -31,6 +31,36 @@ def read_cycle_log(path):
     return cycles, np.array(divider_edges)
 
 
+def read_gain_log(path):
+    """Parse the wrappers' gain log: per reference edge the controller's state, the PI gains in use
+    and the DCO gain figures that scale them, K, trim and locked."""
+    names = ("time", "state", "kp", "ki", "fine_per_mhz", "fine_per_track", "k", "trim", "locked")
+    lines = []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) == len(names) + 1 and fields[0] == "ref":
+                lines.append(dict(zip(names, [float(fields[1])] + [int(field) for field in fields[2:]])))
+                continue
+        except ValueError:
+            pass
+        raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
+    if not lines:
+        raise MeasureError(f"{path}: no reference edges logged")
+    return lines
+
+
+def gain_fine_codes(register, fine_per_mhz):
+    """A PI gain register {mantissa[1:0], shift[3:0]} in fine codes per word unit, with the
+    controller's fine_per_mhz in its 6.4 form: (4 + m) / 4 * 2^(shift - 12) * fine_per_mhz / 16."""
+    mantissa, shift = register >> 4, register & 15
+    return (4 + mantissa) / 4 * 2.0 ** (shift - 12) * (fine_per_mhz / 16) / 16
+
+
 def locked(words, window=64):
     """1 when abs(w) <= 1 over the last `window` words, else 0."""
     words = np.asarray(words)
@@ -57,13 +87,13 @@ def divider_counts(clock_rises, divider_rises):
     return np.diff(np.searchsorted(clock_rises, divider_rises))
 
 
-def corrections_right(words, fine_counts, track_counts, fine_preset, ki):
+def corrections_right(words, fine_counts, track_counts, fine_preset, ki, track_span=32.0):
     """Per cycle, whether the proportional correction opposes the word.
 
     The word of cycle m sets the fine count of cycle m + 1. The integral path is rebuilt from the
-    words (a tracking step moves it by 32 fine codes), and the count less the integral must have the
-    sign opposite to the word: a positive word means the DCO is slow, and a lower count raises its
-    frequency. Zero words are not judged.
+    words (a tracking step moves it by track_span fine codes), and the count less the integral must
+    have the sign opposite to the word: a positive word means the DCO is slow, and a lower count
+    raises its frequency. Zero words are not judged.
     """
     words = np.asarray(words)
     fine_counts = np.asarray(fine_counts)
@@ -74,7 +104,7 @@ def corrections_right(words, fine_counts, track_counts, fine_preset, ki):
     right = []
     for cycle in range(words.size - 1):
         integral -= ki * words[cycle]
-        integral -= 32 * (track_counts[cycle + 1] - track_counts[cycle])
+        integral -= track_span * (track_counts[cycle + 1] - track_counts[cycle])
         if words[cycle] != 0:
             right.append(np.sign(fine_counts[cycle + 1] - integral) == -np.sign(words[cycle]))
     return np.array(right, dtype=bool)
@@ -99,6 +129,11 @@ def points_per_cycle(time, first_edge, period, cycles):
         raise MeasureError(f"the run ends before reference cycle {cycles}")
     counts, _ = np.histogram(time, bins=first_edge + period * np.arange(cycles + 1))
     return counts
+
+
+def comparison_errors(ref_d_rises, divider_rises, release, comparisons, period):
+    """Divider edge j after the release less the ref_d edge it meets, for each j in comparisons."""
+    return np.array([start_error(ref_d_rises, divider_rises, release, j, period) for j in comparisons])
 
 
 def start_error(ref_d_rises, divider_rises, release, first_valid, period):

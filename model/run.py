@@ -22,18 +22,22 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
-KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
-# With ki 1/16 a 50 ps start winds the integral up by about 3.6 fine codes, more than kp corrects at
-# w = +-1, so the phase drifted out of the count-0 bin 35 to 40 cycles after it settled (tt).
-KI_NOMINAL = 1 / 64
-FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
 LOCK_WINDOW = 32
 LOOP_BENCH_MINUTES = 30
 LOGIC_EDGE_PS = 40.0    # controller output cells
-RESET_PS = 1000.0       # reset released before the first reference edge, restart falls on the fourth
 REF_EDGE_PS = 100.0     # crystal oscillator buffer
+
+# Both wrappers release the controller's reset at RESET_PS and clock it with boot pulses of
+# 2 BOOT_PS before reference edge 1 (mid-swing at 2.05 ns): two through its reset synchroniser
+# and six register writes, the enabling write last. The direct mode's start then takes four
+# more edges, the last with restart falling. The settling run gives those four to reference
+# edges 1 to 4, and the ten-cycle run to four more boot pulses.
+RESET_PS = 100.0
+BOOT_PS = 75.0
+BOOT_WRITE_PULSES = 2 + 6
+START_PULSES = 4
 
 
 def bus(name, width):
@@ -50,24 +54,6 @@ def wrapped(words, indent="+ "):
     if line:
         lines.append(indent + " ".join(line))
     return "\n".join(lines)
-
-
-def gain_register(gain):
-    """Nearest gain of the form (4 + mantissa) / 4 * 2^(shift - 8), as the register's 6 bits and its value."""
-    best = None
-    for shift in range(16):
-        for mantissa in range(4):
-            value = (4 + mantissa) / 4 * 2.0 ** (shift - 8)
-            error = abs(np.log(value / gain))
-            if best is None or error < best[0]:
-                best = (error, (mantissa << 4) | shift, value)
-    return best[1], best[2]
-
-
-def loop_gains(fine_hz):
-    """PI gains scaled so the loop keeps its nominal bandwidth with the measured fine step."""
-    scale = FINE_STEP_NOMINAL_HZ / abs(fine_hz)
-    return gain_register(KP_NOMINAL * scale), gain_register(KI_NOMINAL * scale)
 
 
 def channel_plan(channel):
@@ -191,8 +177,8 @@ def dco_bits(coarse, track, fine):
 # DECK PIECES
 
 CONTROLLER_INPUTS = ["ref", "sign"] + bus("q", 15)
-CYCLES_OUTPUTS = (bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4)
-                  + ["carry", "restart"])
+CYCLES_OUTPUTS = (bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("trim", 3)
+                  + bus("p", 4) + ["carry", "restart"])
 BIAS_LOADS = {
     "dco": "xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u",
     "dtc": "xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u",
@@ -601,6 +587,7 @@ def write_params(folder, values):
 def compile_verilog(folder, top):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources.append(str(ROOT / "model" / "verilog" / f"{top}.sv"))
+    sources.append(str(ROOT / "model" / "verilog" / "controller_boot.sv"))
     if top == "loop_settle":
         sources.append(str(ROOT / "model" / "verilog" / "dco_divider_model.sv"))
     result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(folder / f"{top}.vvp")]
@@ -609,29 +596,33 @@ def compile_verilog(folder, top):
         raise MeasureError(f"iverilog failed: {result.stderr.strip()[:500]}")
 
 
-def cosim_block(top, inputs, outputs, corner):
-    """The controller's d_cosim instance with its bridges into and out of the analog side.
+def cosim_block(top, inputs, outputs, corner, high=()):
+    """The controller's d_cosim instance with its bridges into and out of the analog side, every
+    output in `high` held high at the operating point.
 
     The bridges hold every output low at the operating point, before the controller has run.
     restart must be high there, as the controller's reset holds it, or the TDC's latches are
-    left undecided and the operating point fails. A source in series with the restart bridge
-    adds vdd at the operating point and falls as the bridge rises at the controller's reset.
+    left undecided and the operating point fails, and the DCO's banks and the DTC's trim must
+    sit at the levels the wrapper shows from time zero. A source in series with each output
+    that starts high adds vdd at the operating point and falls as its bridge rises at time zero.
     """
     digital_in = [f"d_{name}" for name in inputs]
-    low = [name for name in outputs if name != "restart"]
-    bridges = f"adac [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac_low"
-    if "restart" in outputs:
-        bridges += (f"\nadac_restart [d_restart] [restart_b] dac_low"
-                    f"\nvrestart_reset restart_d restart_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
-    edges = f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p"
-    return f"""
-aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] adc_logic
-.model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in outputs)}] null controller
-.model controller d_cosim simulation="ivlng" sim_args=["{top}.vvp"] delay=1e-12
-{bridges}
-.model dac_low dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 {edges})
-"""
+    low = [name for name in outputs if name not in high]
+    raised = [name for name in outputs if name in high]
+    lines = [f"aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] adc_logic",
+             f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
+             f"rise_delay=1e-12 fall_delay=1e-12)",
+             f"acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in outputs)}] null controller",
+             f'.model controller d_cosim simulation="ivlng" sim_args=["{top}.vvp"] delay=1e-12',
+             f"adac_low [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac"]
+    if raised:
+        lines.append(f"adac_high [{' '.join(f'd_{name}' for name in raised)}] "
+                     f"[{' '.join(f'{name}_b' for name in raised)}] dac")
+    for name in raised:
+        lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
+    lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
+                 f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
+    return "\n".join(lines)
 
 
 FULL_SCALE_TARGET_S = 500e-12
@@ -669,7 +660,8 @@ def channel_target_hz(channel):
 
 
 def loop_plan(channel, dco, dtc):
-    """Preset codes, DTC gain and loop gains for a channel, from the DCO fit and the DTC's delays."""
+    """Preset codes and DTC gain for a channel, from the DCO fit and the DTC's delays. The loop
+    gains are the controller's own."""
     _, p, _ = channel_plan(channel)
     target = channel_target_hz(channel)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
@@ -679,15 +671,13 @@ def loop_plan(channel, dco, dtc):
     if not 0 < k_gain < 1 << 16:
         raise MeasureError(f"DTC gain {k_gain / 256:.1f} codes a DCO period does not fit the 8.8 register "
                            f"(full scale {255e12 * lsb:.0f} ps at trim {trim})")
-    (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
     return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
-                reference_first_ps=dtc["first_edge_ps"])
+                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, reference_first_ps=dtc["first_edge_ps"])
 
 
 def prepare(sim, channel, choose_trim=False):
-    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs.
+    """Preset codes and DTC gain for a channel, from the corner's own transistor runs.
 
     The DTC runs go beside the AC band table, so that no more than two runs share the machine
     when the DCO fit's two transients run.
@@ -699,10 +689,41 @@ def prepare(sim, channel, choose_trim=False):
     return loop_plan(channel, fit_dco(sim, channel_target_hz(channel), table=table), dtc)
 
 
-def controller_params(plan, reset_ps):
-    return dict(CHANNEL=plan["channel"], KP=plan["kp"], KI=plan["ki"], K_GAIN=plan["k_gain"],
+def controller_params(plan, extra_pulses):
+    """The wrapper's register writes: channel, DTC gain seed, trim, band and start codes."""
+    return dict(CHANNEL=plan["channel"], K_SEED=plan["k_gain"], TRIM=plan["trim"],
                 COARSE_PRESET=plan["dco"]["coarse"], TRACK_PRESET=plan["dco"]["track"],
-                FINE_PRESET=plan["fine"], RESET_PS=float(reset_ps))
+                FINE_PRESET=plan["fine"], RESET_PS=RESET_PS, BOOT_PS=BOOT_PS, EXTRA_PULSES=extra_pulses)
+
+
+def controller_gains(folder, first, last):
+    """PI gains of the controller from its gain log, in fine codes per word unit, over log lines
+    first to last (the lines of the judged comparisons' updates)."""
+    lines = loop_check.read_gain_log(folder / "gain_log.txt")
+    if len(lines) <= last:
+        raise MeasureError(f"gain log holds {len(lines)} lines, {last + 1} needed")
+    used = lines[first:last + 1]
+    kinds = {(line["kp"], line["ki"], line["fine_per_mhz"], line["fine_per_track"]) for line in used}
+    kp, ki, per_mhz, per_track = (used[0][name] for name in ("kp", "ki", "fine_per_mhz", "fine_per_track"))
+    return dict(kp_register=kp, ki_register=ki, fine_per_mhz=per_mhz / 16, fine_per_track=per_track / 16,
+                kp=loop_check.gain_fine_codes(kp, per_mhz), ki=loop_check.gain_fine_codes(ki, per_mhz),
+                gain_sets=len(kinds), states=sorted({line["state"] for line in used}),
+                locked_lines=sum(line["locked"] for line in used))
+
+
+def gain_figures(gains, fine_hz):
+    """The controller's gains beside the fine step the bench measured."""
+    figure("kp_register", gains["kp_register"])
+    figure("ki_register", gains["ki_register"])
+    figure("controller_fine_per_mhz", gains["fine_per_mhz"])
+    figure("measured_fine_per_mhz", 1e6 / abs(fine_hz))
+    figure("kp", gains["kp"])
+    figure("ki", gains["ki"])
+    figure("kp_khz", gains["kp"] * abs(fine_hz) / 1e3)
+    figure("ki_khz", gains["ki"] * abs(fine_hz) / 1e3)
+    figure("gain_sets", gains["gain_sets"])
+    print(f"# controller states over the judged updates {' '.join(map(str, gains['states']))}, "
+          f"locked on {gains['locked_lines']} lines")
 
 
 def release_index(cycles):
@@ -746,25 +767,25 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
     folder.mkdir(parents=True, exist_ok=True)
     dco = plan["dco"]
     write_params(folder, dict(
-        controller_params(plan, RESET_PS),
+        controller_params(plan, 0),
         F_CENTER_GHZ=dco["centre_hz"] / 1e9, FINE_CENTER=32.0, TRACK_CENTER=float(dco["track"]),
         K_FINE_LOWER_MHZ=dco["fine_lower_hz"] / 1e6, K_FINE_UPPER_MHZ=dco["fine_upper_hz"] / 1e6,
         K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
         START_PHASE=float(start_phase), REF_FIRST_PS=float(plan["reference_first_ps"]), REF_PERIOD_PS=T_REF_PS))
     compile_verilog(folder, "loop_settle")
 
-    outputs = ["div_o", "restart"] + bus("code", 8)
+    outputs = ["div_o", "restart"] + bus("trim", 3) + bus("code", 8)
+    high = ["restart"] + [f"trim{bit}" for bit in range(3) if (plan["trim"] >> bit) & 1]
     # the last word is logged on the reference edge 50 ps after release_ps + (FIRST_VALID + cycles) periods
     stop_ps = release_ps + (FIRST_VALID + cycles) * T_REF_PS + 500
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dco")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
-{trim_sources(corner, plan.get("trim", 4))}
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
-{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner)}
+{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner, high)}
 {sim.bias_ic()}
 {options}
 .save v(div_o) v(ref_d)
@@ -791,8 +812,10 @@ wrdata settle.dat v(div_o) v(ref_d)
     if len(words) < cycles:
         raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
     time_s, (div_o, ref_d) = read_wrdata(sim_folder / "settle.dat", 2)
-    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps, time_s),
-                start_error_ps=deck_start_error(time_s, div_o, ref_d, plan, log[release]["time"]))
+    gains = controller_gains(sim_folder, first, first + cycles - 1)
+    return dict(words=words, gains=gains, **deck_cost(sim_folder, tag, plan, stop_ps, time_s),
+                start_error_ps=deck_start_error(time_s, div_o, ref_d, plan, log[release]["time"]),
+                errors_ps=deck_errors(time_s, div_o, ref_d, plan, log[release]["time"], cycles))
 
 
 def deck_cost(folder, tag, plan, stop_ps, time_s):
@@ -817,6 +840,16 @@ def deck_start_error(time_s, div_o, ref_d, plan, release_logged_ps):
                                          1e-12 * release_ps, FIRST_VALID, 1e-12 * T_REF_PS)
 
 
+def deck_errors(time_s, div_o, ref_d, plan, release_logged_ps, cycles):
+    """div_o less ref_d at mid-rail for comparisons FIRST_VALID onwards, from the analog waveforms."""
+    level = 0.5 * float(np.max(ref_d))
+    first_ps = plan["reference_first_ps"]
+    release_ps = first_ps + T_REF_PS * round((release_logged_ps - first_ps) / T_REF_PS)
+    return 1e12 * loop_check.comparison_errors(crossings(time_s, ref_d, level, "rise"),
+                                               crossings(time_s, div_o, level, "rise"), 1e-12 * release_ps,
+                                               range(FIRST_VALID, FIRST_VALID + cycles), 1e-12 * T_REF_PS)
+
+
 def settling_run(sim, channel):
     started = time.monotonic()
     plan = prepare(sim, channel, choose_trim=True)
@@ -836,10 +869,6 @@ def settling_run(sim, channel):
     figure("dtc_trim", plan["trim"])
     figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
     figure("k_gain", plan["k_gain"])
-    figure("kp_register", plan["kp"])
-    figure("kp", plan["kp_value"])
-    figure("ki_register", plan["ki"])
-    figure("ki", plan["ki_value"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports the words it reached.
@@ -854,24 +883,26 @@ def settling_run(sim, channel):
     figure("rejected_per_cycle", deck["rejected"] / deck["reference_cycles"])
     figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / deck["reference_cycles"])
     figure("deck_minutes", sim.minutes["settle"])
+    gain_figures(deck["gains"], dco["fine_hz"])
     print("# words " + " ".join(map(str, words)))
+    print(f"# last {LOCK_WINDOW} comparisons: word and div_o less ref_d at mid-rail (ps)")
+    for index in range(len(words) - LOCK_WINDOW, len(words)):
+        print(f"#   {FIRST_VALID + index:3d} {words[index]:+3d} {deck['errors_ps'][index]:+7.2f}")
     print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
 
 
 # TEN CYCLES ON TRANSISTORS
 
-# The wrapper's boot pulses take the controller through its reset, load the presets and
-# drop restart before reference edge 1 (edges counted from 1, at 2 ns). The divider starts
-# from the state it has half a period after a restart fell, so it and the controller's
-# accumulator both start on edge 1. Comparison j meets reference edge START_EDGE + j, and
-# the deck ends with comparison REFERENCE_CYCLES, just after the tenth reference cycle.
-CYCLES_RESET_PS = 100.0
-BOOT_PS = 150.0
-BOOT_PULSES = 4
+# The wrapper's boot pulses take the controller through its reset and register writes, and
+# its direct-mode start drops restart on the last of them, before reference edge 1 (edges
+# counted from 1, at 2 ns). The divider starts from the state it has half a period after a
+# restart fell, so it and the controller's accumulator both start on edge 1. Comparison j
+# meets reference edge START_EDGE + j, and the deck ends with comparison REFERENCE_CYCLES,
+# just after the tenth reference cycle.
 START_EDGE = 1
 REFERENCE_CYCLES = 10
 POWER_CYCLES = (3, 10)
-RESTART_FALL_PS = CYCLES_RESET_PS + (2 * BOOT_PULSES - 1) * BOOT_PS + 1.0
+RESTART_FALL_PS = RESET_PS + (2 * (BOOT_WRITE_PULSES + START_PULSES) - 1) * BOOT_PS + 1.0
 KICK_NOMINAL_PS = 500.0
 # The kick's 1 pC puts the tank near its full swing at once, where 10 fC took 10 ns.
 KICK_CURRENT_MA = 100.0
@@ -1054,46 +1085,21 @@ def loop_presets(plan):
 
 
 def start_levels(plan, start_p):
-    """Level of each controller output from time zero: the DCO presets, the start word on p and
-    restart high. The deck holds these at the operating point."""
+    """Level of each controller output from time zero: the DCO presets, the DTC's trim, the start
+    word on p and restart high. The deck holds these at the operating point."""
     track, fine = loop_presets(plan)
     levels = {name: 0 for name in CYCLES_OUTPUTS}
     levels.update(dco_bits(plan["dco"]["coarse"], track, fine))
+    levels.update({f"trim{bit}": (plan["trim"] >> bit) & 1 for bit in range(3)})
     levels.update({f"p{bit}": (start_p >> bit) & 1 for bit in range(4)})
     levels["restart"] = 1
     return levels
 
 
-def cycles_cosim_block(corner, levels):
-    """The controller's d_cosim instance with its bridges, every output that starts high held high
-    at the operating point.
-
-    The bridges hold every output low at the operating point, before the controller has run. A
-    source in series with each output that starts high adds vdd there and falls as its bridge
-    rises at time zero, so no DCO bank switches and the TDC's latches start reset.
-    """
-    digital_in = [f"d_{name}" for name in CONTROLLER_INPUTS]
-    lines = [f"aadc [{' '.join(CONTROLLER_INPUTS)}] [{' '.join(digital_in)}] adc_logic",
-             f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
-             f"rise_delay=1e-12 fall_delay=1e-12)",
-             f"acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in CYCLES_OUTPUTS)}] "
-             f"null controller",
-             '.model controller d_cosim simulation="ivlng" sim_args=["loop_cycles.vvp"] delay=1e-12']
-    low = [name for name in CYCLES_OUTPUTS if not levels[name]]
-    high = [name for name in CYCLES_OUTPUTS if levels[name]]
-    lines.append(f"adac_low [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac")
-    lines.append(f"adac_high [{' '.join(f'd_{name}' for name in high)}] [{' '.join(f'{name}_b' for name in high)}] dac")
-    for name in high:
-        lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
-    lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
-                 f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
-    return "\n".join(lines)
-
-
 def cycles_params(plan, start_p):
     track, fine = loop_presets(plan)
-    params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
-    params.update(BOOT_PS=BOOT_PS, BOOT_PULSES=BOOT_PULSES, START_P=start_p)
+    params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), START_PULSES)
+    params.update(START_P=start_p)
     return params
 
 
@@ -1231,10 +1237,10 @@ def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_min
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
-{trim_sources(corner, plan["trim"])}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{cycles_cosim_block(corner, start_levels(plan, start_p))}
+{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner,
+             [name for name, level in start_levels(plan, start_p).items() if level])}
 {sim.bias_ic("xpll.")}
 {nodesets}
 {divider_start_lines(start_p, corner.vdd, "xpll.", ".ic")}
@@ -1265,7 +1271,8 @@ wrdata cycles.dat {saved}
     edges = dict(ref=crossings(time_s, ref, level, "rise"), div=crossings(time_s, div_o, level, "rise"),
                  ck=crossings(time_s, ck_div, level, "rise"), ref_d=crossings(time_s, ref_d, level, "rise"),
                  release=crossings(time_s, chain_reset, level, "fall"))
-    return cycles, edges, time_s, -current
+    gains = controller_gains(sim_folder, START_EDGE + FIRST_VALID - 1, START_EDGE + REFERENCE_CYCLES - 1)
+    return cycles, edges, time_s, -current, gains
 
 
 def edges_after_start(cycles, ref_rises, divider_rises):
@@ -1322,9 +1329,10 @@ def start_periods(clock_rises, release, divider_rises, periods):
     return [int(count) for count in loop_check.divider_counts(clock_rises, np.concatenate([[release], divider_rises[:periods]]))]
 
 
-def acted_corrections(cycles, fine_preset, ki, last):
+def acted_corrections(cycles, fine_preset, ki, last, track_span=32.0):
     """Words of comparisons FIRST_VALID to `last`, the fine counts they set, and whether each
-    correction has the right sign.
+    correction has the right sign, with the controller's ki and its span of a tracking unit in
+    fine codes.
 
     The word of comparison m is captured on the falling reference edge after it and acts on
     the next rising edge, START_EDGE + m + 1, whose log line shows both the word and the fine
@@ -1335,7 +1343,7 @@ def acted_corrections(cycles, fine_preset, ki, last):
     lines = [cycles[START_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
     words = [line["word"] for line in lines[1:]]
     right = loop_check.corrections_right(words + [0], [line["fine"] for line in lines],
-                                         [line["track"] for line in lines], fine_preset, ki)
+                                         [line["track"] for line in lines], fine_preset, ki, track_span)
     return words, [line["fine"] for line in lines[1:]], right
 
 
@@ -1461,7 +1469,7 @@ def ten_cycles(sim, channel):
     # reports how far it reached.
     elapsed = (time.monotonic() - started) / 60
     figure("prep_minutes", elapsed)
-    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
+    cycles, edges, time_s, current, gains = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
                                                  loop_nodesets(points, "xpll."), "cycles",
                                                  timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed)
     pairs = comparisons(cycles, edges, REFERENCE_CYCLES)
@@ -1476,7 +1484,8 @@ def ten_cycles(sim, channel):
 
     # every correction the controller acts on before the deck ends
     last_acted = REFERENCE_CYCLES - 1
-    words, fines, right = acted_corrections(cycles, loop_presets(plan)[1], plan["ki_value"], last_acted)
+    words, fines, right = acted_corrections(cycles, loop_presets(plan)[1], gains["ki"], last_acted,
+                                            gains["fine_per_track"])
     errors = [1e12 * (edge - reference_d) for edge, reference_d, _ in pairs]
     codes = [cycles[START_EDGE + j - 2]["code"] for j in range(1, REFERENCE_CYCLES + 1)]
 
@@ -1494,6 +1503,8 @@ def ten_cycles(sim, channel):
     figure("start_p", start_p)
     figure("first_error_ps", errors[FIRST_VALID - 1])
     figure("shortest_code", min(codes[FIRST_VALID - 1:]))
+    figure("fine_step_khz", plan["dco"]["fine_hz"] / 1e3)
+    gain_figures(gains, plan["dco"]["fine_hz"])
     print(f"# divider periods 1 to {REFERENCE_CYCLES}: counts " + " ".join(map(str, counts))
           + " expected " + " ".join(map(str, expected)))
     print(f"# comparisons {FIRST_VALID} to {last_acted}, acted on by reference edge {START_EDGE + REFERENCE_CYCLES}: "

@@ -5,22 +5,26 @@ module loop_cycles (
   output logic [7:0]  dout_code,    // dtc_code
   output logic [31:0] dout_fine_high,
   output logic [31:0] dout_fine_low,
-  output logic [26:0] dout_control  // {track[15:0], coarse[4:0], p[3:0], carry, restart}
+  output logic [29:0] dout_control  // {track[15:0], coarse[4:0], trim[2:0], p[3:0], carry, restart}
 );
 
   `include "loop_params.vh"
 
-  logic        ref_clk, boot_clk, controller_clk, sign, rst_n, carry, restart;
+  logic        ref_clk, boot_clk, controller_clk, sign, rst_n, carry, restart, locked;
   logic [14:0] q;
   logic [4:0]  coarse;
   logic [15:0] track;
   logic [63:0] fine;
   logic [7:0]  dtc_code;
+  logic [2:0]  trim;
   logic [3:0]  p;
   logic signed [5:0] word;
   logic        loaded;
   logic [63:0] preset_fine;
   logic [15:0] preset_track;
+  logic [3:0]  reg_address;
+  logic [15:0] reg_write_data, reg_read_data;
+  logic        reg_write_enable;
 
   // OUTPUT PORTS
   // The Icarus shim reads one 32-bit word of a port's value, and a wider port
@@ -31,16 +35,19 @@ module loop_cycles (
   assign dout_code = dtc_code;
   assign {dout_fine_high, dout_fine_low} = loaded ? fine : preset_fine;
   assign dout_control = {loaded ? track : preset_track, loaded ? coarse : 5'(COARSE_PRESET),
-                         restart ? 4'(START_P) : p, carry, restart};
+                         loaded ? trim : 3'(TRIM), restart ? 4'(START_P) : p, carry, restart};
 
   // PRESETS FROM THE START
-  // The DCO codes show the presets from time zero, as the bench holds them at
-  // the operating point, so no bank switches before the kick starts the DCO.
-  // The controller loads the same presets before reference edge 1. While
-  // restart is high, p shows START_P: the divider's word register holds it
-  // from the operating point and counts START_P + 16 in its second period,
-  // which sets the divider's phase in whole DCO periods.
-  assign loaded = controller.restart_wait;
+  // The DCO codes and the trim show the presets from time zero, as the bench
+  // holds them at the operating point, so no bank switches before the kick
+  // starts the DCO. The controller takes the same values through its register
+  // port and drives them from two edges after the enabling write, and the
+  // outputs follow it once its restart has fallen. While restart is high, p
+  // shows START_P: the divider's word register holds it from the operating
+  // point and counts START_P + 16 in its second period, which sets the
+  // divider's phase in whole DCO periods.
+  initial loaded = 1'b0;
+  always @(negedge restart) loaded = 1'b1;
 
   always_comb begin
     for (int i = 0; i < 64; i++) preset_fine[i] = (i < FINE_PRESET);
@@ -48,40 +55,49 @@ module loop_cycles (
   end
 
   // BOOT
-  // Four clock pulses before the first reference edge take the controller
-  // through its reset synchroniser, load the presets and drop restart. The
-  // divider starts from its state half a period after a restart, so it and
-  // the accumulator both start on reference edge 1.
-  initial begin
-    rst_n = 1'b0;
-    boot_clk = 1'b0;
-    #(RESET_PS) rst_n = 1'b1;
-    repeat (BOOT_PULSES) begin
-      #(BOOT_PS) boot_clk = 1'b1;
-      #(BOOT_PS) boot_clk = 1'b0;
-    end
-  end
+  // Boot clock pulses before the first reference edge take the controller
+  // through its reset synchroniser and the register writes, and four more take
+  // its direct-mode start through restart. The divider starts from its state
+  // half a period after a restart, so it and the accumulator both start on
+  // reference edge 1.
+  controller_boot #(
+    .RESET_PS(RESET_PS), .BOOT_PS(BOOT_PS), .CHANNEL(CHANNEL), .K_SEED(K_SEED), .TRIM(TRIM),
+    .BAND(COARSE_PRESET), .TRACK(TRACK_PRESET), .FINE(FINE_PRESET), .EXTRA_PULSES(EXTRA_PULSES)
+  ) boot (
+    .rst_n(rst_n), .boot_clk(boot_clk), .address(reg_address), .write_data(reg_write_data),
+    .write_enable(reg_write_enable)
+  );
 
   assign controller_clk = ref_clk | boot_clk;
 
   orislope_ctrl controller (
-    .ref_clk(controller_clk), .rst_n(rst_n), .channel(7'(CHANNEL)), .kp(6'(KP)), .ki(6'(KI)),
-    .k_gain(16'(K_GAIN)), .coarse_preset(5'(COARSE_PRESET)), .track_preset(5'(TRACK_PRESET)),
-    .fine_preset(7'(FINE_PRESET)), .q(q), .sign(sign), .coarse(coarse), .track(track), .fine(fine),
-    .dtc_code(dtc_code), .p(p), .carry(carry), .restart(restart), .word(word)
+    .ref_clk(controller_clk), .rst_n(rst_n), .reg_address(reg_address), .reg_write_data(reg_write_data),
+    .reg_write_enable(reg_write_enable), .reg_read_data(reg_read_data), .q(q), .sign(sign),
+    .coarse(coarse), .track(track), .fine(fine), .dtc_code(dtc_code), .trim(trim), .p(p), .carry(carry),
+    .restart(restart), .word(word), .locked(locked)
   );
 
   // CYCLE LOG
   // One line a picosecond after each reference edge, so it holds the codes
   // that edge registered: the fine count on a line is the one set by the
   // word on that line.
-  integer log_file;
+  integer log_file, gain_file;
   initial log_file = $fopen("loop_log.txt", "w");
   always @(posedge ref_clk) begin
     #1;
     $fwrite(log_file, "ref %.3f %0d %0d %0d %0d %0d %0d\n", $realtime, word, $countones(fine),
             $countones(track), dtc_code, carry, restart);
     $fflush(log_file);
+  end
+
+  // GAINS IN USE
+  initial gain_file = $fopen("gain_log.txt", "w");
+  always @(posedge ref_clk) begin
+    #1;
+    $fwrite(gain_file, "ref %.3f %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime, controller.state,
+            controller.u_filter.kp, controller.u_filter.ki, controller.fine_per_mhz, controller.fine_per_track,
+            controller.k_gain, trim, locked);
+    $fflush(gain_file);
   end
 
 endmodule
