@@ -1085,12 +1085,14 @@ def loop_presets(plan):
 
 
 def start_levels(plan, start_p):
-    """Level of each controller output from time zero: the DCO presets, the DTC's trim, the start
-    word on p and restart high. The deck holds these at the operating point."""
+    """Level of each controller output from time zero: the DCO presets, the DTC's trim where the
+    plan has chosen it, the start word on p and restart high. The deck holds these at the
+    operating point."""
     track, fine = loop_presets(plan)
     levels = {name: 0 for name in CYCLES_OUTPUTS}
     levels.update(dco_bits(plan["dco"]["coarse"], track, fine))
-    levels.update({f"trim{bit}": (plan["trim"] >> bit) & 1 for bit in range(3)})
+    if "trim" in plan:
+        levels.update({f"trim{bit}": (plan["trim"] >> bit) & 1 for bit in range(3)})
     levels.update({f"p{bit}": (start_p >> bit) & 1 for bit in range(4)})
     levels["restart"] = 1
     return levels
