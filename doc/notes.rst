@@ -37,7 +37,7 @@ DCO and coil
 - The RF varactors stopped the transient with "timestep too small" when fine bits switched, because fast edges drove a 0.2 fF node. Each varactor node has 1 fF of wire and drivers of L 0.5 um.
 - ck_out swung only 53% of vdd at ss and 125 C in the lowest band, with a tank swing of 0.16 V a side. A second inverter follows each self-biased clock stage.
 - A kick of 0.1 V across the tank drove 75 mA into the coil. The benches kick the tank with 20 mV, or with 10 fC of charge, after which the swing settles within 6 ns.
-- The fine step measures 30 to 134 kHz over corners against 50 kHz planned, because the RF varactor model adds 0.48 um of charge width even at the least width. The loop benches scale kp and ki to the fine step they measure.
+- The fine step measures 30 to 134 kHz over corners against 50 kHz planned, because the RF varactor model adds 0.48 um of charge width even at the least width. The loop benches scaled kp and ki to the fine step they measured until the controller took its gains in fine codes at 16 a MHz, normalised by its fine_per_mhz register. They now run with the controller's reset gains and print them beside the measured step.
 - The coarse and tracking switches had no DC path at their drain and source, so a bit that was high at the operating point left its switch off (coarse_p4 sat at 1.10 V under a 1.2 V gate). The settling run's band fit read bands 19 to 23 at 2.60 to 2.66 GHz instead of about 2.38 GHz. Each switch node now has a pull-down on the bit, sized for the bit's capacitance (180 Ohm for the MSB, 2.8 kOhm for bit 0), and a pull-up of 26 kOhm rppd to the bit's complement. A tracking unit has PMOS pull-ups of 51 to 99 kOhm over corners, because an rppd of 40 kOhm would add 3.7 fF to its off capacitance. The dco bench checks that bands set at the operating point and after the start agree (within 0.07% at every corner).
 - A single pull resistance for both directions could not serve both banks. An off bit loads the tank with about 1/(2R) whatever its weight, so a 2.6 kOhm path would cost about 10% of the tank's conductance in band 0. The fast path is the pull-down, and the pull-up is slow and high-valued (150 uS for every bit off, Q from 10 to 9.6).
 - ck_out swung only 79% of vdd at ss and -40 C in the lowest bands. Both first clock stages are 3/6 um.
@@ -148,3 +148,6 @@ Co-simulation and loop benches
 - With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Those errors came from the code race at the DTC's latches (see Controller). With the code retimed on the falling edge the settling run locked at tt, ss and ff (signoff sim: settled in 19, 18 and 15 cycles), and over its last 40 comparisons at tt the divider's edge met ref_d within -2.5 to +3.4 ps (hand fit of its edges).
 - The preparation ran the DCO fit's second band after the first. The next band now runs beside the first, the band table runs in two halves, and the ten-cycle run's DTC and converter runs go beside the start run, with at most two ngspice processes at once. The ten-cycle preparation at ff fell from 5.95 to 4.55 minutes and the settling run's at ss from 3.43 to 1.99, with every deck and printed figure unchanged (signoff sim).
 - The ten-cycle deck's time is about 80% device evaluation, 1756 PSP transistors at about 10 us each an iteration, 54% of them in the TDC and DTC, and about half its steps are 6 to 8 ps, set by the truncation error on the DCO's waveform. In 10 ns runs at ff, KLU cut the factoring from 14 to 6 s and left the run as long (113 against 111 s), and a limit of 20 Newton iterations a point changed nothing. ngspice's OSDI models have no bypass. The run at ff stays near 26 minutes.
+- The controller's direct-mode start needs eight clock edges before its enabling write acts (two through the reset synchroniser and six register writes: channel, K seed, trim, band, start codes and ctrl) and four more until restart falls. Both wrappers clock it with boot pulses of 150 ps period ORed into its clock before reference edge 1. The settling run gives the last four to reference edges 1 to 4, so the divider is still released on edge 5, and the ten-cycle run has four more boot pulses, so restart falls at 1.83 ns, before edge 1 as before.
+- The boot module drove the reset low at time zero from its own initial block, and Icarus ran it before the controller's flops waited on their edges. The fall from the unknown start was missed, the synchronised reset went from unknown straight to high, no register took its reset value, and the sequencer left idle for the bias wait with enable unknown (wrapper alone in Icarus, before any deck). The reset is asserted after a zero delay.
+- The DTC's trim pins take the controller's trim through the bridges. The controller drives its reset trim 4 until two edges after the enabling write, so each wrapper shows the written trim from time zero, held at the operating point by a source in series with each high bit as for restart and the DCO presets, and the controller's own trim once its restart has fallen.
