@@ -151,3 +151,6 @@ Co-simulation and loop benches
 - The controller's direct-mode start needs eight clock edges before its enabling write acts (two through the reset synchroniser and six register writes: channel, K seed, trim, band, start codes and ctrl) and four more until restart falls. Both wrappers clock it with boot pulses of 150 ps period ORed into its clock before reference edge 1. The settling run gives the last four to reference edges 1 to 4, so the divider is still released on edge 5, and the ten-cycle run has four more boot pulses, so restart falls at 1.83 ns, before edge 1 as before.
 - The boot module drove the reset low at time zero from its own initial block, and Icarus ran it before the controller's flops waited on their edges. The fall from the unknown start was missed, the synchronised reset went from unknown straight to high, no register took its reset value, and the sequencer left idle for the bias wait with enable unknown (wrapper alone in Icarus, before any deck). The reset is asserted after a zero delay.
 - The DTC's trim pins take the controller's trim through the bridges. The controller drives its reset trim 4 until two edges after the enabling write, so each wrapper shows the written trim from time zero, held at the operating point by a source in series with each high bit as for restart and the DCO presets, and the controller's own trim once its restart has fallen.
+- With the controller's reset gains (kp 1.48 and ki 0.0087 fine codes per word unit at its fine_per_mhz of 11.875) the settling run locked at tt and ff (settled in 26 and 14 cycles, signoff sim) but not at ss (locked = 0, w = -3 at comparisons 40, 41 and 61). At the fine step of 66.8 kHz at ss these gains give 99 kHz per word unit, where the scripts' rescaling gave kp 2.0 and ki 0.0117 (134 kHz). The gains are not the cause. Over the last 32 comparisons div_o less ref_d at mid-rail ran as a sawtooth of -14 to +11 ps with the residue, rising 0.10 ps a code, because K was 4.4% off: a line through ref_d's delays against the code over the deck's own edges gives a full scale of 512.3 ps, where the preparation read 536.0 ps on the first two edges after the operating point (see DTC). The same fit gives -0.7% at tt and +0.6% at ff. The deck with fine_per_mhz written to 16.0, which gives exactly the rescaled kp 2.0 and ki 0.0117, settled sooner but still read w = -3 at comparison 56 (locked = 0, hand run of the ss deck). With K from the deck's own full scale and the reset gains it locked (settled in 17 cycles, sawtooth slope -0.005 ps a code, hand run). Not fixed in the bench: the preparation must read the DTC's gain after it has settled, or the settling run must let the LMS act.
+- At ss the code-0 delay of the first four reference edges after the operating point rose from 1198 to 1212 ps, so the DTC is still settling where the preparation reads its gain. At tt and ff the same edges stay within 1.5 ps.
+- The settling run prints each of its last 32 words beside div_o less ref_d at mid-rail. The sign flips near +2 to +3 ps at tt, near 0 ps at ff and near +7 to +8 ps at ss, and at ss count 1 was read at -14.6 to -4.8 ps and at +13.5 ps, so the count-0 bin in the loop is narrower and more lopsided than the tdc bench shows (see TDC).
