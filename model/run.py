@@ -956,14 +956,15 @@ def in_background(sim, work):
     return wait
 
 
-def divider_start_state(start_p, vdd):
+def divider_start_state(start_p, vdd, carry_start=0):
     """Levels of the divider's restart flops, carry flop and word register at the operating point.
 
     These are latches, which keep whichever state the operating point finds. The oscillator's
     operating point needs source stepping, which loses node sets, and its runs at one corner
     found both states. hold1 low and hold2 high is the state half a reference period after
-    restart fell, so the chain starts on the next reference edge. The carry flop is clear and
-    the word register holds the start word, as hold2's rise loaded it.
+    restart fell, so the chain starts on the next ref_d edge. The word register holds the start
+    word, as hold2's rise loaded it, and the carry flop holds carry_start, which a restart
+    clears; the ten-cycle deck sets it to move the divider's phase by one DCO period.
     """
     def flop(name, q, qb, master, slave=None):
         levels = {f"xdiv.{q}": vdd * master, f"xdiv.{qb}": vdd * (1 - master),
@@ -977,15 +978,16 @@ def divider_start_state(start_p, vdd):
     levels = flop("xh1", "hold1", "hold1b", 0, 0)
     levels.update(flop("xh2", "hold2", "hold2b", 0, 1))
     levels["xdiv.hold2"], levels["xdiv.hold2b"] = vdd, 0.0
-    levels.update(flop("xcy", "cr", "cyb", 0))
+    levels.update(flop("xcy", "cr", "cyb", carry_start))
     for bit in range(4):
         high = (start_p >> bit) & 1
         levels.update(flop(f"xw{bit}", f"pr{bit}", f"pb{bit}", high, high))
     return levels
 
 
-def divider_start_lines(start_p, vdd, prefix, card):
-    return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in divider_start_state(start_p, vdd).items())
+def divider_start_lines(start_p, vdd, prefix, card, carry_start=0):
+    levels = divider_start_state(start_p, vdd, carry_start)
+    return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in levels.items())
 
 
 def initial_solution(log_path):
@@ -1014,11 +1016,11 @@ def initial_solution(log_path):
     return values
 
 
-def check_divider_start(log_path, prefix, start_p, vdd):
+def check_divider_start(log_path, prefix, start_p, vdd, carry_start=0):
     """The divider's latches in the deck's initial solution, against the intended start state."""
     solution = initial_solution(log_path)
     wrong = []
-    for name, value in divider_start_state(start_p, vdd).items():
+    for name, value in divider_start_state(start_p, vdd, carry_start).items():
         if prefix + name not in solution:
             raise MeasureError(f"{Path(log_path).name}: {prefix}{name} missing from the initial solution")
         if abs(solution[prefix + name] - value) > vdd / 4:
@@ -1097,12 +1099,86 @@ def cycles_params(plan, start_p):
     return params
 
 
+# The start run has no DTC, so the divider's release clock is the reference delayed by
+# START_REF_D_PS through the div bench's two kit inverters, loaded like ref_d in the loop. Only
+# where the chain starts against that edge is taken from the run.
+START_REF_D_PS = 600.0
+START_REF_D_LOAD = "cw_ref_d ref_d vss 7f\nxref_d_load ref_d vss cap_cmim w=2u l=2u"
+
+
+def start_reference_d(corner):
+    half = T_REF_PS / 2 - 40
+    return (f"vref_d_src ref_d_s vss pulse(0 {corner.vdd} {2000 + REF_EDGE_PS / 2 + START_REF_D_PS - 20}p 40p 40p "
+            f"{half}p {T_REF_PS}p)\nrref_d_src ref_d_s ref_d0 50\n"
+            f"xref_d1 ref_d1 ref_d0 vdd vss sg13g2_inv_1\nxref_d2 ref_d ref_d1 vdd vss sg13g2_inv_4\n"
+            f"cw_ref_d1 ref_d1 vss 0.4f\n{START_REF_D_LOAD}")
+
+
+def release_edge_delay(sim, code, trim):
+    """Delay from reference edge 1 to ref_d at `code`, on the DTC's first edge after the operating
+    point, with the code set at 1 ns as the controller's boot pulses set it in the ten-cycle deck.
+
+    That edge releases the divider, and it comes later than the DTC's later edges at the same
+    code (142 ps at tt, code K), which the DTC runs of the preparation measure.
+    """
+    corner = sim.corner
+    steps = [f"vcode{bit} code{bit}_d vss pwl(0 0 1000p 0 {1000 + LOGIC_EDGE_PS}p {corner.vdd * ((code >> bit) & 1)})\n"
+             f"rcode{bit} code{bit}_d code{bit} 1k" for bit in range(8)]
+    body = f"""
+{supplies(corner)}
+{bias_with_loads("dco", "tdc")}
+xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
+{trim_sources(corner, trim)}
+{chr(10).join(steps)}
+xref_d_load ref_d vss cap_cmim w=1.8u l=1.8u
+{sim.bias_ic()}
+{SETTLE_OPTIONS}
+.save v(ref) v(ref_d)
+.tran {SETTLE_MAX_STEP_PS:g}p {2000 + T_REF_PS / 2}p 0 {SETTLE_MAX_STEP_PS:g}p
+.control
+run
+wrdata release.dat v(ref) v(ref_d)
+.endc
+"""
+    folder = sim.run("dtc_release", body, timeout_minutes=5)
+    time_s, (ref, ref_d) = read_wrdata(folder / "release.dat", 2)
+    level = corner.vdd / 2
+    ref_rises = crossings(time_s, ref, level, "rise")
+    out_rises = crossings(time_s, ref_d, level, "rise")
+    if ref_rises.size == 0:
+        raise MeasureError("dtc_release: no reference edge")
+    after = out_rises[(out_rises > ref_rises[0]) & (out_rises < ref_rises[0] + 3e-9)]
+    if after.size != 1:
+        raise MeasureError("dtc_release: no single ref_d edge after reference edge 1")
+    return after[0] - ref_rises[0]
+
+
+def chain_start(clock_rises, cell0_changes, after):
+    """The first DCO edge that the divider's chain counts after `after`.
+
+    Cell 0's first flop is loaded while the chain is held and changes on every DCO edge the
+    chain counts, the first one included, so that edge is the last DCO edge before the flop's
+    first change. Its clock-to-output delay is far below a DCO period.
+    """
+    changes = cell0_changes[cell0_changes > after]
+    if changes.size == 0:
+        raise MeasureError(f"the divider's chain never starts after {after * 1e9:.3f} ns")
+    before = clock_rises[(clock_rises > after) & (clock_rises < changes[0])]
+    if before.size == 0:
+        raise MeasureError(f"cell 0 of the divider changes at {changes[0] * 1e9:.3f} ns with no DCO edge before it")
+    return before[-1]
+
+
 def first_divider_edge(sim, plan, kick_ps, nodesets):
     """DCO and divider edges with the oscillator and divider alone, the controller's codes given as
     sources with the deck's timing.
 
     The DCO codes are static from the operating point and the kick starts the DCO long before
     any other event reaches the tank, so in the ten-cycle deck the DCO's edges move with the kick.
+    The chain starts on the first DCO edge after a threshold behind the releasing ref_d edge:
+    cell 0's loaded flop lets go three gates after that edge and counts a DCO edge that reaches
+    it later than that. The threshold is taken at that flop's release, less the clock input's
+    delay, and the start run's own edges bound it on both sides.
     """
     corner = sim.corner
     vdd = corner.vdd
@@ -1112,14 +1188,17 @@ def first_divider_edge(sim, plan, kick_ps, nodesets):
                for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry"]]
     sources.append(f"v_restart restart_d vss pwl(0 {vdd} {restart_ps}p {vdd} {restart_ps + LOGIC_EDGE_PS}p 0)\n"
                    f"r_restart restart_d restart 1k")
-    stop_ps = reference_edge_ps(START_EDGE) + 35 * 1e12 / plan["target"] + 1500
+    stop_ps = reference_edge_ps(START_EDGE) + START_REF_D_PS + (plan["p"] + 19) * 1e12 / plan["target"] + 1500
+    load = "sta0" if plan["p"] & 1 else "rsa0"
+    saved = f"v(ck_div) v(div_o) v(ref) v(ref_d) v(xdiv.a0) v(xdiv.cki) v(xdiv.{load})"
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dtc", "tdc")}
 {oscillator()}
-xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
+xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref_d div_o divider
 xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
 cw_ref ref vss 20f
+{start_reference_d(corner)}
 {CYCLES_WIRES}
 {chr(10).join(sources)}
 {sim.bias_ic()}
@@ -1127,42 +1206,57 @@ cw_ref ref vss 20f
 {divider_start_lines(plan["p"], vdd, "", ".ic")}
 {kick("", kick_ps)}
 {TRAN_OPTIONS}
-.save v(ck_div) v(div_o) v(ref) v(xdiv.rst)
+.save {saved}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
 run
 rusage totiter tranpoints
-wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
+wrdata start.dat {saved}
 .endc
 """
     folder = sim.run("start", body, timeout_minutes=10)
     check_divider_start(folder / "start.log", "", plan["p"], vdd)
-    time_s, (ck_div, div_o, ref, chain_reset) = read_wrdata(folder / "start.dat", 4)
+    time_s, (ck_div, div_o, ref, ref_d, cell0, chain_clock, load_signal) = read_wrdata(folder / "start.dat", 7)
     level = vdd / 2
     ref_rises = crossings(time_s, ref, level, "rise")
     clock = crossings(time_s, ck_div, level, "rise")
     divider = crossings(time_s, div_o, level, "rise")
     if ref_rises.size < START_EDGE + 1:
         raise MeasureError(f"start: only {ref_rises.size} reference edges")
+    ref_d_rises = crossings(time_s, ref_d, level, "rise")
+    ref_d_rises = ref_d_rises[ref_d_rises > ref_rises[START_EDGE - 1]]
+    if ref_d_rises.size == 0:
+        raise MeasureError("start: no ref_d edge after the start edge")
+    releasing = ref_d_rises[0]
 
-    # The chain starts when its reset falls, one flop and two inverters after the reference edge.
-    releases = crossings(time_s, chain_reset, level, "fall")
-    releases = releases[releases > ref_rises[START_EDGE - 1]]
-    if releases.size != 1:
-        raise MeasureError(f"start: the divider's reset falls {releases.size} times after its start edge")
-    release = releases[0]
-    divider = divider[divider > release]
+    # the chain's first counted DCO edge, and where the threshold lies against the DCO edges
+    changes = np.sort(np.concatenate([crossings(time_s, cell0, level, "rise"), crossings(time_s, cell0, level, "fall")]))
+    first = chain_start(clock, changes, releasing)
+    lets_go = crossings(time_s, load_signal, level, "fall")
+    lets_go = lets_go[lets_go > releasing]
+    chain_rises = crossings(time_s, chain_clock, level, "rise")
+    lags = [rise - clock[clock < rise][-1] for rise in chain_rises[(chain_rises > releasing) & (chain_rises < first + 2e-9)]]
+    if lets_go.size == 0 or not lags:
+        raise MeasureError(f"start: {load} never falls, or the chain's clock never rises, after the releasing edge")
+    # An estimate on the wrong side of an edge is moved to just past it, as the run decided.
+    previous = clock[clock < first][-1]
+    threshold = min(max(lets_go[0] - float(np.mean(lags)), previous + 1e-12), first - 1e-12)
+    late, early = first - threshold, threshold - previous
+
+    divider = divider[divider > releasing]
     if divider.size < 1:
         raise MeasureError("start: no divider edge after the start")
     settled = clock[(clock > divider[0] - 4e-9) & (clock < divider[0])]
     if settled.size < 5:
         raise MeasureError("start: too few DCO edges before the first divider edge")
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
-    counted = clock[(clock > release) & (clock < divider[0])]
+    counted = clock[(clock >= first) & (clock < divider[0])]
+    if counted.size != plan["p"] + 16:
+        raise MeasureError(f"start: the first divider period counted {counted.size} DCO edges, {plan['p'] + 16} expected")
     return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
-                release=release, period=period, reference=ref_rises, kick=1e-12 * kick_ps,
-                solution=initial_solution(folder / "start.log"))
+                release=threshold, late=late, early=early, ref_d=releasing, period=period, reference=ref_rises,
+                kick=1e-12 * kick_ps, solution=initial_solution(folder / "start.log"))
 
 
 def retuned(plan, start):
@@ -1186,29 +1280,30 @@ def retuned(plan, start):
     return moved, dict(start, clock=clock, edge=edge, period=start["period"] * scale, measured_hz=measured)
 
 
-def kick_shift(start, target, whole_periods, margin=15e-12):
-    """Shift of the kick, within half a DCO period, that brings the divider edge after
-    whole_periods more DCO periods nearest the target, as (shift, error).
+def kick_shift(start, target, first_count, whole_periods, margin=15e-12):
+    """Shift of the kick, within half a DCO period, that brings the divider edge nearest the target,
+    as (shift, error). That edge comes whole_periods DCO periods after the end of a first period
+    of first_count DCO edges counted from start["release"], the chain's threshold.
 
-    Every DCO edge moves with the shift, while the divider still counts from its start, so a clock
-    edge that crosses the start moves the divider's edges by one DCO period. Shifts that leave a
-    clock edge within margin of the start are not taken, except on the side where the start run
-    itself had an edge nearer: that edge was counted, or not, as the start run shows.
+    Every DCO edge moves with the shift, while the chain still starts at its threshold, so a clock
+    edge that crosses it moves the divider's edges by one DCO period. Shifts that leave a clock
+    edge within margin of the threshold are not taken, except as near as the start run itself had
+    an edge on that side: that edge was counted, or not, as the start run shows.
     """
     period = start["period"]
-    after = start["clock"][start["clock"] > start["release"]] - start["release"]
-    before = start["release"] - start["clock"][start["clock"] <= start["release"]]
-    late = min(margin, after.min()) if after.size else margin
-    early = min(margin, before.min()) if before.size else margin
+    late = min(margin, start["late"])
+    early = min(margin, start["early"])
     best = None
     for shift in np.linspace(-period / 2, period / 2, 421):
         moved = start["clock"] + shift - start["release"]
         if np.any((moved > -early) & (moved < late)):
             continue
         counted = moved[moved > 0] + start["release"]
-        if counted.size < start["counted"]:
+        if counted.size == 0:
             continue
-        edge = counted[start["counted"] - 1] + start["delay"] + whole_periods * period
+        # past the start run's end the DCO edges go on at its period
+        last = min(first_count, counted.size) - 1
+        edge = counted[last] + (first_count - 1 - last + whole_periods) * period + start["delay"]
         error = edge - target
         if best is None or abs(error) < abs(best[1]):
             best = (shift, error)
@@ -1217,7 +1312,7 @@ def kick_shift(start, target, whole_periods, margin=15e-12):
     return best
 
 
-def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_minutes=28):
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_minutes=28, carry_start=0):
     corner = sim.corner
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -1225,7 +1320,7 @@ def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_min
     compile_verilog(folder, "loop_cycles")
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
-    saved = "v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) v(xpll.xdiv.rst) i(vdd)"
+    saved = "v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) v(xpll.xdiv.a0) i(vdd)"
     body = f"""
 {supplies(corner)}
 xpll
@@ -1237,7 +1332,7 @@ cout out vss 50f
 {cycles_cosim_block(corner, start_levels(plan, start_p))}
 {sim.bias_ic("xpll.")}
 {nodesets}
-{divider_start_lines(start_p, corner.vdd, "xpll.", ".ic")}
+{divider_start_lines(start_p, corner.vdd, "xpll.", ".ic", carry_start)}
 {kick("xpll.", kick_ps)}
 {TRAN_OPTIONS}
 .save {saved}
@@ -1258,13 +1353,14 @@ wrdata cycles.dat {saved}
             print(f"# {tag}: {len(reached)} reference edges logged before the failure, the last at "
                   f"{float(reached[-1]) / 1e3 if reached else 0:.1f} ns of {stop_ps / 1e3:.1f} ns")
         raise
-    check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd)
+    check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd, carry_start)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    time_s, (ck_div, div_o, ref, ref_d, chain_reset, current) = read_wrdata(sim_folder / "cycles.dat", 6)
+    time_s, (ck_div, div_o, ref, ref_d, cell0, current) = read_wrdata(sim_folder / "cycles.dat", 6)
     level = corner.vdd / 2
     edges = dict(ref=crossings(time_s, ref, level, "rise"), div=crossings(time_s, div_o, level, "rise"),
                  ck=crossings(time_s, ck_div, level, "rise"), ref_d=crossings(time_s, ref_d, level, "rise"),
-                 release=crossings(time_s, chain_reset, level, "fall"))
+                 cell0=np.sort(np.concatenate([crossings(time_s, cell0, level, "rise"),
+                                               crossings(time_s, cell0, level, "fall")])))
     return cycles, edges, time_s, -current
 
 
@@ -1301,22 +1397,24 @@ def comparisons(cycles, edges, count):
     return pairs
 
 
-def expected_counts(cycles, p, start_p, start_counted, periods):
+def expected_counts(cycles, p, start_p, carry_start, periods):
     """DCO periods in divider periods 1 to `periods` after the divider's start, as the start
     sequence and the controller's carries set them.
 
-    The first period is set by the divider's reset state and counts what the start run counted.
-    The second counts the start word and the third p, because the carry registers are empty for
-    two periods. From the fourth on, period j adds the carry logged on line j - 3.
+    The chain is loaded from the word register, which holds the start word, so the first period
+    counts START_P + 16, and the second too, because the cells read that word during the first.
+    The third counts p + 16 and the carry flop's start state, loaded on the first edge. From the
+    fourth on, period j adds the carry logged on line j - 3.
     """
-    expected = [start_counted, 16 + start_p, 16 + p]
+    expected = [16 + start_p, 16 + start_p, 16 + p + carry_start]
     for j in range(4, periods + 1):
         expected.append(16 + p + cycles[START_EDGE - 1 + j - 3]["carry"])
     return expected[:periods]
 
 
 def start_periods(clock_rises, release, divider_rises, periods):
-    """DCO rising edges in divider periods 1 to `periods`, the first counted from the release."""
+    """DCO rising edges in divider periods 1 to `periods`, the first counted from `release`, a
+    time between the last edge the chain did not count and the first it did."""
     if divider_rises.size < periods:
         raise MeasureError(f"only {divider_rises.size} divider edges after the start, {periods} needed")
     return [int(count) for count in loop_check.divider_counts(clock_rises, np.concatenate([[release], divider_rises[:periods]]))]
@@ -1441,16 +1539,23 @@ def ten_cycles(sim, channel):
     fitted_presets = loop_presets(plan)
     plan, start = retuned(plan, start)
 
-    # Start word and kick time. The divider's first period after its start is fixed by its reset
-    # state, its second counts START_P + 16 and its third p + 16, because its carry registers
-    # are empty for two periods. The start word sets the divider's phase in whole DCO periods
-    # and the kick sets the DCO's phase within one.
+    # Start word, carry start and kick time. The chain is released by ref_d edge 1, where the
+    # controller fires code K (its accumulator is clear), so its threshold lies as far behind
+    # that edge, measured on its own, as the start run's lay behind its own ref_d edge. The first two periods count
+    # START_P + 16 and the third p + 16 + carry_start, so the start word moves the divider's
+    # phase by two DCO periods a step, the carry flop's start state by one, and the kick within
+    # one.
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
+    code_k = min(255, int(np.floor(plan["k_gain"] / 256 + 0.5)))
+    release_d = start["reference"][START_EDGE - 1] + release_edge_delay(sim, code_k, plan["trim"])
+    deck_start = dict(start, release=start["release"] - start["ref_d"] + release_d)
     choices = []
     for start_p in range(16):
-        shift, error = kick_shift(start, target, start_p + 16 + (FIRST_VALID - 2) * (16 + plan["p"]))
-        choices.append((abs(error), start_p, shift, error))
-    _, start_p, shift, predicted_error = min(choices)
+        for carry_start in (0, 1):
+            later = start_p + 16 + 16 + plan["p"] + carry_start + (FIRST_VALID - 3) * (16 + plan["p"])
+            shift, error = kick_shift(deck_start, target, start_p + 16, later)
+            choices.append((abs(error), start_p, carry_start, shift, error))
+    _, start_p, carry_start, shift, predicted_error = min(choices)
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     # The deck ends once the last divider edge has met its ref_d edge, which the DTC delays by
@@ -1463,16 +1568,18 @@ def ten_cycles(sim, channel):
     figure("prep_minutes", elapsed)
     cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
                                                  loop_nodesets(points, "xpll."), "cycles",
-                                                 timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed)
+                                                 timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed,
+                                                 carry_start=carry_start)
     pairs = comparisons(cycles, edges, REFERENCE_CYCLES)
 
-    # every divider period from the start
-    releases = edges["release"][edges["release"] > edges["ref"][START_EDGE - 1]]
-    if releases.size != 1:
-        raise MeasureError(f"cycles: the divider's reset falls {releases.size} times after its start edge")
+    # every divider period from the start, the first from the chain's first counted DCO edge
+    releasing = edges["ref_d"][edges["ref_d"] > edges["ref"][START_EDGE - 1]]
+    if releasing.size == 0:
+        raise MeasureError("cycles: no ref_d edge after the start edge")
+    first_counted = chain_start(edges["ck"], edges["cell0"], releasing[0])
     divider = np.array([edge for edge, _, _ in pairs])
-    counts = start_periods(edges["ck"], releases[0], divider, REFERENCE_CYCLES)
-    expected = expected_counts(cycles, plan["p"], start_p, start["counted"], REFERENCE_CYCLES)
+    counts = start_periods(edges["ck"], first_counted - start["period"] / 2, divider, REFERENCE_CYCLES)
+    expected = expected_counts(cycles, plan["p"], start_p, carry_start, REFERENCE_CYCLES)
 
     # every correction the controller acts on before the deck ends
     last_acted = REFERENCE_CYCLES - 1
@@ -1492,6 +1599,8 @@ def ten_cycles(sim, channel):
     figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
     figure("kick_ps", kick_ps)
     figure("start_p", start_p)
+    figure("carry_start", carry_start)
+    figure("chain_start_ps", 1e12 * (first_counted - releasing[0]))
     figure("first_error_ps", errors[FIRST_VALID - 1])
     figure("shortest_code", min(codes[FIRST_VALID - 1:]))
     print(f"# divider periods 1 to {REFERENCE_CYCLES}: counts " + " ".join(map(str, counts))
@@ -1507,6 +1616,12 @@ def ten_cycles(sim, channel):
           f"{loop_presets(plan)[0]} {loop_presets(plan)[1]} after the start run")
     print(f"# start run: first divider edge after {start['counted']} DCO edges, "
           f"period {1e12 * start['period']:.2f} ps, predicted first error {1e12 * predicted_error:.1f} ps")
+    print(f"# release: ref_d edge {START_EDGE} predicted {1e12 * (release_d - start['reference'][START_EDGE - 1]):.1f} ps "
+          f"after its reference edge, measured {1e12 * (releasing[0] - edges['ref'][START_EDGE - 1]):.1f} ps")
+    print(f"# start run: threshold {1e12 * (start['release'] - start['ref_d']):.1f} ps after its ref_d edge, "
+          f"DCO edges {1e12 * start['early']:.1f} ps before and {1e12 * start['late']:.1f} ps after it; "
+          f"deck: first counted DCO edge {1e12 * (first_counted - releasing[0]):.1f} ps after ref_d edge "
+          f"{START_EDGE}, first divider edge {1e12 * (divider[0] - releasing[0]):.1f} ps after it")
     figure("time_points", sim.points.get("cycles", np.nan))
 
 

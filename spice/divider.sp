@@ -70,6 +70,57 @@ cy y vss 0.2f $ wire
 cq qb vss 0.3f $ wire
 .ends tspc_buf
 
+* LOADABLE TSPC FLOPS
+* As tspc_oai and tspc_buf, with a second hold input: a high st holds qb low.
+* st pulls x low, so that y is never evaluated low, stb pulls y high whatever
+* the clock, and st then holds qb low with no device against it. Minimum
+* devices hold static nodes, except the x pull-down, which must beat the
+* data stack while the clock is low (x stays under 0.2 V).
+
+.subckt tspc_oai_load vdd vss ck a b c qb rst st stb wn=0.8u
+xp2 n1 a vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xp3 n6 b vdd vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1 as={4*wn*0.34u} ad={4*wn*0.34u} ps={8*wn+0.68u} pd={8*wn+0.68u}
+xp7 n1 c n6 vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1 as={4*wn*0.34u} ad={4*wn*0.34u} ps={8*wn+0.68u} pd={8*wn+0.68u}
+xp1 x ck n1 vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xn1 x a n2 vss sg13_lv_nmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
+xn2 n2 b vss vss sg13_lv_nmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
+xn8 n2 c vss vss sg13_lv_nmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
+xp4 n3 rst vdd vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xp5 y ck n3 vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xn3 y x n4 vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn4 n4 ck vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn5 y rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp6 qb y vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn6 qb y n5 vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xn7 n5 ck vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xs1 x st vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u} $ against xp2 and xp1 in series
+xs2 y stb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs3 qb st vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cx x vss 0.2f $ wire
+cy y vss 0.2f $ wire
+cq qb vss 0.3f $ wire
+.ends tspc_oai_load
+
+.subckt tspc_buf_load vdd vss ck d qb rst st stb wn=0.8u
+xp2 n1 d vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xp1 x ck n1 vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn1 x d vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xp4 n3 rst vdd vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xp5 y ck n3 vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xn3 y x n4 vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn4 n4 ck vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn5 y rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp6 qb y vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn6 qb y n5 vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xn7 n5 ck vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xs1 x st vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u} $ against xp2 and xp1 in series
+xs2 y stb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs3 qb st vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cx x vss 0.2f $ wire
+cy y vss 0.2f $ wire
+cq qb vss 0.3f $ wire
+.ends tspc_buf_load
+
 * STATIC GATES
 
 .subckt inv vdd vss a y wn=0.5u
@@ -90,6 +141,16 @@ xp2 y b vdd vdd sg13_lv_pmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*w
 xn1 y a n1 vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
 xn2 n1 b vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
 .ends nand2
+
+* Three NMOS in series, each three times wn.
+.subckt nand3 vdd vss a b c y wn=0.5u
+xp1 y a vdd vdd sg13_lv_pmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
+xp2 y b vdd vdd sg13_lv_pmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
+xp3 y c vdd vdd sg13_lv_pmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
+xn1 y a n1 vss sg13_lv_nmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xn2 n1 b n2 vss sg13_lv_nmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xn3 n2 c vss vss sg13_lv_nmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+.ends nand3
 
 * STATIC FLOPS
 * Master-slave with transmission gates for the reference-rate registers.
@@ -166,7 +227,7 @@ ccki cki vss 2f $ wire
 * CELL 0
 * Widest cell, because it runs at ck and must reach 3 GHz at ss; the q1
 * inverter drives cell 1's clock, about 9 fF.
-xa0 vdd vss cki a0 b0 mpb0 a0 rst tspc_oai wn=0.8u
+xa0 vdd vss cki a0 b0 mpb0 a0 rsa0 sta0 stab0 tspc_oai_load wn=0.8u
 xb0 vdd vss cki q10 b0 rst tspc_buf wn=0.5u
 xm0 vdd vss cki m1 q20 mb0 rst tspc_nand wn=0.5u
 xq10 vdd vss a0 q10 inv wn=1u
@@ -183,7 +244,7 @@ cmpb0 mpb0 vss 0.4f $ wire
 
 * CELL 1
 * Half the input rate, so near 60% of cell 0.
-xa1 vdd vss q10 a1 b1 mpb1 a1 rst tspc_oai wn=0.5u
+xa1 vdd vss q10 a1 b1 mpb1 a1 rsa1 sta1 stab1 tspc_oai_load wn=0.5u
 xb1 vdd vss q10 q11 b1 rst tspc_buf wn=0.3u
 xm1 vdd vss q10 m2 q21 mb1 rst tspc_nand wn=0.3u
 xq11 vdd vss a1 q11 inv wn=0.6u
@@ -200,7 +261,7 @@ cmpb1 mpb1 vss 0.4f $ wire
 
 * CELL 2
 * A quarter of the input rate or less, so near the 0.3 um minimum we use.
-xa2 vdd vss q11 a2 b2 mpb2 a2 rst tspc_oai wn=0.3u
+xa2 vdd vss q11 a2 b2 mpb2 a2 rsa2 sta2 stab2 tspc_oai_load wn=0.3u
 xb2 vdd vss q11 q12 b2 rst tspc_buf wn=0.3u
 xm2 vdd vss q11 m3 q22 mb2 rst tspc_nand wn=0.3u
 xq12 vdd vss a2 q12 inv wn=0.4u
@@ -217,8 +278,8 @@ cmpb2 mpb2 vss 0.4f $ wire
 
 * CELL 3
 * The last cell's mod input is always high, so it reads p3 directly.
-xa3 vdd vss q12 a3 b3 pb3 a3 rst tspc_oai wn=0.3u
-xb3 vdd vss q12 q13 b3 rst tspc_buf wn=0.3u
+xa3 vdd vss q12 a3 b3 pb3 a3 rsa3 sta3 stab3 tspc_oai_load wn=0.3u
+xb3 vdd vss q12 q13 b3 sta3 rsa3 rsab3 tspc_buf_load wn=0.3u
 xm3 vdd vss q12 q23 mb3 rst tspc_buf wn=0.3u
 xq13 vdd vss a3 q13 inv wn=0.3u
 xq23 vdd vss b3 q23 inv wn=0.3u
@@ -240,22 +301,72 @@ crtb rtb vss 0.4f $ wire
 cdiv div_o vss 2f $ wire
 
 * RESTART
-* hold1 samples restart on the falling ref edge, half a period after the
-* controller changed it, and clears the carry flop. hold2 follows on the
-* rising edge, loads p into the word register and holds the chain, so the
-* word is static when the chain starts on the ref edge after the release.
+* ref is the release clock, ref_d in the loop. hold1 samples restart on the
+* falling ref edge, half a period after the controller changed it, and
+* clears the carry flop. hold2 follows on the rising edge, loads p into the
+* word register and holds the chain, so the word is static when the chain
+* starts on the ref edge after the release.
 xrefb vdd vss ref refb inv wn=0.3u
-xh1 vdd vss refb ref restart hold1 hold1b dff
-xh2 vdd vss ref refb hold1 hold2 hold2b dff
-xrst1 vdd vss hold2 rsti inv wn=0.5u
-xrst2 vdd vss rsti rst inv wn=1u
+xrefi vdd vss refb refi inv wn=0.5u $ half of the hold flops' clock pins
+xh1 vdd vss refb refi restart hold1 hold1b dff
+xh2 vdd vss refi refb hold1 hold2 hold2b dff
 crefb refb vss 0.4f $ wire
+crefi refi vss 0.4f $ wire
 chold1 hold1 vss 1f $ wire
 chold1b hold1b vss 1f $ wire
 chold2 hold2 vss 1f $ wire
 chold2b hold2b vss 0.4f $ wire
-crsti rsti vss 0.4f $ wire
+
+* RELEASE
+* The chain is held while hold2 is high, and let go by the releasing ref
+* edge itself, which finds hold1 low: go falls one gate after ref, and hold2
+* falls later behind it. Through the hold flop the release came 0.4 ns after
+* ref at tt, so the first period began one ck period late at most phases.
+xgo vdd vss ref hold1b go nand2 wn=0.8u $ into xrstb and cell 0's two nand3, about 12 fF
+xrstb vdd vss hold2 go rstb nand2 wn=1u $ into xrst and six nor2, about 12 fF
+xrst vdd vss rstb rst inv wn=1.5u $ rst of eight flops, about 10 fF and the wire
+cgo go vss 0.4f $ wire
+crstb rstb vss 1f $ wire
 crst rst vss 4f $ wire
+
+* CHAIN LOAD
+* A held chain is loaded with the state it has just after a division edge
+* whose next period counts the word register: q1 of each cell equals its
+* word bit and q2 of the last cell its complement, every other flop is
+* reset. The first ck edge after the release then starts a period of
+* p + 16. A loaded flop gets rsa (qb high) or sta (qb low) from its bit.
+* Only cell 0's loaded flop changes on the first ck edge, so its rsa0 and
+* sta0 come straight from go, three gates after ref, and set where the
+* first period begins. The other flops let go later, up to one ck period
+* after rsa0, before their own clocks first rise.
+xrsab0 vdd vss hold2 go pb0 rsab0 nand3 wn=1u $ 1.5 um pull-up into about 3 fF
+xstab0 vdd vss hold2 go pr0 stab0 nand3 wn=1u $ 1.5 um pull-up into about 3 fF
+xrsa0 vdd vss rsab0 rsa0 inv wn=0.8u $ cell 0's hold pins, about 3 fF
+xsta0 vdd vss stab0 sta0 inv wn=0.8u $ cell 0's set pins, about 2 fF
+xrsa1 vdd vss rstb pr1 rsa1 nor2 wn=0.3u $ minimum, no race
+xrsa2 vdd vss rstb pr2 rsa2 nor2 wn=0.3u $ minimum, no race
+xrsa3 vdd vss rstb pr3 rsa3 nor2 wn=0.3u $ minimum, no race
+xsta1 vdd vss rstb pb1 sta1 nor2 wn=0.3u $ minimum, no race
+xsta2 vdd vss rstb pb2 sta2 nor2 wn=0.3u $ minimum, no race
+xsta3 vdd vss rstb pb3 sta3 nor2 wn=0.3u $ minimum, no race
+xstab1 vdd vss sta1 stab1 inv wn=0.3u $ minimum, one 0.3 um gate
+xstab2 vdd vss sta2 stab2 inv wn=0.3u $ minimum, one 0.3 um gate
+xstab3 vdd vss sta3 stab3 inv wn=0.3u $ minimum, one 0.3 um gate
+xrsab3 vdd vss rsa3 rsab3 inv wn=0.3u $ minimum, one 0.3 um gate
+crsab0 rsab0 vss 0.4f $ wire
+cstab0 stab0 vss 0.4f $ wire
+crsa0 rsa0 vss 0.4f $ wire
+csta0 sta0 vss 0.4f $ wire
+crsa1 rsa1 vss 0.4f $ wire
+crsa2 rsa2 vss 0.4f $ wire
+crsa3 rsa3 vss 0.4f $ wire
+csta1 sta1 vss 0.4f $ wire
+csta2 sta2 vss 0.4f $ wire
+csta3 sta3 vss 0.4f $ wire
+cstab1 stab1 vss 0.4f $ wire
+cstab2 stab2 vss 0.4f $ wire
+cstab3 stab3 vss 0.4f $ wire
+crsab3 rsab3 vss 0.4f $ wire
 
 * CARRY AND WORD
 * The carry flop samples on div_o and the word register loads p + carry on

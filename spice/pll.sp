@@ -24,7 +24,8 @@ xdco vdd vss lp ln ib_dco
 xbuf vdd vss ck_out out outbuf
 
 * DIVIDER
-xdiv vdd vss ck_div p3 p2 p1 p0 carry restart ref div_o divider
+* Released by ref_d, which the controller holds at code 0 through a restart
+xdiv vdd vss ck_div p3 p2 p1 p0 carry restart ref_d div_o divider
 
 * DTC AND TDC
 xdtc vdd vss ref ib_dtc vref code7 code6 code5 code4 code3 code2 code1 code0 trim2 trim1 trim0 ref_d dtc

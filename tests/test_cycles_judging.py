@@ -20,16 +20,18 @@ def log_lines(count, carries=None, words=None, fines=None, tracks=None):
 
 def test_expected_counts_of_the_start_and_the_carries():
     cycles = log_lines(11, carries=[0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0])
-    # p = 7: the first period as the start run counted it, then START_P + 16, then p + 16 with no
-    # carry, then p + 16 + the carry logged on line j - 3
-    expected = run.expected_counts(cycles, 7, 4, 32, 10)
-    assert expected == [32, 20, 23, 24, 23, 24, 24, 23, 23, 24]
+    # p = 7: the first two periods count START_P + 16, then p + 16 with the carry flop's start
+    # state, then p + 16 + the carry logged on line j - 3
+    expected = run.expected_counts(cycles, 7, 4, 0, 10)
+    assert expected == [20, 20, 23, 24, 23, 24, 24, 23, 23, 24]
+    expected = run.expected_counts(cycles, 7, 4, 1, 10)
+    assert expected == [20, 20, 24, 24, 23, 24, 24, 23, 23, 24]
 
 
 def test_expected_counts_keep_start_word_and_base_apart():
     cycles = log_lines(11)
-    assert run.expected_counts(cycles, 7, 2, 33, 3) == [33, 18, 23]
-    assert run.expected_counts(cycles, 2, 7, 33, 3) == [33, 23, 18]
+    assert run.expected_counts(cycles, 7, 2, 0, 3) == [18, 18, 23]
+    assert run.expected_counts(cycles, 2, 7, 0, 3) == [23, 23, 18]
 
 
 # MEASURED COUNTS

@@ -69,28 +69,55 @@ def test_presets_split_the_offset_between_tracking_and_fine():
 def test_kick_shift_counts_from_the_divider_start():
     period = 400e-12
     clock = 5e-9 + period * np.arange(100) + 100e-12    # first edge after the start at 5.1 ns
-    start = dict(clock=clock, release=5.0e-9, counted=33, delay=200e-12, period=period)
+    start = dict(clock=clock, release=5.0e-9, late=100e-12, early=300e-12, delay=200e-12, period=period)
     # edge 33 after the start, at 5.1 + 32 * 0.4 = 17.9 ns, plus the delay
-    shift, error = run.kick_shift(start, 18.1e-9 + 50e-12, 0)
+    shift, error = run.kick_shift(start, 18.1e-9 + 50e-12, 33, 0)
     assert abs(shift - 50e-12) < 2e-12 and abs(error) < 2e-12
     # a shift of -180 ps puts the first edge before the start, so the divider counts one edge later
-    shift, error = run.kick_shift(start, 18.1e-9 - 180e-12 + 400e-12, 0)
+    shift, error = run.kick_shift(start, 18.1e-9 - 180e-12 + 400e-12, 33, 0)
     assert abs(shift + 180e-12) < 2e-12 and abs(error) < 2e-12
+    # the first period's count and the later periods add up
+    shift, error = run.kick_shift(start, 18.1e-9 + 50e-12 - 10 * period, 23, 0)
+    assert abs(shift - 50e-12) < 2e-12 and abs(error) < 2e-12
+    shift, error = run.kick_shift(start, 18.1e-9 + 50e-12 + 47 * period, 23, 57)
+    assert abs(shift - 50e-12) < 2e-12 and abs(error) < 2e-12
     # a target out of reach leaves the error of the nearest shift
-    shift, error = run.kick_shift(start, 18.1e-9 + 2e-9, 46)
+    shift, error = run.kick_shift(start, 18.1e-9 + 2e-9, 33, 46)
     assert error > 0
 
 
 def test_kick_shift_keeps_an_edge_counted_that_the_start_run_counted():
     period = 400e-12
     clock = 5e-9 + period * np.arange(100) + 10e-12    # the start run counted an edge 10 ps after the start
-    start = dict(clock=clock, release=5.0e-9, counted=33, delay=200e-12, period=period)
+    start = dict(clock=clock, release=5.0e-9, late=10e-12, early=390e-12, delay=200e-12, period=period)
     # a target 15 ps later moves that edge to 25 ps after the start, inside the margin but on
     # the side the start run showed counted
     edge = 5.01e-9 + 32 * period + 200e-12
-    shift, error = run.kick_shift(start, edge + 15e-12, 0)
+    shift, error = run.kick_shift(start, edge + 15e-12, 33, 0)
     assert abs(shift - 15e-12) < 2e-12 and abs(error) < 2e-12
     # moving it 5 ps earlier brings it nearer the start than the start run saw, so the shift
     # stops where the start run had it
-    shift, error = run.kick_shift(start, edge - 5e-12, 0)
+    shift, error = run.kick_shift(start, edge - 5e-12, 33, 0)
     assert abs(shift) < 1e-12 and abs(error - 5e-12) < 1e-12
+
+
+def test_kick_shift_keeps_edges_clear_of_a_moved_start():
+    # The deck's threshold lies 120 ps later than the start run's; edges within 15 ps of it are
+    # not taken, so a target that needs one there ends at the margin.
+    period = 400e-12
+    clock = 5e-9 + period * np.arange(100) + 100e-12
+    start = dict(clock=clock, release=5.0e-9 + 120e-12, late=100e-12, early=300e-12, delay=200e-12, period=period)
+    edge = 5.1e-9 + 32 * period + 200e-12
+    shift, error = run.kick_shift(start, edge + 25e-12, 33, 0)
+    assert abs(shift - 35e-12) < 2e-12 and abs(error - 10e-12) < 2e-12
+    shift, error = run.kick_shift(start, edge + 60e-12, 33, 0)
+    assert abs(shift - 60e-12) < 2e-12 and abs(error) < 2e-12
+
+
+def test_kick_shift_runs_on_past_the_start_run():
+    # Only 20 DCO edges follow the start; edge 33 comes 13 periods after the last of them.
+    period = 400e-12
+    clock = 5e-9 + period * np.arange(20) + 100e-12
+    start = dict(clock=clock, release=5.0e-9, late=100e-12, early=300e-12, delay=200e-12, period=period)
+    shift, error = run.kick_shift(start, 18.1e-9 + 50e-12, 33, 0)
+    assert abs(shift - 50e-12) < 2e-12 and abs(error) < 2e-12

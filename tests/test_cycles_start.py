@@ -51,6 +51,12 @@ def test_divider_start_state_holds_the_start_word():
     levels = run.divider_start_state(5, 1.2)
     assert (levels["xdiv.pr0"], levels["xdiv.pr1"], levels["xdiv.pr2"], levels["xdiv.pr3"]) == (1.2, 0.0, 1.2, 0.0)
     assert levels["xdiv.pb1"] == 1.2 and levels["xdiv.hold1"] == 0.0 and levels["xdiv.hold2"] == 1.2
+    assert levels["xdiv.cr"] == 0.0 and levels["xdiv.cyb"] == 1.2
+
+
+def test_divider_start_state_sets_the_carry_start():
+    levels = run.divider_start_state(5, 1.2, carry_start=1)
+    assert levels["xdiv.cr"] == 1.2 and levels["xdiv.cyb"] == 0.0 and levels["xdiv.pr0"] == 1.2
 
 
 def test_divider_start_is_checked(tmp_path):
