@@ -162,3 +162,5 @@ Co-simulation and loop benches
 - With the controller's reset gains (kp 1.48 and ki 0.0087 fine codes per word unit at its fine_per_mhz of 11.875) the settling run locked at tt and ff (settled in 26 and 14 cycles, signoff sim) but not at ss (locked = 0, w = -3 at comparisons 40, 41 and 61). At the fine step of 66.8 kHz at ss these gains give 99 kHz per word unit, where the scripts' rescaling gave kp 2.0 and ki 0.0117 (134 kHz). The gains are not the cause. Over the last 32 comparisons div_o less ref_d at mid-rail ran as a sawtooth of -14 to +11 ps with the residue, rising 0.10 ps a code, because K was 4.4% off: a line through ref_d's delays against the code over the deck's own edges gives a full scale of 512.3 ps, where the preparation read 536.0 ps on the first two edges after the operating point (see DTC). The same fit gives -0.7% at tt and +0.6% at ff. The deck with fine_per_mhz written to 16.0, which gives exactly the rescaled kp 2.0 and ki 0.0117, settled sooner but still read w = -3 at comparison 56 (locked = 0, hand run of the ss deck). With K from the deck's own full scale and the reset gains it locked (settled in 17 cycles, sawtooth slope -0.005 ps a code, hand run). Not fixed in the bench: the preparation must read the DTC's gain after it has settled, or the settling run must let the LMS act.
 - At ss the code-0 delay of the first four reference edges after the operating point rose from 1198 to 1212 ps, so the DTC is still settling where the preparation reads its gain. At tt and ff the same edges stay within 1.5 ps.
 - The settling run prints each of its last 32 words beside div_o less ref_d at mid-rail. The sign flips near +2 to +3 ps at tt, near 0 ps at ff and near +7 to +8 ps at ss, and at ss count 1 was read at -14.6 to -4.8 ps and at +13.5 ps, so the count-0 bin in the loop is narrower and more lopsided than the tdc bench shows (see TDC).
+- This controller fires DTC code 0 at the releasing reference edge, where the previous one fired K. While the divider was released by ref, that moved nothing in the ten-cycle run: at tt the previous controller on the same deck gave the same counts, first error (-12.4 ps) and power (6.90 mW), and only the fine counts differed, by the gains (signoff sim of both). Since the divider is released by ref_d, its releasing edge carries code 0, and the DTC's first edge after the operating point comes about 560 ps after its later edges at code 0 (1529 ps in the start's own DTC run at tt, 1542 ps in the deck), so the start's DTC run measures that edge at code 0.
+- The ten-cycle run's first judged error was -12.4 ps at tt, -10.5 at ss and -8.1 at ff, and -16.6 ps at tt with the divider released by ref_d, against a predicted 0.1 ps. At tt ref_d at code 212 came 7.4 ps later than the line through the preparation's codes 0 and 255, 4.5 ps more with the divider's release gate on ref_d, and the divider's edge 4.8 ps earlier than the start run's. Not fixed, because the run judges counts and signs, which were right at every corner.
