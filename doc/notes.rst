@@ -52,9 +52,9 @@ Divider
 - Kit flip-flops of 34 devices made 20 ns of the bench take 2.3 minutes. The reference-rate registers are own flops of 16 to 20 devices.
 - At 3 GHz and ss the word register missed its bit 3 (a count of 16 instead of 24), because a load on the slave node could not be written within the one-period clock pulse. The output is buffered from the slave, with a larger master inverter and a stronger register clock driver.
 - The divider counts the word loaded one div_o edge before the period starts, and that word holds the carry sampled one edge earlier still. The controller first paired the code of a step with the carry of the same edge, which put the DTC two periods out of step with the divider. The controller now takes the code from the residue held twice, and rtl/tb/tb_ctrl.sv checks that latency.
-- After a restart the first period counted 32 or 33 ck periods whatever p was. Every flop was reset, which leaves all four cells low with no mod signal, the state 16 ck edges before a division edge whose period read a word of 0. The chain is now loaded, while it is held, with the state just after a division edge whose next period counts the word register: q1 of each cell equals its word bit and q2 of the last cell its complement, every other flop reset. The five flops this sets need a second hold input that holds qb low (x pulled low, y pulled high, qb pulled low), so the word register's bit chooses a reset or a set. A logic model of the chain gives p + 16, then p + 16 again (the word the cells read during the first period), for every word from 0 to 15 and every word read next.
+- After a restart the first period counted 32 or 33 ck periods whatever p was. Every flop was reset, which leaves all four cells low with no mod signal. From there the chain takes 16 ck edges, with no division edge, to the state that follows a division edge for a word of 0, and then 16 more (logic model of the chain). The chain is now loaded, while it is held, with the state just after a division edge whose next period counts the word register: q1 of each cell equals its word bit and q2 of the last cell its complement, every other flop reset. The five flops this sets need a second hold input that holds qb low (x pulled low, y pulled high, qb pulled low), so the word register's bit chooses a reset or a set. A logic model of the chain gives p + 16, then p + 16 again (the word the cells read during the first period), for every word from 0 to 15 and every word read next.
 - The chain was released by the hold flop, 0.4 ns after the releasing ref edge at tt: the flop's minimum output inverter drove eight gates. The first period then began one ck period late at most phases (offsets of 265 to 511 ps at tt). The releasing edge now lets the chain go through a NAND with hold1 (go), and hold2 falls later behind it. Only cell 0's loaded flop changes on the first ck edge, so only its release (rsa0 or sta0, three gates after ref) sets where the first period begins.
-- The first div_o edge can only come a ck-to-div_o delay after a ck edge, so against the releasing edge plus p + 16 ck periods it lies anywhere in a window one ck period wide, (x, x + T_ck], as the ck phase moves. x is the chain's threshold behind the releasing edge, plus the ck-to-div_o delay, less T_ck. Both are gate delays and T_ck is not, so x moves with the corner, and no one delay puts the window inside (0, T_ck) at every corner. Two more inverters before go put x near +30 ps at tt but near +300 ps at ss. Without them the div bench's five releases, 0.2 ck periods apart, read 16 to 345 ps at tt, 93 to 422 ps at ss and -120 to 208 ps at ff, which puts x between -66 and +16 ps at tt, +12 and +93 ps at ss, and -202 and -120 ps at ff (the edges just counted and just missed bound the threshold). The first comparison after a restart then lies within one ck period of ref_d at code 0, widened by x: up to about 0.5 ck periods more at ff. Not fixed: a threshold that tracks T_ck less the ck-to-div_o delay needs a replica of the output path clocked by ck, which leaves too little time at ss.
+- The first div_o edge can only come a ck-to-div_o delay after a ck edge, so against the releasing edge plus p + 16 ck periods it lies anywhere in a window one ck period wide, (x, x + T_ck], as the ck phase moves. x is the chain's threshold behind the releasing edge, plus the ck-to-div_o delay, less T_ck. Both are gate delays and T_ck is not, so x moves with the corner, and no one delay puts the window inside (0, T_ck) at every corner. With two more inverters before go (83 ps at tt) the div bench's five releases read 343 to 589 ps at ss and -37 to 292 ps at ff. Without them its five releases, 0.2 ck periods apart, read 16 to 345 ps at tt, 93 to 422 ps at ss and -120 to 208 ps at ff, which puts x between -66 and +16 ps at tt, +12 and +93 ps at ss, and -202 and -120 ps at ff (the edges just counted and just missed bound the threshold). The first comparison after a restart then lies within one ck period of ref_d at code 0, widened by x: up to about 0.5 ck periods more at ff. Not fixed: a threshold that tracks T_ck less the ck-to-div_o delay needs a replica of the output path clocked by ck, which leaves too little time at ss.
 - Besides the loaded flop, only q2 of cell 0 changes on the first ck edge (when p0 is 1), and its rst falls about 50 ps after sta0, so a ck edge in between is counted by one and missed by the other. q2 of cell 0 is read only late in the period and follows q1 again on the next edge, so the miss mends itself (logic model of the chain, every word).
 - Released by ref, the chain would start tau0 (0.6 ns at tt, 1.2 ns at ss) ahead of the ref_d edge that the controller holds at code 0, and the first comparison would come that much early. The release clock is ref_d, which carries one small inverter and one NAND input more.
 
