@@ -640,18 +640,51 @@ def nearest_trim(full_scale_s, trim=4):
     return int(np.argmin(np.abs(scales - FULL_SCALE_TARGET_S)))
 
 
+# The DTC's delay at code 0 still rose from 1198 to 1212 ps over its first four edges after the
+# operating point at ss, and a gain read from codes 0 and 255 on the first two edges put K 4.4%
+# off the deck's own, which kept the settling run out of lock. The gain is read from a line
+# through ten edges over the code range after eight warm-up edges, and code 0 opens and closes
+# the line's edges to show what drift is left.
+DTC_WARMUP_CODES = (0, 128) * 4
+DTC_LINE_CODES = (0, 255, 32, 224, 64, 192, 96, 160, 128, 0)
+
+
+def dtc_line(delays):
+    """Delay at code 0, step a code and drift figures from the delays of one DTC run over
+    DTC_WARMUP_CODES then DTC_LINE_CODES."""
+    codes = np.array(DTC_WARMUP_CODES + DTC_LINE_CODES)
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != codes.size:
+        raise MeasureError(f"DTC run gave {delays.size} delays for {codes.size} edges")
+    line = slice(len(DTC_WARMUP_CODES), None)
+    lsb, tau0 = np.polyfit(codes[line], delays[line], 1)
+    residue = delays[line] - (tau0 + lsb * codes[line])
+    zero = delays[codes == 0]
+    line_zero = delays[line][codes[line] == 0]
+    return dict(tau0=tau0, lsb=lsb, code0=zero, line_drift=line_zero[-1] - line_zero[0],
+                residue_rms=float(np.sqrt(np.mean(residue ** 2))))
+
+
+def settled_dtc(sim, trim, tag):
+    delays, first_edge_ps = dtc_delays(sim, list(DTC_WARMUP_CODES + DTC_LINE_CODES), trim, tag=tag)
+    line = dtc_line(delays)
+    print(f"# {tag}: trim {trim}, code-0 delay on its edges " + " ".join(f"{1e12 * value:.1f}" for value in line["code0"])
+          + f" ps, full scale {255e12 * line['lsb']:.1f} ps from a line through edges {len(DTC_WARMUP_CODES) + 1} to "
+          f"{len(DTC_WARMUP_CODES) + len(DTC_LINE_CODES)} (rms residue {1e12 * line['residue_rms']:.2f} ps, "
+          f"code-0 drift over them {1e12 * line['line_drift']:+.2f} ps)")
+    return dict(line, trim=trim, first_edge_ps=first_edge_ps, tag=tag)
+
+
 def trimmed_dtc(sim, choose_trim=True):
-    """DTC trim, delays at codes 0 and 255 and the run that measured them.
+    """DTC trim, its delay at code 0 and step a code, and the run that measured them.
 
     With choose_trim the DTC's trim is set for the full scale nearest 500 ps, as the dtc bench
     trims it. Without it the DTC keeps trim 4.
     """
-    trim, tag = 4, "dtc_codes"
-    delays, first_edge_ps = dtc_delays(sim, [0, 255])
-    if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
-        trim, tag = nearest_trim(delays[1] - delays[0]), "dtc_trimmed"
-        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag=tag)
-    return dict(trim=trim, delays=delays, first_edge_ps=first_edge_ps, tag=tag)
+    dtc = settled_dtc(sim, 4, "dtc_codes")
+    if choose_trim and nearest_trim(255 * dtc["lsb"]) != 4:
+        dtc = settled_dtc(sim, nearest_trim(255 * dtc["lsb"]), "dtc_trimmed")
+    return dtc
 
 
 def channel_target_hz(channel):
@@ -665,15 +698,15 @@ def loop_plan(channel, dco, dtc):
     _, p, _ = channel_plan(channel)
     target = channel_target_hz(channel)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-    delays, trim = dtc["delays"], dtc["trim"]
-    lsb = (delays[1] - delays[0]) / 255
+    tau0, lsb, trim = dtc["tau0"], dtc["lsb"], dtc["trim"]
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
         raise MeasureError(f"DTC gain {k_gain / 256:.1f} codes a DCO period does not fit the 8.8 register "
                            f"(full scale {255e12 * lsb:.0f} ps at trim {trim})")
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
-    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, reference_first_ps=dtc["first_edge_ps"])
+    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=tau0,
+                tau_k=tau0 + code_k * lsb, k_gain=k_gain, reference_first_ps=dtc["first_edge_ps"],
+                dtc_drift=dtc["line_drift"])
 
 
 def prepare(sim, channel, choose_trim=False):
@@ -868,6 +901,7 @@ def settling_run(sim, channel):
     figure("fine_preset", plan["fine"])
     figure("dtc_trim", plan["trim"])
     figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
+    figure("dtc_drift_ps", 1e12 * plan["dtc_drift"])
     figure("k_gain", plan["k_gain"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
@@ -1616,6 +1650,10 @@ def ten_cycles(sim, channel):
     figure("first_error_ps", errors[FIRST_VALID - 1])
     figure("shortest_code", min(codes[FIRST_VALID - 1:]))
     figure("fine_step_khz", plan["dco"]["fine_hz"] / 1e3)
+    figure("dtc_trim", plan["trim"])
+    figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
+    figure("dtc_drift_ps", 1e12 * plan["dtc_drift"])
+    figure("k_gain", plan["k_gain"])
     gain_figures(gains, plan["dco"]["fine_hz"])
     print(f"# divider periods 1 to {REFERENCE_CYCLES}: counts " + " ".join(map(str, counts))
           + " expected " + " ".join(map(str, expected)))

@@ -183,3 +183,28 @@ def test_band_table_joins_its_halves_in_order(monkeypatch):
     monkeypatch.setattr(run, "in_background", synchronous)
     assert np.array_equal(run.band_table(None), band_table())
     assert sorted(asked) == [("dco_bands0", 0, 15), ("dco_bands1", 16, 31)]
+
+
+# DTC GAIN
+
+def dtc_run(tau0, lsb, warmup_drift):
+    """Delays of one DTC run whose code-0 delay climbs by warmup_drift over the warm-up edges."""
+    codes = np.array(run.DTC_WARMUP_CODES + run.DTC_LINE_CODES)
+    settling = np.zeros(codes.size)
+    settling[:len(run.DTC_WARMUP_CODES)] = np.linspace(-warmup_drift, 0, len(run.DTC_WARMUP_CODES))
+    return tau0 + lsb * codes + settling
+
+
+def test_dtc_line_skips_the_warmup_edges():
+    # a code-0 delay 14 ps short on the first edge, as at ss, leaves the line untouched
+    line = run.dtc_line(dtc_run(1212e-12, 512.3e-12 / 255, 14e-12))
+    assert line["lsb"] * 255 == pytest.approx(512.3e-12, rel=1e-9)
+    assert line["tau0"] == pytest.approx(1212e-12, rel=1e-9)
+    assert line["code0"][0] == pytest.approx(1198e-12, rel=1e-9)
+    assert line["line_drift"] == pytest.approx(0, abs=1e-18)
+    assert line["residue_rms"] == pytest.approx(0, abs=1e-18)
+
+
+def test_dtc_line_needs_every_edge():
+    with pytest.raises(MeasureError):
+        run.dtc_line(dtc_run(1212e-12, 2e-12, 0)[:-1])
