@@ -57,6 +57,8 @@ Divider
 - The first div_o edge can only come a ck-to-div_o delay after a ck edge, so against the releasing edge plus p + 16 ck periods it lies anywhere in a window one ck period wide, (x, x + T_ck], as the ck phase moves. x is the chain's threshold behind the releasing edge, plus the ck-to-div_o delay, less T_ck. Both are gate delays and T_ck is not, so x moves with the corner, and no one delay puts the window inside (0, T_ck) at every corner. With two more inverters before go (83 ps at tt) the div bench's five releases read 343 to 589 ps at ss and -37 to 292 ps at ff. Without them its five releases, 0.2 ck periods apart, read 16 to 345 ps at tt, 93 to 422 ps at ss and -120 to 208 ps at ff, which puts x between -66 and +16 ps at tt, +12 and +93 ps at ss, and -202 and -120 ps at ff (the edges just counted and just missed bound the threshold). The first comparison after a restart then lies within one ck period of ref_d at code 0, widened by x: up to about 0.5 ck periods more at ff. Not fixed: a threshold that tracks T_ck less the ck-to-div_o delay needs a replica of the output path clocked by ck, which leaves too little time at ss.
 - Besides the loaded flop, only q2 of cell 0 changes on the first ck edge (when p0 is 1), and its rst falls about 50 ps after sta0, so a ck edge in between is counted by one and missed by the other. q2 of cell 0 is read only late in the period and follows q1 again on the next edge, so the miss mends itself (logic model of the chain, every word).
 - Released by ref, the chain would start tau0 (0.6 ns at tt, 1.2 ns at ss) ahead of the ref_d edge that the controller holds at code 0, and the first comparison would come that much early. The release clock is ref_d, which carries one small inverter and one NAND input more.
+- The first div_o edge after a release must lie within one ck period of the releasing edge plus p + 16 ck periods, on either side, because the first comparison then errs by the offset less frac T_ck, which the controller's start phase takes out. At ss the div bench's five releases read 93 to 422 ps, one of them 12 ps past T_ck (410 ps), because the window (x, x + T_ck] lies latest at ss. The retiming flop's output stack and y pull-down were widened for the rising div_o edge (a 2.4 um stack) and div_o's inverter was skewed to a 5 um PMOS, which cut the steady ck-to-div_o delay from 220 to 176 ps at tt, from 304 to 241 ps at ss and from 161 to 130 ps at ff, and moved each window earlier by as much. The five releases now read -28 to 301 ps at tt, 31 to 359 ps at ss and -151 to 177 ps at ff, with no miscount and a first count of p + 16 at every corner. The script counts a first miss when the offset is at least T_ck either way.
+- Five releases only bound the threshold. A hand run of the div bench's first release at ss, with the ck phase stepped, puts cell 0's threshold between 167.5 and 168.4 ps after ref_d, so the window at ss ends at about 409 ps, less than 1 ps inside T_ck, at a ck phase that the bench does not sample. From the bench's releases the window ends between 301 and 382 ps at tt and starts between -233 and -151 ps at ff. A release path to cell 0's loaded flop 30 to 40 ps faster at ss would give margin. Cell 1's flops are let go 350 ps after ref_d at ss (same hand run), by estimate about 100 ps before cell 1's clock can first rise, so their release would have to move with it.
 
 DTC
 ---

@@ -70,6 +70,29 @@ cy y vss 0.2f $ wire
 cq qb vss 0.3f $ wire
 .ends tspc_buf
 
+* RETIMING FLOP
+* As tspc_buf, with an output stage of its own width wo for the rising
+* div_o edge: qb falls through xn6 and xn7, so they and the y pull-down
+* (kept at twice the output stack) scale with wo. xp6 only sets the falling
+* div_o edge, which nothing times closely, so it stays at 2 wn.
+
+.subckt tspc_buf_out vdd vss ck d qb rst wn=0.8u wo=1.6u
+xp2 n1 d vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xp1 x ck n1 vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn1 x d vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xp4 n3 rst vdd vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xp5 y ck n3 vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
+xn3 y x n4 vss sg13_lv_nmos w={2*wo} l=0.13u ng=1 as={2*wo*0.34u} ad={2*wo*0.34u} ps={4*wo+0.68u} pd={4*wo+0.68u}
+xn4 n4 ck vss vss sg13_lv_nmos w={2*wo} l=0.13u ng=1 as={2*wo*0.34u} ad={2*wo*0.34u} ps={4*wo+0.68u} pd={4*wo+0.68u}
+xn5 y rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp6 qb y vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={2*wn*0.34u} ad={2*wn*0.34u} ps={4*wn+0.68u} pd={4*wn+0.68u}
+xn6 qb y n5 vss sg13_lv_nmos w={wo} l=0.13u ng=1 as={wo*0.34u} ad={wo*0.34u} ps={2*wo+0.68u} pd={2*wo+0.68u}
+xn7 n5 ck vss vss sg13_lv_nmos w={wo} l=0.13u ng=1 as={wo*0.34u} ad={wo*0.34u} ps={2*wo+0.68u} pd={2*wo+0.68u}
+cx x vss 0.2f $ wire
+cy y vss 0.2f $ wire
+cq qb vss 0.3f $ wire
+.ends tspc_buf_out
+
 * LOADABLE TSPC FLOPS
 * As tspc_oai and tspc_buf, with a second hold input: a high st holds qb low.
 * st pulls x low, so that y is never evaluated low, stb pulls y high whatever
@@ -127,6 +150,12 @@ cq qb vss 0.3f $ wire
 xp y a vdd vdd sg13_lv_pmos w={1.5*wn} l=0.13u ng=1 as={1.5*wn*0.34u} ad={1.5*wn*0.34u} ps={3*wn+0.68u} pd={3*wn+0.68u}
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
 .ends inv
+
+* Skewed for a fast rising output: wp set apart from wn.
+.subckt invr vdd vss a y wn=0.5u wp=1.5u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+.ends invr
 
 .subckt nor2 vdd vss a b y wn=0.5u
 xp1 n1 a vdd vdd sg13_lv_pmos w={3*wn} l=0.13u ng=1 as={3*wn*0.34u} ad={3*wn*0.34u} ps={6*wn+0.68u} pd={6*wn+0.68u}
@@ -294,9 +323,13 @@ cm3 m3 vss 1f $ wire
 * RETIMING
 * m0 is high for one ck period once a division, so the flop on the
 * next ck edge gives a one-period pulse tied to that edge.
-xrt vdd vss cki m0 rtb rst tspc_buf wn=0.8u
-* div_o drives the TDC input, the word register clock and about 50 um of wire
-xrt1 vdd vss rtb div_o inv wn=1.5u
+* Only the rising div_o edge is timed, so the path from cki is sized for it:
+* about 22 fF on div_o (the TDC input, the word register clock and 50 um of
+* wire) behind a 5 um PMOS (13 fF of input, fan-out near 1.7), and rtb
+* pulled down by a stack of two 2.4 um NMOS (as one 1.2 um, fan-out near 2.7
+* into 16 fF). The NMOS stays at 1.5 u for the falling edge.
+xrt vdd vss cki m0 rtb rst tspc_buf_out wn=0.8u wo=2.4u
+xrt1 vdd vss rtb div_o invr wn=1.5u wp=5u
 crtb rtb vss 0.4f $ wire
 cdiv div_o vss 2f $ wire
 

@@ -204,7 +204,7 @@ def test_first_period_counts_its_own_word():
     assert result["first_edge_offset_ps"] == pytest.approx(300 + 200 - 1e12 * TCK, abs=1)
     result = measure(*bench(alternating(8, 24), word=8, phase=300e-12, first=23, later=restarts_at(4, 8, 23)))
     assert result["first_count"] == 23
-    assert result["first_misses"] == 5
+    assert result["first_edge_offset_ps"] == pytest.approx(300 + 200 - 2e12 * TCK, abs=1)
 
 
 def test_old_first_period_of_32_is_caught():
@@ -223,8 +223,28 @@ def test_offsets_and_misses_over_releases():
     assert result["releases"] == 5
     assert result["first_edge_offset_min_ps"] == pytest.approx(1e12 * min(offsets), abs=1)
     assert result["first_edge_offset_max_ps"] == pytest.approx(1e12 * max(offsets), abs=1)
-    assert result["first_misses"] == sum(int(not 0 <= offset < TCK) for offset in offsets)
-    assert 0 < result["first_misses"] < 5
+    assert result["first_misses"] == sum(int(abs(offset) >= TCK) for offset in offsets)
+    assert result["first_misses"] == 2
+
+
+def near_zero(release, phase, delay, word=7):
+    """A release whose first div_o edge lands within half a ck period of its ideal time."""
+    base = phase_after(release, phase) + delay - TCK
+    return release, word + 16 - int(np.round(base / TCK)), word
+
+
+@pytest.mark.parametrize("offset, miss", [(-5e-12, 0), (5e-12, 1)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_first_miss_is_one_ck_period_either_side(side, offset, miss):
+    # The first release lands just inside or just outside one ck period, the later four near zero.
+    target = side * (TCK + offset)
+    phase = 200e-12
+    first = 23 if side > 0 else 22
+    delay = target - phase + (24 - first) * TCK
+    later = tuple(near_zero(125.2e-9 + 30e-9 * k, phase, delay) for k in range(4))
+    result = measure(*bench(alternating(8, 23), phase=phase, delay=delay, first=first, later=later))
+    assert result["first_edge_offset_ps"] == pytest.approx(1e12 * target, abs=0.5)
+    assert result["first_misses"] == miss
 
 
 def test_release_is_the_rising_ref_d_edge():
