@@ -58,6 +58,8 @@ Divider
 - Besides the loaded flop, only q2 of cell 0 changes on the first ck edge (when p0 is 1), and its rst falls about 50 ps after sta0, so a ck edge in between is counted by one and missed by the other. q2 of cell 0 is read only late in the period and follows q1 again on the next edge, so the miss mends itself (logic model of the chain, every word).
 - Released by ref, the chain would start tau0 (0.6 ns at tt, 1.2 ns at ss) ahead of the ref_d edge that the controller holds at code 0, and the first comparison would come that much early. The release clock is ref_d, which carries one small inverter and one NAND input more.
 - After a restart the word register is loaded with p during the hold and the carry flop is cleared, so the second and third periods after the release count p + 16 with no carry, while the controller's DTC codes for those edges still come from the zeroed accumulator. In the cycle model each of these periods moves the time error by -(fraction/100) T_dco, and the hold that follows sits there: on channel 1 the first live comparison reads about -1.05 ns with an ideal DTC and -1.21 ns on the tt tables, beyond the TDC's range and of the size that misleads band search (review P5). The controller now starts each restart in phase (see Controller).
+- The first div_o edge after a release must lie within one ck period of the releasing edge plus p + 16 ck periods, on either side, because the first comparison then errs by the offset less frac T_ck, which the controller's start phase takes out. At ss the div bench's five releases read 93 to 422 ps, one of them 12 ps past T_ck (410 ps), because the window (x, x + T_ck] lies latest at ss. The retiming flop's output stack and y pull-down were widened for the rising div_o edge (a 2.4 um stack) and div_o's inverter was skewed to a 5 um PMOS, which cut the steady ck-to-div_o delay from 220 to 176 ps at tt, from 304 to 241 ps at ss and from 161 to 130 ps at ff, and moved each window earlier by as much. The five releases now read -28 to 301 ps at tt, 31 to 359 ps at ss and -151 to 177 ps at ff, with no miscount and a first count of p + 16 at every corner. The script counts a first miss when the offset is at least T_ck either way.
+- Five releases only bound the threshold. A hand run of the div bench's first release at ss, with the ck phase stepped, puts cell 0's threshold between 167.5 and 168.4 ps after ref_d, so the window at ss ends at about 409 ps, less than 1 ps inside T_ck, at a ck phase that the bench does not sample. From the bench's releases the window ends between 301 and 382 ps at tt and starts between -233 and -151 ps at ff. A release path to cell 0's loaded flop 30 to 40 ps faster at ss would give margin. Cell 1's flops are let go 350 ps after ref_d at ss (same hand run), by estimate about 100 ps before cell 1's clock can first rise, so their release would have to move with it.
 
 DTC
 ---
