@@ -158,3 +158,4 @@ Co-simulation and loop benches
 - With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Those errors came from the code race at the DTC's latches (see Controller). With the code retimed on the falling edge the settling run locked at tt, ss and ff (signoff sim: settled in 19, 18 and 15 cycles), and over its last 40 comparisons at tt the divider's edge met ref_d within -2.5 to +3.4 ps (hand fit of its edges).
 - The preparation ran the DCO fit's second band after the first. The next band now runs beside the first, the band table runs in two halves, and the ten-cycle run's DTC and converter runs go beside the start run, with at most two ngspice processes at once. The ten-cycle preparation at ff fell from 5.95 to 4.55 minutes and the settling run's at ss from 3.43 to 1.99, with every deck and printed figure unchanged (signoff sim).
 - The ten-cycle deck's time is about 80% device evaluation, 1756 PSP transistors at about 10 us each an iteration, 54% of them in the TDC and DTC, and about half its steps are 6 to 8 ps, set by the truncation error on the DCO's waveform. In 10 ns runs at ff, KLU cut the factoring from 14 to 6 s and left the run as long (113 against 111 s), and a limit of 20 Newton iterations a point changed nothing. ngspice's OSDI models have no bypass. The run at ff stays near 26 minutes.
+- With the faster rising div_o edge (see Divider) the ten-cycle run at tt came one DCO period late again: first error 406.6 ps against a predicted 5.7 ps, with correct = 1 and the loop taking the error back at words of 31. The kick search keeps the DCO edges 15 ps clear of the start run's threshold (72.6 ps after its ref_d edge), measured from the predicted ref_d edge 1. That edge came 14.4 ps later than predicted (1541.9 against 1527.5 ps after its reference edge, and 12.7 ps late in the run before the change), so the DCO edge meant to be the first counted came 73.0 ps after the measured ref_d edge, 0.4 ps past the threshold, and was not counted. Not fixed: the margin does not cover the error of the ref_d prediction.
