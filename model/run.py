@@ -1598,7 +1598,9 @@ def ten_cycles(sim, channel):
     for start_p in range(16):
         for carry_start in (0, 1):
             later = start_p + 16 + 16 + plan["p"] + carry_start + (FIRST_VALID - 3) * (16 + plan["p"])
-            shift, error = kick_shift(deck_start, target, start_p + 16, later)
+            # 30 ps clear of the chain's threshold: the releasing ref_d edge is predicted to about
+            # 15 ps, and at tt a 15 ps guard let the first counted edge fall just past it.
+            shift, error = kick_shift(deck_start, target, start_p + 16, later, margin=30e-12)
             choices.append((abs(error), start_p, carry_start, shift, error))
     _, start_p, carry_start, shift, predicted_error = min(choices)
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
