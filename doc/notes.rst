@@ -168,7 +168,6 @@ Co-simulation and loop benches
 - With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Those errors came from the code race at the DTC's latches (see Controller). With the code retimed on the falling edge the settling run locked at tt, ss and ff (signoff sim: settled in 19, 18 and 15 cycles), and over its last 40 comparisons at tt the divider's edge met ref_d within -2.5 to +3.4 ps (hand fit of its edges).
 - The preparation ran the DCO fit's second band after the first. The next band now runs beside the first, the band table runs in two halves, and the ten-cycle run's DTC and converter runs go beside the start run, with at most two ngspice processes at once. The ten-cycle preparation at ff fell from 5.95 to 4.55 minutes and the settling run's at ss from 3.43 to 1.99, with every deck and printed figure unchanged (signoff sim).
 - The ten-cycle deck's time is about 80% device evaluation, 1756 PSP transistors at about 10 us each an iteration, 54% of them in the TDC and DTC, and about half its steps are 6 to 8 ps, set by the truncation error on the DCO's waveform. In 10 ns runs at ff, KLU cut the factoring from 14 to 6 s and left the run as long (113 against 111 s), and a limit of 20 Newton iterations a point changed nothing. ngspice's OSDI models have no bypass. The run at ff stays near 26 minutes.
-<<<<<<< HEAD
 - The controller's direct-mode start needs eight clock edges before its enabling write acts (two through the reset synchroniser and six register writes: channel, K seed, trim, band, start codes and ctrl) and four more until restart falls. Both wrappers clock it with boot pulses of 150 ps period ORed into its clock before reference edge 1. The settling run gives the last four to reference edges 1 to 4, so the divider is still released on edge 5, and the ten-cycle run has four more boot pulses, so restart falls at 1.83 ns, before edge 1 as before.
 - The boot module drove the reset low at time zero from its own initial block, and Icarus ran it before the controller's flops waited on their edges. The fall from the unknown start was missed, the synchronised reset went from unknown straight to high, no register took its reset value, and the sequencer left idle for the bias wait with enable unknown (wrapper alone in Icarus, before any deck). The reset is asserted after a zero delay.
 - The DTC's trim pins take the controller's trim through the bridges. The controller drives its reset trim 4 until two edges after the enabling write, so each wrapper shows the written trim from time zero, held at the operating point by a source in series with each high bit as for restart and the DCO presets, and the controller's own trim once its restart has fallen.
@@ -178,6 +177,4 @@ Co-simulation and loop benches
 - This controller fires DTC code 0 at the releasing reference edge, where the previous one fired K. While the divider was released by ref, that moved nothing in the ten-cycle run: at tt the previous controller on the same deck gave the same counts, first error (-12.4 ps) and power (6.90 mW), and only the fine counts differed, by the gains (signoff sim of both). Since the divider is released by ref_d, its releasing edge carries code 0, and the DTC's first edge after the operating point comes about 560 ps after its later edges at code 0 (1529 ps in the start's own DTC run at tt, 1542 ps in the deck), so the start's DTC run measures that edge at code 0.
 - The ten-cycle run's first judged error was -12.4 ps at tt, -10.5 at ss and -8.1 at ff, and -16.6 ps at tt with the divider released by ref_d, against a predicted 0.1 ps. At tt ref_d at code 212 came 7.4 ps later than the line through the preparation's codes 0 and 255, 4.5 ps more with the divider's release gate on ref_d, and the divider's edge 4.8 ps earlier than the start run's. Not fixed, because the run judges counts and signs, which were right at every corner.
 - The preparation read the DTC's gain on the first two edges after the operating point, where at ss the code-0 delay was still rising, so K came out 4.4% off and the settling run at ss did not lock. The loop benches now give the DTC eight warm-up edges (codes 0 and 128 in turn) and read K and the trim choice from a line through the next ten edges over codes 0 to 255. They print the code-0 delay of every code-0 edge and its drift over the line's edges (dtc_drift_ps). At ss the code-0 delay at trim 7 ran 1192.8, 1201.1, 1204.8 and 1205.3 ps over the warm-up and 1204.6 and 1202.9 ps at the line's first and last edges, and the full scale read 513.4 ps against the deck's own 512.3 ps. The settling run then locked at ss with the controller's reset gains (settled in 17 cycles, signoff sim). The preparation takes 0.6 to 0.8 minutes longer for each DTC run.
-=======
 - With the faster rising div_o edge (see Divider) the ten-cycle run at tt came one DCO period late again: first error 406.6 ps against a predicted 5.7 ps, with correct = 1 and the loop taking the error back at words of 31. The kick search keeps the DCO edges 15 ps clear of the start run's threshold (72.6 ps after its ref_d edge), measured from the predicted ref_d edge 1. That edge came 14.4 ps later than predicted (1541.9 against 1527.5 ps after its reference edge, and 12.7 ps late in the run before the change), so the DCO edge meant to be the first counted came 73.0 ps after the measured ref_d edge, 0.4 ps past the threshold, and was not counted. Not fixed: the margin does not cover the error of the ref_d prediction.
->>>>>>> div-restart
