@@ -175,4 +175,4 @@ Co-simulation and loop benches
 - This controller fires DTC code 0 at the releasing reference edge, where the previous one fired K. While the divider was released by ref, that moved nothing in the ten-cycle run: at tt the previous controller on the same deck gave the same counts, first error (-12.4 ps) and power (6.90 mW), and only the fine counts differed, by the gains (signoff sim of both). Since the divider is released by ref_d, its releasing edge carries code 0, and the DTC's first edge after the operating point comes about 560 ps after its later edges at code 0 (1529 ps in the start's own DTC run at tt, 1542 ps in the deck), so the start's DTC run measures that edge at code 0.
 - The ten-cycle run's first judged error was -12.4 ps at tt, -10.5 at ss and -8.1 at ff, and -16.6 ps at tt with the divider released by ref_d, against a predicted 0.1 ps. At tt ref_d at code 212 came 7.4 ps later than the line through the preparation's codes 0 and 255, 4.5 ps more with the divider's release gate on ref_d, and the divider's edge 4.8 ps earlier than the start run's. Not fixed, because the run judges counts and signs, which were right at every corner.
 - The preparation read the DTC's gain on the first two edges after the operating point, where at ss the code-0 delay was still rising, so K came out 4.4% off and the settling run at ss did not lock. The loop benches now give the DTC eight warm-up edges (codes 0 and 128 in turn) and read K and the trim choice from a line through the next ten edges over codes 0 to 255. They print the code-0 delay of every code-0 edge and its drift over the line's edges (dtc_drift_ps). At ss the code-0 delay at trim 7 ran 1192.8, 1201.1, 1204.8 and 1205.3 ps over the warm-up and 1204.6 and 1202.9 ps at the line's first and last edges, and the full scale read 513.4 ps against the deck's own 512.3 ps. The settling run then locked at every corner with the controller's reset gains (settled in 19, 17 and 10 cycles at tt, ss and ff, signoff sim). Over its last 32 comparisons the sign flipped near +2 ps at tt and near 0 ps at ff, and at ss every word was -1 with div_o less ref_d at -1.6 to +6.2 ps, inside the TDC's lopsided count-0 bin. Each DTC run of the preparation takes 0.6 to 0.8 minutes, so the preparation takes 1.5 to 2.7 minutes.
-- With K read from the settled line, the ten-cycle run's first judged error at ss went from -10.5 to -25.3 ps (-18.6 ps at tt), because by estimate the old reading put code K about 13 ps later (a full scale 23.7 ps longer, less a code-0 delay about 6 ps shorter), and so hid part of the deck's ref_d lag behind the preparation's line (see the note above). Its counts and signs stay right (correct = 1).
+- With K read from the settled line, the ten-cycle run's first judged error was -18.6 ps at tt, -25.3 at ss and -17.0 at ff (signoff sim), against -16.6 ps at tt before with the divider released by ref_d (the -10.5 at ss and -8.1 at ff above came with the divider released by ref). By estimate the old reading at ss put code K about 13 ps later (a full scale 23.7 ps longer, less a code-0 delay about 6 ps shorter), which hid part of the deck's ref_d lag behind the preparation's line (see the note above). Not fixed, because the counts and signs stay right (correct = 1 at every corner).
