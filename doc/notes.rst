@@ -176,7 +176,6 @@ Co-simulation and loop benches
 - The settling run prints each of its last 32 words beside div_o less ref_d at mid-rail. The sign flips near +2 to +3 ps at tt, near 0 ps at ff and near +7 to +8 ps at ss, and at ss count 1 was read at -14.6 to -4.8 ps and at +13.5 ps, so the count-0 bin in the loop is narrower and more lopsided than the tdc bench shows (see TDC).
 - This controller fires DTC code 0 at the releasing reference edge, where the previous one fired K. While the divider was released by ref, that moved nothing in the ten-cycle run: at tt the previous controller on the same deck gave the same counts, first error (-12.4 ps) and power (6.90 mW), and only the fine counts differed, by the gains (signoff sim of both). Since the divider is released by ref_d, its releasing edge carries code 0, and the DTC's first edge after the operating point comes about 560 ps after its later edges at code 0 (1529 ps in the start's own DTC run at tt, 1542 ps in the deck), so the start's DTC run measures that edge at code 0.
 - The ten-cycle run's first judged error was -12.4 ps at tt, -10.5 at ss and -8.1 at ff, and -16.6 ps at tt with the divider released by ref_d, against a predicted 0.1 ps. At tt ref_d at code 212 came 7.4 ps later than the line through the preparation's codes 0 and 255, 4.5 ps more with the divider's release gate on ref_d, and the divider's edge 4.8 ps earlier than the start run's. Not fixed, because the run judges counts and signs, which were right at every corner.
-- The preparation read the DTC's gain on the first two edges after the operating point, where at ss the code-0 delay was still rising, so K came out 4.4% off and the settling run at ss did not lock. The loop benches now give the DTC eight warm-up edges (codes 0 and 128 in turn) and read K and the trim choice from a line through the next ten edges over codes 0 to 255. They print the code-0 delay of every code-0 edge and its drift over the line's edges (dtc_drift_ps). At ss the code-0 delay at trim 7 ran 1192.8, 1201.1, 1204.8 and 1205.3 ps over the warm-up and 1204.6 and 1202.9 ps at the line's first and last edges, and the full scale read 513.4 ps against the deck's own 512.3 ps. The settling run then locked at ss with the controller's reset gains (settled in 17 cycles, signoff sim). The preparation takes 0.6 to 0.8 minutes longer for each DTC run.
 - With the faster rising div_o edge (see Divider) the ten-cycle run at tt came one DCO period late again: first error 406.6 ps against a predicted 5.7 ps, with correct = 1 and the loop taking the error back at words of 31. The kick search keeps the DCO edges 15 ps clear of the start run's threshold (72.6 ps after its ref_d edge), measured from the predicted ref_d edge 1. That edge came 14.4 ps later than predicted (1541.9 against 1527.5 ps after its reference edge, and 12.7 ps late in the run before the change), so the DCO edge meant to be the first counted came 73.0 ps after the measured ref_d edge, 0.4 ps past the threshold, and was not counted. Not fixed: the margin does not cover the error of the ref_d prediction.
 - The preparation read the DTC's gain on the first two edges after the operating point, where at ss the code-0 delay was still rising, so K came out 4.4% off and the settling run at ss did not lock. The loop benches now give the DTC eight warm-up edges (codes 0 and 128 in turn) and read K and the trim choice from a line through the next ten edges over codes 0 to 255. They print the code-0 delay of every code-0 edge and its drift over the line's edges (dtc_drift_ps). At ss the code-0 delay at trim 7 ran 1192.8, 1201.1, 1204.8 and 1205.3 ps over the warm-up and 1204.6 and 1202.9 ps at the line's first and last edges, and the full scale read 513.4 ps against the deck's own 512.3 ps. The settling run then locked at every corner with the controller's reset gains (settled in 19, 17 and 10 cycles at tt, ss and ff, signoff sim). Over its last 32 comparisons the sign flipped near +2 ps at tt and near 0 ps at ff, and at ss every word was -1 with div_o less ref_d at -1.6 to +6.2 ps, inside the TDC's lopsided count-0 bin. Each DTC run of the preparation takes 0.6 to 0.8 minutes, so the preparation takes 1.5 to 2.7 minutes.
 - With K read from the settled line, the ten-cycle run's first judged error was -18.6 ps at tt, -25.3 at ss and -17.0 at ff (signoff sim), against -16.6 ps at tt before with the divider released by ref_d (the -10.5 at ss and -8.1 at ff above came with the divider released by ref). By estimate the old reading at ss put code K about 13 ps later (a full scale 23.7 ps longer, less a code-0 delay about 6 ps shorter), which hid part of the deck's ref_d lag behind the preparation's line (see the note above). Not fixed, because the counts and signs stay right (correct = 1 at every corner).
