@@ -37,7 +37,7 @@ DCO and coil
 - The RF varactors stopped the transient with "timestep too small" when fine bits switched, because fast edges drove a 0.2 fF node. Each varactor node has 1 fF of wire and drivers of L 0.5 um.
 - ck_out swung only 53% of vdd at ss and 125 C in the lowest band, with a tank swing of 0.16 V a side. A second inverter follows each self-biased clock stage.
 - A kick of 0.1 V across the tank drove 75 mA into the coil. The benches kick the tank with 20 mV, or with 10 fC of charge, after which the swing settles within 6 ns.
-- The fine step measures 30 to 134 kHz over corners against 50 kHz planned, because the RF varactor model adds 0.48 um of charge width even at the least width. The loop benches scale kp and ki to the fine step they measure.
+- The fine step measures 30 to 134 kHz over corners against 50 kHz planned, because the RF varactor model adds 0.48 um of charge width even at the least width. The loop benches scaled kp and ki to the fine step they measured until the controller took its gains in fine codes at 16 a MHz, normalised by its fine_per_mhz register. They now run with the controller's reset gains and print them beside the measured step.
 - The coarse and tracking switches had no DC path at their drain and source, so a bit that was high at the operating point left its switch off (coarse_p4 sat at 1.10 V under a 1.2 V gate). The settling run's band fit read bands 19 to 23 at 2.60 to 2.66 GHz instead of about 2.38 GHz. Each switch node now has a pull-down on the bit, sized for the bit's capacitance (180 Ohm for the MSB, 2.8 kOhm for bit 0), and a pull-up of 26 kOhm rppd to the bit's complement. A tracking unit has PMOS pull-ups of 51 to 99 kOhm over corners, because an rppd of 40 kOhm would add 3.7 fF to its off capacitance. The dco bench checks that bands set at the operating point and after the start agree (within 0.07% at every corner).
 - A single pull resistance for both directions could not serve both banks. An off bit loads the tank with about 1/(2R) whatever its weight, so a 2.6 kOhm path would cost about 10% of the tank's conductance in band 0. The fast path is the pull-down, and the pull-up is slow and high-valued (150 uS for every bit off, Q from 10 to 9.6).
 - ck_out swung only 79% of vdd at ss and -40 C in the lowest bands. Both first clock stages are 3/6 um.
@@ -52,7 +52,14 @@ Divider
 - Kit flip-flops of 34 devices made 20 ns of the bench take 2.3 minutes. The reference-rate registers are own flops of 16 to 20 devices.
 - At 3 GHz and ss the word register missed its bit 3 (a count of 16 instead of 24), because a load on the slave node could not be written within the one-period clock pulse. The output is buffered from the slave, with a larger master inverter and a stronger register clock driver.
 - The divider counts the word loaded one div_o edge before the period starts, and that word holds the carry sampled one edge earlier still. The controller first paired the code of a step with the carry of the same edge, which put the DTC two periods out of step with the divider. The controller now takes the code from the residue held twice, and rtl/tb/tb_ctrl.sv checks that latency.
+- After a restart the first period counted 32 or 33 ck periods whatever p was. Every flop was reset, which leaves all four cells low with no mod signal. From there the chain takes 16 ck edges, with no division edge, to the state that follows a division edge for a word of 0, and then 16 more (logic model of the chain). The chain is now loaded, while it is held, with the state just after a division edge whose next period counts the word register: q1 of each cell equals its word bit and q2 of the last cell its complement, every other flop reset. The five flops this sets need a second hold input that holds qb low (x pulled low, y pulled high, qb pulled low), so the word register's bit chooses a reset or a set. A logic model of the chain gives p + 16, then p + 16 again (the word the cells read during the first period), for every word from 0 to 15 and every word read next.
+- The chain was released by the hold flop, 0.4 ns after the releasing ref edge at tt: the flop's minimum output inverter drove eight gates. The first period then began one ck period late at most phases (offsets of 265 to 511 ps at tt). The releasing edge now lets the chain go through a NAND with hold1 (go), and hold2 falls later behind it. Only cell 0's loaded flop changes on the first ck edge, so only its release (rsa0 or sta0, three gates after ref) sets where the first period begins.
+- The first div_o edge can only come a ck-to-div_o delay after a ck edge, so against the releasing edge plus p + 16 ck periods it lies anywhere in a window one ck period wide, (x, x + T_ck], as the ck phase moves. x is the chain's threshold behind the releasing edge, plus the ck-to-div_o delay, less T_ck. Both are gate delays and T_ck is not, so x moves with the corner, and no one delay puts the window inside (0, T_ck) at every corner. With two more inverters before go (83 ps at tt) the div bench's five releases read 343 to 589 ps at ss and -37 to 292 ps at ff. Without them its five releases, 0.2 ck periods apart, read 16 to 345 ps at tt, 93 to 422 ps at ss and -120 to 208 ps at ff, which puts x between -66 and +16 ps at tt, +12 and +93 ps at ss, and -202 and -120 ps at ff (the edges just counted and just missed bound the threshold). The first comparison after a restart then lies within one ck period of ref_d at code 0, widened by x: up to about 0.5 ck periods more at ff. Not fixed: a threshold that tracks T_ck less the ck-to-div_o delay needs a replica of the output path clocked by ck, which leaves too little time at ss.
+- Besides the loaded flop, only q2 of cell 0 changes on the first ck edge (when p0 is 1), and its rst falls about 50 ps after sta0, so a ck edge in between is counted by one and missed by the other. q2 of cell 0 is read only late in the period and follows q1 again on the next edge, so the miss mends itself (logic model of the chain, every word).
+- Released by ref, the chain would start tau0 (0.6 ns at tt, 1.2 ns at ss) ahead of the ref_d edge that the controller holds at code 0, and the first comparison would come that much early. The release clock is ref_d, which carries one small inverter and one NAND input more.
 - After a restart the word register is loaded with p during the hold and the carry flop is cleared, so the second and third periods after the release count p + 16 with no carry, while the controller's DTC codes for those edges still come from the zeroed accumulator. In the cycle model each of these periods moves the time error by -(fraction/100) T_dco, and the hold that follows sits there: on channel 1 the first live comparison reads about -1.05 ns with an ideal DTC and -1.21 ns on the tt tables, beyond the TDC's range and of the size that misleads band search (review P5). The controller now starts each restart in phase (see Controller).
+- The first div_o edge after a release must lie within one ck period of the releasing edge plus p + 16 ck periods, on either side, because the first comparison then errs by the offset less frac T_ck, which the controller's start phase takes out. At ss the div bench's five releases read 93 to 422 ps, one of them 12 ps past T_ck (410 ps), because the window (x, x + T_ck] lies latest at ss. The retiming flop's output stack and y pull-down were widened for the rising div_o edge (a 2.4 um stack) and div_o's inverter was skewed to a 5 um PMOS, which cut the steady ck-to-div_o delay from 220 to 176 ps at tt, from 304 to 241 ps at ss and from 161 to 130 ps at ff, and moved each window earlier by as much. The five releases now read -28 to 301 ps at tt, 31 to 359 ps at ss and -151 to 177 ps at ff, with no miscount and a first count of p + 16 at every corner. The script counts a first miss when the offset is at least T_ck either way.
+- Five releases only bound the threshold. A hand run of the div bench's first release at ss, with the ck phase stepped, puts cell 0's threshold between 167.5 and 168.4 ps after ref_d, so the window at ss ends at about 409 ps, less than 1 ps inside T_ck, at a ck phase that the bench does not sample. From the bench's releases the window ends between 301 and 382 ps at tt and starts between -233 and -151 ps at ff. A release path to cell 0's loaded flop 30 to 40 ps faster at ss would give margin. Cell 1's flops are let go 350 ps after ref_d at ss (same hand run), by estimate about 100 ps before cell 1's clock can first rise, so their release would have to move with it.
 
 DTC
 ---
@@ -136,6 +143,9 @@ Co-simulation and loop benches
 - After restart the divider's carry registers are empty, so its first two periods have no carry while the accumulator already runs. Those two comparisons carry a residue step of frac T_dco each (680 ps on channel 1), which through kp moved the fine count to its end. The controller ignores the captures until its third divider edge, and rtl/tb/tb_ctrl.sv checks that the word is held for them.
 - The ten-cycle bench never started its loop. ngspice's Icarus shim reads only the first 32 bits of a Verilog port, and on the controller wrapper's 99-bit output its bit loop never ended, so ngspice hung at the first output change. Every wrapper port is now 32 bits or less, and the 57 ns deck that had run for 15 minutes without a reference edge finished in 6 minutes.
 - Moving the reference cannot start the ten-cycle run in lock. After a restart the divider's first period is 32 or 33 DCO periods whatever p is, and its second counts the word held from the operating point, so the first edge comes 1.6 to 2 ns late. The bench sets a start word on p while restart is high and times the kick that starts the DCO, from a short run of the oscillator and divider alone.
+- With the divider released by ref_d and loaded with its word, the first two periods count the start word and the third p + 16 plus the carry flop's state, so the start word moves the divider's phase by two DCO periods a step. The deck also sets the carry flop (which a restart clears) to reach odd steps, and the kick sets the phase within one period. The start run has no DTC, so its release clock is the reference delayed by 600 ps through two kit inverters, and the deck's threshold is the start run's, moved from its ref_d edge to the deck's (ref_d edge 1 at code K). The first period is counted from the chain's first counted DCO edge, the last one before cell 0's loaded flop first changes.
+- The kick search then stopped with "no kick time keeps the DCO edges clear of the divider's start" at tt: with a start word of 13 to 15 the first period ends past the start run's last DCO edge. Past its end the edges go on at its period.
+- The first ten-cycle run of that start came one DCO period late at tt (first error 400.2 ps, predicted 0.1 ps; correct = 1). ref_d edge 1, the DTC's first edge after the operating point, came 1542 ps after its reference edge, against 1400 ps for the next three at the same code, which is what the preparation's DTC runs measure. The DCO edge meant to be the first counted fell before the chain's threshold. The releasing edge is now measured on its own: a DTC run from the operating point with code K set at 1 ns, as the boot pulses set it.
 - The kick alone did not set the DCO's phase, because the DCO starts by itself within about 10 ns and bank bits that switch at the first reference edge seed it too. The presets are held from the operating point and the kick comes at about 0.5 ns.
 - The word register of the divider keeps whatever the operating point gives it. The ten-cycle deck's node sets come from an operating point with the start word.
 - ngspice sets trtol to 1 whenever an XSPICE device is present, and `.option trtol` does not undo it. `set xtrtol=7` before `run` does. In the ten-cycle deck this cut the time points of 57 ns from 11218 to 7987.
@@ -158,3 +168,14 @@ Co-simulation and loop benches
 - With ki 1/64 the settling run still does not lock at tt, while ss and ff do. Its crossings of div_o and ref_d at 0.6 V show the TDC in the loop reading count 1 from about +5 to +7 ps, and near 0 ps after a comparison that read count 1 (see TDC), against a count-0 bin of about 15 ps each side in the tdc bench, and the DTC's low-bit errors (see DTC) move the phase at the TDC by several ps from cycle to cycle. Those errors came from the code race at the DTC's latches (see Controller). With the code retimed on the falling edge the settling run locked at tt, ss and ff (signoff sim: settled in 19, 18 and 15 cycles), and over its last 40 comparisons at tt the divider's edge met ref_d within -2.5 to +3.4 ps (hand fit of its edges).
 - The preparation ran the DCO fit's second band after the first. The next band now runs beside the first, the band table runs in two halves, and the ten-cycle run's DTC and converter runs go beside the start run, with at most two ngspice processes at once. The ten-cycle preparation at ff fell from 5.95 to 4.55 minutes and the settling run's at ss from 3.43 to 1.99, with every deck and printed figure unchanged (signoff sim).
 - The ten-cycle deck's time is about 80% device evaluation, 1756 PSP transistors at about 10 us each an iteration, 54% of them in the TDC and DTC, and about half its steps are 6 to 8 ps, set by the truncation error on the DCO's waveform. In 10 ns runs at ff, KLU cut the factoring from 14 to 6 s and left the run as long (113 against 111 s), and a limit of 20 Newton iterations a point changed nothing. ngspice's OSDI models have no bypass. The run at ff stays near 26 minutes.
+- The controller's direct-mode start needs eight clock edges before its enabling write acts (two through the reset synchroniser and six register writes: channel, K seed, trim, band, start codes and ctrl) and four more until restart falls. Both wrappers clock it with boot pulses of 150 ps period ORed into its clock before reference edge 1. The settling run gives the last four to reference edges 1 to 4, so the divider is still released on edge 5, and the ten-cycle run has four more boot pulses, so restart falls at 1.83 ns, before edge 1 as before.
+- The boot module drove the reset low at time zero from its own initial block, and Icarus ran it before the controller's flops waited on their edges. The fall from the unknown start was missed, the synchronised reset went from unknown straight to high, no register took its reset value, and the sequencer left idle for the bias wait with enable unknown (wrapper alone in Icarus, before any deck). The reset is asserted after a zero delay.
+- The DTC's trim pins take the controller's trim through the bridges. The controller drives its reset trim 4 until two edges after the enabling write, so each wrapper shows the written trim from time zero, held at the operating point by a source in series with each high bit as for restart and the DCO presets, and the controller's own trim once its restart has fallen.
+- With the controller's reset gains (kp 1.48 and ki 0.0087 fine codes per word unit at its fine_per_mhz of 11.875) the settling run locked at tt and ff (settled in 26 and 14 cycles, signoff sim) but not at ss (locked = 0, w = -3 at comparisons 40, 41 and 61). At the fine step of 66.8 kHz at ss these gains give 99 kHz per word unit, where the scripts' rescaling gave kp 2.0 and ki 0.0117 (134 kHz). The gains are not the cause. Over the last 32 comparisons div_o less ref_d at mid-rail ran as a sawtooth of -14 to +11 ps with the residue, rising 0.10 ps a code, because K was 4.4% off: a line through ref_d's delays against the code over the deck's own edges gives a full scale of 512.3 ps, where the preparation read 536.0 ps on the first two edges after the operating point (see DTC). The same fit gives -0.7% at tt and +0.6% at ff. The deck with fine_per_mhz written to 16.0, which gives exactly the rescaled kp 2.0 and ki 0.0117, settled sooner but still read w = -3 at comparison 56 (locked = 0, hand run of the ss deck). With K from the deck's own full scale and the reset gains it locked (settled in 17 cycles, sawtooth slope -0.005 ps a code, hand run). Not fixed in the bench: the preparation must read the DTC's gain after it has settled, or the settling run must let the LMS act.
+- At ss the code-0 delay of the first four reference edges after the operating point rose from 1198 to 1212 ps, so the DTC is still settling where the preparation reads its gain. At tt and ff the same edges stay within 1.5 ps.
+- The settling run prints each of its last 32 words beside div_o less ref_d at mid-rail. The sign flips near +2 to +3 ps at tt, near 0 ps at ff and near +7 to +8 ps at ss, and at ss count 1 was read at -14.6 to -4.8 ps and at +13.5 ps, so the count-0 bin in the loop is narrower and more lopsided than the tdc bench shows (see TDC).
+- This controller fires DTC code 0 at the releasing reference edge, where the previous one fired K. While the divider was released by ref, that moved nothing in the ten-cycle run: at tt the previous controller on the same deck gave the same counts, first error (-12.4 ps) and power (6.90 mW), and only the fine counts differed, by the gains (signoff sim of both). Since the divider is released by ref_d, its releasing edge carries code 0, and the DTC's first edge after the operating point comes about 560 ps after its later edges at code 0 (1529 ps in the start's own DTC run at tt, 1542 ps in the deck), so the start's DTC run measures that edge at code 0.
+- The ten-cycle run's first judged error was -12.4 ps at tt, -10.5 at ss and -8.1 at ff, and -16.6 ps at tt with the divider released by ref_d, against a predicted 0.1 ps. At tt ref_d at code 212 came 7.4 ps later than the line through the preparation's codes 0 and 255, 4.5 ps more with the divider's release gate on ref_d, and the divider's edge 4.8 ps earlier than the start run's. Not fixed, because the run judges counts and signs, which were right at every corner.
+- With the faster rising div_o edge (see Divider) the ten-cycle run at tt came one DCO period late again: first error 406.6 ps against a predicted 5.7 ps, with correct = 1 and the loop taking the error back at words of 31. The kick search keeps the DCO edges 15 ps clear of the start run's threshold (72.6 ps after its ref_d edge), measured from the predicted ref_d edge 1. That edge came 14.4 ps later than predicted (1541.9 against 1527.5 ps after its reference edge, and 12.7 ps late in the run before the change), so the DCO edge meant to be the first counted came 73.0 ps after the measured ref_d edge, 0.4 ps past the threshold, and was not counted. Not fixed: the margin does not cover the error of the ref_d prediction.
+- The preparation read the DTC's gain on the first two edges after the operating point, where at ss the code-0 delay was still rising, so K came out 4.4% off and the settling run at ss did not lock. The loop benches now give the DTC eight warm-up edges (codes 0 and 128 in turn) and read K and the trim choice from a line through the next ten edges over codes 0 to 255. They print the code-0 delay of every code-0 edge and its drift over the line's edges (dtc_drift_ps). At ss the code-0 delay at trim 7 ran 1192.8, 1201.1, 1204.8 and 1205.3 ps over the warm-up and 1204.6 and 1202.9 ps at the line's first and last edges, and the full scale read 513.4 ps against the deck's own 512.3 ps. The settling run then locked at every corner with the controller's reset gains (settled in 19, 17 and 10 cycles at tt, ss and ff, signoff sim). Over its last 32 comparisons the sign flipped near +2 ps at tt and near 0 ps at ff, and at ss every word was -1 with div_o less ref_d at -1.6 to +6.2 ps, inside the TDC's lopsided count-0 bin. Each DTC run of the preparation takes 0.6 to 0.8 minutes, so the preparation takes 1.5 to 2.7 minutes.
+- With K read from the settled line, the ten-cycle run's first judged error was -18.6 ps at tt, -25.3 at ss and -17.0 at ff (signoff sim), against -16.6 ps at tt before with the divider released by ref_d (the -10.5 at ss and -8.1 at ff above came with the divider released by ref). By estimate the old reading at ss put code K about 13 ps later (a full scale 23.7 ps longer, less a code-0 delay about 6 ps shorter), which hid part of the deck's ref_d lag behind the preparation's line (see the note above). Not fixed, because the counts and signs stay right (correct = 1 at every corner).

@@ -22,18 +22,22 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
-KP_NOMINAL = 2.5        # fine codes per word unit, at FINE_STEP_NOMINAL_HZ
-# With ki 1/16 a 50 ps start winds the integral up by about 3.6 fine codes, more than kp corrects at
-# w = +-1, so the phase drifted out of the count-0 bin 35 to 40 cycles after it settled (tt).
-KI_NOMINAL = 1 / 64
-FINE_STEP_NOMINAL_HZ = 50e3
 PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
 LOCK_WINDOW = 32
 LOOP_BENCH_MINUTES = 30
 LOGIC_EDGE_PS = 40.0    # controller output cells
-RESET_PS = 1000.0       # reset released before the first reference edge, restart falls on the fourth
 REF_EDGE_PS = 100.0     # crystal oscillator buffer
+
+# Both wrappers release the controller's reset at RESET_PS and clock it with boot pulses of
+# 2 BOOT_PS before reference edge 1 (mid-swing at 2.05 ns): two through its reset synchroniser
+# and six register writes, the enabling write last. The direct mode's start then takes four
+# more edges, the last with restart falling. The settling run gives those four to reference
+# edges 1 to 4, and the ten-cycle run to four more boot pulses.
+RESET_PS = 100.0
+BOOT_PS = 75.0
+BOOT_WRITE_PULSES = 2 + 6
+START_PULSES = 4
 
 
 def bus(name, width):
@@ -50,24 +54,6 @@ def wrapped(words, indent="+ "):
     if line:
         lines.append(indent + " ".join(line))
     return "\n".join(lines)
-
-
-def gain_register(gain):
-    """Nearest gain of the form (4 + mantissa) / 4 * 2^(shift - 8), as the register's 6 bits and its value."""
-    best = None
-    for shift in range(16):
-        for mantissa in range(4):
-            value = (4 + mantissa) / 4 * 2.0 ** (shift - 8)
-            error = abs(np.log(value / gain))
-            if best is None or error < best[0]:
-                best = (error, (mantissa << 4) | shift, value)
-    return best[1], best[2]
-
-
-def loop_gains(fine_hz):
-    """PI gains scaled so the loop keeps its nominal bandwidth with the measured fine step."""
-    scale = FINE_STEP_NOMINAL_HZ / abs(fine_hz)
-    return gain_register(KP_NOMINAL * scale), gain_register(KI_NOMINAL * scale)
 
 
 def channel_plan(channel):
@@ -191,8 +177,8 @@ def dco_bits(coarse, track, fine):
 # DECK PIECES
 
 CONTROLLER_INPUTS = ["ref", "sign"] + bus("q", 15)
-CYCLES_OUTPUTS = (bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("p", 4)
-                  + ["carry", "restart"])
+CYCLES_OUTPUTS = (bus("code", 8) + bus("fine", 64) + bus("track", 16) + bus("coarse", 5) + bus("trim", 3)
+                  + bus("p", 4) + ["carry", "restart"])
 BIAS_LOADS = {
     "dco": "xdco_load ib_dco ib_dco vss vss sg13_lv_nmos w=4u l=1u",
     "dtc": "xdtc_load ib_dtc ib_dtc vdd vdd sg13_lv_pmos w=4u l=1u",
@@ -601,6 +587,7 @@ def write_params(folder, values):
 def compile_verilog(folder, top):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources.append(str(ROOT / "model" / "verilog" / f"{top}.sv"))
+    sources.append(str(ROOT / "model" / "verilog" / "controller_boot.sv"))
     if top == "loop_settle":
         sources.append(str(ROOT / "model" / "verilog" / "dco_divider_model.sv"))
     result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(folder / f"{top}.vvp")]
@@ -609,29 +596,33 @@ def compile_verilog(folder, top):
         raise MeasureError(f"iverilog failed: {result.stderr.strip()[:500]}")
 
 
-def cosim_block(top, inputs, outputs, corner):
-    """The controller's d_cosim instance with its bridges into and out of the analog side.
+def cosim_block(top, inputs, outputs, corner, high=()):
+    """The controller's d_cosim instance with its bridges into and out of the analog side, every
+    output in `high` held high at the operating point.
 
     The bridges hold every output low at the operating point, before the controller has run.
     restart must be high there, as the controller's reset holds it, or the TDC's latches are
-    left undecided and the operating point fails. A source in series with the restart bridge
-    adds vdd at the operating point and falls as the bridge rises at the controller's reset.
+    left undecided and the operating point fails, and the DCO's banks and the DTC's trim must
+    sit at the levels the wrapper shows from time zero. A source in series with each output
+    that starts high adds vdd at the operating point and falls as its bridge rises at time zero.
     """
     digital_in = [f"d_{name}" for name in inputs]
-    low = [name for name in outputs if name != "restart"]
-    bridges = f"adac [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac_low"
-    if "restart" in outputs:
-        bridges += (f"\nadac_restart [d_restart] [restart_b] dac_low"
-                    f"\nvrestart_reset restart_d restart_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
-    edges = f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p"
-    return f"""
-aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] adc_logic
-.model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in outputs)}] null controller
-.model controller d_cosim simulation="ivlng" sim_args=["{top}.vvp"] delay=1e-12
-{bridges}
-.model dac_low dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 {edges})
-"""
+    low = [name for name in outputs if name not in high]
+    raised = [name for name in outputs if name in high]
+    lines = [f"aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] adc_logic",
+             f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
+             f"rise_delay=1e-12 fall_delay=1e-12)",
+             f"acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in outputs)}] null controller",
+             f'.model controller d_cosim simulation="ivlng" sim_args=["{top}.vvp"] delay=1e-12',
+             f"adac_low [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac"]
+    if raised:
+        lines.append(f"adac_high [{' '.join(f'd_{name}' for name in raised)}] "
+                     f"[{' '.join(f'{name}_b' for name in raised)}] dac")
+    for name in raised:
+        lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
+    lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
+                 f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
+    return "\n".join(lines)
 
 
 FULL_SCALE_TARGET_S = 500e-12
@@ -649,18 +640,51 @@ def nearest_trim(full_scale_s, trim=4):
     return int(np.argmin(np.abs(scales - FULL_SCALE_TARGET_S)))
 
 
+# The DTC's delay at code 0 still rose from 1198 to 1212 ps over its first four edges after the
+# operating point at ss, and a gain read from codes 0 and 255 on the first two edges put K 4.4%
+# off the deck's own, which kept the settling run out of lock. The gain is read from a line
+# through ten edges over the code range after eight warm-up edges, and code 0 opens and closes
+# the line's edges to show what drift is left.
+DTC_WARMUP_CODES = (0, 128) * 4
+DTC_LINE_CODES = (0, 255, 32, 224, 64, 192, 96, 160, 128, 0)
+
+
+def dtc_line(delays):
+    """Delay at code 0, step a code and drift figures from the delays of one DTC run over
+    DTC_WARMUP_CODES then DTC_LINE_CODES."""
+    codes = np.array(DTC_WARMUP_CODES + DTC_LINE_CODES)
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != codes.size:
+        raise MeasureError(f"DTC run gave {delays.size} delays for {codes.size} edges")
+    line = slice(len(DTC_WARMUP_CODES), None)
+    lsb, tau0 = np.polyfit(codes[line], delays[line], 1)
+    residue = delays[line] - (tau0 + lsb * codes[line])
+    zero = delays[codes == 0]
+    line_zero = delays[line][codes[line] == 0]
+    return dict(tau0=tau0, lsb=lsb, code0=zero, line_drift=line_zero[-1] - line_zero[0],
+                residue_rms=float(np.sqrt(np.mean(residue ** 2))))
+
+
+def settled_dtc(sim, trim, tag):
+    delays, first_edge_ps = dtc_delays(sim, list(DTC_WARMUP_CODES + DTC_LINE_CODES), trim, tag=tag)
+    line = dtc_line(delays)
+    print(f"# {tag}: trim {trim}, code-0 delay on its edges " + " ".join(f"{1e12 * value:.1f}" for value in line["code0"])
+          + f" ps, full scale {255e12 * line['lsb']:.1f} ps from a line through edges {len(DTC_WARMUP_CODES) + 1} to "
+          f"{len(DTC_WARMUP_CODES) + len(DTC_LINE_CODES)} (rms residue {1e12 * line['residue_rms']:.2f} ps, "
+          f"code-0 drift over them {1e12 * line['line_drift']:+.2f} ps)")
+    return dict(line, trim=trim, first_edge_ps=first_edge_ps, tag=tag)
+
+
 def trimmed_dtc(sim, choose_trim=True):
-    """DTC trim, delays at codes 0 and 255 and the run that measured them.
+    """DTC trim, its delay at code 0 and step a code, and the run that measured them.
 
     With choose_trim the DTC's trim is set for the full scale nearest 500 ps, as the dtc bench
     trims it. Without it the DTC keeps trim 4.
     """
-    trim, tag = 4, "dtc_codes"
-    delays, first_edge_ps = dtc_delays(sim, [0, 255])
-    if choose_trim and nearest_trim(delays[1] - delays[0]) != trim:
-        trim, tag = nearest_trim(delays[1] - delays[0]), "dtc_trimmed"
-        delays, first_edge_ps = dtc_delays(sim, [0, 255], trim, tag=tag)
-    return dict(trim=trim, delays=delays, first_edge_ps=first_edge_ps, tag=tag)
+    dtc = settled_dtc(sim, 4, "dtc_codes")
+    if choose_trim and nearest_trim(255 * dtc["lsb"]) != 4:
+        dtc = settled_dtc(sim, nearest_trim(255 * dtc["lsb"]), "dtc_trimmed")
+    return dtc
 
 
 def channel_target_hz(channel):
@@ -669,25 +693,24 @@ def channel_target_hz(channel):
 
 
 def loop_plan(channel, dco, dtc):
-    """Preset codes, DTC gain and loop gains for a channel, from the DCO fit and the DTC's delays."""
+    """Preset codes and DTC gain for a channel, from the DCO fit and the DTC's delays. The loop
+    gains are the controller's own."""
     _, p, _ = channel_plan(channel)
     target = channel_target_hz(channel)
     fine = int(np.clip(round(32 + (target - dco["centre_hz"]) / dco["fine_hz"]), 0, 64))
-    delays, trim = dtc["delays"], dtc["trim"]
-    lsb = (delays[1] - delays[0]) / 255
+    tau0, lsb, trim = dtc["tau0"], dtc["lsb"], dtc["trim"]
     k_gain = int(round(256 / target / lsb))
     if not 0 < k_gain < 1 << 16:
         raise MeasureError(f"DTC gain {k_gain / 256:.1f} codes a DCO period does not fit the 8.8 register "
                            f"(full scale {255e12 * lsb:.0f} ps at trim {trim})")
-    (kp, kp_value), (ki, ki_value) = loop_gains(dco["fine_hz"])
     code_k = min(255, int(np.floor(k_gain / 256 + 0.5)))
-    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=delays[0],
-                tau_k=delays[0] + code_k * lsb, k_gain=k_gain, kp=kp, kp_value=kp_value, ki=ki, ki_value=ki_value,
-                reference_first_ps=dtc["first_edge_ps"])
+    return dict(channel=channel, p=p, target=target, dco=dco, fine=fine, trim=trim, lsb=lsb, tau0=tau0,
+                tau_k=tau0 + code_k * lsb, k_gain=k_gain, reference_first_ps=dtc["first_edge_ps"],
+                dtc_drift=dtc["line_drift"])
 
 
 def prepare(sim, channel, choose_trim=False):
-    """Preset codes, DTC gain and loop gains for a channel, from the corner's own transistor runs.
+    """Preset codes and DTC gain for a channel, from the corner's own transistor runs.
 
     The DTC runs go beside the AC band table, so that no more than two runs share the machine
     when the DCO fit's two transients run.
@@ -699,10 +722,41 @@ def prepare(sim, channel, choose_trim=False):
     return loop_plan(channel, fit_dco(sim, channel_target_hz(channel), table=table), dtc)
 
 
-def controller_params(plan, reset_ps):
-    return dict(CHANNEL=plan["channel"], KP=plan["kp"], KI=plan["ki"], K_GAIN=plan["k_gain"],
+def controller_params(plan, extra_pulses):
+    """The wrapper's register writes: channel, DTC gain seed, trim, band and start codes."""
+    return dict(CHANNEL=plan["channel"], K_SEED=plan["k_gain"], TRIM=plan["trim"],
                 COARSE_PRESET=plan["dco"]["coarse"], TRACK_PRESET=plan["dco"]["track"],
-                FINE_PRESET=plan["fine"], RESET_PS=float(reset_ps))
+                FINE_PRESET=plan["fine"], RESET_PS=RESET_PS, BOOT_PS=BOOT_PS, EXTRA_PULSES=extra_pulses)
+
+
+def controller_gains(folder, first, last):
+    """PI gains of the controller from its gain log, in fine codes per word unit, over log lines
+    first to last (the lines of the judged comparisons' updates)."""
+    lines = loop_check.read_gain_log(folder / "gain_log.txt")
+    if len(lines) <= last:
+        raise MeasureError(f"gain log holds {len(lines)} lines, {last + 1} needed")
+    used = lines[first:last + 1]
+    kinds = {(line["kp"], line["ki"], line["fine_per_mhz"], line["fine_per_track"]) for line in used}
+    kp, ki, per_mhz, per_track = (used[0][name] for name in ("kp", "ki", "fine_per_mhz", "fine_per_track"))
+    return dict(kp_register=kp, ki_register=ki, fine_per_mhz=per_mhz / 16, fine_per_track=per_track / 16,
+                kp=loop_check.gain_fine_codes(kp, per_mhz), ki=loop_check.gain_fine_codes(ki, per_mhz),
+                gain_sets=len(kinds), states=sorted({line["state"] for line in used}),
+                locked_lines=sum(line["locked"] for line in used))
+
+
+def gain_figures(gains, fine_hz):
+    """The controller's gains beside the fine step the bench measured."""
+    figure("kp_register", gains["kp_register"])
+    figure("ki_register", gains["ki_register"])
+    figure("controller_fine_per_mhz", gains["fine_per_mhz"])
+    figure("measured_fine_per_mhz", 1e6 / abs(fine_hz))
+    figure("kp", gains["kp"])
+    figure("ki", gains["ki"])
+    figure("kp_khz", gains["kp"] * abs(fine_hz) / 1e3)
+    figure("ki_khz", gains["ki"] * abs(fine_hz) / 1e3)
+    figure("gain_sets", gains["gain_sets"])
+    print(f"# controller states over the judged updates {' '.join(map(str, gains['states']))}, "
+          f"locked on {gains['locked_lines']} lines")
 
 
 def release_index(cycles):
@@ -746,25 +800,25 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
     folder.mkdir(parents=True, exist_ok=True)
     dco = plan["dco"]
     write_params(folder, dict(
-        controller_params(plan, RESET_PS),
+        controller_params(plan, 0),
         F_CENTER_GHZ=dco["centre_hz"] / 1e9, FINE_CENTER=32.0, TRACK_CENTER=float(dco["track"]),
         K_FINE_LOWER_MHZ=dco["fine_lower_hz"] / 1e6, K_FINE_UPPER_MHZ=dco["fine_upper_hz"] / 1e6,
         K_TRACK_MHZ=dco["track_hz"] / 1e6, DIV_DELAY_PS=0.0,
         START_PHASE=float(start_phase), REF_FIRST_PS=float(plan["reference_first_ps"]), REF_PERIOD_PS=T_REF_PS))
     compile_verilog(folder, "loop_settle")
 
-    outputs = ["div_o", "restart"] + bus("code", 8)
+    outputs = ["div_o", "restart"] + bus("trim", 3) + bus("code", 8)
+    high = ["restart"] + [f"trim{bit}" for bit in range(3) if (plan["trim"] >> bit) & 1]
     # the last word is logged on the reference edge 50 ps after release_ps + (FIRST_VALID + cycles) periods
     stop_ps = release_ps + (FIRST_VALID + cycles) * T_REF_PS + 500
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dco")}
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
-{trim_sources(corner, plan.get("trim", 4))}
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
-{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner)}
+{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner, high)}
 {sim.bias_ic()}
 {options}
 .save v(div_o) v(ref_d)
@@ -791,8 +845,10 @@ wrdata settle.dat v(div_o) v(ref_d)
     if len(words) < cycles:
         raise MeasureError(f"{tag}: only {len(words)} comparisons logged")
     time_s, (div_o, ref_d) = read_wrdata(sim_folder / "settle.dat", 2)
-    return dict(words=words, **deck_cost(sim_folder, tag, plan, stop_ps, time_s),
-                start_error_ps=deck_start_error(time_s, div_o, ref_d, plan, log[release]["time"]))
+    gains = controller_gains(sim_folder, first, first + cycles - 1)
+    return dict(words=words, gains=gains, **deck_cost(sim_folder, tag, plan, stop_ps, time_s),
+                start_error_ps=deck_start_error(time_s, div_o, ref_d, plan, log[release]["time"]),
+                errors_ps=deck_errors(time_s, div_o, ref_d, plan, log[release]["time"], cycles))
 
 
 def deck_cost(folder, tag, plan, stop_ps, time_s):
@@ -817,6 +873,16 @@ def deck_start_error(time_s, div_o, ref_d, plan, release_logged_ps):
                                          1e-12 * release_ps, FIRST_VALID, 1e-12 * T_REF_PS)
 
 
+def deck_errors(time_s, div_o, ref_d, plan, release_logged_ps, cycles):
+    """div_o less ref_d at mid-rail for comparisons FIRST_VALID onwards, from the analog waveforms."""
+    level = 0.5 * float(np.max(ref_d))
+    first_ps = plan["reference_first_ps"]
+    release_ps = first_ps + T_REF_PS * round((release_logged_ps - first_ps) / T_REF_PS)
+    return 1e12 * loop_check.comparison_errors(crossings(time_s, ref_d, level, "rise"),
+                                               crossings(time_s, div_o, level, "rise"), 1e-12 * release_ps,
+                                               range(FIRST_VALID, FIRST_VALID + cycles), 1e-12 * T_REF_PS)
+
+
 def settling_run(sim, channel):
     started = time.monotonic()
     plan = prepare(sim, channel, choose_trim=True)
@@ -835,11 +901,8 @@ def settling_run(sim, channel):
     figure("fine_preset", plan["fine"])
     figure("dtc_trim", plan["trim"])
     figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
+    figure("dtc_drift_ps", 1e12 * plan["dtc_drift"])
     figure("k_gain", plan["k_gain"])
-    figure("kp_register", plan["kp"])
-    figure("kp", plan["kp_value"])
-    figure("ki_register", plan["ki"])
-    figure("ki", plan["ki_value"])
 
     # The deck stops a minute inside the bench's limit, so a run that cannot finish still
     # reports the words it reached.
@@ -854,24 +917,26 @@ def settling_run(sim, channel):
     figure("rejected_per_cycle", deck["rejected"] / deck["reference_cycles"])
     figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / deck["reference_cycles"])
     figure("deck_minutes", sim.minutes["settle"])
+    gain_figures(deck["gains"], dco["fine_hz"])
     print("# words " + " ".join(map(str, words)))
+    print(f"# last {LOCK_WINDOW} comparisons: word and div_o less ref_d at mid-rail (ps)")
+    for index in range(len(words) - LOCK_WINDOW, len(words)):
+        print(f"#   {FIRST_VALID + index:3d} {words[index]:+3d} {deck['errors_ps'][index]:+7.2f}")
     print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
 
 
 # TEN CYCLES ON TRANSISTORS
 
-# The wrapper's boot pulses take the controller through its reset, load the presets and
-# drop restart before reference edge 1 (edges counted from 1, at 2 ns). The divider starts
-# from the state it has half a period after a restart fell, so it and the controller's
-# accumulator both start on edge 1. Comparison j meets reference edge START_EDGE + j, and
-# the deck ends with comparison REFERENCE_CYCLES, just after the tenth reference cycle.
-CYCLES_RESET_PS = 100.0
-BOOT_PS = 150.0
-BOOT_PULSES = 4
+# The wrapper's boot pulses take the controller through its reset and register writes, and
+# its direct-mode start drops restart on the last of them, before reference edge 1 (edges
+# counted from 1, at 2 ns). The divider starts from the state it has half a period after a
+# restart fell, so it and the controller's accumulator both start on edge 1. Comparison j
+# meets reference edge START_EDGE + j, and the deck ends with comparison REFERENCE_CYCLES,
+# just after the tenth reference cycle.
 START_EDGE = 1
 REFERENCE_CYCLES = 10
 POWER_CYCLES = (3, 10)
-RESTART_FALL_PS = CYCLES_RESET_PS + (2 * BOOT_PULSES - 1) * BOOT_PS + 1.0
+RESTART_FALL_PS = RESET_PS + (2 * (BOOT_WRITE_PULSES + START_PULSES) - 1) * BOOT_PS + 1.0
 KICK_NOMINAL_PS = 500.0
 # The kick's 1 pC puts the tank near its full swing at once, where 10 fC took 10 ns.
 KICK_CURRENT_MA = 100.0
@@ -956,14 +1021,15 @@ def in_background(sim, work):
     return wait
 
 
-def divider_start_state(start_p, vdd):
+def divider_start_state(start_p, vdd, carry_start=0):
     """Levels of the divider's restart flops, carry flop and word register at the operating point.
 
     These are latches, which keep whichever state the operating point finds. The oscillator's
     operating point needs source stepping, which loses node sets, and its runs at one corner
     found both states. hold1 low and hold2 high is the state half a reference period after
-    restart fell, so the chain starts on the next reference edge. The carry flop is clear and
-    the word register holds the start word, as hold2's rise loaded it.
+    restart fell, so the chain starts on the next ref_d edge. The word register holds the start
+    word, as hold2's rise loaded it, and the carry flop holds carry_start, which a restart
+    clears; the ten-cycle deck sets it to move the divider's phase by one DCO period.
     """
     def flop(name, q, qb, master, slave=None):
         levels = {f"xdiv.{q}": vdd * master, f"xdiv.{qb}": vdd * (1 - master),
@@ -977,15 +1043,16 @@ def divider_start_state(start_p, vdd):
     levels = flop("xh1", "hold1", "hold1b", 0, 0)
     levels.update(flop("xh2", "hold2", "hold2b", 0, 1))
     levels["xdiv.hold2"], levels["xdiv.hold2b"] = vdd, 0.0
-    levels.update(flop("xcy", "cr", "cyb", 0))
+    levels.update(flop("xcy", "cr", "cyb", carry_start))
     for bit in range(4):
         high = (start_p >> bit) & 1
         levels.update(flop(f"xw{bit}", f"pr{bit}", f"pb{bit}", high, high))
     return levels
 
 
-def divider_start_lines(start_p, vdd, prefix, card):
-    return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in divider_start_state(start_p, vdd).items())
+def divider_start_lines(start_p, vdd, prefix, card, carry_start=0):
+    levels = divider_start_state(start_p, vdd, carry_start)
+    return f"{card} " + " ".join(f"v({prefix}{name})={value:g}" for name, value in levels.items())
 
 
 def initial_solution(log_path):
@@ -1014,11 +1081,11 @@ def initial_solution(log_path):
     return values
 
 
-def check_divider_start(log_path, prefix, start_p, vdd):
+def check_divider_start(log_path, prefix, start_p, vdd, carry_start=0):
     """The divider's latches in the deck's initial solution, against the intended start state."""
     solution = initial_solution(log_path)
     wrong = []
-    for name, value in divider_start_state(start_p, vdd).items():
+    for name, value in divider_start_state(start_p, vdd, carry_start).items():
         if prefix + name not in solution:
             raise MeasureError(f"{Path(log_path).name}: {prefix}{name} missing from the initial solution")
         if abs(solution[prefix + name] - value) > vdd / 4:
@@ -1054,47 +1121,95 @@ def loop_presets(plan):
 
 
 def start_levels(plan, start_p):
-    """Level of each controller output from time zero: the DCO presets, the start word on p and
-    restart high. The deck holds these at the operating point."""
+    """Level of each controller output from time zero: the DCO presets, the DTC's trim where the
+    plan has chosen it, the start word on p and restart high. The deck holds these at the
+    operating point."""
     track, fine = loop_presets(plan)
     levels = {name: 0 for name in CYCLES_OUTPUTS}
     levels.update(dco_bits(plan["dco"]["coarse"], track, fine))
+    if "trim" in plan:
+        levels.update({f"trim{bit}": (plan["trim"] >> bit) & 1 for bit in range(3)})
     levels.update({f"p{bit}": (start_p >> bit) & 1 for bit in range(4)})
     levels["restart"] = 1
     return levels
 
 
-def cycles_cosim_block(corner, levels):
-    """The controller's d_cosim instance with its bridges, every output that starts high held high
-    at the operating point.
-
-    The bridges hold every output low at the operating point, before the controller has run. A
-    source in series with each output that starts high adds vdd there and falls as its bridge
-    rises at time zero, so no DCO bank switches and the TDC's latches start reset.
-    """
-    digital_in = [f"d_{name}" for name in CONTROLLER_INPUTS]
-    lines = [f"aadc [{' '.join(CONTROLLER_INPUTS)}] [{' '.join(digital_in)}] adc_logic",
-             f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
-             f"rise_delay=1e-12 fall_delay=1e-12)",
-             f"acontroller [{' '.join(digital_in)}] [{' '.join(f'd_{name}' for name in CYCLES_OUTPUTS)}] "
-             f"null controller",
-             '.model controller d_cosim simulation="ivlng" sim_args=["loop_cycles.vvp"] delay=1e-12']
-    low = [name for name in CYCLES_OUTPUTS if not levels[name]]
-    high = [name for name in CYCLES_OUTPUTS if levels[name]]
-    lines.append(f"adac_low [{' '.join(f'd_{name}' for name in low)}] [{' '.join(f'{name}_d' for name in low)}] dac")
-    lines.append(f"adac_high [{' '.join(f'd_{name}' for name in high)}] [{' '.join(f'{name}_b' for name in high)}] dac")
-    for name in high:
-        lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
-    lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
-                 f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
-    return "\n".join(lines)
-
-
 def cycles_params(plan, start_p):
     track, fine = loop_presets(plan)
-    params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), CYCLES_RESET_PS)
-    params.update(BOOT_PS=BOOT_PS, BOOT_PULSES=BOOT_PULSES, START_P=start_p)
+    params = controller_params(dict(plan, fine=fine, dco=dict(plan["dco"], track=track)), START_PULSES)
+    params.update(START_P=start_p)
     return params
+
+
+# The start run has no DTC, so the divider's release clock is the reference delayed by
+# START_REF_D_PS through the div bench's two kit inverters, loaded like ref_d in the loop. Only
+# where the chain starts against that edge is taken from the run.
+START_REF_D_PS = 600.0
+START_REF_D_LOAD = "cw_ref_d ref_d vss 7f\nxref_d_load ref_d vss cap_cmim w=2u l=2u"
+
+
+def start_reference_d(corner):
+    half = T_REF_PS / 2 - 40
+    return (f"vref_d_src ref_d_s vss pulse(0 {corner.vdd} {2000 + REF_EDGE_PS / 2 + START_REF_D_PS - 20}p 40p 40p "
+            f"{half}p {T_REF_PS}p)\nrref_d_src ref_d_s ref_d0 50\n"
+            f"xref_d1 ref_d1 ref_d0 vdd vss sg13g2_inv_1\nxref_d2 ref_d ref_d1 vdd vss sg13g2_inv_4\n"
+            f"cw_ref_d1 ref_d1 vss 0.4f\n{START_REF_D_LOAD}")
+
+
+def release_edge_delay(sim, code, trim):
+    """Delay from reference edge 1 to ref_d at `code`, on the DTC's first edge after the operating
+    point, with the code set at 1 ns.
+
+    That edge releases the divider, and it comes later than the DTC's later edges at the same
+    code (142 ps at tt at code K, about 560 ps at code 0), which the DTC runs of the preparation
+    measure.
+    """
+    corner = sim.corner
+    steps = [f"vcode{bit} code{bit}_d vss pwl(0 0 1000p 0 {1000 + LOGIC_EDGE_PS}p {corner.vdd * ((code >> bit) & 1)})\n"
+             f"rcode{bit} code{bit}_d code{bit} 1k" for bit in range(8)]
+    body = f"""
+{supplies(corner)}
+{bias_with_loads("dco", "tdc")}
+xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
+{trim_sources(corner, trim)}
+{chr(10).join(steps)}
+xref_d_load ref_d vss cap_cmim w=1.8u l=1.8u
+{sim.bias_ic()}
+{SETTLE_OPTIONS}
+.save v(ref) v(ref_d)
+.tran {SETTLE_MAX_STEP_PS:g}p {2000 + T_REF_PS / 2}p 0 {SETTLE_MAX_STEP_PS:g}p
+.control
+run
+wrdata release.dat v(ref) v(ref_d)
+.endc
+"""
+    folder = sim.run("dtc_release", body, timeout_minutes=5)
+    time_s, (ref, ref_d) = read_wrdata(folder / "release.dat", 2)
+    level = corner.vdd / 2
+    ref_rises = crossings(time_s, ref, level, "rise")
+    out_rises = crossings(time_s, ref_d, level, "rise")
+    if ref_rises.size == 0:
+        raise MeasureError("dtc_release: no reference edge")
+    after = out_rises[(out_rises > ref_rises[0]) & (out_rises < ref_rises[0] + 3e-9)]
+    if after.size != 1:
+        raise MeasureError("dtc_release: no single ref_d edge after reference edge 1")
+    return after[0] - ref_rises[0]
+
+
+def chain_start(clock_rises, cell0_changes, after):
+    """The first DCO edge that the divider's chain counts after `after`.
+
+    Cell 0's first flop is loaded while the chain is held and changes on every DCO edge the
+    chain counts, the first one included, so that edge is the last DCO edge before the flop's
+    first change. Its clock-to-output delay is far below a DCO period.
+    """
+    changes = cell0_changes[cell0_changes > after]
+    if changes.size == 0:
+        raise MeasureError(f"the divider's chain never starts after {after * 1e9:.3f} ns")
+    before = clock_rises[(clock_rises > after) & (clock_rises < changes[0])]
+    if before.size == 0:
+        raise MeasureError(f"cell 0 of the divider changes at {changes[0] * 1e9:.3f} ns with no DCO edge before it")
+    return before[-1]
 
 
 def first_divider_edge(sim, plan, kick_ps, nodesets):
@@ -1103,6 +1218,10 @@ def first_divider_edge(sim, plan, kick_ps, nodesets):
 
     The DCO codes are static from the operating point and the kick starts the DCO long before
     any other event reaches the tank, so in the ten-cycle deck the DCO's edges move with the kick.
+    The chain starts on the first DCO edge after a threshold behind the releasing ref_d edge:
+    cell 0's loaded flop lets go three gates after that edge and counts a DCO edge that reaches
+    it later than that. The threshold is taken at that flop's release, less the clock input's
+    delay, and the start run's own edges bound it on both sides.
     """
     corner = sim.corner
     vdd = corner.vdd
@@ -1112,14 +1231,17 @@ def first_divider_edge(sim, plan, kick_ps, nodesets):
                for name in bus("coarse", 5) + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry"]]
     sources.append(f"v_restart restart_d vss pwl(0 {vdd} {restart_ps}p {vdd} {restart_ps + LOGIC_EDGE_PS}p 0)\n"
                    f"r_restart restart_d restart 1k")
-    stop_ps = reference_edge_ps(START_EDGE) + 35 * 1e12 / plan["target"] + 1500
+    stop_ps = reference_edge_ps(START_EDGE) + START_REF_D_PS + (plan["p"] + 19) * 1e12 / plan["target"] + 1500
+    load = "sta0" if plan["p"] & 1 else "rsa0"
+    saved = f"v(ck_div) v(div_o) v(ref) v(ref_d) v(xdiv.a0) v(xdiv.cki) v(xdiv.{load})"
     body = f"""
 {supplies(corner)}
 {bias_with_loads("dtc", "tdc")}
 {oscillator()}
-xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref div_o divider
+xdiv vdd vss ck_div {' '.join(bus('p', 4))} carry restart ref_d div_o divider
 xdiv_load div_o vss cap_cmim w=1.8u l=1.8u
 cw_ref ref vss 20f
+{start_reference_d(corner)}
 {CYCLES_WIRES}
 {chr(10).join(sources)}
 {sim.bias_ic()}
@@ -1127,42 +1249,57 @@ cw_ref ref vss 20f
 {divider_start_lines(plan["p"], vdd, "", ".ic")}
 {kick("", kick_ps)}
 {TRAN_OPTIONS}
-.save v(ck_div) v(div_o) v(ref) v(xdiv.rst)
+.save {saved}
 .tran {CYCLES_STEP_PS}p {stop_ps}p 0 {CYCLES_STEP_PS}p
 .control
 {TRAN_CONTROL}
 run
 rusage totiter tranpoints
-wrdata start.dat v(ck_div) v(div_o) v(ref) v(xdiv.rst)
+wrdata start.dat {saved}
 .endc
 """
     folder = sim.run("start", body, timeout_minutes=10)
     check_divider_start(folder / "start.log", "", plan["p"], vdd)
-    time_s, (ck_div, div_o, ref, chain_reset) = read_wrdata(folder / "start.dat", 4)
+    time_s, (ck_div, div_o, ref, ref_d, cell0, chain_clock, load_signal) = read_wrdata(folder / "start.dat", 7)
     level = vdd / 2
     ref_rises = crossings(time_s, ref, level, "rise")
     clock = crossings(time_s, ck_div, level, "rise")
     divider = crossings(time_s, div_o, level, "rise")
     if ref_rises.size < START_EDGE + 1:
         raise MeasureError(f"start: only {ref_rises.size} reference edges")
+    ref_d_rises = crossings(time_s, ref_d, level, "rise")
+    ref_d_rises = ref_d_rises[ref_d_rises > ref_rises[START_EDGE - 1]]
+    if ref_d_rises.size == 0:
+        raise MeasureError("start: no ref_d edge after the start edge")
+    releasing = ref_d_rises[0]
 
-    # The chain starts when its reset falls, one flop and two inverters after the reference edge.
-    releases = crossings(time_s, chain_reset, level, "fall")
-    releases = releases[releases > ref_rises[START_EDGE - 1]]
-    if releases.size != 1:
-        raise MeasureError(f"start: the divider's reset falls {releases.size} times after its start edge")
-    release = releases[0]
-    divider = divider[divider > release]
+    # the chain's first counted DCO edge, and where the threshold lies against the DCO edges
+    changes = np.sort(np.concatenate([crossings(time_s, cell0, level, "rise"), crossings(time_s, cell0, level, "fall")]))
+    first = chain_start(clock, changes, releasing)
+    lets_go = crossings(time_s, load_signal, level, "fall")
+    lets_go = lets_go[lets_go > releasing]
+    chain_rises = crossings(time_s, chain_clock, level, "rise")
+    lags = [rise - clock[clock < rise][-1] for rise in chain_rises[(chain_rises > releasing) & (chain_rises < first + 2e-9)]]
+    if lets_go.size == 0 or not lags:
+        raise MeasureError(f"start: {load} never falls, or the chain's clock never rises, after the releasing edge")
+    # An estimate on the wrong side of an edge is moved to just past it, as the run decided.
+    previous = clock[clock < first][-1]
+    threshold = min(max(lets_go[0] - float(np.mean(lags)), previous + 1e-12), first - 1e-12)
+    late, early = first - threshold, threshold - previous
+
+    divider = divider[divider > releasing]
     if divider.size < 1:
         raise MeasureError("start: no divider edge after the start")
     settled = clock[(clock > divider[0] - 4e-9) & (clock < divider[0])]
     if settled.size < 5:
         raise MeasureError("start: too few DCO edges before the first divider edge")
     period = np.polyfit(np.arange(settled.size), settled, 1)[0]
-    counted = clock[(clock > release) & (clock < divider[0])]
+    counted = clock[(clock >= first) & (clock < divider[0])]
+    if counted.size != plan["p"] + 16:
+        raise MeasureError(f"start: the first divider period counted {counted.size} DCO edges, {plan['p'] + 16} expected")
     return dict(edge=divider[0], delay=divider[0] - counted[-1], counted=counted.size, clock=clock,
-                release=release, period=period, reference=ref_rises, kick=1e-12 * kick_ps,
-                solution=initial_solution(folder / "start.log"))
+                release=threshold, late=late, early=early, ref_d=releasing, period=period, reference=ref_rises,
+                kick=1e-12 * kick_ps, solution=initial_solution(folder / "start.log"))
 
 
 def retuned(plan, start):
@@ -1186,29 +1323,30 @@ def retuned(plan, start):
     return moved, dict(start, clock=clock, edge=edge, period=start["period"] * scale, measured_hz=measured)
 
 
-def kick_shift(start, target, whole_periods, margin=15e-12):
-    """Shift of the kick, within half a DCO period, that brings the divider edge after
-    whole_periods more DCO periods nearest the target, as (shift, error).
+def kick_shift(start, target, first_count, whole_periods, margin=15e-12):
+    """Shift of the kick, within half a DCO period, that brings the divider edge nearest the target,
+    as (shift, error). That edge comes whole_periods DCO periods after the end of a first period
+    of first_count DCO edges counted from start["release"], the chain's threshold.
 
-    Every DCO edge moves with the shift, while the divider still counts from its start, so a clock
-    edge that crosses the start moves the divider's edges by one DCO period. Shifts that leave a
-    clock edge within margin of the start are not taken, except on the side where the start run
-    itself had an edge nearer: that edge was counted, or not, as the start run shows.
+    Every DCO edge moves with the shift, while the chain still starts at its threshold, so a clock
+    edge that crosses it moves the divider's edges by one DCO period. Shifts that leave a clock
+    edge within margin of the threshold are not taken, except as near as the start run itself had
+    an edge on that side: that edge was counted, or not, as the start run shows.
     """
     period = start["period"]
-    after = start["clock"][start["clock"] > start["release"]] - start["release"]
-    before = start["release"] - start["clock"][start["clock"] <= start["release"]]
-    late = min(margin, after.min()) if after.size else margin
-    early = min(margin, before.min()) if before.size else margin
+    late = min(margin, start["late"])
+    early = min(margin, start["early"])
     best = None
     for shift in np.linspace(-period / 2, period / 2, 421):
         moved = start["clock"] + shift - start["release"]
         if np.any((moved > -early) & (moved < late)):
             continue
         counted = moved[moved > 0] + start["release"]
-        if counted.size < start["counted"]:
+        if counted.size == 0:
             continue
-        edge = counted[start["counted"] - 1] + start["delay"] + whole_periods * period
+        # past the start run's end the DCO edges go on at its period
+        last = min(first_count, counted.size) - 1
+        edge = counted[last] + (first_count - 1 - last + whole_periods) * period + start["delay"]
         error = edge - target
         if best is None or abs(error) < abs(best[1]):
             best = (shift, error)
@@ -1217,7 +1355,7 @@ def kick_shift(start, target, whole_periods, margin=15e-12):
     return best
 
 
-def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_minutes=28):
+def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_minutes=28, carry_start=0):
     corner = sim.corner
     folder = corner.folder / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -1225,19 +1363,19 @@ def cycles_deck(sim, plan, start_p, kick_ps, stop_ps, nodesets, tag, timeout_min
     compile_verilog(folder, "loop_cycles")
     pll_ports = (["vdd", "vss", "en", "ref", "out"] + bus("code", 8) + bus("trim", 3) + bus("coarse", 5)
                  + bus("track", 16) + bus("fine", 64) + bus("p", 4) + ["carry", "restart"] + bus("q", 15) + ["sign"])
-    saved = "v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) v(xpll.xdiv.rst) i(vdd)"
+    saved = "v(xpll.ck_div) v(xpll.div_o) v(ref) v(xpll.ref_d) v(xpll.xdiv.a0) i(vdd)"
     body = f"""
 {supplies(corner)}
 xpll
 {wrapped(pll_ports + ["pll"])}
 cout out vss 50f
-{trim_sources(corner, plan["trim"])}
 {chr(10).join(f"r{name} {name}_d {name} 1k" for name in CYCLES_OUTPUTS)}
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{cycles_cosim_block(corner, start_levels(plan, start_p))}
+{cosim_block("loop_cycles", CONTROLLER_INPUTS, CYCLES_OUTPUTS, corner,
+             [name for name, level in start_levels(plan, start_p).items() if level])}
 {sim.bias_ic("xpll.")}
 {nodesets}
-{divider_start_lines(start_p, corner.vdd, "xpll.", ".ic")}
+{divider_start_lines(start_p, corner.vdd, "xpll.", ".ic", carry_start)}
 {kick("xpll.", kick_ps)}
 {TRAN_OPTIONS}
 .save {saved}
@@ -1258,14 +1396,16 @@ wrdata cycles.dat {saved}
             print(f"# {tag}: {len(reached)} reference edges logged before the failure, the last at "
                   f"{float(reached[-1]) / 1e3 if reached else 0:.1f} ns of {stop_ps / 1e3:.1f} ns")
         raise
-    check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd)
+    check_divider_start(sim_folder / f"{tag}.log", "xpll.", start_p, corner.vdd, carry_start)
     cycles, _ = loop_check.read_cycle_log(sim_folder / "loop_log.txt")
-    time_s, (ck_div, div_o, ref, ref_d, chain_reset, current) = read_wrdata(sim_folder / "cycles.dat", 6)
+    time_s, (ck_div, div_o, ref, ref_d, cell0, current) = read_wrdata(sim_folder / "cycles.dat", 6)
     level = corner.vdd / 2
     edges = dict(ref=crossings(time_s, ref, level, "rise"), div=crossings(time_s, div_o, level, "rise"),
                  ck=crossings(time_s, ck_div, level, "rise"), ref_d=crossings(time_s, ref_d, level, "rise"),
-                 release=crossings(time_s, chain_reset, level, "fall"))
-    return cycles, edges, time_s, -current
+                 cell0=np.sort(np.concatenate([crossings(time_s, cell0, level, "rise"),
+                                               crossings(time_s, cell0, level, "fall")])))
+    gains = controller_gains(sim_folder, START_EDGE + FIRST_VALID - 1, START_EDGE + REFERENCE_CYCLES - 1)
+    return cycles, edges, time_s, -current, gains
 
 
 def edges_after_start(cycles, ref_rises, divider_rises):
@@ -1301,30 +1441,33 @@ def comparisons(cycles, edges, count):
     return pairs
 
 
-def expected_counts(cycles, p, start_p, start_counted, periods):
+def expected_counts(cycles, p, start_p, carry_start, periods):
     """DCO periods in divider periods 1 to `periods` after the divider's start, as the start
     sequence and the controller's carries set them.
 
-    The first period is set by the divider's reset state and counts what the start run counted.
-    The second counts the start word and the third p, because the carry registers are empty for
-    two periods. From the fourth on, period j adds the carry logged on line j - 3.
+    The chain is loaded from the word register, which holds the start word, so the first period
+    counts START_P + 16, and the second too, because the cells read that word during the first.
+    The third counts p + 16 and the carry flop's start state, loaded on the first edge. From the
+    fourth on, period j adds the carry logged on line j - 3.
     """
-    expected = [start_counted, 16 + start_p, 16 + p]
+    expected = [16 + start_p, 16 + start_p, 16 + p + carry_start]
     for j in range(4, periods + 1):
         expected.append(16 + p + cycles[START_EDGE - 1 + j - 3]["carry"])
     return expected[:periods]
 
 
 def start_periods(clock_rises, release, divider_rises, periods):
-    """DCO rising edges in divider periods 1 to `periods`, the first counted from the release."""
+    """DCO rising edges in divider periods 1 to `periods`, the first counted from `release`, a
+    time between the last edge the chain did not count and the first it did."""
     if divider_rises.size < periods:
         raise MeasureError(f"only {divider_rises.size} divider edges after the start, {periods} needed")
     return [int(count) for count in loop_check.divider_counts(clock_rises, np.concatenate([[release], divider_rises[:periods]]))]
 
 
-def acted_corrections(cycles, fine_preset, ki, last):
+def acted_corrections(cycles, fine_preset, ki, last, track_span=32.0):
     """Words of comparisons FIRST_VALID to `last`, the fine counts they set, and whether each
-    correction has the right sign.
+    correction has the right sign, with the controller's ki and its span of a tracking unit in
+    fine codes.
 
     The word of comparison m is captured on the falling reference edge after it and acts on
     the next rising edge, START_EDGE + m + 1, whose log line shows both the word and the fine
@@ -1335,7 +1478,7 @@ def acted_corrections(cycles, fine_preset, ki, last):
     lines = [cycles[START_EDGE + m - 1] for m in range(FIRST_VALID, last + 2)]
     words = [line["word"] for line in lines[1:]]
     right = loop_check.corrections_right(words + [0], [line["fine"] for line in lines],
-                                         [line["track"] for line in lines], fine_preset, ki)
+                                         [line["track"] for line in lines], fine_preset, ki, track_span)
     return words, [line["fine"] for line in lines[1:]], right
 
 
@@ -1441,16 +1584,25 @@ def ten_cycles(sim, channel):
     fitted_presets = loop_presets(plan)
     plan, start = retuned(plan, start)
 
-    # Start word and kick time. The divider's first period after its start is fixed by its reset
-    # state, its second counts START_P + 16 and its third p + 16, because its carry registers
-    # are empty for two periods. The start word sets the divider's phase in whole DCO periods
-    # and the kick sets the DCO's phase within one.
+    # Start word, carry start and kick time. The chain is released by ref_d edge 1, where the
+    # controller fires code 0 (it clears the DTC code while restart is high), so its threshold
+    # lies as far behind that edge, measured on its own, as the start run's lay behind its own
+    # ref_d edge. The first two periods count
+    # START_P + 16 and the third p + 16 + carry_start, so the start word moves the divider's
+    # phase by two DCO periods a step, the carry flop's start state by one, and the kick within
+    # one.
     target = start["reference"][0] + 1e-12 * T_REF_PS * (START_EDGE + FIRST_VALID - 1) + plan["tau_k"]
+    release_d = start["reference"][START_EDGE - 1] + release_edge_delay(sim, 0, plan["trim"])
+    deck_start = dict(start, release=start["release"] - start["ref_d"] + release_d)
     choices = []
     for start_p in range(16):
-        shift, error = kick_shift(start, target, start_p + 16 + (FIRST_VALID - 2) * (16 + plan["p"]))
-        choices.append((abs(error), start_p, shift, error))
-    _, start_p, shift, predicted_error = min(choices)
+        for carry_start in (0, 1):
+            later = start_p + 16 + 16 + plan["p"] + carry_start + (FIRST_VALID - 3) * (16 + plan["p"])
+            # 30 ps clear of the chain's threshold: the releasing ref_d edge is predicted to about
+            # 15 ps, and at tt a 15 ps guard let the first counted edge fall just past it.
+            shift, error = kick_shift(deck_start, target, start_p + 16, later, margin=30e-12)
+            choices.append((abs(error), start_p, carry_start, shift, error))
+    _, start_p, carry_start, shift, predicted_error = min(choices)
     kick_ps = KICK_NOMINAL_PS + 1e12 * shift
 
     # The deck ends once the last divider edge has met its ref_d edge, which the DTC delays by
@@ -1461,22 +1613,25 @@ def ten_cycles(sim, channel):
     # reports how far it reached.
     elapsed = (time.monotonic() - started) / 60
     figure("prep_minutes", elapsed)
-    cycles, edges, time_s, current = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
+    cycles, edges, time_s, current, gains = cycles_deck(sim, plan, start_p, kick_ps, stop_ps,
                                                  loop_nodesets(points, "xpll."), "cycles",
-                                                 timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed)
+                                                 timeout_minutes=LOOP_BENCH_MINUTES - 1 - elapsed,
+                                                 carry_start=carry_start)
     pairs = comparisons(cycles, edges, REFERENCE_CYCLES)
 
-    # every divider period from the start
-    releases = edges["release"][edges["release"] > edges["ref"][START_EDGE - 1]]
-    if releases.size != 1:
-        raise MeasureError(f"cycles: the divider's reset falls {releases.size} times after its start edge")
+    # every divider period from the start, the first from the chain's first counted DCO edge
+    releasing = edges["ref_d"][edges["ref_d"] > edges["ref"][START_EDGE - 1]]
+    if releasing.size == 0:
+        raise MeasureError("cycles: no ref_d edge after the start edge")
+    first_counted = chain_start(edges["ck"], edges["cell0"], releasing[0])
     divider = np.array([edge for edge, _, _ in pairs])
-    counts = start_periods(edges["ck"], releases[0], divider, REFERENCE_CYCLES)
-    expected = expected_counts(cycles, plan["p"], start_p, start["counted"], REFERENCE_CYCLES)
+    counts = start_periods(edges["ck"], first_counted - start["period"] / 2, divider, REFERENCE_CYCLES)
+    expected = expected_counts(cycles, plan["p"], start_p, carry_start, REFERENCE_CYCLES)
 
     # every correction the controller acts on before the deck ends
     last_acted = REFERENCE_CYCLES - 1
-    words, fines, right = acted_corrections(cycles, loop_presets(plan)[1], plan["ki_value"], last_acted)
+    words, fines, right = acted_corrections(cycles, loop_presets(plan)[1], gains["ki"], last_acted,
+                                            gains["fine_per_track"])
     errors = [1e12 * (edge - reference_d) for edge, reference_d, _ in pairs]
     codes = [cycles[START_EDGE + j - 2]["code"] for j in range(1, REFERENCE_CYCLES + 1)]
 
@@ -1492,8 +1647,16 @@ def ten_cycles(sim, channel):
     figure("dco_offset_mhz", (1 / start["period"] - plan["target"]) / 1e6)
     figure("kick_ps", kick_ps)
     figure("start_p", start_p)
+    figure("carry_start", carry_start)
+    figure("chain_start_ps", 1e12 * (first_counted - releasing[0]))
     figure("first_error_ps", errors[FIRST_VALID - 1])
     figure("shortest_code", min(codes[FIRST_VALID - 1:]))
+    figure("fine_step_khz", plan["dco"]["fine_hz"] / 1e3)
+    figure("dtc_trim", plan["trim"])
+    figure("dtc_full_scale_ps", 1e12 * 255 * plan["lsb"])
+    figure("dtc_drift_ps", 1e12 * plan["dtc_drift"])
+    figure("k_gain", plan["k_gain"])
+    gain_figures(gains, plan["dco"]["fine_hz"])
     print(f"# divider periods 1 to {REFERENCE_CYCLES}: counts " + " ".join(map(str, counts))
           + " expected " + " ".join(map(str, expected)))
     print(f"# comparisons {FIRST_VALID} to {last_acted}, acted on by reference edge {START_EDGE + REFERENCE_CYCLES}: "
@@ -1507,6 +1670,12 @@ def ten_cycles(sim, channel):
           f"{loop_presets(plan)[0]} {loop_presets(plan)[1]} after the start run")
     print(f"# start run: first divider edge after {start['counted']} DCO edges, "
           f"period {1e12 * start['period']:.2f} ps, predicted first error {1e12 * predicted_error:.1f} ps")
+    print(f"# release: ref_d edge {START_EDGE} predicted {1e12 * (release_d - start['reference'][START_EDGE - 1]):.1f} ps "
+          f"after its reference edge, measured {1e12 * (releasing[0] - edges['ref'][START_EDGE - 1]):.1f} ps")
+    print(f"# start run: threshold {1e12 * (start['release'] - start['ref_d']):.1f} ps after its ref_d edge, "
+          f"DCO edges {1e12 * start['early']:.1f} ps before and {1e12 * start['late']:.1f} ps after it; "
+          f"deck: first counted DCO edge {1e12 * (first_counted - releasing[0]):.1f} ps after ref_d edge "
+          f"{START_EDGE}, first divider edge {1e12 * (divider[0] - releasing[0]):.1f} ps after it")
     figure("time_points", sim.points.get("cycles", np.nan))
 
 
