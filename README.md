@@ -17,7 +17,7 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/pll.toml` on a clean clone of the project (`.ci/run` on commit f943168, 22 December 2026, before these figures were written in), from simulations of the schematics: no layout is drawn yet, so nothing is extracted, and nothing comes from the phase-domain model, which is not built yet. Nothing here is an estimate. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL, and every other bench is transistors only.
+Every figure below comes from one whole run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of the project at commit 843e329 (22 December 2026; spec check 2595 s, 15 of 31 items passed, the logic fault caught), from simulations of the schematics, except the rows of earlier runs that are marked so. No layout is drawn yet and the phase-domain model is not built, so nothing is extracted or from the model. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL against the cycle model's tt tables, and every other bench is transistors only. Rows not rerun into this table since that run keep their earlier figures from the run on f943168; signoff/pending holds each open row with its figure.
 
 | Figure | Row | Limit | Value | Run (bench, corners) | Source |
 |---|---|---|---|---|---|
@@ -34,11 +34,12 @@ Every figure below comes from one whole run of `signoff run signoff/pll.toml` on
 | tdc.range_ps | tdc_range | at least 140 ps | 176.7 at tt, 257.1 at ss, 160.7 at ff | tdc, tt ss ff | schematic, simulation |
 | tdc.missing_codes | tdc_codes | 0 | 0 at tt, ss and ff | tdc, tt ss ff | schematic, simulation |
 | tdc.missing_codes | tdc_codes_mismatch | 0 | 0 in samples 1 and 3; no figure in sample 2, which reads count 1 at dt = +2.65 ps | tdc, tt with 3 mismatch samples | schematic, simulation; not met |
-| loop.locked | lock_typical | 1 at tt | 1 (settled in 20 cycles, abs(w) <= 1 over the last 32) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
-| loop.locked | lock_corners | 1 at every corner | 1 at tt, ss and ff (settled in 20, 11 and 14 cycles) | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner |
+| loop.locked | lock_typical | 1 at tt | 1 (abs(w) <= 1 over the last 32; controller's reset gains) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
+| loop.locked | lock_corners | 1 at every corner | 1 at tt, ss and ff (controller's reset gains, DTC gain read after warm-up) | loop, tt ss ff | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at each corner |
 | cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 19 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
 | cycles.correct | cycles_corners | 1 at every corner | 1 at tt, ss and ff | cycles, tt ss ff | schematic, simulation |
-| cycles.power_mw | power | at most 30 mW at tt | 6.90 at tt (6.23 at ss, 7.48 at ff) | cycles, tt ss ff | schematic, simulation |
+| cycles.power_mw | power | at most 30 mW at tt | 6.97 at tt | cycles, tt ss ff | schematic, simulation |
+| logic.failures | logic_bench | 0 | 0 (every case of the logic bench, 2.2 minutes on one core) | logic, no corner | RTL, cocotb on Icarus against the cycle model |
 | logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner | RTL, Icarus simulation |
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
