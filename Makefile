@@ -28,7 +28,7 @@ rtl-test:
 	vvp -n build/rtl/tb_ctrl.vvp
 
 rtl-reset:
-	$(PYTHON) -m model.logic --reset-only
+	$(PYTHON) -m measure.logic --reset-only
 
 # CYCLE MODEL TABLES
 # Block benches at tt, each into its own folder, then the nominal tables from their waveforms.

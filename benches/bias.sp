@@ -61,7 +61,7 @@ XMreg 0 vref 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 .meas tran started param='(v_late > 0.5 && i_dco > 75e-6 && i_dco < 125e-6 && i_dtc > 37.5e-6 && i_dtc < 62.5e-6 && i_tdc > 15e-6 && i_tdc < 25e-6 && v_ref > 0.855 && v_ref < 1.045) ? 1 : 0'
 
 * SETTLING AND SUPPLY STEP
-* model.bias_post reads these on a 1 ns grid and prints the settling time of each output after en
+* measure.bias_post reads these on a 1 ns grid and prints the settling time of each output after en
 * rises at 21 us and the shift of vref for the supply step at 24 us.
 .control
 run

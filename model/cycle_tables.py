@@ -13,10 +13,10 @@ import sys
 
 import numpy as np
 
-from model import dco_post, dtc_post, tdc_post
+from measure import dco_post, dtc_post, tdc_post
 from model.cycle import (BANDS, DTC_CODES, FINE_UNITS, RESET_TRIM, TDC_STAGES, TRACK_UNITS, TRIMS, DcoTable,
                          DividerTable, DtcTable, Tables, TableError, TdcTable)
-from model.waveform import MeasureError, crossings, read_wrdata
+from measure.waveform import MeasureError, crossings, read_wrdata
 
 COIL_H = 2.0e-9  # coil's differential inductance; only L C enters the model
 RAMP_UNITS = (16.8, 1.4)  # ramp current in units of ib_dtc: base + step * trim

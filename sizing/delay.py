@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, read_wrdata
+from measure.waveform import MeasureError, crossings, read_wrdata
 from sizing.ngspice import CORNERS, MODELS, TABLES, SizingError, fail, run, transistor
 
 LENGTH_UM = 0.13

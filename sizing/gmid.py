@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model.waveform import MeasureError, read_wrdata
+from measure.waveform import MeasureError, read_wrdata
 from sizing.ngspice import MODELS, TABLES, SizingError, fail, run, transistor
 
 LENGTHS_UM = (0.13, 0.26, 0.5, 1.0)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import bias_post
-from model.waveform import MeasureError
+from measure import bias_post
+from measure.waveform import MeasureError
 
 STEP = 1e-9
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import run
-from model.waveform import MeasureError
+from measure import run
+from measure.waveform import MeasureError
 
 PERIOD = 10e-9
 

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from model import dco_post
-from model.dco_post import MID_POINTS, RUNS, band_figures, frequency, measure_run, start_errors, table
-from model.waveform import MeasureError
+from measure import dco_post
+from measure.dco_post import MID_POINTS, RUNS, band_figures, frequency, measure_run, start_errors, table
+from measure.waveform import MeasureError
 
 VDD = 1.2
 HIGH = (0, 0, 0, 0)

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from model import div_post
-from model.div_post import measure
-from model.waveform import MeasureError
+from measure import div_post
+from measure.div_post import measure
+from measure.waveform import MeasureError
 
 VDD = 1.2
 TCK = 1 / 2.44e9

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import dtc_post
-from model.dtc_post import (CODES, MeasureError, major_dnl, check_resolution, choose_trim, edge_delays, endpoint_inl,
+from measure import dtc_post
+from measure.dtc_post import (CODES, MeasureError, major_dnl, check_resolution, choose_trim, edge_delays, endpoint_inl,
                             read_chosen, read_trim_search, supply_shift, worst_inl)
 
 LSB = 1.96e-12

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from model import logic
-from model.logic import BenchError
+from measure import logic
+from measure.logic import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUTS = {"carry": 1, "fine": 64, "word": 6}

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import loop_check
-from model.waveform import MeasureError
+from measure import loop_check
+from measure.waveform import MeasureError
 
 
 def test_locked_judges_only_the_window():

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import run
-from model.waveform import MeasureError
+from measure import run
+from measure.waveform import MeasureError
 
 L_TANK = 2.0e-9
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import tdc_post
-from model.waveform import MeasureError
+from measure import tdc_post
+from measure.waveform import MeasureError
 
 PERIOD = 10e-9
 FIRST = 300e-9

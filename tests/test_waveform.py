@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.waveform import MeasureError, crossings, read_wrdata
+from measure.waveform import MeasureError, crossings, read_wrdata
 
 
 def test_crossings_of_a_known_ramp():

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
+from measure.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
 
 STAGES = 15
 HOLD = 2  # comparisons inside the restart hold, not read

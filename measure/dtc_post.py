@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, load_rows, read_wrdata, run_dir, run_script
+from measure.waveform import MeasureError, crossings, figure, load_rows, read_wrdata, run_dir, run_script
 
 CODES = 256
 TARGET_FULL_SCALE = 500e-12

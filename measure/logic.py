@@ -187,7 +187,7 @@ def logic_bench(rtl, work, tables, cases=None):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.logic")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.logic")
     parser.add_argument("--tables", default=str(TABLES), help="cycle model tables")
     parser.add_argument("--cases", help="comma-separated case names, for a partial run")
     parser.add_argument("--reset-only", action="store_true", help="the reset test alone")

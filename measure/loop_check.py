@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.waveform import MeasureError
+from measure.waveform import MeasureError
 
 
 def read_cycle_log(path):

@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
+from measure.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
 
 WAVE_FILE = "div_wave.txt"
 VECTORS = ("ck", "div_o", "carry", "restart", "p3", "p2", "p1", "p0", "supply_current", "vdd", "ref_d")

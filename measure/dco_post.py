@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from model.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
+from measure.waveform import MeasureError, crossings, figure, read_wrdata, run_dir, run_script
 
 RUNS = [f"dco_run{n}.dat" for n in range(1, 9)]
 TABLE = "dco_bands.csv"

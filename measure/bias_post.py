@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from model.waveform import MeasureError, figure, read_wrdata, run_dir, run_script
+from measure.waveform import MeasureError, figure, read_wrdata, run_dir, run_script
 
 ENABLE = 21.005e-6
 SETTLED = (23.5e-6, 24.0e-6)

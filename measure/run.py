@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop_check
-from model.waveform import MeasureError, crossings, figure, read_wrdata
+from measure import loop_check
+from measure.waveform import MeasureError, crossings, figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -586,10 +586,10 @@ def write_params(folder, values):
 
 def compile_verilog(folder, top):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    sources.append(str(ROOT / "model" / "verilog" / f"{top}.sv"))
-    sources.append(str(ROOT / "model" / "verilog" / "controller_boot.sv"))
+    sources.append(str(ROOT / "measure" / "verilog" / f"{top}.sv"))
+    sources.append(str(ROOT / "measure" / "verilog" / "controller_boot.sv"))
     if top == "loop_settle":
-        sources.append(str(ROOT / "model" / "verilog" / "dco_divider_model.sv"))
+        sources.append(str(ROOT / "measure" / "verilog" / "dco_divider_model.sv"))
     result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(folder / f"{top}.vvp")]
                             + sources, capture_output=True, text=True)
     if result.returncode != 0:

@@ -1,0 +1,1 @@
+"""Bench scripts: decks written and run, waveforms turned into figures."""

@@ -13,7 +13,7 @@ Orislope is a fractional-N all-digital PLL for IHP SG13G2 at 1.2 V. It synthesis
             └── bias (beta multiplier): ib_dtc, ib_dco, ib_tdc, vref
 ```
 
-Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's devices, with the reason for each size beside the device. The controller is in rtl/. The loop benches and the measurement code are in model/.
+Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's devices, with the reason for each size beside the device. The controller is in rtl/. The loop benches and the measurement code are in measure/, the cycle model in model/.
 
 ## Results
 
@@ -111,7 +111,8 @@ Every package that the specification names is served here (NumPy, SciPy, cocotb,
 |---|---|
 | spice/ | one subcircuit a file, and the analog top pll.sp |
 | benches/ | block benches as plain ngspice decks |
-| model/ | measurement scripts of the benches, the loop benches (model/run.py) and their co-simulated Verilog, the cycle model of the analog side (model/cycle.py) and its tables (model/cycle_tables.py) |
+| measure/ | bench scripts: the block benches' measurement scripts (*_post.py, waveform.py), the loop benches (measure/run.py) and their co-simulated Verilog (measure/verilog/), and the logic bench's runner (measure/logic.py) |
+| model/ | the cycle model of the analog side (model/cycle.py) and its tables (model/cycle_tables.py); the phase-domain model comes here |
 | rtl/, rtl/tb/ | controller; its self-checking Icarus bench, reset test and the logic bench's cocotb cases |
 | sizing/ | gm/ID and inverter delay tables from the kit's models (`make tables`) |
 | signoff/ | pll.toml, the locked pll.limits.toml and pending |
