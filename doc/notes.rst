@@ -109,6 +109,7 @@ TDC
 - The second-edge NAND was 7 ps slower when dn arrived last than when up did, because of its series stack, which put the count-0 bin 3.5 ps off the sign threshold. Two half stacks with the inputs in both orders fix it (branch tdc, not in the product yet).
 - Branch tdcclear clears every stage latch and the sign latch at the start of each conversion, from a pulse made at the PFD outputs, and each line's entry has two more inverters so the pulse ends about one fast cell before the first sampler clock at tt, ss and ff (hand runs). A pulse taken from lead_b through three inverters had risen 160 ps after lead, over the first sampler clock. A clear device on q pulled it only to 0.3 to 0.6 V against the hold PMOS and the capture load. q is now driven through an inverter from the latch, whose hold PMOS is weak and long. With the bias rework the tdc bench at tt read a step of 10.18 ps, range 150.0 ps, no missing code, count 0 from -10.0 to +10.0 ps and an ib_tdc drift of -0.002% (signoff sim), and its front-end decks read no history. The settling run at tt still read count 1 at dt from about -4 to +6 ps, unrelated to the previous word or the code, and the tdc bench took 29 minutes at tt and ran past 30 at ff, so it is not in the product. With it, the DTC rework and the bias rework together, the settling deck ran past its 24.7 minutes and read w = +-3 in about half of its last comparisons, where the same branch with the product's TDC locked (see DTC). Not explained yet.
 - A later rework for review L8 (a second branch tdc, not landed) put the starve devices in moderate inversion: a 2.4 um diode carries 19 uA with nbias near 0.44 V, each starve device is six diodes wide, and xin is 2 um so the tail stays above the starve device's saturation voltage. The starved cells then no longer slowed down at ss as the samplers and the first and second edge gates do (hand decks: the second edge 20 ps after the first at dt = 0 at tt, 34 ps at ss and 14 ps at ff), so stage 1 read count 2 at dt = 0 at ss with the 2.15 um entry capacitor. An entry capacitor of 2.5 um kept count 0 at dt = 0 at every corner, but count 0 then spanned about +-45 ps, four steps each side, which throws away the converter's resolution near lock. With a MIM step capacitor the step followed the kit's capacitor corners and not ib_tdc (8.93 ps and a range of 133.9 ps at ff); a gate load of 1.08 um read 10.90, 10.18 and 10.00 ps at tt, ss and ff (range 160.7, 150.0 and 150.0 ps, no missing code, signoff sim), but the tdc bench's operating point at ff then failed through gmin and source stepping, and converged only with a shunt at every node, cause unknown. Not landed: the count-0 bin must come back to about one step each side with an entry that tracks the samplers over corners, and the settling and ten-cycle runs were not run with it.
+- The step read 12.14 ps at tt with a 1.49 um step capacitor, over the specification's 12 ps. The capacitor is 1.43 um: the tdc bench read 11.07 ps at tt (range 160.6 ps) and 9.997 ps at ff (range 149.9 ps), both at the bench's 5 ps grid, and the settling run locked at tt and ss (settled in 25 and 17 cycles, signoff sim of the tdc and loop benches at tt, ff and ss). The sign still flips off zero in the loop: over the last 32 comparisons at tt words of -1 came for div_o less ref_d up to +2.94 ps, and at ss every word was -1 for -1.79 to +3.87 ps (review V5, not fixed). Mismatch sample 2 at tt still reads count 1 at +2.65 ps.
 - The tdc bench swept from 1.2 us while the first-cut bias still brought ib_tdc up with a time constant near 0.65 us (ss), so even a 3 us warm-up left 1.16% of drift at ss. With the second bias rework the bias settles within 0.84 us, and the bench's sweep at 1.2 us drifts 0.015% at tt (signoff sim, branch bias).
 
 Controller
