@@ -51,7 +51,7 @@ cw9 r1 vss 0.05f
 * The sampler reads the slow cell's complementary pair (out rising, mid falling) on the fast cell's edge.
 .subckt tdc_stage slow_in fast_in slow_out fast_out q pre_slow pre_fast nbias restart vdd vss
 xslow slow_in slow_out slow_mid pre_slow nbias vdd vss tdc_cell
-xc slow_mid vss cap_cmim w=1.43u l=1.43u $ sets the step, about 11.2 ps at tt
+xc slow_mid vss cap_cmim w=1.43u l=1.43u $ sets the step, 11.1 ps at tt and 10.0 at ff
 xfast fast_in fast_out fast_mid pre_fast nbias vdd vss tdc_cell
 xsense fast_out slow_out slow_mid q restart vdd vss tdc_sense
 .ends tdc_stage
