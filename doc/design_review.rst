@@ -225,7 +225,7 @@ The landed project was run on a clean clone one bench at a time, and the wavefor
      - medium
      - The tdc bench steps dt by 5 ps, so the step of 12.14 ps at tt is known only to about 0.36 ps.
      - Each transition resolved to 0.5 ps or better, the step as the least-squares slope of the transitions, with the resolution printed.
-     - Not built yet: it comes with the TDC's rework (pending row tdc_step).
+     - Partly. The step capacitor is 1.43 um, and the tdc bench reads 11.07 ps at tt (range 160.6 ps) and 10.00 ps at ff (range 149.9 ps) on its 5 ps grid (signoff sim of the tdc bench at tt and ff), so the row tdc_step is met at tt. The fine pass that resolves each transition to 0.5 ps is not built (pending row review_v3).
    * - V4
      - medium
      - In mismatch sample 2 at tt the first stage reads count 1 at +2.65 ps, and the post stops there, so tdc_codes_mismatch has no figure.
@@ -235,7 +235,7 @@ The landed project was run on a clean clone one bench at a time, and the wavefor
      - high
      - In lock the TDC's words disagree with the analog error at its inputs: wrong signs for errors up to +4 ps at tt and +9.6 ps at ss, and words of +3 for errors near +5 ps on a channel that no bench uses.
      - The tdc bench drives its inputs from the DTC's output stage and the divider's retiming flop, compares in the loop's order and prints the largest misreading; the loop bench prints each word beside the analog error.
-     - Not built yet: it comes with the TDC's rework (pending row review_v5).
+     - Not fixed. The settling run prints each of its last 32 words beside div_o less ref_d at mid-rail; with the 1.43 um step capacitor it reads -1 for errors up to +2.94 ps at tt and for -1.79 to +3.87 ps at ss (signoff sim of the loop bench), so the sign's threshold lies 3 to 4 ps above zero in the loop. The tdc bench with the real neighbours and the loop's order is not built (pending row review_v5).
 
 Review of the plan changed for V1 to V5
 ---------------------------------------
