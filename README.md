@@ -17,7 +17,7 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of the project at commit 843e329 (22 December 2026; spec check 2595 s, 15 of 31 items passed, the logic fault caught), from simulations of the schematics, except the rows of earlier runs that are marked so. No layout is drawn yet and the phase-domain model is not built, so nothing is extracted or from the model. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL against the cycle model's tt tables, and every other bench is transistors only. Rows not rerun into this table since that run keep their earlier figures from the run on f943168; signoff/pending holds each open row with its figure.
+The TDC's step and range rows come from the whole run of `.ci/run` on a clean clone at commit ddfedba (22 December 2026; spec check 2238 s, 16 of 31 items passed, the logic fault caught, SIGNOFF OPEN), after the TDC's step capacitor went from 1.49 to 1.43 um. Every other figure below comes from one whole run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of the project at commit 843e329 (22 December 2026; spec check 2595 s, 15 of 31 items passed, the logic fault caught), from simulations of the schematics, except the rows of earlier runs that are marked so. No layout is drawn yet and the phase-domain model is not built, so nothing is extracted or from the model. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL against the cycle model's tt tables, and every other bench is transistors only. Rows not rerun into this table since that run keep their earlier figures from the run on f943168; signoff/pending holds each open row with its figure.
 
 | Figure | Row | Limit | Value | Run (bench, corners) | Source |
 |---|---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure below comes from one whole run of `signoff run signoff/pll.toml` in
 | dtc.inl_ps | dtc_inl_mismatch | at most 1.2 ps | 5.91 to 7.11 in three samples | dtc, tt with 3 mismatch samples | schematic, simulation; not met |
 | dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 511.1 at ss (trim 7), 499.4 at tt (trim 4), 487.1 at ff (trim 0) | dtc, tt ss ff | schematic, simulation |
 | dtc.supply_shift_ps | dtc_supply | at most 2 ps | 20.51 at ss, 12.58 at tt, 14.03 at ff | dtc, tt ss ff | schematic, simulation; not met |
-| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 12.14 at tt | tdc, tt | schematic, simulation; not met |
-| tdc.range_ps | tdc_range | at least 140 ps | 176.7 at tt, 257.1 at ss, 160.7 at ff | tdc, tt ss ff | schematic, simulation |
+| tdc.step_ps | tdc_step | 8 to 12 ps at tt | 11.07 at tt (on the bench's 5 ps grid) | tdc, tt (run on ddfedba) | schematic, simulation |
+| tdc.range_ps | tdc_range | at least 140 ps | 160.6 at tt, 230.3 at ss, 149.9 at ff | tdc, tt ss ff (run on ddfedba) | schematic, simulation |
 | tdc.missing_codes | tdc_codes | 0 | 0 at tt, ss and ff | tdc, tt ss ff | schematic, simulation |
 | tdc.missing_codes | tdc_codes_mismatch | 0 | 0 in samples 1 and 3; no figure in sample 2, which reads count 1 at dt = +2.65 ps | tdc, tt with 3 mismatch samples | schematic, simulation; not met |
 | loop.locked | lock_typical | 1 at tt | 1 (abs(w) <= 1 over the last 32; controller's reset gains) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
