@@ -5,15 +5,19 @@ import numpy as np
 from measure.waveform import MeasureError
 
 
-def read_cycle_log(path):
-    """Parse the co-simulation log into reference-cycle records and divider edge times (ps)."""
-    cycles, divider_edges = [], []
+def log_lines(path):
+    """Each line of a wrapper's log as (line number, line, fields)."""
     try:
         text = open(path).read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
+    return [(number, line, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+
+
+def read_cycle_log(path):
+    """Parse the co-simulation log into reference-cycle records and divider edge times (ps)."""
+    cycles, divider_edges = [], []
+    for number, line, fields in log_lines(path):
         try:
             if fields and fields[0] == "ref" and len(fields) == 8:
                 time, word, fine, track, code, carry, restart = fields[1:]
@@ -36,12 +40,7 @@ def read_gain_log(path):
     and the DCO gain figures that scale them, K, trim and locked."""
     names = ("time", "state", "kp", "ki", "fine_per_mhz", "fine_per_track", "k", "trim", "locked")
     lines = []
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
+    for number, line, fields in log_lines(path):
         try:
             if len(fields) == len(names) + 1 and fields[0] == "ref":
                 lines.append(dict(zip(names, [float(fields[1])] + [int(field) for field in fields[2:]])))
