@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset cycle-tables loop signoff
+.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset dtc-deck cycle-tables loop signoff
 
 all: tables test
 
@@ -29,6 +29,11 @@ rtl-test:
 
 rtl-reset:
 	$(PYTHON) -m measure.logic --reset-only
+
+# DTC BENCH DECK
+# benches/dtc.sp is written from its template and the code list of measure/dtc_post.py.
+dtc-deck:
+	$(PYTHON) -m measure.dtc_deck
 
 # CYCLE MODEL TABLES
 # Block benches at tt, each into its own folder, then the nominal tables from their waveforms.
