@@ -7,7 +7,7 @@ from measure.waveform import MeasureError, crossings, figure, load_rows, read_wr
 CODES = 256
 TARGET_FULL_SCALE = 500e-12
 SUPPLY_CODES = [0, 64, 128, 192, 255]
-# Code at each ref edge. The code sources of benches/dtc.sp are written from this list, so edit both together.
+# Code at each ref edge. make dtc-deck writes the code sources of benches/dtc.sp from this list, so rerun it after an edit.
 # Edges 2 and 3 serve the trim search; the 40 edges at code 128 let the bias's vref settle before the sweep.
 WARMUP = 40
 SEQUENCE = [128, 0, 255, 0] + [128] * WARMUP + list(range(CODES)) + SUPPLY_CODES + [128] * 10 + SUPPLY_CODES

@@ -100,6 +100,7 @@ On a fresh machine of the project's kind (IHP SG13G2 under $PDK_ROOT, ngspice, I
 |---|---|
 | Main job: the typical-corner loop (settling run and ten cycles on transistors) and its figures | `python3 -m pip install -r requirements.txt && make tables loop` |
 | Tests: measurement code, controller bench and lint | `python3 -m pip install -r requirements.txt && make test` |
+| The dtc bench's code and time-grid sources, written from the code list of measure/dtc_post.py | `make dtc-deck` |
 | Nominal tables of the cycle model, from the dco, dtc, tdc and div benches at tt (about 35 minutes) | `make cycle-tables` |
 | Whole sign-off, as CI runs it | `bash .ci/run` |
 
