@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import run
+from measure import cycles_start
 from measure.waveform import MeasureError
 
 
@@ -17,21 +17,21 @@ PLAN = dict(target=2.400e9, dco=dict(track=8, centre_hz=2.400e9, fine_hz=-100e3,
 
 def test_retune_moves_fine_against_a_low_start_frequency():
     # 1 MHz low at the fitted presets (8, 32): ten fine codes down raise it by 1 MHz
-    plan, start = run.retuned(PLAN, start_run(2.399e9))
-    assert run.loop_presets(plan) == (8, 22)
+    plan, start = cycles_start.retuned(PLAN, start_run(2.399e9))
+    assert cycles_start.loop_presets(plan) == (8, 22)
     assert abs(1 / start["period"] - 2.400e9) < 1e3
     assert abs(start["measured_hz"] - 2.399e9) < 1e3
 
 
 def test_retune_moves_fine_the_other_way_for_a_high_start_frequency():
-    plan, start = run.retuned(PLAN, start_run(2.4006e9))
-    assert run.loop_presets(plan) == (8, 38)
+    plan, start = cycles_start.retuned(PLAN, start_run(2.4006e9))
+    assert cycles_start.loop_presets(plan) == (8, 38)
     assert abs(1 / start["period"] - 2.400e9) < 1e3
 
 
 def test_retuned_edges_scale_from_the_kick():
     original = start_run(2.399e9)
-    _, start = run.retuned(PLAN, original)
+    _, start = cycles_start.retuned(PLAN, original)
     period = 1 / 2.400e9
     assert abs(start["clock"][100] - (0.5e-9 + (0.2e-9 + 100 / 2.399e9) * period * 2.399e9)) < 1e-15
     assert start["clock"][100] < original["clock"][100]
@@ -48,24 +48,24 @@ def initial_solution(tmp_path, levels, prefix="xpll."):
 
 
 def test_divider_start_state_holds_the_start_word():
-    levels = run.divider_start_state(5, 1.2)
+    levels = cycles_start.divider_start_state(5, 1.2)
     assert (levels["xdiv.pr0"], levels["xdiv.pr1"], levels["xdiv.pr2"], levels["xdiv.pr3"]) == (1.2, 0.0, 1.2, 0.0)
     assert levels["xdiv.pb1"] == 1.2 and levels["xdiv.hold1"] == 0.0 and levels["xdiv.hold2"] == 1.2
     assert levels["xdiv.cr"] == 0.0 and levels["xdiv.cyb"] == 1.2
 
 
 def test_divider_start_state_sets_the_carry_start():
-    levels = run.divider_start_state(5, 1.2, carry_start=1)
+    levels = cycles_start.divider_start_state(5, 1.2, carry_start=1)
     assert levels["xdiv.cr"] == 1.2 and levels["xdiv.cyb"] == 0.0 and levels["xdiv.pr0"] == 1.2
 
 
 def test_divider_start_is_checked(tmp_path):
-    levels = run.divider_start_state(3, 1.2)
-    run.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 3, 1.2)
+    levels = cycles_start.divider_start_state(3, 1.2)
+    cycles_start.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 3, 1.2)
     with pytest.raises(MeasureError, match="wrong state: xdiv.hold2"):
-        run.check_divider_start(initial_solution(tmp_path, dict(levels, **{"xdiv.hold2": 2e-7})), "xpll.", 3, 1.2)
+        cycles_start.check_divider_start(initial_solution(tmp_path, dict(levels, **{"xdiv.hold2": 2e-7})), "xpll.", 3, 1.2)
     with pytest.raises(MeasureError, match="wrong state: xdiv.pr2"):
-        run.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 7, 1.2)
+        cycles_start.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 7, 1.2)
     del levels["xdiv.cr"]
     with pytest.raises(MeasureError, match="xpll.xdiv.cr missing"):
-        run.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 3, 1.2)
+        cycles_start.check_divider_start(initial_solution(tmp_path, levels), "xpll.", 3, 1.2)
