@@ -43,9 +43,10 @@ def compile_verilog(folder, top):
         raise MeasureError(f"iverilog failed: {result.stderr.strip()[:500]}")
 
 
-def cosim_block(top, inputs, outputs, corner, high=()):
+def cosim_block(top, inputs, outputs, corner, high=(), inverted=()):
     """The controller's d_cosim instance with its bridges into and out of the analog side, every
-    output in `high` held high at the operating point.
+    output in `high` held high at the operating point, and every output in `inverted` given
+    inverted on {name}_n for a deck that buffers it through an inverter.
 
     The bridges hold every output low at the operating point, before the controller has run.
     restart must be high there, as the controller's reset holds it, or the TDC's latches are
@@ -54,7 +55,7 @@ def cosim_block(top, inputs, outputs, corner, high=()):
     that starts high adds vdd at the operating point and falls as its bridge rises at time zero.
     """
     digital_in = [f"d_{name}" for name in inputs]
-    low = [name for name in outputs if name not in high]
+    low = [name for name in outputs if name not in high and name not in inverted]
     raised = [name for name in outputs if name in high]
     lines = [f"aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] adc_logic",
              f".model adc_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} "
@@ -69,6 +70,11 @@ def cosim_block(top, inputs, outputs, corner, high=()):
         lines.append(f"vhold_{name} {name}_d {name}_b pwl(0 {corner.vdd} 1p {corner.vdd} {1 + LOGIC_EDGE_PS}p 0)")
     lines.append(f".model dac dac_bridge(out_low=0 out_high={corner.vdd} out_undef=0 "
                  f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
+    if inverted:
+        lines.append(f"adac_inverted [{' '.join(f'd_{name}' for name in inverted)}] "
+                     f"[{' '.join(f'{name}_n' for name in inverted)}] dac_inverted")
+        lines.append(f".model dac_inverted dac_bridge(out_low={corner.vdd} out_high=0 out_undef={corner.vdd} "
+                     f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p)")
     return "\n".join(lines)
 
 

@@ -15,6 +15,27 @@ PHASE_STEP_PS = 50.0
 SETTLE_CYCLES = 64
 LOCK_WINDOW = 32
 
+# The loop bench measures no TDC step of its own, so every corner reads its words against the
+# tdc bench's step at tt with the 1.43 um step capacitor (signoff sim of the tdc bench).
+TDC_STEP_PS = 11.07
+
+# The controller's div_o reaches the TDC through a copy of the divider's output inverter (xrt1,
+# invr wn=1.5u wp=5u, nested in the divider so copied device by device) and the divider's loads on
+# div_o, so the TDC sees the divider's own edge. The bridge drives the inverter's input inverted,
+# through 1k as the retiming flop's output stage. The word register's clock gate is a copy of
+# xwk1 (nor2 wn=0.6u) with hold2 low, as it is after a release.
+DIV_O_STAGE = """rdiv_o div_o_n rtb 1k
+xrt1_p div_o rtb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrt1_n div_o rtb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+crtb rtb vss 0.4f
+cdiv div_o vss 2f
+cw_div_o div_o vss 10f
+xwk1_p1 wk1 div_o vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xwk1_p2 wckb vss wk1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xwk1_n1 wckb div_o vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xwk1_n2 wckb vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+cwckb wckb vss 10f"""
+
 
 # SETTLING RUN
 
@@ -34,7 +55,8 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
     # The start phase puts divider edge FIRST_VALID, and with it every later edge before
     # the loop acts, PHASE_STEP_PS late. The edges before it carry the residue steps. The
     # model counts from the releasing edge's analog crossing, and its output lags by the
-    # co-simulation's 1 ps and half the bridge's edge.
+    # co-simulation's 1 ps and half the bridge's edge. The inverter copy on div_o adds its own
+    # delay, which is left in start_late_ps.
     release_ps = 2000 + 4 * T_REF_PS
     period_ps = 1e12 / plan["target"]
     edge_ps = FIRST_VALID * T_REF_PS + 1e12 * plan["tau_k"] + PHASE_STEP_PS - 1.0 - LOGIC_EDGE_PS / 2
@@ -61,8 +83,9 @@ def settle_deck(sim, plan, cycles=SETTLE_CYCLES, options=SETTLE_OPTIONS, max_ste
 xdtc vdd vss ref ib_dtc vref {' '.join(bus('code', 8))} trim2 trim1 trim0 ref_d dtc
 xtdc vdd vss ref_d div_o ib_tdc {' '.join(bus('q', 15))} sign restart tdc
 {chr(10).join(f"cq_{name} {name} vss 3f" for name in ["sign"] + bus("q", 15))}
-{chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs)}
-{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner, high)}
+{chr(10).join(f"r{name} {name}_d {name} 1k" for name in outputs if name != "div_o")}
+{DIV_O_STAGE}
+{cosim_block("loop_settle", CONTROLLER_INPUTS, outputs, corner, high, inverted=["div_o"])}
 {sim.bias_ic()}
 {options}
 .save v(div_o) v(ref_d)
@@ -127,6 +150,27 @@ def deck_errors(time_s, div_o, ref_d, plan, release_logged_ps, cycles):
                                                range(FIRST_VALID, FIRST_VALID + cycles), 1e-12 * T_REF_PS)
 
 
+def misreadings(words, errors_ps, step_ps=TDC_STEP_PS):
+    """Word units by which each word lies off 2 e / step, past the one unit that its half-step
+    bins allow, with e the analog error (ps)."""
+    words = np.asarray(words, dtype=float)
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    if words.size == 0 or words.size != errors_ps.size:
+        raise MeasureError(f"{words.size} words against {errors_ps.size} analog errors")
+    if not np.all(np.isfinite(errors_ps)) or not step_ps > 0:
+        raise MeasureError("an analog error or the TDC step is not a number")
+    return np.maximum(0.0, np.abs(words - 2 * errors_ps / step_ps) - 1)
+
+
+def sign_offset(words, errors_ps):
+    """Largest error read with a negative word and smallest read with a positive word (ps), NaN
+    where no word has that sign."""
+    words = np.asarray(words)
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    negative, positive = errors_ps[words < 0], errors_ps[words > 0]
+    return (float(negative.max()) if negative.size else np.nan, float(positive.min()) if positive.size else np.nan)
+
+
 def settling_run(sim, channel):
     started = time.monotonic()
     plan = prepare(sim, channel, choose_trim=True)
@@ -162,8 +206,15 @@ def settling_run(sim, channel):
     figure("cpu_s_per_cycle", sim.cpu_seconds["settle"] / deck["reference_cycles"])
     figure("deck_minutes", sim.minutes["settle"])
     gain_figures(deck["gains"], dco["fine_hz"])
+    last = slice(len(words) - LOCK_WINDOW, len(words))
+    misread = misreadings(words[last], deck["errors_ps"][last])
+    negative_max, positive_min = sign_offset(words[last], deck["errors_ps"][last])
+    figure("misread_max", float(misread.max()))
     print("# words " + " ".join(map(str, words)))
-    print(f"# last {LOCK_WINDOW} comparisons: word and div_o less ref_d at mid-rail (ps)")
-    for index in range(len(words) - LOCK_WINDOW, len(words)):
-        print(f"#   {FIRST_VALID + index:3d} {words[index]:+3d} {deck['errors_ps'][index]:+7.2f}")
+    print(f"# last {LOCK_WINDOW} comparisons: word, div_o less ref_d at mid-rail (ps) and misreading "
+          f"(word units, step {TDC_STEP_PS} ps)")
+    for index, misread_units in zip(range(last.start, last.stop), misread):
+        print(f"#   {FIRST_VALID + index:3d} {words[index]:+3d} {deck['errors_ps'][index]:+7.2f} {misread_units:5.2f}")
+    print(f"# sign offset: largest error with a negative word {negative_max:+.2f} ps, smallest with a "
+          f"positive word {positive_min:+.2f} ps (nan: no word of that sign)")
     print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
