@@ -215,6 +215,6 @@ def settling_run(sim, channel):
           f"(word units, step {TDC_STEP_PS} ps)")
     for index, misread_units in zip(range(last.start, last.stop), misread):
         print(f"#   {FIRST_VALID + index:3d} {words[index]:+3d} {deck['errors_ps'][index]:+7.2f} {misread_units:5.2f}")
-    print(f"# sign offset: largest error with a negative word {negative_max:+.2f} ps, smallest with a "
-          f"positive word {positive_min:+.2f} ps (nan: no word of that sign)")
+    print("# sign offset: largest error with a negative word " + (f"{negative_max:+.2f} ps" if np.isfinite(negative_max) else "none")
+          + ", smallest with a positive word " + (f"{positive_min:+.2f} ps" if np.isfinite(positive_min) else "none"))
     print("# accepted points a reference cycle " + " ".join(map(str, deck["accepted"])))
