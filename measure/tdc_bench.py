@@ -1,0 +1,125 @@
+"""tdc bench: the Vernier TDC driven by copies of the DTC's and the divider's output stages."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from measure import tdc_decks, tdc_post
+from measure.run import Corner, Simulator, bias_with_loads, supplies
+from measure.waveform import MeasureError, run_script
+
+SWEEP_PERIOD_PS = 5000.0
+LOOP_PERIOD_PS = 10000.0
+COARSE_PS = np.arange(-290.0, 290.5, 5.0)
+FINE_SPACING_PS = 0.5
+CALIBRATION_POINTS = 4
+LOOP_SEED = 20261222
+PARALLEL = 2
+LOOP_WEIGHT = 1.2
+
+
+def loop_sequence(seed=LOOP_SEED):
+    """60 errors in the loop's order (ps): a walk of jumps from 10 to 60 ps within +-160 ps, drawn
+    towards zero, small errors of alternating sign, and small errors right after large ones."""
+    rng = np.random.default_rng(seed)
+    walk, value = [], 0.0
+    for _ in range(36):
+        jump = rng.uniform(10.0, 60.0) * (-1.0 if rng.uniform() < 0.5 + value / 320.0 else 1.0)
+        if abs(value + jump) > 160.0:
+            jump = -jump
+        value += jump
+        walk.append(value)
+    alternating = [0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 3.0, -3.0, 4.0, -4.0, 6.0, -6.0]
+    after_jumps = [120.0, -1.5, -110.0, 1.5, 80.0, -3.0, -90.0, 3.0, 40.0, -0.8, -45.0, 0.8]
+    return np.round(np.array(walk + alternating + after_jumps), 1)
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.sim = Simulator(corner)
+        self.bias_lines = supplies(corner) + "\n" + bias_with_loads("dco", "dtc")
+        self.offset_ps = 0.0
+        self.separations = {}
+        self.calibration = None
+
+    def run(self, name, targets_ps, period_ps):
+        """One deck whose read comparisons aim at targets_ps, after the restart hold at dt = 0."""
+        targets_ps = np.concatenate([np.zeros(tdc_decks.HOLD), targets_ps])
+        separations = targets_ps - self.offset(targets_ps)
+        ref_times = tdc_decks.comparison_times(len(targets_ps), period_ps)
+        body = tdc_decks.deck(self.corner.vdd, self.bias_lines, self.sim.bias_ic(),
+                              ref_times, ref_times + separations, period_ps)
+        folder = self.sim.run(name, body)
+        self.separations[name] = separations[tdc_decks.HOLD:]
+        return tdc_post.read_deck(str(folder))
+
+    def offset(self, targets_ps):
+        """Measured dt less the sources' separation, from the coarse sweep once it has run."""
+        if self.calibration is None:
+            return np.full(len(targets_ps), self.offset_ps)
+        measured, offsets = self.calibration
+        return np.interp(targets_ps, measured, offsets)
+
+    def calibrate(self):
+        deck = self.run("tdc_delays", np.zeros(CALIBRATION_POINTS), SWEEP_PERIOD_PS)
+        self.offset_ps = float(np.mean(deck.dt)) * 1e12
+        print(f"dt at the TDC inputs with the sources together: {self.offset_ps:+.2f} ps "
+              f"(spread {np.ptp(deck.dt) * 1e12:.2f} ps)")
+
+    def learn(self, names, decks):
+        measured = np.concatenate([deck.dt for deck in decks]) * 1e12
+        offsets = measured - np.concatenate([self.separations[name] for name in names])
+        order = np.argsort(measured)
+        self.calibration = (measured[order], offsets[order])
+
+
+def in_pairs(work):
+    """Jobs of (function, arguments...) on two simulators, results in the order given."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(*job) for job in work]
+        return [future.result() for future in futures]
+
+
+def main():
+    corner = Corner.from_environment()
+    bench = Bench(corner)
+    bench.sim.settled_bias()
+    bench.calibrate()
+
+    # COARSE SWEEP
+    coarse_parts = [("tdc_coarse_neg", COARSE_PS[COARSE_PS < 0]), ("tdc_coarse_pos", COARSE_PS[COARSE_PS >= 0])]
+    coarse = in_pairs([(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in coarse_parts])
+    bench.learn([name for name, _ in coarse_parts], coarse)
+    dt = np.concatenate([deck.dt for deck in coarse]) * 1e12
+
+    # FINE PASS AND LOOP ORDER
+    # The loop's comparisons take about LOOP_WEIGHT sweep comparisons of run time, and the fine
+    # points are split so that both simulators finish together.
+    intervals = tdc_post.fine_intervals(dt, np.concatenate([deck.count for deck in coarse]),
+                                        np.concatenate([deck.sign for deck in coarse]))
+    targets = tdc_post.fine_points(intervals, FINE_SPACING_PS)
+    if len(targets) == 0:
+        raise MeasureError("the coarse sweep has no change of count or sign to refine")
+    loop_targets = loop_sequence()
+    first = min(len(targets), int(np.ceil((len(targets) + LOOP_WEIGHT * len(loop_targets)) / 2)))
+    fine_parts = [("tdc_fine_a", targets[:first]), ("tdc_fine_b", targets[first:])]
+    jobs = [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in fine_parts if len(part)]
+    *fine, loop = in_pairs(jobs + [(bench.run, "tdc_loop", loop_targets, LOOP_PERIOD_PS)])
+    misses = [np.max(np.abs(deck.dt * 1e12 - part)) for deck, (_, part) in zip(fine, fine_parts)]
+    print(f"fine pass: {len(intervals)} intervals, {len(targets)} points, dt within {max(misses):.2f} ps of its aim")
+    print(f"loop order: dt within {np.max(np.abs(loop.dt * 1e12 - loop_targets)):.2f} ps of its aim")
+
+    manifest = ([f"coarse {name}" for name, _ in coarse_parts] + [f"fine {name}" for name, part in fine_parts if len(part)]
+                + ["loop tdc_loop"])
+    (corner.folder / tdc_post.MANIFEST).write_text("\n".join(manifest) + "\n")
+    for name, minutes in bench.sim.minutes.items():
+        points = bench.sim.points.get(name)
+        print(f"{name}: {minutes:.2f} min" + (f", {points} time points" if points else ""))
+    print(f"bench: {sum(bench.sim.minutes.values()):.2f} deck-minutes")
+    tdc_post.report(str(corner.folder))
+
+
+if __name__ == "__main__":
+    run_script(main, "tdc_bench")
