@@ -22,13 +22,42 @@ LOOP = "loop"
 
 # EDGES AND BITS
 
+def refined(time, value, level, rough):
+    """Crossing times from a cubic through the two samples either side of each linear estimate.
+
+    The simulator's steps on an edge reach 15 ps, where a straight line between two samples is
+    off by up to 0.15 ps, which matters beside a 0.5 ps grid. Where the four samples do not rise
+    strictly (a corner of a piecewise-linear edge) the linear estimate stays.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    result = []
+    for estimate in rough:
+        index = int(np.searchsorted(time, estimate))
+        if index < 2 or index + 2 > len(time):
+            result.append(estimate)
+            continue
+        window = slice(index - 2, index + 2)
+        scale = time[index] - time[index - 1]
+        if not scale > 0 or not np.all(np.diff(value[window]) > 0):
+            result.append(estimate)
+            continue
+        offset = (time[window] - time[index - 1]) / scale
+        roots = np.roots(np.polyfit(offset, value[window] - level, 3))
+        inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+        result.append(time[index - 1] + inside[0] * scale if len(inside) == 1 else estimate)
+    return np.array(result)
+
+
 def edges(time, ref_d, div_o):
     """Rising edges of ref_d and div_o paired into comparisons, as (t_ref, t_div)."""
     for name, value in (("ref_d", ref_d), ("div_o", div_o)):
         if np.ptp(value) <= 0:
             raise MeasureError(f"{name} never switches")
-    ref_rises = crossings(time, ref_d, 0.5 * (np.min(ref_d) + np.max(ref_d)), "rise")
-    div_rises = crossings(time, div_o, 0.5 * (np.min(div_o) + np.max(div_o)), "rise")
+    level_ref = 0.5 * (np.min(ref_d) + np.max(ref_d))
+    level_div = 0.5 * (np.min(div_o) + np.max(div_o))
+    ref_rises = refined(time, ref_d, level_ref, crossings(time, ref_d, level_ref, "rise"))
+    div_rises = refined(time, div_o, level_div, crossings(time, div_o, level_div, "rise"))
     if len(ref_rises) == 0 or len(div_rises) == 0:
         raise MeasureError("no rising edge on ref_d or div_o")
     pairs = []
@@ -268,6 +297,18 @@ def worst(values, count=WORST):
     return np.argsort(-np.asarray(values, dtype=float), kind="stable")[:count]
 
 
+def against_bins(dt, word, bin_table):
+    """For each comparison, how far dt lies outside the sweep's bin of the word read (0 inside it)."""
+    distance = []
+    for value, code in zip(np.asarray(dt, dtype=float), np.asarray(word)):
+        low, high, _ = bin_table.get(int(code), (np.nan, np.nan, 0))
+        if not high > low:
+            distance.append(np.inf)
+        else:
+            distance.append(max(0.0, low - value, value - high))
+    return np.array(distance)
+
+
 def fine_intervals(dt, count, sign):
     """Neighbouring sweep points between which the count or the sign changes, as (low, high) pairs."""
     order = np.argsort(dt, kind="stable")
@@ -378,6 +419,17 @@ def analyse(folder):
             lines.append(f"worst in loop order: comparison {index}, dt {loop_deck.dt[index] * 1e12:+.2f} ps, "
                          f"word {loop_deck.word[index]:+d}, after dt "
                          + (f"{loop_deck.dt[index - 1] * 1e12:+.2f} ps" if index > 0 else "none"))
+
+    loop_deck = [deck for kind, _, deck in decks if kind == LOOP][0]
+    outside = against_bins(loop_deck.dt, loop_deck.word, bin_table)
+    figures["loop_outside_bins"] = int(np.count_nonzero(outside > 0))
+    if np.all(np.isfinite(outside)):
+        figures["loop_outside_bins_max_ps"] = float(np.max(outside)) * 1e12
+    else:
+        lines.append("loop_outside_bins_max_ps not measured: a loop word has no bin in the sweep")
+    for index in np.nonzero(outside > 0)[0]:
+        lines.append(f"loop order: comparison {index}, dt {loop_deck.dt[index] * 1e12:+.2f} ps reads "
+                     f"{loop_deck.word[index]:+d}, {outside[index] * 1e12:.2f} ps outside its sweep bin")
 
     drifts = np.array([deck.drift_pct for _, _, deck in decks])
     figures.update({

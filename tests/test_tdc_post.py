@@ -288,3 +288,18 @@ def test_bubble_is_counted_by_its_ones():
 
 def test_word_is_mid_riser():
     assert list(tdc_post.words([1, 0, 1, 0], [0, 0, 1, 1])) == [1, -1, 3, -3]
+
+
+def test_refined_crossing_beats_a_straight_line():
+    time = np.array([0.0, 15.0, 30.0, 45.0, 60.0, 75.0]) * 1e-12
+    value = 0.6 + 0.6 * np.tanh((time - 31e-12) / 25e-12)
+    rough = tdc_post.crossings(time, value, 0.6, "rise")
+    exact = 31e-12
+    assert abs(tdc_post.refined(time, value, 0.6, rough)[0] - exact) < 0.5 * abs(rough[0] - exact)
+
+
+def test_loop_word_outside_its_sweep_bin():
+    table = {1: (0.0, 10e-12, 5), 3: (10e-12, 20e-12, 5), -1: (-10e-12, 0.0, 5)}
+    distance = tdc_post.against_bins(np.array([5e-12, 12e-12, 8e-12, 1e-12]), np.array([1, 1, 3, 5]), table)
+    assert distance[:3] == pytest.approx([0.0, 2e-12, 2e-12])
+    assert distance[3] == np.inf
