@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from measure import tdc_decks, tdc_post
-from measure.run import Corner, Simulator, bias_with_loads, supplies
+from measure.sim import Corner, Simulator, bias_with_loads, supplies
 from measure.waveform import MeasureError, run_script
 
 SWEEP_PERIOD_PS = 5000.0

@@ -12,7 +12,7 @@ from pathlib import Path
 RUNS = ("tt", "ss", "ff", "tt_sample_1", "tt_sample_2", "tt_sample_3")
 FIGURES = ("zero_bin_low_ps", "zero_bin_high_ps", "step_ps")
 PENDING_KEY = "tdc_zero_bin"
-LOGS = ("run.log", "post.log")
+LOGS = ("command.log", "run.log", "post.log")
 
 
 class CheckError(Exception):
@@ -24,7 +24,7 @@ def printed(folder):
     values = {}
     logs = [folder / name for name in LOGS if (folder / name).is_file()]
     if not logs:
-        raise CheckError(f"{folder}: no run.log or post.log")
+        raise CheckError(f"{folder}: no command.log, run.log or post.log")
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
@@ -55,6 +55,9 @@ def judge(folder, runs=RUNS):
         values = printed(folder / run) if (folder / run).is_dir() else None
         if values is None:
             raise CheckError(f"{folder}: the run {run} is missing")
+        if values.get("zero_bin_reads") == 0 and "zero_bin_low_ps" not in values:
+            margins[run] = -math.inf  # no comparison read count 0
+            continue
         missing = [name for name in FIGURES if name not in values]
         if missing:
             raise CheckError(f"{folder / run}: {', '.join(missing)} not printed")

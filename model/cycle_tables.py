@@ -294,9 +294,10 @@ def run_temperature(folder):
 
 def run_folder(path):
     """The one run folder under a signoff sim output (or the folder itself)."""
-    if os.path.exists(os.path.join(path, "run.sp")):
+    if any(os.path.exists(os.path.join(path, name)) for name in ("run.sp", "command.log")):
         return path
-    found = sorted(os.path.dirname(run) for run in glob.glob(os.path.join(path, "spec", "*", "*", "run.sp")))
+    found = sorted({os.path.dirname(run) for name in ("run.sp", "command.log")
+                    for run in glob.glob(os.path.join(path, "spec", "*", "*", name))})
     if len(found) != 1:
         raise MeasureError(f"{path}: expected one run folder, found {len(found)}")
     return found[0]

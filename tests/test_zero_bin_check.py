@@ -83,3 +83,11 @@ def test_missing_folder_and_pending_fail(tmp_path):
 def test_not_finite_fails():
     with pytest.raises(CheckError, match="not finite"):
         margin(float("nan"), 8.0, 11.0)
+
+
+def test_run_without_count_zero_is_short(tmp_path):
+    write_runs(tmp_path / "runs", {})
+    (tmp_path / "runs" / "tt_sample_2" / "run.log").write_text("zero_bin_reads = 0\nstep_ps = 11\n")
+    assert judge(tmp_path / "runs")["tt_sample_2"] == float("-inf")
+    assert main([str(tmp_path / "runs"), pending_file(tmp_path, False)]) == 1
+    assert main([str(tmp_path / "runs"), pending_file(tmp_path, True)]) == 0
