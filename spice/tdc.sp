@@ -48,6 +48,44 @@ cw8 s1 vss 0.05f
 cw9 r1 vss 0.05f
 .ends tdc_sense
 
+* Mutex between two rising edges, q high when a rose first. Equal inverters buffer the mutex from the
+* latch, whose gate load follows its state and would otherwise tip a close decision towards the last one.
+.subckt tdc_arbiter a b q restart vdd vss
+xga1 x1 a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xga2 x1 x2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xga3 x1 x2 m1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xga4 m1 a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgb1 x2 b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgb2 x2 x1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgb3 x2 x1 m2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgb4 m2 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi1 x1b x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xi2 x1b x1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi3 x2b x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xi4 x2b x2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* NOR latch, holds through the line reset
+xl1 s1 qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl2 q x2b s1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl3 q x2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl4 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl5 r1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl6 qb x1b r1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl7 qb x1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl8 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclear q restart vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ outruns xl1 and xl2 in series
+cw1 x1 vss 0.2f
+cw2 x2 vss 0.2f
+cw3 m1 vss 0.05f
+cw4 m2 vss 0.05f
+cw5 x1b vss 0.1f
+cw6 x2b vss 0.1f
+cw7 s1 vss 0.05f
+cw8 r1 vss 0.05f
+cw9 qb vss 0.2f
+cw10 q vss 0.4f
+.ends tdc_arbiter
+
 * The sampler reads the slow cell's complementary pair (out rising, mid falling) on the fast cell's edge.
 .subckt tdc_stage slow_in fast_in slow_out fast_out q pre_slow pre_fast nbias restart vdd vss
 xslow slow_in slow_out slow_mid pre_slow nbias vdd vss tdc_cell
@@ -177,7 +215,8 @@ cw22 pre_slow vss 3f
 cw23 pre_fast vss 3f
 * A sampler still reads its slow pair as leading when the slow cell's input arrives up to about its
 * decision time after the fast edge. The slow line therefore starts with one extra loaded cell, which
-* puts the first threshold one step from zero on either sign, so count 0 spans about one step each side.
+* puts the lines' first threshold about one step from zero. Its sampler is read by nothing (see FIRST
+* STAGE) and stays as the load that stage 2 was set with.
 xentry pre_slow slow0 entry_mid pre_slow nbias vdd vss tdc_cell
 xentry_c entry_mid vss cap_cmim w=2.15u l=2.15u $ 1.9 um left stage 1 reading 1 at dt = 0 once ib_tdc settled
 
@@ -197,8 +236,46 @@ cw25 win_dn vss 0.2f
 cw26 win_up_s vss 0.05f
 cw27 win_dn_s vss 0.05f
 
+* FIRST STAGE
+* Count 0 is not read from the lines. The first and second edge gates join both PFD outputs, and when
+* these come within about 25 ps of each other the NOR fires early and the NAND late, so the lines saw
+* at least 20 ps at dt = 0 and a few ps of mismatch moved the first threshold by 10 ps or more. Two
+* stages started straight from up_n and dn_n, one per sign, read it instead.
+xub1 up_go up_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.58p ps=9.36u pd=4.58u $ one stage, three small ones spread 3 ps between the signs
+xub2 up_go up_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdb1 dn_go dn_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.58p ps=9.36u pd=4.58u
+xdb2 dn_go dn_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ref_d first: a loaded cell from up_go against a plain cell from dn_go
+xps up_go pslow ps_mid up_go nbias vdd vss tdc_cell
+xps_c ps_mid vss cap_cmim w=1.2u l=1.2u $ first threshold near one step, 11 ps at tt
+xpf dn_go pfast pf_mid dn_go nbias vdd vss tdc_cell
+xpq pslow pfast q0_p restart vdd vss tdc_arbiter
+
+* div_o first, the mirror
+xns dn_go nslow ns_mid dn_go nbias vdd vss tdc_cell
+xns_c ns_mid vss cap_cmim w=1.2u l=1.2u
+xnf up_go nfast nf_mid up_go nbias vdd vss tdc_cell
+xnq nslow nfast q0_n restart vdd vss tdc_arbiter
+
+* q0, either sign
+xor1 q0_s q0_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xor2 q0_nor q0_n q0_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xor3 q0_nor q0_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xor4 q0_nor q0_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xor5 q0 q0_nor vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ capture flop input
+xor6 q0 q0_nor vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw36 up_go vss 1f
+cw37 dn_go vss 1f
+cw38 pslow vss 0.2f
+cw39 pfast vss 0.2f
+cw40 nslow vss 0.2f
+cw41 nfast vss 0.2f
+cw42 q0_s vss 0.05f
+cw43 q0_nor vss 0.1f
+
 * VERNIER LINES
-xs1 slow0 pre_fast slow1 fast1 q0 pre_slow pre_fast nbias restart vdd vss tdc_stage
+xs1 slow0 pre_fast slow1 fast1 q0_line pre_slow pre_fast nbias restart vdd vss tdc_stage
 xs2 slow1 fast1 slow2 fast2 q1 pre_slow pre_fast nbias restart vdd vss tdc_stage
 xs3 slow2 fast2 slow3 fast3 q2 pre_slow pre_fast nbias restart vdd vss tdc_stage
 xs4 slow3 fast3 slow4 fast4 q3 pre_slow pre_fast nbias restart vdd vss tdc_stage
