@@ -221,20 +221,8 @@ xentry pre_slow slow0 entry_mid pre_slow nbias vdd vss tdc_cell
 xentry_c entry_mid vss cap_cmim w=2.15u l=2.15u $ 1.9 um left stage 1 reading 1 at dt = 0 once ib_tdc settled
 
 * SIGN
-* A mutex on the inverted flop outputs, read by its own sampler on the last fast edge, buffered
-xmp1 win_up_s up_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmp2 win_up win_dn win_up_s vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmn1 win_up up_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn2 win_up win_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp3 win_dn_s dn_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmp4 win_dn win_up win_dn_s vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmn3 win_dn dn_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn4 win_dn win_up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsign last win_up win_dn sign restart vdd vss tdc_sense
-cw24 win_up vss 0.2f
-cw25 win_dn vss 0.2f
-cw26 win_up_s vss 0.05f
-cw27 win_dn_s vss 0.05f
+* Read from the first stage's own start edges, so the sign and the count-0 bin share one offset
+xsign_arb up_go dn_go sign restart vdd vss tdc_arbiter
 
 * FIRST STAGE
 * Count 0 is not read from the lines. The first and second edge gates join both PFD outputs, and when
@@ -292,7 +280,7 @@ xs14 slow13 fast13 slow14 fast14 q13 pre_slow pre_fast nbias restart vdd vss tdc
 xs15 slow14 fast14 slow15 fast15 q14 pre_slow pre_fast nbias restart vdd vss tdc_stage
 xlast_p last_n fast15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ loads fast15 like a next cell would
 xlast_n last_n fast15 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xlast_p2 last last_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sign sampler tail and reset
+xlast_p2 last last_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset gate
 xlast_n2 last last_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 cw28 slow0 vss 0.3f
 cw30 last_n vss 0.1f
