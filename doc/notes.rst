@@ -111,6 +111,13 @@ TDC
 - A later rework for review L8 (a second branch tdc, not landed) put the starve devices in moderate inversion: a 2.4 um diode carries 19 uA with nbias near 0.44 V, each starve device is six diodes wide, and xin is 2 um so the tail stays above the starve device's saturation voltage. The starved cells then no longer slowed down at ss as the samplers and the first and second edge gates do (hand decks: the second edge 20 ps after the first at dt = 0 at tt, 34 ps at ss and 14 ps at ff), so stage 1 read count 2 at dt = 0 at ss with the 2.15 um entry capacitor. An entry capacitor of 2.5 um kept count 0 at dt = 0 at every corner, but count 0 then spanned about +-45 ps, four steps each side, which throws away the converter's resolution near lock. With a MIM step capacitor the step followed the kit's capacitor corners and not ib_tdc (8.93 ps and a range of 133.9 ps at ff); a gate load of 1.08 um read 10.90, 10.18 and 10.00 ps at tt, ss and ff (range 160.7, 150.0 and 150.0 ps, no missing code, signoff sim), but the tdc bench's operating point at ff then failed through gmin and source stepping, and converged only with a shunt at every node, cause unknown. Not landed: the count-0 bin must come back to about one step each side with an entry that tracks the samplers over corners, and the settling and ten-cycle runs were not run with it.
 - The step read 12.14 ps at tt with a 1.49 um step capacitor, over the specification's 12 ps. The capacitor is 1.43 um: the tdc bench read 11.07 ps at tt (range 160.6 ps) and 9.997 ps at ff (range 149.9 ps), both at the bench's 5 ps grid, and the settling run locked at tt and ss (settled in 25 and 17 cycles, signoff sim of the tdc and loop benches at tt, ff and ss). The sign still flips off zero in the loop: over the last 32 comparisons at tt words of -1 came for div_o less ref_d up to +2.94 ps, and at ss every word was -1 for -1.79 to +3.87 ps (review V5, not fixed). Mismatch sample 2 at tt still reads count 1 at +2.65 ps.
 - The tdc bench swept from 1.2 us while the first-cut bias still brought ib_tdc up with a time constant near 0.65 us (ss), so even a 3 us warm-up left 1.16% of drift at ss. With the second bias rework the bias settles within 0.84 us, and the bench's sweep at 1.2 us drifts 0.015% at tt (signoff sim, branch bias).
+- In mismatch sample 2 at tt no point of the 5 ps sweep read count 0 (count 1 from about -24.8 to +25.1 ps). Hand decks of that sample at dt from -27 to +23 ps showed the cause: when up and dn come within about 25 ps of each other, the first-edge NOR fires early and the second-edge NAND late (20.1 against 27.4 ps, and 34.2 against 27.1 ps, at abs(dt) = 27 ps), so the lines saw at least 20.2 ps at dt = 0 and dt passed to them with a gain of only 0.2 to 0.5 near zero. About 6 ps of path mismatch (gate delays +2.0, precharge drivers +1.2, entry cell +2.0, stage-1 cells +0.9 ps) then pulled the first threshold under that floor. Count 0 is now read by two small first stages started straight from up_n and dn_n through one 4/2 um inverter each, one stage a sign, each a cell loaded with 1.2 um racing a plain cell into a mutex with a hold latch. q0 is the OR of the two, and the old stage-1 sampler stays only as stage 2's load. On the 5 ps grid the tdc bench then read count 0 from -9.82 to +10.19 ps at tt, every code in the three mismatch samples at tt with both edges 9.8 to 15.2 ps from zero, and -14.7/+20.3 ps at ss (signoff sim of the deck bench, branch tdc-design).
+- A mutex driving its hold latch directly took about 2.5 ps of hysteresis from the latch's state-dependent gate load. Two equal inverters between them removed it. The strongarm samplers of stages 2 to 15 show the same memory (stage 2 switched at +21.4 ps sweeping down and beyond +25 ps sweeping up), and that was part of the old +2.7 ps offset of the count-0 bin, because the bench swept upward. Not fixed in stages 2 to 15.
+- A three-inverter start buffer from up_n took 108 ps and spread 3 to 5 ps between the signs under mismatch. A single inverter is used.
+- The sign is read by a mutex on the same two start edges, so the sign and the count-0 bin share one offset. It is centred at tt, ss and ff, but flips at -4.8 ps in mismatch sample 3 (the old mutex: +5.2 ps). Not explained yet.
+- The tdc bench drove its inputs from pulse sources through 500 Ohm, so it could not show the offset between the DTC's ref_d edge and the divider's div_o edge. It is now a command bench (measure/tdc_bench.py) whose ref_d comes from a copy of the DTC's output stage and whose div_o comes from a copy of the divider's retiming flop, each with the loop's loads, started from the settled bias instead of a 1.2 us warm-up. The retiming flop's output node holds its charge only while ck is low, so the copy's clock comes in a burst around each timed edge and rests high between comparisons.
+- Simulator steps on the input edges reach 15 ps, and a straight line through two samples put a crossing up to 0.14 ps off. The post fits a cubic through the samples around each crossing.
+- With the real drivers and the first TDC (before the new first stages) count 0 spanned -11.0 to +18.9 ps at tt and the sign flipped at +2.9 ps. The bins also bow along the line, 13 to 15 ps wide near zero and 7 to 9 ps at the end, so the least-squares step leaves a 4.6 ps rms and the word for dt = +129 ps reads +19, 3.25 word units short of 2 dt / step (tdc bench at tt, branch tdc-bench). In the loop's order at 10 ns, 11 of 60 words lay outside their bins of the 5 ns sweep, by up to 8.6 ps. Not fixed.
 
 Controller
 ----------
@@ -180,3 +187,4 @@ Co-simulation and loop benches
 - With the faster rising div_o edge (see Divider) the ten-cycle run at tt came one DCO period late again: first error 406.6 ps against a predicted 5.7 ps, with correct = 1 and the loop taking the error back at words of 31. The kick search keeps the DCO edges 15 ps clear of the start run's threshold (72.6 ps after its ref_d edge), measured from the predicted ref_d edge 1. That edge came 14.4 ps later than predicted (1541.9 against 1527.5 ps after its reference edge, and 12.7 ps late in the run before the change), so the DCO edge meant to be the first counted came 73.0 ps after the measured ref_d edge, 0.4 ps past the threshold, and was not counted. Not fixed: the margin does not cover the error of the ref_d prediction.
 - The preparation read the DTC's gain on the first two edges after the operating point, where at ss the code-0 delay was still rising, so K came out 4.4% off and the settling run at ss did not lock. The loop benches now give the DTC eight warm-up edges (codes 0 and 128 in turn) and read K and the trim choice from a line through the next ten edges over codes 0 to 255. They print the code-0 delay of every code-0 edge and its drift over the line's edges (dtc_drift_ps). At ss the code-0 delay at trim 7 ran 1192.8, 1201.1, 1204.8 and 1205.3 ps over the warm-up and 1204.6 and 1202.9 ps at the line's first and last edges, and the full scale read 513.4 ps against the deck's own 512.3 ps. The settling run then locked at every corner with the controller's reset gains (settled in 19, 17 and 10 cycles at tt, ss and ff, signoff sim). Over its last 32 comparisons the sign flipped near +2 ps at tt and near 0 ps at ff, and at ss every word was -1 with div_o less ref_d at -1.6 to +6.2 ps, inside the TDC's lopsided count-0 bin. Each DTC run of the preparation takes 0.6 to 0.8 minutes, so the preparation takes 1.5 to 2.7 minutes.
 - With K read from the settled line, the ten-cycle run's first judged error was -18.6 ps at tt, -25.3 at ss and -17.0 at ff (signoff sim), against -16.6 ps at tt before with the divider released by ref_d (the -10.5 at ss and -8.1 at ff above came with the divider released by ref). By estimate the old reading at ss put code K about 13 ps later (a full scale 23.7 ps longer, less a code-0 delay about 6 ps shorter), which hid part of the deck's ref_d lag behind the preparation's line (see the note above). Not fixed, because the counts and signs stay right (correct = 1 at every corner).
+- The settling run's sign offset came largely from its own div_o: the d_cosim bridge drove it through 1k as a 40 ps ramp into the TDC alone, not with the divider's edge and loads. div_o now comes through a copy of the divider's output inverter with the divider's loads on div_o (its wire, the top-level wire and a copy of the word register's clock gate). With the first TDC the run at tt then locked in 26 cycles, the sign turned near -0.8 ps where it had sat near +3 ps, and over the last 32 comparisons no word lay more than 0.15 word units outside its bin against 2 e / step (signoff sim of the loop bench at tt, branch split-run). The copy adds its own delay, so the run starts 62.3 ps late against the 50 ps aimed.

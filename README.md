@@ -112,7 +112,7 @@ Every package that the specification names is served here (NumPy, SciPy, cocotb,
 |---|---|
 | spice/ | one subcircuit a file, and the analog top pll.sp |
 | benches/ | block benches as plain ngspice decks |
-| measure/ | bench scripts: the block benches' measurement scripts (*_post.py, waveform.py), the loop benches (command measure/run.py, deck pieces and runner measure/sim.py, controller co-simulation measure/cosim.py, DCO fit and DTC trim measure/prep.py, settling run measure/loop.py, ten-cycle run measure/cycles_start.py and measure/cycles.py) and their co-simulated Verilog (measure/verilog/), and the logic bench's runner (measure/logic.py) |
+| measure/ | bench scripts: the block benches' measurement scripts (*_post.py, waveform.py), the tdc bench's decks and runner (measure/tdc_bench.py, measure/tdc_decks.py), the dtc deck's generator (measure/dtc_deck.py), the check of the TDC's count-0 bin over a sign-off's tdc runs (measure/zero_bin_check.py), the loop benches (command measure/run.py, deck pieces and runner measure/sim.py, controller co-simulation measure/cosim.py, DCO fit and DTC trim measure/prep.py, settling run measure/loop.py, ten-cycle run measure/cycles_start.py and measure/cycles.py) and their co-simulated Verilog (measure/verilog/), and the logic bench's runner (measure/logic.py) |
 | model/ | the cycle model of the analog side (model/cycle.py) and its tables (model/cycle_tables.py); the phase-domain model comes here |
 | rtl/, rtl/tb/ | controller; its self-checking Icarus bench, reset test and the logic bench's cocotb cases |
 | sizing/ | gm/ID and inverter delay tables from the kit's models (`make tables`) |
