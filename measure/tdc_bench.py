@@ -12,11 +12,11 @@ from measure.waveform import MeasureError, run_script
 SWEEP_PERIOD_PS = 5000.0
 LOOP_PERIOD_PS = 10000.0
 COARSE_PS = np.arange(-290.0, 290.5, 5.0)
-FINE_SPACING_PS = 0.5
+RESOLUTION_PS = 0.5
+ROUNDS = 5  # 5 ps halved five times, with room for the aim's miss
 CALIBRATION_POINTS = 4
 LOOP_SEED = 20261222
-PARALLEL = 2
-LOOP_WEIGHT = 1.2
+PARALLEL = 3
 
 
 def loop_sequence(seed=LOOP_SEED):
@@ -76,7 +76,7 @@ class Bench:
 
 
 def in_pairs(work):
-    """Jobs of (function, arguments...) on two simulators, results in the order given."""
+    """Jobs of (function, arguments...) on up to PARALLEL simulators, results in the order given."""
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = [pool.submit(*job) for job in work]
         return [future.result() for future in futures]
@@ -92,23 +92,39 @@ def main():
     coarse_parts = [("tdc_coarse_neg", COARSE_PS[COARSE_PS < 0]), ("tdc_coarse_pos", COARSE_PS[COARSE_PS >= 0])]
     coarse = in_pairs([(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in coarse_parts])
     bench.learn([name for name, _ in coarse_parts], coarse)
-    dt = np.concatenate([deck.dt for deck in coarse]) * 1e12
 
-    # FINE PASS AND LOOP ORDER
-    # The loop's comparisons take about LOOP_WEIGHT sweep comparisons of run time, and the fine
-    # points are split so that both simulators finish together.
-    intervals = tdc_post.fine_intervals(dt, np.concatenate([deck.count for deck in coarse]),
-                                        np.concatenate([deck.sign for deck in coarse]))
-    targets = tdc_post.fine_points(intervals, FINE_SPACING_PS)
-    if len(targets) == 0:
-        raise MeasureError("the coarse sweep has no change of count or sign to refine")
+    # BISECTION AND LOOP ORDER
+    # Each round measures the midpoint of every interval that still brackets a change of count or
+    # sign and is wider than RESOLUTION_PS, in two decks; the loop's order runs beside the first round.
+    dt = np.concatenate([deck.dt for deck in coarse])
+    count = np.concatenate([deck.count for deck in coarse])
+    sign = np.concatenate([deck.sign for deck in coarse])
     loop_targets = loop_sequence()
-    first = min(len(targets), int(np.ceil((len(targets) + LOOP_WEIGHT * len(loop_targets)) / 2)))
-    fine_parts = [("tdc_fine_a", targets[:first]), ("tdc_fine_b", targets[first:])]
-    jobs = [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in fine_parts if len(part)]
-    *fine, loop = in_pairs(jobs + [(bench.run, "tdc_loop", loop_targets, LOOP_PERIOD_PS)])
-    misses = [np.max(np.abs(deck.dt * 1e12 - part)) for deck, (_, part) in zip(fine, fine_parts)]
-    print(f"fine pass: {len(intervals)} intervals, {len(targets)} points, dt within {max(misses):.2f} ps of its aim")
+    loop, fine_parts, misses = None, [], []
+    for round_number in range(1, ROUNDS + 1):
+        targets = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12) * 1e12
+        if len(targets) == 0:
+            break
+        half = int(np.ceil(len(targets) / 2))
+        parts = [(f"tdc_fine_{round_number}{letter}", part)
+                 for letter, part in (("a", targets[:half]), ("b", targets[half:])) if len(part)]
+        jobs = [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in parts]
+        if loop is None:
+            *decks, loop = in_pairs(jobs + [(bench.run, "tdc_loop", loop_targets, LOOP_PERIOD_PS)])
+        else:
+            decks = in_pairs(jobs)
+        for deck, (_, part) in zip(decks, parts):
+            misses.append(np.max(np.abs(deck.dt * 1e12 - part)))
+        dt = np.concatenate([dt] + [deck.dt for deck in decks])
+        count = np.concatenate([count] + [deck.count for deck in decks])
+        sign = np.concatenate([sign] + [deck.sign for deck in decks])
+        fine_parts += parts
+        print(f"bisection round {round_number}: {len(targets)} points")
+    if not fine_parts:
+        raise MeasureError("the coarse sweep has no change of count or sign to refine")
+    wide = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12)
+    print(f"bisection: {len(wide)} intervals still wider than {RESOLUTION_PS:g} ps after {len(fine_parts)} decks, "
+          f"dt within {max(misses):.2f} ps of its aim")
     print(f"loop order: dt within {np.max(np.abs(loop.dt * 1e12 - loop_targets)):.2f} ps of its aim")
 
     manifest = ([f"coarse {name}" for name, _ in coarse_parts] + [f"fine {name}" for name, part in fine_parts if len(part)]

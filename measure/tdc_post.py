@@ -317,6 +317,11 @@ def fine_intervals(dt, count, sign):
     return [(dt[i], dt[i + 1]) for i in np.nonzero(change)[0]]
 
 
+def bisection_points(dt, count, sign, resolution):
+    """Midpoints of the intervals around each change of count or sign still wider than resolution."""
+    return np.array([0.5 * (low + high) for low, high in fine_intervals(dt, count, sign) if high - low > resolution])
+
+
 def fine_points(intervals, spacing):
     """Points spacing apart inside each interval, none closer than half a spacing to its ends."""
     points = []

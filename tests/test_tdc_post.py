@@ -32,6 +32,30 @@ def thermometer_word(dt, step=STEP, low=-STEP, high=STEP, flip=0.0, skip=(), sec
     return count, sign.astype(int), tdc_post.words(sign, count)
 
 
+def test_bisection_brackets_every_transition():
+    dt = np.arange(-290e-12, 291e-12, 5e-12) + 0.1e-12
+    count, sign, _ = thermometer_word(dt, low=-9e-12, high=13e-12, flip=1.3e-12, skip=[(13, 1)])
+    for _ in range(5):
+        points = tdc_post.bisection_points(dt, count, sign, 0.5e-12)
+        if len(points) == 0:
+            break
+        more_count, more_sign, _ = thermometer_word(points, low=-9e-12, high=13e-12, flip=1.3e-12, skip=[(13, 1)])
+        dt, count, sign = np.concatenate([dt, points]), np.concatenate([count, more_count]), np.concatenate([sign, more_sign])
+    assert len(tdc_post.bisection_points(dt, count, sign, 0.5e-12)) == 0
+    intervals = tdc_post.fine_intervals(dt, count, sign)
+    assert max(high - low for low, high in intervals) <= 0.5e-12
+    edges = np.array([0.5 * (low + high) for low, high in intervals])
+    expected = np.concatenate([-9e-12 - STEP * np.arange(15), [1.3e-12], 13e-12 + STEP * np.delete(np.arange(15), 12)])
+    assert len(edges) == len(expected)
+    assert np.sort(edges) == pytest.approx(np.sort(expected), abs=0.26e-12)
+
+
+def test_bisection_stops_at_resolution():
+    dt = np.array([0.0, 5e-12, 10e-12])
+    assert len(tdc_post.bisection_points(dt, np.array([0, 0, 1]), np.array([1, 1, 1]), 0.5e-12)) == 1
+    assert len(tdc_post.bisection_points(dt, np.array([0, 0, 1]), np.array([1, 1, 1]), 5e-12)) == 0
+
+
 def fine_grid(start=-200e-12, stop=200e-12):
     return 0.25e-12 + np.arange(start, stop, 0.5e-12)
 
