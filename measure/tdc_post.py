@@ -83,18 +83,19 @@ def rise_times(time, value, fractions=(0.2, 0.8)):
 
 
 def sample_bits(time, outputs, instants, high):
-    """Logic levels of each output at each instant; a level near mid-rail is an error."""
+    """Logic levels of each output at each instant, and the (name, instant, volts) of each level still
+    near mid-rail. Such a bit is read as the rail it leans to, as a capture flop would resolve it, and
+    is reported beside the figures."""
     if instants[-1] > time[-1]:
         raise MeasureError(f"the outputs end at {time[-1] * 1e9:.3f} ns, before the last sample at {instants[-1] * 1e9:.3f} ns")
     bits = np.zeros((len(instants), len(outputs)), dtype=int)
+    undecided = []
     for column, (name, value) in enumerate(outputs):
         level = np.interp(instants, time, value) / high
-        undecided = np.abs(level - 0.5) < UNDECIDED
-        if np.any(undecided):
-            first = np.nonzero(undecided)[0][0]
-            raise MeasureError(f"{name} at {level[first] * high:.3f} V at {instants[first] * 1e9:.3f} ns is neither 0 nor 1")
+        undecided += [(name, instants[index], level[index] * high)
+                      for index in np.nonzero(np.abs(level - 0.5) < UNDECIDED)[0]]
         bits[:, column] = level > 0.5
-    return bits
+    return bits, undecided
 
 
 def count_and_bubbles(thermometer):
@@ -137,6 +138,7 @@ class Deck:
     ref_rise: np.ndarray
     div_rise: np.ndarray
     time_points: float
+    undecided: tuple = ()
 
     @property
     def word(self):
@@ -159,10 +161,10 @@ def read_deck(folder, hold=HOLD):
     if np.any(instants[:-1] >= np.minimum(t_ref, t_div)[1:]):
         raise MeasureError(f"{folder}: a sample falls after the next comparison")
     names = [f"q{k}" for k in range(STAGES - 1, -1, -1)] + ["sign"]
-    bits = sample_bits(time_out, list(zip(names, outputs)), instants, np.max(ref_d))
+    bits, undecided = sample_bits(time_out, list(zip(names, outputs)), instants, np.max(ref_d))
     count, bubbles = count_and_bubbles(bits[:, STAGES - 1::-1])
     return Deck(t_div - t_ref, count, bits[:, STAGES], bubbles, ib_tdc, drift_pct,
-                rise_times(time_in, ref_d), rise_times(time_in, div_o), time_points)
+                rise_times(time_in, ref_d), rise_times(time_in, div_o), time_points, tuple(undecided))
 
 
 def read_manifest(folder):
@@ -436,8 +438,13 @@ def analyse(folder):
         lines.append(f"loop order: comparison {index}, dt {loop_deck.dt[index] * 1e12:+.2f} ps reads "
                      f"{loop_deck.word[index]:+d}, {outside[index] * 1e12:.2f} ps outside its sweep bin")
 
+    for _, path, deck in decks:
+        for name, instant, volts in deck.undecided:
+            lines.append(f"undecided: {os.path.basename(path)} {name} at {volts:.3f} V at {instant * 1e9:.3f} ns, "
+                         f"{SAMPLE_DELAY * 1e9:g} ns after the later edge")
     drifts = np.array([deck.drift_pct for _, _, deck in decks])
     figures.update({
+        "undecided_outputs": sum(len(deck.undecided) for _, _, deck in decks),
         "bubbles": sum(deck.bubbles for _, _, deck in decks),
         "points": len(dt),
         "loop_points": sum(len(deck.dt) for kind, _, deck in decks if kind == LOOP),

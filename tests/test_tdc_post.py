@@ -327,3 +327,11 @@ def test_loop_word_outside_its_sweep_bin():
     distance = tdc_post.against_bins(np.array([5e-12, 12e-12, 8e-12, 1e-12]), np.array([1, 1, 3, 5]), table)
     assert distance[:3] == pytest.approx([0.0, 2e-12, 2e-12])
     assert distance[3] == np.inf
+
+
+def test_undecided_bit_read_as_its_nearer_rail_and_reported():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    outputs = [("q0", np.array([0.0, 1.2, 0.65, 0.0])), ("sign", np.array([1.2, 1.2, 1.2, 1.2]))]
+    bits, undecided = tdc_post.sample_bits(time, outputs, np.array([1e-9, 2e-9]), 1.2)
+    assert bits.tolist() == [[1, 1], [1, 1]]
+    assert undecided == [("q0", 2e-9, pytest.approx(0.65))]
