@@ -75,11 +75,10 @@ class Bench:
         self.calibration = (measured[order], offsets[order])
 
 
-def in_pairs(work):
-    """Jobs of (function, arguments...) on up to PARALLEL simulators, results in the order given."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = [pool.submit(*job) for job in work]
-        return [future.result() for future in futures]
+def results(pool, work):
+    """Jobs of (function, arguments...) on the pool, results in the order given."""
+    futures = [pool.submit(*job) for job in work]
+    return [future.result() for future in futures]
 
 
 def main():
@@ -88,31 +87,29 @@ def main():
     bench.sim.settled_bias()
     bench.calibrate()
 
-    # COARSE SWEEP
+    # COARSE SWEEP AND LOOP ORDER
+    # The loop's order aims with the offset of the sources alone and runs beside everything else.
+    pool = ThreadPoolExecutor(max_workers=PARALLEL)
+    loop_targets = loop_sequence()
+    loop_future = pool.submit(bench.run, "tdc_loop", loop_targets, LOOP_PERIOD_PS)
     coarse_parts = [("tdc_coarse_neg", COARSE_PS[COARSE_PS < 0]), ("tdc_coarse_pos", COARSE_PS[COARSE_PS >= 0])]
-    coarse = in_pairs([(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in coarse_parts])
+    coarse = results(pool, [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in coarse_parts])
     bench.learn([name for name, _ in coarse_parts], coarse)
 
-    # BISECTION AND LOOP ORDER
+    # BISECTION
     # Each round measures the midpoint of every interval that still brackets a change of count or
-    # sign and is wider than RESOLUTION_PS, in two decks; the loop's order runs beside the first round.
+    # sign and is wider than RESOLUTION_PS, split over PARALLEL decks.
     dt = np.concatenate([deck.dt for deck in coarse])
     count = np.concatenate([deck.count for deck in coarse])
     sign = np.concatenate([deck.sign for deck in coarse])
-    loop_targets = loop_sequence()
-    loop, fine_parts, misses = None, [], []
+    fine_parts, misses = [], []
     for round_number in range(1, ROUNDS + 1):
         targets = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12) * 1e12
         if len(targets) == 0:
             break
-        half = int(np.ceil(len(targets) / 2))
         parts = [(f"tdc_fine_{round_number}{letter}", part)
-                 for letter, part in (("a", targets[:half]), ("b", targets[half:])) if len(part)]
-        jobs = [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in parts]
-        if loop is None:
-            *decks, loop = in_pairs(jobs + [(bench.run, "tdc_loop", loop_targets, LOOP_PERIOD_PS)])
-        else:
-            decks = in_pairs(jobs)
+                 for letter, part in zip("abc", np.array_split(targets, PARALLEL)) if len(part)]
+        decks = results(pool, [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in parts])
         for deck, (_, part) in zip(decks, parts):
             misses.append(np.max(np.abs(deck.dt * 1e12 - part)))
         dt = np.concatenate([dt] + [deck.dt for deck in decks])
@@ -125,6 +122,8 @@ def main():
     wide = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12)
     print(f"bisection: {len(wide)} intervals still wider than {RESOLUTION_PS:g} ps after {len(fine_parts)} decks, "
           f"dt within {max(misses):.2f} ps of its aim")
+    loop = loop_future.result()
+    pool.shutdown()
     print(f"loop order: dt within {np.max(np.abs(loop.dt * 1e12 - loop_targets)):.2f} ps of its aim")
 
     manifest = ([f"coarse {name}" for name, _ in coarse_parts] + [f"fine {name}" for name, part in fine_parts if len(part)]
