@@ -107,8 +107,11 @@ def main():
         targets = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12) * 1e12
         if len(targets) == 0:
             break
-        parts = [(f"tdc_fine_{round_number}{letter}", part)
-                 for letter, part in zip("abc", np.array_split(targets, PARALLEL)) if len(part)]
+        # A deck reads at least two comparisons, so a lone target is measured twice.
+        if len(targets) == 1:
+            targets = np.repeat(targets, 2)
+        split = max(1, min(PARALLEL, len(targets) // 2))
+        parts = [(f"tdc_fine_{round_number}{letter}", part) for letter, part in zip("abc", np.array_split(targets, split))]
         decks = results(pool, [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in parts])
         for deck, (_, part) in zip(decks, parts):
             misses.append(np.max(np.abs(deck.dt * 1e12 - part)))
