@@ -225,17 +225,17 @@ The landed project was run on a clean clone one bench at a time, and the wavefor
      - medium
      - The tdc bench steps dt by 5 ps, so the step of 12.14 ps at tt is known only to about 0.36 ps.
      - Each transition resolved to 0.5 ps or better, the step as the least-squares slope of the transitions, with the resolution printed.
-     - Partly. The step capacitor is 1.43 um, and the tdc bench reads 11.07 ps at tt (range 160.6 ps) and 10.00 ps at ff (range 149.9 ps) on its 5 ps grid (signoff sim of the tdc bench at tt and ff), so the row tdc_step is met at tt. The fine pass that resolves each transition to 0.5 ps is not built (pending row review_v3).
+     - Partly. The tdc bench (measure/tdc_bench.py) bisects every interval of its 5 ps sweep where the count or the sign changes, in up to five rounds, and takes the step as the least-squares slope of the transitions with step_resolution_ps and the largest bracket printed beside it. CI run on 52b948f: 11.27 ps at tt (resolution 0.03 ps, largest bracket 0.49 ps, range 163.8 ps), 16.01 ps at ss (bracket 0.61 ps, range 234.4 ps), 10.99 ps in mismatch sample 1; ff and samples 2 and 3 ran past the bench's 30 minutes in that run. Not every bracket is within 0.5 ps (pending row review_v3).
    * - V4
      - medium
      - In mismatch sample 2 at tt the first stage reads count 1 at +2.65 ps, and the post stops there, so tdc_codes_mismatch has no figure.
      - The post finds each code's bin wherever it lies and prints both edges of the count-0 bin.
-     - Not built yet: it comes with the TDC's rework (pending row tdc_codes_mismatch).
+     - The post finds each code's bin wherever it lies, prints both edges of the count-0 bin and judges missing codes on the bins. Sample 2's cause was the first and second edge gates, which pass dt with a gain of 0.2 to 0.5 near zero (doc/notes.rst, TDC); count 0 is now read by two first stages started straight from the PFD outputs. CI run on 52b948f: no missing code at tt, ss and in sample 1; samples 2 and 3 did not finish in that run.
    * - V5
      - high
      - In lock the TDC's words disagree with the analog error at its inputs: wrong signs for errors up to +4 ps at tt and +9.6 ps at ss, and words of +3 for errors near +5 ps on a channel that no bench uses.
      - The tdc bench drives its inputs from the DTC's output stage and the divider's retiming flop, compares in the loop's order and prints the largest misreading; the loop bench prints each word beside the analog error.
-     - Not fixed. The settling run prints each of its last 32 words beside div_o less ref_d at mid-rail; with the 1.43 um step capacitor it reads -1 for errors up to +2.94 ps at tt and for -1.79 to +3.87 ps at ss (signoff sim of the loop bench), so the sign's threshold lies 3 to 4 ps above zero in the loop. The tdc bench with the real neighbours and the loop's order is not built (pending row review_v5).
+     - Partly. The tdc bench drives ref_d from a copy of the DTC's output stage and div_o from a copy of the divider's retiming flop with the loop's loads, runs 60 comparisons in the loop's order at 10 ns, and prints misread_max, misread_max_loop_order, sign_offset_ps and the words outside their sweep bins. The settling run's div_o comes through a copy of the divider's output inverter with its loads, and the loop bench prints misread_max and a misreading column over its last 32 comparisons (0.15 at tt, signoff sim before the new first stages). CI run on 52b948f: the sign flips at +3.65 ps at tt and +5.16 ps at ss, misreadings reach 2.94 word units at tt from bins that bow along the line, and loop-order words lie up to 7.5 ps outside their bins. The TDC is not mended for these (pending row review_v5).
 
 Review of the plan changed for V1 to V5
 ---------------------------------------
@@ -268,7 +268,7 @@ Review of the plan changed for V1 to V5
      - high
      - Lock needs 64 cycles with abs(w) <= 1, so it depends on the count-0 bin, which in mismatch sample 2 at tt closes at +2.65 ps.
      - The first Vernier stage's offset is designed so each edge of the count-0 bin lies at least half a step from zero in every sample, and the lock cases also run on the sample tables.
-     - Not built yet: it comes with the TDC's rework (pending row tdc_codes_mismatch) and the model's lock cases.
+     - Partly. Two first stages, one a sign, set the count-0 bin (doc/notes.rst, TDC), and measure/zero_bin_check.py, run by .ci/run after the sign-off, holds each edge of the printed bin at least half a step from zero in every tdc run. CI run on 52b948f: nearer edge 1.39 half steps from zero at tt and ss and 1.59 in sample 1 (-7.83/+16.00 ps at tt). The lock cases of the model and logic bench on the sample tables come with the phase-domain model (pending row model).
    * - P9
      - high
      - Benches share no results, so the model bench would repeat each block's sweeps at every corner, 25 to 50 CPU-minutes a corner.
