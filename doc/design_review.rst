@@ -225,12 +225,12 @@ The landed project was run on a clean clone one bench at a time, and the wavefor
      - medium
      - The tdc bench steps dt by 5 ps, so the step of 12.14 ps at tt is known only to about 0.36 ps.
      - Each transition resolved to 0.5 ps or better, the step as the least-squares slope of the transitions, with the resolution printed.
-     - Partly. The tdc bench (measure/tdc_bench.py) bisects every interval of its 5 ps sweep where the count or the sign changes, in up to five rounds, and takes the step as the least-squares slope of the transitions with step_resolution_ps and the largest bracket printed beside it. CI run on 52b948f: 11.27 ps at tt (resolution 0.03 ps, largest bracket 0.49 ps, range 163.8 ps), 16.01 ps at ss (bracket 0.61 ps, range 234.4 ps), 10.99 ps in mismatch sample 1; ff and samples 2 and 3 ran past the bench's 30 minutes in that run. Not every bracket is within 0.5 ps (pending row review_v3).
+     - Partly. The tdc bench (measure/tdc_bench.py) bisects every interval of its 5 ps sweep where the count or the sign changes, in up to five rounds, and takes the step as the least-squares slope of the transitions with step_resolution_ps and the largest bracket printed beside it. CI run on 52b948f: 11.27 ps at tt (resolution 0.03 ps, largest bracket 0.49 ps, range 163.8 ps), 16.01 ps at ss (bracket 0.61 ps, range 234.4 ps), 10.99, 11.13 and 11.81 ps in the mismatch samples (brackets up to 0.58 ps); ff ran past the bench's 30 minutes in that run. Not every bracket is within 0.5 ps (pending row review_v3).
    * - V4
      - medium
      - In mismatch sample 2 at tt the first stage reads count 1 at +2.65 ps, and the post stops there, so tdc_codes_mismatch has no figure.
      - The post finds each code's bin wherever it lies and prints both edges of the count-0 bin.
-     - The post finds each code's bin wherever it lies, prints both edges of the count-0 bin and judges missing codes on the bins. Sample 2's cause was the first and second edge gates, which pass dt with a gain of 0.2 to 0.5 near zero (doc/notes.rst, TDC); count 0 is now read by two first stages started straight from the PFD outputs. CI run on 52b948f: no missing code at tt, ss and in sample 1; samples 2 and 3 did not finish in that run.
+     - The post finds each code's bin wherever it lies, prints both edges of the count-0 bin and judges missing codes on the bins. Sample 2's cause was the first and second edge gates, which pass dt with a gain of 0.2 to 0.5 near zero (doc/notes.rst, TDC); count 0 is now read by two first stages started straight from the PFD outputs. CI run on 52b948f: no missing code at tt, ss and in samples 1 and 2, but sample 3 reads no count 0 at all (codes -1 and +1 missing, pending row tdc_codes_mismatch).
    * - V5
      - high
      - In lock the TDC's words disagree with the analog error at its inputs: wrong signs for errors up to +4 ps at tt and +9.6 ps at ss, and words of +3 for errors near +5 ps on a channel that no bench uses.
@@ -268,7 +268,7 @@ Review of the plan changed for V1 to V5
      - high
      - Lock needs 64 cycles with abs(w) <= 1, so it depends on the count-0 bin, which in mismatch sample 2 at tt closes at +2.65 ps.
      - The first Vernier stage's offset is designed so each edge of the count-0 bin lies at least half a step from zero in every sample, and the lock cases also run on the sample tables.
-     - Partly. Two first stages, one a sign, set the count-0 bin (doc/notes.rst, TDC), and measure/zero_bin_check.py, run by .ci/run after the sign-off, holds each edge of the printed bin at least half a step from zero in every tdc run. CI run on 52b948f: nearer edge 1.39 half steps from zero at tt and ss and 1.59 in sample 1 (-7.83/+16.00 ps at tt). The lock cases of the model and logic bench on the sample tables come with the phase-domain model (pending row model).
+     - Partly. Two first stages, one a sign, set the count-0 bin (doc/notes.rst, TDC), and measure/zero_bin_check.py, run by .ci/run after the sign-off, holds each edge of the printed bin at least half a step from zero in every tdc run. CI run on 52b948f: nearer edge 1.39 half steps from zero at tt and ss, 1.59 in sample 1 and 1.94 in sample 2 (-7.83/+16.00 ps at tt), but no count 0 in sample 3, so the check reads it short (pending row tdc_zero_bin). The lock cases of the model and logic bench on the sample tables come with the phase-domain model (pending row model).
    * - P9
      - high
      - Benches share no results, so the model bench would repeat each block's sweeps at every corner, 25 to 50 CPU-minutes a corner.
