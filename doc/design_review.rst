@@ -235,7 +235,7 @@ The landed project was run on a clean clone one bench at a time, and the wavefor
      - high
      - In lock the TDC's words disagree with the analog error at its inputs: wrong signs for errors up to +4 ps at tt and +9.6 ps at ss, and words of +3 for errors near +5 ps on a channel that no bench uses.
      - The tdc bench drives its inputs from the DTC's output stage and the divider's retiming flop, compares in the loop's order and prints the largest misreading; the loop bench prints each word beside the analog error.
-     - Partly. The tdc bench drives ref_d from a copy of the DTC's output stage and div_o from a copy of the divider's retiming flop with the loop's loads, runs 60 comparisons in the loop's order at 10 ns, and prints misread_max, misread_max_loop_order, sign_offset_ps and the words outside their sweep bins. The settling run's div_o comes through a copy of the divider's output inverter with its loads, and the loop bench prints misread_max and a misreading column over its last 32 comparisons (0.15 at tt, signoff sim before the new first stages). CI run on 52b948f: the sign flips at +3.65 ps at tt and +5.16 ps at ss, misreadings reach 2.94 word units at tt from bins that bow along the line, and loop-order words lie up to 7.5 ps outside their bins. The TDC is not mended for these (pending row review_v5).
+     - Partly. The tdc bench drives ref_d from a copy of the DTC's output stage and div_o from a copy of the divider's retiming flop with the loop's loads, runs 60 comparisons in the loop's order at 10 ns, and prints misread_max, misread_max_loop_order, sign_offset_ps and the words outside their sweep bins. The settling run's div_o comes through a copy of the divider's output inverter with its loads, and the loop bench prints misread_max and a misreading column over its last 32 comparisons (locked in 15 cycles at tt with misread_max 0.26, CI run on 52b948f). CI run on 52b948f: the sign flips at +3.65 ps at tt and +5.16 ps at ss, misreadings reach 2.94 word units at tt from bins that bow along the line, and loop-order words lie up to 7.5 ps outside their bins. The TDC is not mended for these (pending row review_v5).
 
 Review of the plan changed for V1 to V5
 ---------------------------------------
