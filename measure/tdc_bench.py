@@ -1,6 +1,5 @@
 """tdc bench: the Vernier TDC driven by copies of the DTC's and the divider's output stages."""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -129,7 +128,7 @@ def main():
     pool.shutdown()
     print(f"loop order: dt within {np.max(np.abs(loop.dt * 1e12 - loop_targets)):.2f} ps of its aim")
 
-    manifest = ([f"coarse {name}" for name, _ in coarse_parts] + [f"fine {name}" for name, part in fine_parts if len(part)]
+    manifest = ([f"coarse {name}" for name, _ in coarse_parts] + [f"fine {name}" for name, _ in fine_parts]
                 + ["loop tdc_loop"])
     (corner.folder / tdc_post.MANIFEST).write_text("\n".join(manifest) + "\n")
     for name, minutes in bench.sim.minutes.items():
