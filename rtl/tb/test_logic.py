@@ -10,7 +10,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from model.cycle import T_REF, AnalogSide, Outputs
 from model.cycle_tables import (dco_offset, divider_first_delay, dtc_short, dtc_short_at_reset, fine_step_scaled,
-                                read_tables)
+                                ramp_current, read_tables)
 
 # REGISTERS
 (CTRL, CHANNEL, KP_ACQUIRE, KI_ACQUIRE, KP_LOCK, KI_LOCK, MU, K_SEED, K_GAIN, TRIM, BAND, CODES, FINE_PER_MHZ,
@@ -19,9 +19,16 @@ ENABLE, DIRECT, LMS_HOLD = 1, 2, 4
 IDLE, BIAS, SEARCH, ACQUIRE, MEASURE, LOCK, PARKED = range(7)
 
 LOCK_LIMIT = 3000  # 30 us of reference cycles
+LOCK_SETTLE = 200  # two residue periods of fractions 1 and 99
 IGNORED = 6  # captures after a restart
 LMS_CYCLES = 4000  # from enable, past the lock budget's LMS time
 TRIM_RESET = 4
+
+# DTC full scale at the reset trim at ss and ff: the dtc bench's full_scale_ps at the trim it chose
+# (511.1 ps at ss trim 7, 487.1 ps at ff trim 0; signoff run on f943168), carried to trim 4 by the
+# ramp current's trim ratio
+CORNER_FULL_SCALE = {"ss": 511.1e-12 * ramp_current(7) / ramp_current(TRIM_RESET),
+                     "ff": 487.1e-12 * ramp_current(0) / ramp_current(TRIM_RESET)}
 
 # LSB first, as logic_top concatenates them
 FIELDS = (("word", 6), ("fine", 64), ("track", 16), ("coarse", 5), ("dtc_code", 8), ("trim", 3), ("p", 4),
@@ -174,6 +181,12 @@ def nominal():
     return TABLES[path]
 
 
+def corner_gain(corner):
+    """The tt tables with every trim's ramp scaled to the corner's full scale at the reset trim."""
+    tables = nominal()
+    return dtc_short(tables, 1 - CORNER_FULL_SCALE[corner] / tables.dtc.full_scale(TRIM_RESET))
+
+
 async def enable_normal(h, channel, writes=()):
     await h.write(CHANNEL, channel)
     for address, value in writes:
@@ -182,7 +195,7 @@ async def enable_normal(h, channel, writes=()):
     return h.cycles
 
 
-async def lock_check(case, h, start, label, limit=LOCK_LIMIT, settle=64):
+async def lock_check(case, h, start, label, limit=LOCK_LIMIT, settle=LOCK_SETTLE):
     """Lock within limit cycles of start, then the model's time error within one TDC step over settle cycles."""
     taken = await h.run_until(lambda now: now.locked, limit - (h.cycles - start))
     if not case.check(taken is not None, f"{label}: no lock within {limit} cycles"):
@@ -287,6 +300,28 @@ async def case_short_dtc(case):
                    f"K {k:.2f} against {true_k(short, channel, trim):.2f} at trim {trim}")
     case.figure("trim", trim)
     case.figure("k", k)
+
+
+async def case_corner_lock(case, corner, channel):
+    """Lock from reset with the reset seed and trim against a corner's DTC gain."""
+    h = case.harness
+    tables = corner_gain(corner)
+    case.figure("k_true_reset_trim", true_k(tables, channel, TRIM_RESET))
+    await h.reset(tables)
+    start = await enable_normal(h, channel)
+    if await lock_check(case, h, start, f"{corner} channel {channel}") is None:
+        return
+    await h.run(max(0, LMS_CYCLES - (h.cycles - start)))
+    k = await h.read(K_GAIN) / 256
+    trim = await h.read(TRIM)
+    status = await h.read(STATUS)
+    truth = true_k(tables, channel, trim)
+    case.check(not status & 0x20, f"calibration error raised (status {status:#x})")
+    case.check(status & 0x8, f"lock lost by {LMS_CYCLES} cycles (status {status:#x})")
+    case.check(abs(k - truth) <= 1, f"K {k:.2f} against {truth:.2f} at trim {trim}")
+    case.figure("trim", trim)
+    case.figure("k", k)
+    case.figure("k_true", truth)
 
 
 async def case_jump(case):
@@ -617,7 +652,9 @@ def plan():
         ("integer_channel_120", case_integer, (120,)),
     ]
     cases += [(f"k_seed_channel_{channel}_{name}", case_k_seed, (channel, factor))
-              for channel in (1, 50, 99) for name, factor in (("high", 1.1), ("low", 0.9))]
+              for channel in (1, 19, 21, 50, 99) for name, factor in (("high", 1.1), ("low", 0.9))]
+    cases += [(f"lock_{corner}_gain_channel_{channel}", case_corner_lock, (corner, channel))
+              for corner in ("ss", "ff") for channel in (19, 21)]
     cases += [
         ("bandwidth", case_bandwidth, ()),
         ("handover_fine_30k", case_handover, (30e3,)),
