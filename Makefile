@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset dtc-deck cycle-tables loop signoff
+.PHONY: all tables test pytest rtl-lint rtl-test rtl-reset logic-sweep dtc-deck cycle-tables loop signoff
 
 all: tables test
 
@@ -29,6 +29,19 @@ rtl-test:
 
 rtl-reset:
 	$(PYTHON) -m measure.logic --reset-only
+
+# LOCK FROM RESET ON EVERY CHANNEL
+# The logic bench's sweep of all 121 channels on the tt tables and at the ss and ff DTC gain,
+# one corner a process (about 3 minutes each); too long for the sign-off's logic bench.
+SWEEP_RUNS := build/logic_sweep
+
+logic-sweep:
+	for corner in tt ss ff; do \
+		LOGIC_SWEEP=1 SIGNOFF_DIR=$(SWEEP_RUNS)_$$corner $(PYTHON) -m measure.logic --cases sweep_$$corner \
+			> $(SWEEP_RUNS)_$$corner.log 2>&1 & \
+	done; wait; status=0; for corner in tt ss ff; do \
+		cat $(SWEEP_RUNS)_$$corner.log; grep -q "^failures = 0$$" $(SWEEP_RUNS)_$$corner.log || status=1; \
+	done; exit $$status
 
 # DTC BENCH DECK
 # benches/dtc.sp is written from its template and the code list of measure/dtc_post.py.

@@ -94,7 +94,7 @@ module orislope_ctrl (
 
   // SEQUENCER
   logic search_busy, search_done, search_range_error, search_restart, search_start, search_codes;
-  logic settled, lost, track_end, gain_done, gain_abort, gain_start, gain_stop, measuring, gain_measuring;
+  logic settled, lost, track_end, gain_done, gain_abort, gain_start, gain_stop, gain_measuring;
   logic restart_request, realigning, slipping, seeds_load, k_load, start_from_seeds, pi_hold, lock_gains, lms_run, lock_clear;
 
   sequencer u_sequencer (
@@ -129,7 +129,6 @@ module orislope_ctrl (
     .lock_clear         (lock_clear),
     .gain_start         (gain_start),
     .gain_stop          (gain_stop),
-    .measuring          (measuring),
     .locked             (locked),
     .range_error        (range_error)
   );
@@ -381,7 +380,8 @@ module orislope_ctrl (
     .scale_seed        (!direct),
     .channel           (channel),
     .trim_seed         (trim_seed),
-    .run               (lms_run && !measuring),
+    .run               (lms_run),
+    .locked            (lock_gains),
     .word_valid        (word_valid),
     .word              (word),
     .residue           (word_residue),

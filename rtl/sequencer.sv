@@ -39,7 +39,6 @@ module sequencer (
   output logic       lock_clear,
   output logic       gain_start,
   output logic       gain_stop,
-  output logic       measuring,
   output logic       locked,
   output logic       range_error
 );
@@ -180,9 +179,8 @@ module sequencer (
   assign start_from_seeds = from_seeds;
   assign pi_hold          = state != ACQUIRE && state != MEASURE && state != LOCK;
   assign lock_gains       = state == LOCK;
-  assign lms_run          = (state == ACQUIRE || state == LOCK) && !lms_hold && restart_count == 2'd0;
+  assign lms_run          = (state == ACQUIRE || state == MEASURE || state == LOCK) && !lms_hold && restart_count == 2'd0;
   assign gain_stop        = state != MEASURE;
-  assign measuring        = state == MEASURE;
   assign locked           = state == LOCK;
 
 endmodule

@@ -303,7 +303,7 @@ module tb_ctrl;
     // the reference fired with the code registered two edges after the carry is seen. The
     // code that an edge fires is read 1 ns before that edge, where the DTC's latches close.
     @(posedge ref_clk);
-    for (int n = 1; n <= 102; n++) begin
+    for (int n = 1; n <= 140; n++) begin
       @(posedge ref_clk);
       #(SETTLE);
       sign = 1'(n);  // words of +-1 in turn, a settled bang-bang loop
@@ -445,7 +445,7 @@ module tb_ctrl;
     reg_read(K_GAIN, value);
     check(value == 212 * 256 + 3, $sformatf("K held at its seed with lms_hold, read %0d", value));
     reg_read(STATUS, value);
-    check(value == 13, $sformatf("status lock with no error after 100 words of +-1 in turn, read %0d", value));
+    check(value == 13, $sformatf("status lock with no error after 140 words of +-1 in turn, read %0d", value));
 
     // code formula over every acc
     begin

@@ -60,6 +60,24 @@ def true_k(tables, channel, trim):
     return 255 / channel_frequency(channel) / tables.dtc.full_scale(trim)
 
 
+def best_k(tables, channel, trim):
+    """K that minimises the RMS of the DTC's time error over the channel's residues.
+
+    The codes are the encoder's, round(K (1 - r)) held to 255, and the error's mean is taken out,
+    because the loop absorbs it. With INL this lies up to 2 codes from the end-point K, and it is
+    the K that a gain calibration should reach.
+    """
+    fraction = (80 + channel) % 100
+    residues = np.unique(np.arange(100) * fraction % 100) / 100
+    period = 1 / channel_frequency(channel)
+    delays = tables.dtc.delays[trim]
+    candidates = np.arange(128, 255.001, 1 / 8)
+    codes = np.minimum(np.floor(candidates[:, None] * (1 - residues) + 0.5).astype(int), 255)
+    errors = delays[codes] - (1 - residues) * period
+    spread = np.sqrt(np.mean((errors - errors.mean(axis=1, keepdims=True)) ** 2, axis=1))
+    return float(candidates[np.argmin(spread)])
+
+
 # HARNESS
 
 class Harness:
@@ -296,8 +314,8 @@ async def case_short_dtc(case):
     case.check(trim < TRIM_RESET, f"trim {trim} not stepped")
     case.check(not status & 0x20, "calibration error raised")
     if trim < 8:
-        case.check(abs(k - true_k(short, channel, trim)) <= 2,
-                   f"K {k:.2f} against {true_k(short, channel, trim):.2f} at trim {trim}")
+        case.check(abs(k - best_k(short, channel, trim)) <= 2,
+                   f"K {k:.2f} against {best_k(short, channel, trim):.2f} at trim {trim}")
     case.figure("trim", trim)
     case.figure("k", k)
 
@@ -315,13 +333,36 @@ async def case_corner_lock(case, corner, channel):
     k = await h.read(K_GAIN) / 256
     trim = await h.read(TRIM)
     status = await h.read(STATUS)
-    truth = true_k(tables, channel, trim)
+    truth = best_k(tables, channel, trim)
     case.check(not status & 0x20, f"calibration error raised (status {status:#x})")
     case.check(status & 0x8, f"lock lost by {LMS_CYCLES} cycles (status {status:#x})")
     case.check(abs(k - truth) <= 1, f"K {k:.2f} against {truth:.2f} at trim {trim}")
     case.figure("trim", trim)
     case.figure("k", k)
-    case.figure("k_true", truth)
+    case.figure("k_best", truth)
+    case.figure("k_end_point", true_k(tables, channel, trim))
+
+
+async def case_channel_sweep(case, corner):
+    """Lock from reset on every channel, against a corner's DTC gain."""
+    h = case.harness
+    tables = nominal() if corner == "tt" else corner_gain(corner)
+    slowest, misses = (None, 0.0), []
+    for channel in range(121):
+        label = f"{corner} channel {channel}"
+        await h.reset(tables)
+        start = await enable_normal(h, channel)
+        before = len(case.failures)
+        cycles = await lock_check(case, h, start, label)
+        if len(case.failures) > before:
+            misses.append(channel)
+        elif cycles * T_REF * 1e6 > slowest[1]:
+            slowest = (channel, cycles * T_REF * 1e6)
+        case.figures.pop(f"{label}_lock_us", None)
+        case.figures.pop(f"{label}_error_ps", None)
+    case.figure("slowest_channel", slowest[0])
+    case.figure("slowest_lock_us", slowest[1])
+    case.figure("misses", misses)
 
 
 async def case_jump(case):
@@ -446,10 +487,11 @@ async def case_k_seed(case, channel, factor):
     await h.run(max(0, LMS_CYCLES - (h.cycles - start)))
     k = await h.read(K_GAIN) / 256
     trim = await h.read(TRIM)
-    truth = true_k(tables, channel, trim)
+    truth = best_k(tables, channel, trim)
     case.check(abs(k - truth) <= 1, f"K {k:.2f} against {truth:.2f} (trim {trim}) from a seed of {seed / 256:.1f}")
     case.figure("k", k)
-    case.figure("k_true", truth)
+    case.figure("k_best", truth)
+    case.figure("k_end_point", true_k(tables, channel, trim))
     case.figure("cycles", h.cycles - start)
 
 
@@ -662,6 +704,9 @@ def plan():
         ("search_sweep", case_search_sweep, ([0.25e6 * n for n in range(-52, 53)], ("early", "late"))),
         ("registers", case_registers, ()),
     ]
+    # every channel at each corner's DTC gain, about a minute each: make logic-sweep
+    if os.environ.get("LOGIC_SWEEP"):
+        cases += [(f"sweep_{corner}", case_channel_sweep, (corner,)) for corner in ("tt", "ss", "ff")]
     chosen = os.environ.get("LOGIC_CASES")
     if chosen:
         cases = [case for case in cases if case[0] in chosen.split(",")]
