@@ -68,8 +68,8 @@ First review
    * - R11
      - medium
      - A K started at 240 instead of about 209 gives a 62 ps sawtooth and 4 to 6 us of LMS.
-     - One DTC target of 500 ps, K seeded from the channel, LMS in the lock budget.
-     - K is seeded from the channel (the register holds K at 2.44 GHz). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): K seeded 10% high and low converges within one code on channels 1, 50 and 99 (cases k_seed_*). model.lms_time_us comes with the phase-domain model.
+     - One DTC target of 500 ps, K seeded from the channel, LMS in the lock budget. The 4 to 6 us did not hold on fractions 1 and 99, where a K error shows only at a wrap every 100 cycles, nor for the reset seed against the ss and ff DTC gain (20% high, 27% low with two or three trim steps). LMS now acts only at the wraps, with a coarse step sized by the jump and a fine gear, runs during the gain measurement, and the trim keeps K between 136 and 248 codes. Lock needs 128 cycles within abs(w) <= 1, longer than a residue period (doc/notes.rst, Controller).
+     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff full scale at trim 4): lock from reset within 30 us and the error within one TDC step over the 200 cycles after lock on channels 19 and 21 at ss and ff gain (lock_ss_gain_*, lock_ff_gain_*, 21.8 to 28.0 us); K seeded 10% high and low on channels 1, 19, 21, 50 and 99 (k_seed_*), K within one code of the least-RMS K after 40 us except channel 19 from the high seed (1.19 codes, a listed miss). ``make logic-sweep`` runs all 121 channels at tt, ss and ff gain. model.lms_time_us comes with the phase-domain model.
 
 Second review
 -------------

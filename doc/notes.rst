@@ -136,6 +136,7 @@ Controller
 - The first DCO gain measurement stepped tracking by one unit and the channel by 1 MHz, each from the fine code at lock. At a 30 kHz fine step these are 46 and 33 fine codes and neither fits the 64-code bank from its centre, so the measurement aborted and the seeds stood, with gains 2.8 times low. The measurement now steps tracking with the channel one unit the other way (fine moves by the difference, 13 codes), then the channel alone from there, and takes the phase drift of each window out using the words at its ends. It reads within 4% of the table at 30 and 134 kHz.
 - Acquisition at a 30 kHz fine step wound the PFD's phase up to 2 ns while fine sat at its end, and the loop overshot the frequency to unwind it, so the first settle took over 1500 cycles. After 32 full-scale words in a row the divider is realigned with the bank codes kept.
 - With kp_lock 1/2 the bandwidth from the reference modulation read 1.31 to 1.36 MHz once the lock words were carried below a code. kp_lock is 3/8, which reads 0.96 MHz.
+- From reset with the reset seed and trim, against the DTC gain of ss and ff (the tt tables scaled to the dtc bench's full scale at trim 4, 606.9 ps at ss and 365.3 ps at ff, against 499.4 ps at tt), the logic bench's new cases on the RTL before this change did not lock within 30 us on channels 19 and 21 at ff and on channel 19 at ss, and on channel 21 at ss they read locked with errors up to 80.3 ps at the wraps. The seed scaled to the channel is 212 codes, where the end-point K is 175 at ss and 291 at ff, so at ff LMS must also walk the trim down by two or three steps. LMS acted only on a change of the word with abs(w) <= 7, in steps of 1/4 code. On fractions 1 and 99 a wrap comes every 100 cycles, its jump was gated out while K was far, and in lock the words stay on one side of the sign's threshold for tens of cycles around each wrap, so few changes voted. Lock detection judged 64 cycles, which fit between two wraps. LMS now acts only where the accumulator wraps: a coarse step sized by the jump, then a fine gear, with a window vote on fractions within 6 of an integer. Lock needs 128 cycles, LMS runs during the gain measurement, and the trim keeps K between 136 and 248 codes so that it is set before lock. The attempts are in doc/attempts/lock_time-1.rst to lock_time-3.rst.
 
 Co-simulation and loop benches
 ------------------------------
