@@ -64,8 +64,8 @@ def best_k(tables, channel, trim):
     """K that minimises the RMS of the DTC's time error over the channel's residues.
 
     The codes are the encoder's, round(K (1 - r)) held to 255, and the error's mean is taken out,
-    because the loop absorbs it. With INL this lies up to 2 codes from the end-point K, and it is
-    the K that a gain calibration should reach.
+    because the loop absorbs it. With the tables' INL this lies 0 to 0.9 code from the end-point
+    K on the channels of the K cases, and it is the K that a gain calibration should reach.
     """
     fraction = (80 + channel) % 100
     residues = np.unique(np.arange(100) * fraction % 100) / 100
