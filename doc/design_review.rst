@@ -180,7 +180,7 @@ Review of the changed plan
      - high
      - Sign-sign LMS on the regressor (1 - r), which is never negative, reduces to K += mu sign(e) and runs away on every channel.
      - LMS on the zero-mean regressor (1/2 - r), frozen as R7 says.
-     - rtl/lms.sv updates K on the change of the word against the change of the residue, the difference form of (1/2 - r), because the plain form walked K on an error of one sign (doc/notes.rst, Controller). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): K seeded 10% high and low converges within one code on channels 1, 50 and 99 (cases k_seed_*), and lock from reset on channels 0, 1, 20, 50, 99, 119 and 120 holds the time error within one TDC step (cases lock_channel_*).
+     - rtl/lms.sv votes the word's jump against the residue's where the accumulator wraps (a coarse step sized by the jump, then a fine gear), with the 8 words after a wrap against the 8 before on fractions within 6 of an integer and each change of the word against the change of the residue on the others, so the recovery after a pull-in does not walk K (doc/notes.rst, Controller). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): K seeded 10% high and low ends within one code of the K of least RMS DTC error on channels 1, 21, 50 and 99 and from the low seed on 19 (cases k_seed_*; channel 19 from the high seed ends 1.01 codes off, a listed miss), and lock from reset on channels 0, 1, 20, 50, 99, 119 and 120 holds the time error within one TDC step over 200 cycles (cases lock_channel_*).
    * - P2
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
@@ -274,3 +274,23 @@ Review of the plan changed for V1 to V5
      - Benches share no results, so the model bench would repeat each block's sweeps at every corner, 25 to 50 CPU-minutes a corner.
      - The model bench measures only what the model uses, and its minutes are recorded before any fault is added.
      - Not built yet: it comes with the phase-domain model (pending row model).
+
+Review of the plan changed for W1 to W10
+----------------------------------------
+
+Only X2 of this review is entered here so far. The findings of the review of landings five to seven (W1 to W10) and X1, X3, X4 and X5 are not yet in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X2
+     - medium
+     - Lock from reset had about 20% margin and had run only on the tt tables.
+     - The lock cases also run at the ss and ff DTC gain. The gain measurement's windows were not shortened, because lock from reset stays within 28.01 us.
+     - logic bench cases lock_ss_gain_channel_19, lock_ss_gain_channel_21, lock_ff_gain_channel_19 and lock_ff_gain_channel_21 (the tt tables scaled to the dtc bench's full scale at trim 4, 606.9 ps at ss and 365.3 ps at ff), and ``make logic-sweep`` over all 121 channels at tt, ss and ff gain. Tables of the ss and ff DCO, TDC and divider have not been run; on the 30 kHz fine-step table lock from reset takes 24.35 us on channel 50 (case handover_fine_30k). model.lock_time_us comes with the phase-domain model.
