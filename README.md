@@ -17,7 +17,7 @@ Every analog block is a hand-written ngspice subcircuit in spice/, on the kit's 
 
 ## Results
 
-The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f (22 December 2026), the first with the tdc bench on the copies of its real neighbours, its bisection and the TDC's new first stages. In that run the tdc bench ran past its then limit of 30 minutes at ff and in mismatch samples 2 and 3, and its limit is now 60 minutes; samples 2 and 3 finished just inside 30 minutes. Every other figure below comes from one whole run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of the project at commit 843e329 (22 December 2026; spec check 2595 s, 15 of 31 items passed, the logic fault caught), from simulations of the schematics, except the rows of earlier runs that are marked so. No layout is drawn yet and the phase-domain model is not built, so nothing is extracted or from the model. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL against the cycle model's tt tables, and every other bench is transistors only. Rows not rerun into this table since that run keep their earlier figures from the run on f943168; signoff/pending holds each open row with its figure.
+The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f (22 December 2026), the first with the tdc bench on the copies of its real neighbours, its bisection and the TDC's new first stages. In that run the tdc bench ran past its then limit of 30 minutes at ff and in mismatch samples 2 and 3, and its limit is now 60 minutes; samples 2 and 3 finished just inside 30 minutes. Every other figure below comes from one whole run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of the project at commit 843e329 (22 December 2026; spec check 2595 s, 15 of 31 items passed, the logic fault caught), from simulations of the schematics, except the rows of earlier runs that are marked so. No layout is drawn yet and the phase-domain model is not built, so nothing is extracted or from the model. The loop bench simulates the DTC, TDC and bias as transistors with the DCO and divider as a behavioural phase integrator fitted to them at the same corner, the logic bench simulates the controller's RTL against the cycle model's tt tables and those tables scaled to the ss and ff DTC full scale, and every other bench is transistors only. Rows not rerun into this table since that run keep their earlier figures from the run on f943168; signoff/pending holds each open row with its figure.
 
 | Figure | Row | Limit | Value | Run (bench, corners) | Source |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 | cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 19 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
 | cycles.correct | cycles_corners | 1 at every corner | 1 at tt, ss and ff | cycles, tt ss ff | schematic, simulation |
 | cycles.power_mw | power | at most 30 mW at tt | 6.97 at tt | cycles, tt ss ff | schematic, simulation |
-| logic.failures | logic_bench | 0 | 0 (35 cases, about 2 minutes on one core; k_seed_channel_19_high fails and is a listed miss, not counted) | logic, no corner (`python3 -m measure.logic` with the gear LMS, 23 December 2026, outside CI) | RTL, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff DTC full scale at trim 4 |
+| logic.failures | logic_bench | 0 | 0 (35 cases, about 2 minutes on one core; k_seed_channel_19_high fails and is a listed miss, not counted) | logic, no corner (CI run on 224443f, 23 December 2026) | RTL, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff DTC full scale at trim 4 |
 | logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner | RTL, Icarus simulation |
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
