@@ -203,8 +203,8 @@ module dco_gain (
               end
             end
           end
-          // LMS stays frozen over the restore, which is left twice the settling time, so the
-          // step back does not reach it as an error of one sign.
+          // The restore is left twice the settling time, so the step back has settled before the
+          // sequencer judges lock again.
           RESTORE: if (count == 8'd255) begin
             step <= IDLE;
             done <= 1'b1;
