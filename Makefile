@@ -36,6 +36,7 @@ rtl-reset:
 SWEEP_RUNS := build/logic_sweep
 
 logic-sweep:
+	mkdir -p build
 	for corner in tt ss ff; do \
 		LOGIC_SWEEP=1 SIGNOFF_DIR=$(SWEEP_RUNS)_$$corner $(PYTHON) -m measure.logic --cases sweep_$$corner \
 			> $(SWEEP_RUNS)_$$corner.log 2>&1 & \

@@ -130,13 +130,23 @@ class Harness:
         return len(self.history["state"])
 
     async def reset(self, tables, **side):
-        """Controller in reset for 3 cycles, then out of it, against a new analog side."""
+        """Controller in reset for 3 cycles, then out of it, against a new analog side.
+
+        The reset is asserted one reference period before the new side's first cycle, with the bus
+        and the TDC input quiet, so that its first cycle reads the controller's reset outputs and not
+        those the previous case left: no case then depends on the one before it.
+        """
+        self.bus = (0, 0, 0)
+        self.dut.rst_n.value = 0
+        self.dut.reg_write_enable.value = 0
+        self.dut.reg_address.value = 0
+        self.dut.reg_write_data.value = 0
+        self.dut.tdc.value = 0
+        await Timer(10, unit="ns")
         self.side = AnalogSide(tables, **side)
         self.history = {name: [] for name in ("state", "locked", "restart", "word", "k", "trim", "track", "fine",
                                               "coarse")}
         self.history["thermometer_errors"] = 0
-        self.bus = (0, 0, 0)
-        self.dut.rst_n.value = 0
         for _ in range(3):
             await self.cycle()
         self.dut.rst_n.value = 1
@@ -320,15 +330,25 @@ async def case_short_dtc(case):
     case.figure("k", k)
 
 
-async def case_corner_lock(case, corner, channel):
-    """Lock from reset with the reset seed and trim against a corner's DTC gain."""
+async def case_corner_lock(case, corner, channel, eighths):
+    """Lock from reset with the reset seed and trim against a corner's DTC gain.
+
+    The DCO starts eighths/8 of its period from phase zero: on a chip that phase is arbitrary, since
+    the DCO runs free against the reference until the divider is released.
+    """
     h = case.harness
     tables = corner_gain(corner)
     case.figure("k_true_reset_trim", true_k(tables, channel, TRIM_RESET))
-    await h.reset(tables)
+    await h.reset(tables, start_phase=eighths / 8)
     start = await enable_normal(h, channel)
-    if await lock_check(case, h, start, f"{corner} channel {channel}") is None:
-        return
+    cycles = await lock_check(case, h, start, f"{corner} channel {channel} from phase {eighths}/8")
+    if cycles is None:
+        # a miss: how late lock comes, up to twice the limit, as a figure only; K is judged after it
+        late = await h.run_until(lambda now: now.locked, LOCK_LIMIT)
+        case.figure("late_lock_us", None if late is None else (h.cycles - start) * T_REF * 1e6)
+        if late is None:
+            return
+    case.figure("band_searches", searches(h, start))
     await h.run(max(0, LMS_CYCLES - (h.cycles - start)))
     k = await h.read(K_GAIN) / 256
     trim = await h.read(TRIM)
@@ -695,8 +715,9 @@ def plan():
     ]
     cases += [(f"k_seed_channel_{channel}_{name}", case_k_seed, (channel, factor))
               for channel in (1, 19, 21, 50, 99) for name, factor in (("high", 1.1), ("low", 0.9))]
-    cases += [(f"lock_{corner}_gain_channel_{channel}", case_corner_lock, (corner, channel))
-              for corner in ("ss", "ff") for channel in (19, 21)]
+    cases += [(f"lock_{corner}_gain_channel_{channel}_phase_{eighths}of8", case_corner_lock,
+               (corner, channel, eighths))
+              for corner in ("ss", "ff") for channel in (19, 21) for eighths in range(8)]
     cases += [
         ("bandwidth", case_bandwidth, ()),
         ("handover_fine_30k", case_handover, (30e3,)),
