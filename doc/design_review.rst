@@ -69,7 +69,7 @@ First review
      - medium
      - A K started at 240 instead of about 209 gives a 62 ps sawtooth and 4 to 6 us of LMS.
      - One DTC target of 500 ps, K seeded from the channel, LMS in the lock budget. The 4 to 6 us did not hold on fractions 1 and 99, where a K error shows only at a wrap every 100 cycles, nor for the reset seed against the ss and ff DTC gain (20% high, 27% low with two or three trim steps). LMS now acts only at the wraps, with a coarse step sized by the jump and a fine gear, runs during the gain measurement, and the trim keeps K between 136 and 248 codes. Lock needs 128 cycles within abs(w) <= 1, longer than a residue period (doc/notes.rst, Controller).
-     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff full scale at trim 4): lock from reset within 30 us and the error within one TDC step over the 200 cycles after lock on channels 19 and 21 at ss and ff gain (lock_ss_gain_*, lock_ff_gain_*, 21.8 to 28.0 us); K seeded 10% high and low on channels 1, 19, 21, 50 and 99 (k_seed_*), K within one code of the least-RMS K after 40 us except channel 19 from the high seed (1.19 codes, a listed miss). ``make logic-sweep`` runs all 121 channels at tt, ss and ff gain. model.lms_time_us comes with the phase-domain model.
+     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff full scale at trim 4): lock from reset on channels 19 and 21 at ss and ff gain from eight DCO start phases each (lock_ss_gain_*, lock_ff_gain_*, run by hand on 2ddc776): at ss 21.52 to 24.39 us, at ff 23.02 to 28.90 us from eleven phases and 38.82 to 40.14 us from five, which miss 30 us (listed misses, pending row lock_time), and the error within one TDC step over the 200 cycles after every lock; K seeded 10% high and low on channels 1, 19, 21, 50 and 99 (k_seed_*), K within one code of the least-RMS K after 40 us except channel 19 from the high seed (1.19 codes, a listed miss). ``make logic-sweep`` runs all 121 channels at tt, ss and ff gain from start phase 0. model.lms_time_us comes with the phase-domain model.
 
 Second review
 -------------
@@ -180,7 +180,7 @@ Review of the changed plan
      - high
      - Sign-sign LMS on the regressor (1 - r), which is never negative, reduces to K += mu sign(e) and runs away on every channel.
      - LMS on the zero-mean regressor (1/2 - r), frozen as R7 says.
-     - rtl/lms.sv votes the word's jump against the residue's where the accumulator wraps (a coarse step sized by the jump, then a fine gear), with the 8 words after a wrap against the 8 before on fractions within 6 of an integer and each change of the word against the change of the residue on the others, so the recovery after a pull-in does not walk K (doc/notes.rst, Controller). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): K seeded 10% high and low ends within one code of the K of least RMS DTC error on channels 1, 21, 50 and 99 and from the low seed on 19 (cases k_seed_*; channel 19 from the high seed ends 1.01 codes off, a listed miss), and lock from reset on channels 0, 1, 20, 50, 99, 119 and 120 holds the time error within one TDC step over 200 cycles (cases lock_channel_*).
+     - rtl/lms.sv votes the word's jump against the residue's where the accumulator wraps (a coarse step sized by the jump, then a fine gear), with the 8 words after a wrap against the 8 before on fractions within 6 of an integer and each change of the word against the change of the residue on the others, so the recovery after a pull-in does not walk K (doc/notes.rst, Controller). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): K seeded 10% high and low ends within one code of the K of least RMS DTC error on channels 1, 21, 50 and 99 and from the low seed on 19 (cases k_seed_*; channel 19 from the high seed ends 1.19 codes off, a listed miss), and lock from reset on channels 0, 1, 20, 50, 99, 119 and 120 holds the time error within one TDC step over 200 cycles (cases lock_channel_*).
    * - P2
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
@@ -278,7 +278,7 @@ Review of the plan changed for V1 to V5
 Review of the plan changed for W1 to W10
 ----------------------------------------
 
-Only X2 of this review is entered here so far. The findings of the review of landings five to seven (W1 to W10) and X1, X3, X4 and X5 are not yet in this table.
+Only X2 of this review and W10 of the review of landings five to seven are entered here so far. W1 to W9 and X1, X3, X4 and X5 are not yet in this table.
 
 .. list-table::
    :header-rows: 1
@@ -292,5 +292,10 @@ Only X2 of this review is entered here so far. The findings of the review of lan
    * - X2
      - medium
      - Lock from reset had about 20% margin and had run only on the tt tables.
-     - The lock cases also run at the ss and ff DTC gain. The gain measurement's windows were not shortened, because lock from reset stays within 28.01 us.
-     - logic bench cases lock_ss_gain_channel_19, lock_ss_gain_channel_21, lock_ff_gain_channel_19 and lock_ff_gain_channel_21 (the tt tables scaled to the dtc bench's full scale at trim 4, 606.9 ps at ss and 365.3 ps at ff), and ``make logic-sweep`` over all 121 channels at tt, ss and ff gain. Tables of the ss and ff DCO, TDC and divider have not been run; on the 30 kHz fine-step table lock from reset takes 24.35 us on channel 50 (case handover_fine_30k). model.lock_time_us comes with the phase-domain model.
+     - The lock cases also run at the ss and ff DTC gain, from eight DCO start phases on channels 19 and 21. The gain measurement's windows have not been shortened.
+     - logic bench cases lock_ss_gain_channel_19_phase_*, lock_ss_gain_channel_21_phase_*, lock_ff_gain_channel_19_phase_* and lock_ff_gain_channel_21_phase_* (the tt tables scaled to the dtc bench's full scale at trim 4, 606.9 ps at ss and 365.3 ps at ff), and ``make logic-sweep`` over all 121 channels at tt, ss and ff gain from start phase 0. At ff gain lock misses 30 us from five of the sixteen start phases (pending row lock_time). Tables of the ss and ff DCO, TDC and divider have not been run; on the 30 kHz fine-step table lock from reset takes 24.35 us on channel 50 (case handover_fine_30k). model.lock_time_us comes with the phase-domain model.
+   * - W10
+     - low
+     - A case's first cycle read the last case's outputs; figures moved with case order.
+     - Reset one cycle before each case. K reload on channel write in the bias wait: not built.
+     - Start-phase figures equal whole and in groups.
