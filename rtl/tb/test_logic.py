@@ -90,12 +90,17 @@ class Harness:
         self.bus = (0, 0, 0)
         self.history = {}
 
-    async def start(self):
+    def hold_reset(self):
+        """rst_n low, with the bus and the TDC input quiet."""
+        self.bus = (0, 0, 0)
         self.dut.rst_n.value = 0
         self.dut.reg_write_enable.value = 0
         self.dut.reg_address.value = 0
         self.dut.reg_write_data.value = 0
         self.dut.tdc.value = 0
+
+    async def start(self):
+        self.hold_reset()
         await RisingEdge(self.dut.ref_clk)
         # q and sign are driven 2 ns after each rising edge, so the falling edge at 5 ns takes them.
         await Timer(2, unit="ns")
@@ -136,12 +141,7 @@ class Harness:
         and the TDC input quiet, so that its first cycle reads the controller's reset outputs and not
         those the previous case left: no case then depends on the one before it.
         """
-        self.bus = (0, 0, 0)
-        self.dut.rst_n.value = 0
-        self.dut.reg_write_enable.value = 0
-        self.dut.reg_address.value = 0
-        self.dut.reg_write_data.value = 0
-        self.dut.tdc.value = 0
+        self.hold_reset()
         await Timer(10, unit="ns")
         self.side = AnalogSide(tables, **side)
         self.history = {name: [] for name in ("state", "locked", "restart", "word", "k", "trim", "track", "fine",
