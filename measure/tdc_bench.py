@@ -1,5 +1,6 @@
 """tdc bench: the Vernier TDC driven by copies of the DTC's and the divider's output stages."""
 
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -16,6 +17,7 @@ ROUNDS = 5  # 5 ps halved five times, with room for the aim's miss
 CALIBRATION_POINTS = 4
 LOOP_SEED = 20261222
 PARALLEL = 3
+BENCH_MINUTES = 90  # the tdc bench's limit in signoff/pll.toml
 
 
 def loop_sequence(seed=LOOP_SEED):
@@ -42,6 +44,7 @@ class Bench:
         self.offset_ps = 0.0
         self.separations = {}
         self.calibration = None
+        self.started = time.monotonic()
 
     def run(self, name, targets_ps, period_ps):
         """One deck whose read comparisons aim at targets_ps, after the restart hold at dt = 0."""
@@ -50,7 +53,10 @@ class Bench:
         ref_times = tdc_decks.comparison_times(len(targets_ps), period_ps)
         body = tdc_decks.deck(self.corner.vdd, self.bias_lines, self.sim.bias_ic(),
                               ref_times, ref_times + separations, period_ps)
-        folder = self.sim.run(name, body)
+        # A deck stops a minute inside the bench's limit, so that the run names the deck that did
+        # not finish.
+        elapsed = (time.monotonic() - self.started) / 60
+        folder = self.sim.run(name, body, timeout_minutes=BENCH_MINUTES - 1 - elapsed)
         self.separations[name] = separations[tdc_decks.HOLD:]
         return tdc_post.read_deck(str(folder))
 

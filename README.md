@@ -44,7 +44,7 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds.
+The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds. In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores (three in each tdc run) and a time point took up to 2.8 times as long as alone, so runs of dtc, div and tdc ran past their limits; alone on 23 December 2026 the dtc bench took 14.6 minutes at tt and the div bench 7.6 (signoff sim). The limits in signoff/pll.toml are now 60 minutes for dtc, 40 for div, 90 for tdc, 60 for loop and cycles and 20 for logic, and signoff/pending keeps the aim of 30 minutes a run (run_minutes).
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
