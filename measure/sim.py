@@ -16,7 +16,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 F_REF = 100e6
 T_REF_PS = 1e6 / (F_REF / 1e6)
-LOOP_BENCH_MINUTES = 60   # the loop and cycles benches' limit in signoff/pll.toml
+LOOP_BENCH_MINUTES = 30
 LOGIC_EDGE_PS = 40.0    # controller output cells
 REF_EDGE_PS = 100.0     # crystal oscillator buffer
 

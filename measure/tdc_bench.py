@@ -1,7 +1,6 @@
 """tdc bench: the Vernier TDC driven by copies of the DTC's and the divider's output stages."""
 
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,13 +10,13 @@ from measure.waveform import MeasureError, run_script
 
 SWEEP_PERIOD_PS = 5000.0
 LOOP_PERIOD_PS = 10000.0
-COARSE_PS = np.arange(-290.0, 290.5, 5.0)
-RESOLUTION_PS = 0.5
-ROUNDS = 5  # 5 ps halved five times, with room for the aim's miss
+COARSE_PS = np.arange(-290.0, 290.5, 10.0)
+RESOLUTION_PS = 0.5   # the sign, the count-0 bin's edges, the range's ends and jumps of two counts or more
+STEP_PS = 6.0         # every other change of count: brackets of 6 ps bound the least-squares step within 0.6 ps
+ROUNDS = 6  # 10 ps halved five times is 0.31 ps; the sixth round takes up the aim's miss
 CALIBRATION_POINTS = 4
 LOOP_SEED = 20261222
-PARALLEL = 3
-BENCH_MINUTES = 90  # the tdc bench's limit in signoff/pll.toml
+BENCH_MINUTES = 60  # the tdc bench's limit in signoff/pll.toml
 
 
 def loop_sequence(seed=LOOP_SEED):
@@ -80,62 +79,48 @@ class Bench:
         self.calibration = (measured[order], offsets[order])
 
 
-def results(pool, work):
-    """Jobs of (function, arguments...) on the pool, results in the order given."""
-    futures = [pool.submit(*job) for job in work]
-    return [future.result() for future in futures]
-
-
 def main():
     corner = Corner.from_environment()
     bench = Bench(corner)
     bench.sim.settled_bias()
     bench.calibrate()
 
-    # COARSE SWEEP AND LOOP ORDER
-    # The loop's order aims with the offset of the sources alone and runs beside everything else.
-    pool = ThreadPoolExecutor(max_workers=PARALLEL)
+    # LOOP ORDER
+    # Aimed with the offset of the sources alone, as before the coarse sweep is learnt.
     loop_targets = loop_sequence()
-    loop_future = pool.submit(bench.run, "tdc_loop", loop_targets, LOOP_PERIOD_PS)
-    coarse_parts = [("tdc_coarse_neg", COARSE_PS[COARSE_PS < 0]), ("tdc_coarse_pos", COARSE_PS[COARSE_PS >= 0])]
-    coarse = results(pool, [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in coarse_parts])
-    bench.learn([name for name, _ in coarse_parts], coarse)
+    loop = bench.run("tdc_loop", loop_targets, LOOP_PERIOD_PS)
+    print(f"loop order: dt within {np.max(np.abs(loop.dt * 1e12 - loop_targets)):.2f} ps of its aim")
+
+    # COARSE SWEEP
+    coarse = bench.run("tdc_coarse", COARSE_PS, SWEEP_PERIOD_PS)
+    bench.learn(["tdc_coarse"], [coarse])
 
     # BISECTION
-    # Each round measures the midpoint of every interval that still brackets a change of count or
-    # sign and is wider than RESOLUTION_PS, split over PARALLEL decks.
-    dt = np.concatenate([deck.dt for deck in coarse])
-    count = np.concatenate([deck.count for deck in coarse])
-    sign = np.concatenate([deck.sign for deck in coarse])
-    fine_parts, misses = [], []
+    # Each round measures, in one deck, the midpoint of every interval that still brackets a change
+    # of count or sign and is wider than RESOLUTION_PS for a key change or STEP_PS for another.
+    dt, count, sign = coarse.dt, coarse.count, coarse.sign
+    fine_names, misses = [], []
     for round_number in range(1, ROUNDS + 1):
-        targets = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12) * 1e12
+        targets = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12, STEP_PS * 1e-12) * 1e12
         if len(targets) == 0:
             break
         # A deck reads at least two comparisons, so a lone target is measured twice.
         if len(targets) == 1:
             targets = np.repeat(targets, 2)
-        split = max(1, min(PARALLEL, len(targets) // 2))
-        parts = [(f"tdc_fine_{round_number}{letter}", part) for letter, part in zip("abc", np.array_split(targets, split))]
-        decks = results(pool, [(bench.run, name, part, SWEEP_PERIOD_PS) for name, part in parts])
-        for deck, (_, part) in zip(decks, parts):
-            misses.append(np.max(np.abs(deck.dt * 1e12 - part)))
-        dt = np.concatenate([dt] + [deck.dt for deck in decks])
-        count = np.concatenate([count] + [deck.count for deck in decks])
-        sign = np.concatenate([sign] + [deck.sign for deck in decks])
-        fine_parts += parts
+        name = f"tdc_fine_{round_number}"
+        deck = bench.run(name, targets, SWEEP_PERIOD_PS)
+        misses.append(np.max(np.abs(deck.dt * 1e12 - targets)))
+        dt, count, sign = (np.concatenate([dt, deck.dt]), np.concatenate([count, deck.count]),
+                           np.concatenate([sign, deck.sign]))
+        fine_names.append(name)
         print(f"bisection round {round_number}: {len(targets)} points")
-    if not fine_parts:
+    if not fine_names:
         raise MeasureError("the coarse sweep has no change of count or sign to refine")
-    wide = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12)
-    print(f"bisection: {len(wide)} intervals still wider than {RESOLUTION_PS:g} ps after {len(fine_parts)} decks, "
-          f"dt within {max(misses):.2f} ps of its aim")
-    loop = loop_future.result()
-    pool.shutdown()
-    print(f"loop order: dt within {np.max(np.abs(loop.dt * 1e12 - loop_targets)):.2f} ps of its aim")
+    wide = tdc_post.bisection_points(dt, count, sign, RESOLUTION_PS * 1e-12, STEP_PS * 1e-12)
+    print(f"bisection: {len(wide)} intervals still wider than {RESOLUTION_PS:g} ps (key changes) or {STEP_PS:g} ps "
+          f"after {len(fine_names)} decks, dt within {max(misses):.2f} ps of its aim")
 
-    manifest = ([f"coarse {name}" for name, _ in coarse_parts] + [f"fine {name}" for name, _ in fine_parts]
-                + ["loop tdc_loop"])
+    manifest = ["coarse tdc_coarse"] + [f"fine {name}" for name in fine_names] + ["loop tdc_loop"]
     (corner.folder / tdc_post.MANIFEST).write_text("\n".join(manifest) + "\n")
     for name, minutes in bench.sim.minutes.items():
         points = bench.sim.points.get(name)

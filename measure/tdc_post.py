@@ -311,17 +311,36 @@ def against_bins(dt, word, bin_table):
     return np.array(distance)
 
 
-def fine_intervals(dt, count, sign):
-    """Neighbouring sweep points between which the count or the sign changes, as (low, high) pairs."""
+def changes(dt, count, sign, stages=STAGES):
+    """Neighbouring sweep points between which the count or the sign changes, as (low, high, key).
+
+    key marks a change that the figures read to the finest resolution: the sign, a count of 0 on
+    either side (the count-0 bin's edges), a count of the last stage (the range's ends), and a count
+    that moves by more than one (where a code may be missing).
+    """
     order = np.argsort(dt, kind="stable")
     dt, count, sign = np.asarray(dt, dtype=float)[order], np.asarray(count)[order], np.asarray(sign)[order]
-    change = (count[1:] != count[:-1]) | (sign[1:] != sign[:-1])
-    return [(dt[i], dt[i + 1]) for i in np.nonzero(change)[0]]
+    result = []
+    for i in np.nonzero((count[1:] != count[:-1]) | (sign[1:] != sign[:-1]))[0]:
+        ends = count[i:i + 2]
+        key = sign[i] != sign[i + 1] or ends.min() == 0 or ends.max() == stages or abs(ends[1] - ends[0]) > 1
+        result.append((dt[i], dt[i + 1], bool(key)))
+    return result
 
 
-def bisection_points(dt, count, sign, resolution):
-    """Midpoints of the intervals around each change of count or sign still wider than resolution."""
-    return np.array([0.5 * (low + high) for low, high in fine_intervals(dt, count, sign) if high - low > resolution])
+def fine_intervals(dt, count, sign):
+    """Neighbouring sweep points between which the count or the sign changes, as (low, high) pairs."""
+    return [(low, high) for low, high, _ in changes(dt, count, sign)]
+
+
+def bisection_points(dt, count, sign, resolution, step_resolution=None):
+    """Midpoints of the intervals around each change of count or sign still wider than resolution.
+
+    With step_resolution, a change that is not a key one (see changes) stops once its interval is
+    within step_resolution, as much as the step's least-squares fit needs.
+    """
+    return np.array([0.5 * (low + high) for low, high, key in changes(dt, count, sign)
+                     if high - low > (resolution if key or step_resolution is None else step_resolution)])
 
 
 def fine_points(intervals, spacing):

@@ -50,6 +50,31 @@ def test_bisection_brackets_every_transition():
     assert np.sort(edges) == pytest.approx(np.sort(expected), abs=0.26e-12)
 
 
+def test_bisection_resolves_key_changes_finest():
+    # 10 ps sweep, a code missing at k = 13 on the positive side
+    dt = np.arange(-290e-12, 291e-12, 10e-12) + 0.1e-12
+    truth = dict(low=-9e-12, high=13e-12, flip=1.3e-12, skip=[(13, 1)])
+    count, sign, _ = thermometer_word(dt, **truth)
+    for _ in range(6):
+        points = tdc_post.bisection_points(dt, count, sign, 0.5e-12, 6e-12)
+        if len(points) == 0:
+            break
+        more_count, more_sign, _ = thermometer_word(points, **truth)
+        dt, count, sign = np.concatenate([dt, points]), np.concatenate([count, more_count]), np.concatenate([sign, more_sign])
+    assert len(tdc_post.bisection_points(dt, count, sign, 0.5e-12, 6e-12)) == 0
+    changes = tdc_post.changes(dt, count, sign)
+    key = {round(0.5 * (low + high) * 1e12, 1): high - low for low, high, is_key in changes if is_key}
+    # the sign, both count-0 edges, both last transitions and the double jump at k = 13
+    expected = [1.3, -9.0, 13.0, -9.0 - 14 * 11.5, 13.0 + 14 * 11.5, 13.0 + 13 * 11.5]
+    assert len(key) == len(expected)
+    for edge in expected:
+        nearest = min(key, key=lambda found: abs(found - edge))
+        assert nearest == pytest.approx(edge, abs=0.26)
+        assert key[nearest] <= 0.5e-12
+    assert all(high - low <= 6e-12 for low, high, _ in changes)
+    assert len(changes) == 30
+
+
 def test_bisection_stops_at_resolution():
     dt = np.array([0.0, 5e-12, 10e-12])
     assert len(tdc_post.bisection_points(dt, np.array([0, 0, 1]), np.array([1, 1, 1]), 0.5e-12)) == 1
