@@ -225,7 +225,7 @@ The landed project was run on a clean clone one bench at a time, and the wavefor
      - medium
      - The tdc bench steps dt by 5 ps, so the step of 12.14 ps at tt is known only to about 0.36 ps.
      - Each transition resolved to 0.5 ps or better, the step as the least-squares slope of the transitions, with the resolution printed.
-     - Partly. The tdc bench (measure/tdc_bench.py) bisects every interval of its 5 ps sweep where the count or the sign changes, in up to five rounds, and takes the step as the least-squares slope of the transitions with step_resolution_ps and the largest bracket printed beside it. CI run on 52b948f: 11.27 ps at tt (resolution 0.03 ps, largest bracket 0.49 ps, range 163.8 ps), 16.01 ps at ss (bracket 0.61 ps, range 234.4 ps), 10.99, 11.13 and 11.81 ps in the mismatch samples (brackets up to 0.58 ps); ff ran past the bench's 30 minutes in that run. Not every bracket is within 0.5 ps (pending row review_v3).
+     - Partly. The tdc bench (measure/tdc_bench.py) takes the step as the least-squares slope of the transitions, with step_resolution_ps and the largest bracket printed beside it. Since review W1 it bisects its 10 ps sweep to 0.5 ps only at the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more, and elsewhere to 6 ps. signoff sim on 05fa80d: 11.22 ps at tt (resolution 0.39 ps, range 163.5 ps), 15.96 ps at ss (range 234.1 ps), 9.96 ps at ff (range 144.0 ps), 10.96 to 11.81 ps in the mismatch samples; the sign's bracket read 0.65 ps at ss and 0.55 ps at ff after six rounds (pending row review_v3).
    * - V4
      - medium
      - In mismatch sample 2 at tt the first stage reads count 1 at +2.65 ps, and the post stops there, so tdc_codes_mismatch has no figure.
@@ -278,7 +278,7 @@ Review of the plan changed for V1 to V5
 Review of the plan changed for W1 to W10
 ----------------------------------------
 
-Only X2 of this review and W10 of the review of landings five to seven are entered here so far. W1 to W9 and X1, X3, X4 and X5 are not yet in this table.
+Only W1, X2 and X3 of this review and W10 of the review of landings five to seven are entered here so far. W2 to W9 and X1, X4 and X5 are not yet in this table.
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +289,11 @@ Only X2 of this review and W10 of the review of landings five to seven are enter
      - Failing case
      - Fix
      - Covered by
+   * - W1
+     - high
+     - The tdc bench cost 61 deck-minutes at tt on three processes, and its limit was raised from 30 to 60 minutes.
+     - The tdc bench under 30 minutes a run and 40 deck-minutes, with its limit at 30 again: fewer coarse points, bisection only as far as the step's fit and the count-0 edges need.
+     - Partly. One core, a 10 ps sweep, and bisection to 0.5 ps only at the key changes (see V3): 35.6 to 39.3 deck-minutes at tt, ss, ff and in the samples (signoff sim on 05fa80d), 12.0 to 13.2 of them in the loop's order. Its limit stays at 60 minutes (pending row run_minutes). The model bench is not built.
    * - X2
      - medium
      - Lock from reset had about 20% margin and had run only on the tt tables.
@@ -299,3 +304,8 @@ Only X2 of this review and W10 of the review of landings five to seven are enter
      - A case's first cycle read the last case's outputs; figures moved with case order.
      - Reset one cycle before each case. K reload on channel write in the bias wait: not built.
      - Start-phase figures equal whole and in groups.
+   * - X3
+     - high
+     - CI runs eight runs at a time on 8 cores, so a run gets about one core.
+     - Every run at most 25 deck-minutes, so that it ends inside 30 minutes on one core.
+     - Partly. Every bench now runs one ngspice process at a time but the loop benches' preparation (two). The tdc bench takes 35.6 to 39.3 deck-minutes (W1), so it does not yet end inside 30 minutes (pending row run_minutes). The mismatch draws' TDC tables are not yet committed for the logic bench.

@@ -31,7 +31,7 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 | dtc.full_scale_ps | dtc_full_scale | at least 440 ps | 511.1 at ss (trim 7), 499.4 at tt (trim 4), 487.1 at ff (trim 0) | dtc, tt ss ff | schematic, simulation |
 | dtc.supply_shift_ps | dtc_supply | at most 2 ps | 20.51 at ss, 12.58 at tt, 14.03 at ff | dtc, tt ss ff | schematic, simulation; not met |
 | tdc.step_ps | tdc_step | 8 to 12 ps at tt | 11.27 at tt (least-squares slope of the bisected transitions, resolution 0.03 ps) | tdc, tt (CI run on 52b948f) | schematic, simulation |
-| tdc.range_ps | tdc_range | at least 140 ps | 163.8 at tt, 234.4 at ss; ff ran past the bench's 30 minutes in that run | tdc, tt ss ff (CI run on 52b948f) | schematic, simulation |
+| tdc.range_ps | tdc_range | at least 140 ps | 163.8 at tt, 234.4 at ss; ff ran past the bench's 30 minutes in that run, and read 144.0 by signoff sim on 05fa80d | tdc, tt ss ff (CI run on 52b948f) | schematic, simulation |
 | tdc.missing_codes | tdc_codes | 0 | 0 at tt and ss | tdc, tt ss ff (CI run on 52b948f) | schematic, simulation |
 | tdc.missing_codes | tdc_codes_mismatch | 0 | 0 in samples 1 and 2; 2 in sample 3, which reads no count 0 | tdc, tt with 3 mismatch samples (CI run on 52b948f) | schematic, simulation |
 | loop.locked | lock_typical | 1 at tt | 1 (abs(w) <= 1 over the last 32; controller's reset gains) | loop, tt | schematic DTC, TDC and bias with a behavioural DCO and divider fitted at tt |
@@ -44,7 +44,7 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds. In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores (three in each tdc run) and a time point took up to 2.8 times as long as alone, so runs of dtc, div and tdc ran past their limits; alone on 23 December 2026 the dtc bench took 14.6 minutes at tt and the div bench 7.6 (signoff sim). The limits in signoff/pll.toml are now 60 minutes for dtc, 40 for div, 90 for tdc, 60 for loop and cycles and 20 for logic, and signoff/pending keeps the aim of 30 minutes a run (run_minutes).
+The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds. In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores (three in each tdc run) and a time point took up to 2.8 times as long as alone, so runs of dtc, div and tdc ran past their limits; alone on 23 December 2026 the dtc bench took 14.6 minutes at tt and the div bench 7.6 (signoff sim). The tdc bench now runs its decks one after another on one core (review W1 and X3): the loop's order, a 10 ps sweep from -290 to +290 ps, and one deck a bisection round, with the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more taken to 0.5 ps and every other transition to 6 ps. Run by signoff sim on 05fa80d (six runs at once) it took 36.6 to 37.3 deck-minutes at tt and in the three samples, 35.6 at ss and 39.3 at ff, 12.0 to 13.2 of them in the loop's order, and read a step of 11.22 ps at tt, a range of 163.5 ps at tt, 234.1 at ss and 144.0 at ff, and no missing code at tt, ss and ff. signoff/pending keeps the aim of 25 deck-minutes and 30 minutes a run (run_minutes).
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
