@@ -293,7 +293,7 @@ Only W1, X2 and X3 of this review and W10 of the review of landings five to seve
      - high
      - The tdc bench cost 61 deck-minutes at tt on three processes, and its limit was raised from 30 to 60 minutes.
      - The tdc bench under 30 minutes a run and 40 deck-minutes, with its limit at 30 again: fewer coarse points, bisection only as far as the step's fit and the count-0 edges need.
-     - Partly. One core, a 10 ps sweep, and bisection to 0.5 ps only at the key changes (see V3): 35.6 to 39.3 deck-minutes at tt, ss, ff and in the samples (signoff sim on 05fa80d), 12.0 to 13.2 of them in the loop's order. Its limit stays at 60 minutes (pending row run_minutes). The model bench is not built.
+     - Partly. One core, a 10 ps sweep, and bisection to 0.5 ps only at the key changes (see V3): 36.1 to 45.7 minutes a run at tt, ss, ff and in the samples in the CI run on 0203e1f (README), 12.0 to 13.2 deck-minutes of it in the loop's order (signoff sim on 05fa80d). Its limit stays at 60 minutes (pending row run_minutes). The model bench is not built.
    * - X2
      - medium
      - Lock from reset had about 20% margin and had run only on the tt tables.
@@ -308,4 +308,4 @@ Only W1, X2 and X3 of this review and W10 of the review of landings five to seve
      - high
      - CI runs eight runs at a time on 8 cores, so a run gets about one core.
      - Every run at most 25 deck-minutes, so that it ends inside 30 minutes on one core.
-     - Partly. Every bench now runs one ngspice process at a time but the loop benches' preparation (two). The tdc bench takes 35.6 to 39.3 deck-minutes (W1), so it does not yet end inside 30 minutes (pending row run_minutes). The mismatch draws' TDC tables are not yet committed for the logic bench.
+     - Partly. Every bench now runs one ngspice process at a time but the loop benches' preparation (two at times). In the CI run on 0203e1f (88 minutes in all) every run but the tdc bench's ended within 25 minutes; the tdc bench took 36.1 to 45.7 (W1), so it does not yet end inside 30 minutes (pending row run_minutes). The minutes of every run are in the README. The mismatch draws' TDC tables are not yet committed for the logic bench.

@@ -117,7 +117,7 @@ TDC
 - The sign is read by a mutex on the same two start edges, so the sign and the count-0 bin share one offset. It is centred at tt, ss and ff, but flips at -4.8 ps in mismatch sample 3 (the old mutex: +5.2 ps). Not explained yet.
 - The tdc bench drove its inputs from pulse sources through 500 Ohm, so it could not show the offset between the DTC's ref_d edge and the divider's div_o edge. It is now a command bench (measure/tdc_bench.py) whose ref_d comes from a copy of the DTC's output stage and whose div_o comes from a copy of the divider's retiming flop, each with the loop's loads, started from the settled bias instead of a 1.2 us warm-up. The retiming flop's output node holds its charge only while ck is low, so the copy's clock comes in a burst around each timed edge and rests high between comparisons.
 - Simulator steps on the input edges reach 15 ps, and a straight line through two samples put a crossing up to 0.14 ps off. The post fits a cubic through the samples around each crossing.
-- In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores, three in each of the six tdc runs, and an ngspice time point took up to 2.8 times as long as alone (70 ms against 25 ms in a coarse deck). Runs of dtc (tt, ss and mismatch sample 1) and div (tt) ran past their limits, and the tdc runs at ff and in the three mismatch samples stopped at the bench's own limit of 28 minutes a deck. Raising the limits (to 60 minutes for dtc and 90 for tdc) was tried in 9bd80aa and taken back, because review W1 and X3 ask each run to fit one core. KLU in the tdc decks was about a fifth faster at tt with dt the same to 0.001 ps, but at ss and ff its operating point stopped on a singular matrix at a PSP noise node, so it is not used. The tdc bench now runs its decks one after another on one core, sweeps at 10 ps and bisects only the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more to 0.5 ps, and the other transitions to 6 ps; a deck stops a minute inside the bench's 60 minutes. It took 35.6 to 39.3 deck-minutes a run at tt, ss, ff and in the samples (signoff sim on 05fa80d), against 61 at tt on three processes in the CI run on 52b948f, with the step (11.22 ps at tt), the ranges and the zero bins within 0.4 ps of that run at tt and ss.
+- In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores, three in each of the six tdc runs, and an ngspice time point took up to 2.8 times as long as alone (70 ms against 25 ms in a coarse deck). Runs of dtc (tt, ss and mismatch sample 1) and div (tt) ran past their limits, and the tdc runs at ff and in the three mismatch samples stopped at the bench's own limit of 28 minutes a deck. Raising the limits (to 60 minutes for dtc and 90 for tdc) was tried in 9bd80aa and taken back, because review W1 and X3 ask each run to fit one core. KLU in the tdc decks was about a fifth faster at tt with dt the same to 0.001 ps, but at ss and ff its operating point stopped on a singular matrix at a PSP noise node, so it is not used. The tdc bench now runs its decks one after another on one core, sweeps at 10 ps and bisects only the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more to 0.5 ps, and the other transitions to 6 ps; a deck stops a minute inside the bench's 60 minutes. It took 35.6 to 39.3 deck-minutes a run at tt, ss, ff and in the samples (signoff sim on 05fa80d), against 61 at tt on three processes in the CI run on 52b948f, with the step (11.22 ps at tt) and the range within 0.4 ps of that run at tt and ss, and the count-0 bin's edges at tt within 0.1 ps.
 - With the real drivers and the first TDC (before the new first stages) count 0 spanned -11.0 to +18.9 ps at tt and the sign flipped at +2.9 ps. The bins also bow along the line, 13 to 15 ps wide near zero and 7 to 9 ps at the end, so the least-squares step leaves a 4.6 ps rms and the word for dt = +129 ps reads +19, 3.25 word units short of 2 dt / step (tdc bench at tt, branch tdc-bench). In the loop's order at 10 ns, 11 of 60 words lay outside their bins of the 5 ns sweep, by up to 8.6 ps. Not fixed.
 
 Controller

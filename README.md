@@ -44,17 +44,20 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of that run took 1921 s (report.json), with no other run on the machine. report.json holds no minutes for each bench run, so the minutes below come from the file times of each run's folder under build/signoff/pll/spec (one core a run, eight runs at a time, and up to two ngspice processes in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The loop's split comes from the figures it prints. The reset test takes a few seconds. In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores (three in each tdc run) and a time point took up to 2.8 times as long as alone, so runs of dtc, div and tdc ran past their limits; alone on 23 December 2026 the dtc bench took 14.6 minutes at tt and the div bench 7.6 (signoff sim). The tdc bench now runs its decks one after another on one core (review W1 and X3): the loop's order, a 10 ps sweep from -290 to +290 ps, and one deck a bisection round, with the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more taken to 0.5 ps and every other transition to 6 ps. Run by signoff sim on 05fa80d (six runs at once) it took 36.6 to 37.3 deck-minutes at tt and in the three samples, 35.6 at ss and 39.3 at ff, 12.0 to 13.2 of them in the loop's order, and read a step of 11.22 ps at tt, a range of 163.5 ps at tt, 234.1 at ss and 144.0 at ff, and no missing code at tt, ss and ff. signoff/pending keeps the aim of 25 deck-minutes and 30 minutes a run (run_minutes).
+The whole spec check of the run on 843e329 took 1921 s (report.json), with no other run on the machine. The minutes below come from the run of `.ci/run` on a clean clone at commit 0203e1f (24 December 2026; spec check 5105 s in report.json, 16 of 31 items passed, the logic fault caught, the whole of CI 88 minutes), with no other run on the machine; the table of results above still cites the runs named in it, and this run's tdc figures are given below. report.json holds no minutes for each bench run, so they come from the file times of each run's folder under build/signoff/pll/spec (eight runs at a time on the 8 cores, one ngspice process a run but two at times in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The splits of the loop benches come from the figures they print. The reset test takes a few seconds.
 
-| Bench | tt | ss | ff | Mismatch samples at tt |
+In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores (three in each tdc run) and a time point took up to 2.8 times as long as alone, so runs of dtc, div and tdc ran past their limits. The tdc bench now runs its decks one after another on one core (review W1 and X3): the loop's order, a 10 ps sweep from -290 to +290 ps, and one deck a bisection round, with the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more taken to 0.5 ps and every other transition to 6 ps. In the CI run on 0203e1f it read a step of 11.22 ps at tt, a range of 163.5 ps at tt, 234.1 at ss and 144.0 at ff, and no missing code at tt, ss and ff, the same figures as signoff sim on 05fa80d, where the loop's order took 12.0 to 13.2 of its deck-minutes. signoff/pending keeps the aim of 25 deck-minutes and 30 minutes a run (run_minutes).
+
+| Bench (minutes, CI run on 0203e1f) | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| bias (-40 C, 125 C) | 3.2, 3.5 | 3.4, 3.4 | 3.8, 3.7 |  |
-| dco (-40 C, 125 C) | 2.4, 2.1 | 2.3, 2.1 | 2.5, 2.2 |  |
-| div | 1.6 | 1.5 | 1.8 |  |
-| dtc | 8.3 | 8.0 | 8.7 | 8.2, 8.4, 8.4 |
-| tdc (command bench since 52b948f; CI run on 52b948f) | 23.0 | 22.0 | over 30 | 29.0, 29.3, 29.9 |
-| loop (preparation + deck) | 10.2 (0.8 + 9.4) | 9.8 (1.0 + 8.9) | 9.7 (1.0 + 8.7) |  |
-| cycles (preparation, whole run) | 1.8, 11.2 | 1.7, 9.4 | 1.9, 10.8 |  |
+| bias (-40 C, 125 C) | 5.5, 6.2 | 6.4, 6.3 | 7.2, 7.3 |  |
+| dco (-40 C, 125 C) | 5.8, 5.2 | 5.8, 5.1 | 6.0, 5.5 |  |
+| div | 11.4 | 10.9 | 11.0 |  |
+| dtc | 19.2 | 19.0 | 20.3 | 20.0, 19.5, 18.6 |
+| tdc (one core, so equal to its deck-minutes) | 37.2 | 36.1 | 45.7 | 39.9, 40.9, 43.0 |
+| loop (whole run; preparation + deck) | 23.9 (2.6 + 21.3) | 23.0 (3.9 + 19.1) | 24.9 (4.8 + 20.1) |  |
+| cycles (whole run; preparation + deck) | 21.9 (4.5 + 17.3) | 18.6 (5.2 + 13.5) | 20.4 (5.0 + 15.4) |  |
+| logic (no corner) | 6.2 |  |  |  |
 
 ## Controller
 
