@@ -44,7 +44,7 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
 
-The whole spec check of the run on 843e329 took 1921 s (report.json), with no other run on the machine. The minutes below come from the run of `.ci/run` on a clean clone at commit 0203e1f (24 December 2026; spec check 5105 s in report.json, 16 of 31 items passed, the logic fault caught, the whole of CI 88 minutes), with no other run on the machine; the table of results above still cites the runs named in it, and this run's tdc figures are given below. report.json holds no minutes for each bench run, so they come from the file times of each run's folder under build/signoff/pll/spec (eight runs at a time on the 8 cores, one ngspice process a run but two at times in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The splits of the loop benches come from the figures they print. The reset test takes a few seconds.
+The whole spec check of the run on f943168 took 1921 s (report.json), with no other run on the machine. The minutes below come from the run of `.ci/run` on a clean clone at commit 0203e1f (24 December 2026; spec check 5105 s in report.json, 16 of 31 items passed, the logic fault caught, the whole of CI 88 minutes), with no other run on the machine; the table of results above still cites the runs named in it, and this run's tdc figures are given below. report.json holds no minutes for each bench run, so they come from the file times of each run's folder under build/signoff/pll/spec (eight runs at a time on the 8 cores, one ngspice process a run but two at times in the loop benches' preparation); signoff/pending keeps the row bench_minutes for this. The splits of the loop benches come from the figures they print. The reset test takes a few seconds.
 
 In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 cores (three in each tdc run) and a time point took up to 2.8 times as long as alone, so runs of dtc, div and tdc ran past their limits. The tdc bench now runs its decks one after another on one core (review W1 and X3): the loop's order, a 10 ps sweep from -290 to +290 ps, and one deck a bisection round, with the sign, the count-0 bin's edges, the last stage's transitions and jumps of two counts or more taken to 0.5 ps and every other transition to 6 ps. In the CI run on 0203e1f it read a step of 11.22 ps at tt, a range of 163.5 ps at tt, 234.1 at ss and 144.0 at ff, and no missing code at tt, ss and ff, the same figures as signoff sim on 05fa80d, where the loop's order took 12.0 to 13.2 of its deck-minutes. signoff/pending keeps the aim of 25 deck-minutes and 30 minutes a run (run_minutes).
 
