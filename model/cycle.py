@@ -89,7 +89,7 @@ class DtcTable:
     def delay(self, code, trim):
         if not (0 <= code < DTC_CODES and 0 <= trim < TRIMS):
             raise ValueError(f"DTC code {code} or trim {trim} out of range")
-        return self.delays[trim, code]
+        return float(self.delays[trim, code])
 
     def full_scale(self, trim):
         return self.delays[trim, -1] - self.delays[trim, 0]

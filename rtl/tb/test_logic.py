@@ -88,16 +88,25 @@ class Harness:
         self.side = None
         self.now = None
         self.bus = (0, 0, 0)
+        self.driven = None  # the bus as last written to the pins
         self.history = {}
+        self.period = Timer(10, unit="ns")
 
     def hold_reset(self):
         """rst_n low, with the bus and the TDC input quiet."""
         self.bus = (0, 0, 0)
         self.dut.rst_n.value = 0
-        self.dut.reg_write_enable.value = 0
-        self.dut.reg_address.value = 0
-        self.dut.reg_write_data.value = 0
+        self.drive_bus()
         self.dut.tdc.value = 0
+
+    def drive_bus(self):
+        """The bus onto the pins; a pin keeps its value, so only a change is written."""
+        if self.bus != self.driven:
+            write, address, data = self.bus
+            self.dut.reg_write_enable.value = write
+            self.dut.reg_address.value = address
+            self.dut.reg_write_data.value = data
+            self.driven = self.bus
 
     async def start(self):
         self.hold_reset()
@@ -124,11 +133,8 @@ class Harness:
         count, sign = self.side.step(Outputs(now.coarse, now.track_count, now.fine_count, now.dtc_code, now.trim,
                                              now.p, now.carry, now.restart))
         self.dut.tdc.value = (sign << 15) | ((1 << count) - 1)
-        write, address, data = self.bus
-        self.dut.reg_write_enable.value = write
-        self.dut.reg_address.value = address
-        self.dut.reg_write_data.value = data
-        await Timer(10, unit="ns")
+        self.drive_bus()
+        await self.period
 
     @property
     def cycles(self):
@@ -142,7 +148,7 @@ class Harness:
         those the previous case left: no case then depends on the one before it.
         """
         self.hold_reset()
-        await Timer(10, unit="ns")
+        await self.period
         self.side = AnalogSide(tables, **side)
         self.history = {name: [] for name in ("state", "locked", "restart", "word", "k", "trim", "track", "fine",
                                               "coarse")}
