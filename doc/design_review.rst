@@ -39,7 +39,7 @@ First review
      - high
      - Binary search can keep a band a whole step above the target, and the restart's first edge is uncertain by one DCO period, so the target can sit outside tracking reach.
      - Tracking preset 4 units high during search, accumulator and DTC code zeroed at restart, 64-cycle waits on the last two steps, range error only after the end band is measured.
-     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): search targets swept across two adjacent bands in 0.25 MHz steps with the restart's first edge at both ends of its spread (case search_sweep, 210 targets, each locked on its first search), targets 1 MHz above the DCO's top and below its bottom (cases range_above_top, range_below_bottom: range error, parked, no lock). The model's sweep at every corner comes with the phase-domain model.
+     - logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): search targets swept across two adjacent bands in 0.25 MHz steps with the restart's first edge at both ends of its spread (case search_sweep, 210 targets, each locked on its first search), targets 1 MHz above the DCO's top and below its bottom (cases range_above_top, range_below_bottom: range error, parked, no lock). The model's sweep at every corner comes with the phase-domain model.
    * - R6
      - high
      - Delay cells biased from the beta multiplier move the Vernier step by 1.12 to 1.58 times over corners, and 15 x 10 ps leaves 7% margin.
@@ -49,7 +49,7 @@ First review
      - high
      - On integer channels LMS reduces to K += -mu sign(e) and reaches its limit in 16 cycles.
      - LMS frozen when the fraction is 0, at full-scale words and before the first in-range capture.
-     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): integer channels 20 and 120 with K unchanged for 2000 cycles after its seed is taken (cases integer_channel_20, integer_channel_120). The model's 2 ms run comes with the phase-domain model.
+     - logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): integer channels 20 and 120 with K unchanged for 2000 cycles after its seed is taken (cases integer_channel_20, integer_channel_120). The model's 2 ms run comes with the phase-domain model.
    * - R8
      - high
      - The chain dco, model, loop takes 42 minutes a corner, and a settling run with a 2.44 GHz node needs 183,000 steps.
@@ -69,7 +69,7 @@ First review
      - medium
      - A K started at 240 instead of about 209 gives a 62 ps sawtooth and 4 to 6 us of LMS.
      - One DTC target of 500 ps, K seeded from the channel, LMS in the lock budget. The 4 to 6 us did not hold on fractions 1 and 99, where a K error shows only at a wrap every 100 cycles, nor for the reset seed against the ss and ff DTC gain (20% high, 27% low with two or three trim steps). LMS now acts only at the wraps, with a coarse step sized by the jump and a fine gear, runs during the gain measurement, and the trim keeps K between 136 and 248 codes. Lock needs 128 cycles within abs(w) <= 1, longer than a residue period (doc/notes.rst, Controller).
-     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff full scale at trim 4): lock from reset on channels 19 and 21 at ss and ff gain from eight DCO start phases each (lock_ss_gain_*, lock_ff_gain_*, run by hand on 2ddc776): at ss 21.52 to 24.39 us, at ff 23.02 to 28.90 us from eleven phases and 38.82 to 40.14 us from five, which miss 30 us (listed misses, pending row lock_time), and the error within one TDC step over the 200 cycles after every lock; K seeded 10% high and low on channels 1, 19, 21, 50 and 99 (k_seed_*), K within one code of the least-RMS K after 40 us except channel 19 from the high seed (1.19 codes, a listed miss). ``make logic-sweep`` runs all 121 channels at tt, ss and ff gain from start phase 0. model.lms_time_us comes with the phase-domain model.
+     - logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables, and those tables scaled to the ss and ff full scale at trim 4): lock from reset on channels 19 and 21 at ss and ff gain from eight DCO start phases each (lock_ss_gain_*, lock_ff_gain_*, run by hand on 2ddc776 on Icarus; the same figures by signoff sim on 2079c6d on Verilator): at ss 21.52 to 24.39 us, at ff 23.02 to 28.90 us from eleven phases and 38.82 to 40.14 us from five, which miss 30 us (listed misses, pending row lock_time), and the error within one TDC step over the 200 cycles after every lock; K seeded 10% high and low on channels 1, 19, 21, 50 and 99 (k_seed_*), K within one code of the least-RMS K after 40 us except channel 19 from the high seed (1.19 codes, a listed miss). ``make logic-sweep`` runs all 121 channels at tt, ss and ff gain from start phase 0. model.lms_time_us comes with the phase-domain model.
 
 Second review
 -------------
@@ -87,22 +87,22 @@ Second review
      - high
      - A search step ends with div_o behind ref_d, and the divider restart leaves the PFD set by ref_d with no matching div_o. The first edge of the next band then only clears the stale state, and the sign read after 64 cycles can still say slow.
      - The TDC has a restart input, and its PFD stays in reset until two falling edges of ref_d have passed after restart falls, so the divider's first div_o meets its own ref_d. The controller also ignores the comparisons while the divider's carry registers fill. The model must keep the PFD's edge memory during search.
-     - The TDC's restart hold and the cycle model's PFD edge memory (tests/test_cycle.py). Each restart starts the accumulator from the residue of its start offset and raises p for the whole periods of it (rtl/orislope_ctrl.sv, START PHASE). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): a search step that ends with div_o behind ref_d (case slow_search_step, each trial starting within 0.2 ns of ref_d).
+     - The TDC's restart hold and the cycle model's PFD edge memory (tests/test_cycle.py). Each restart starts the accumulator from the residue of its start offset and raises p for the whole periods of it (rtl/orislope_ctrl.sv, START PHASE). logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): a search step that ends with div_o behind ref_d (case slow_search_step, each trial starting within 0.2 ns of ref_d).
    * - S2
      - high
      - Capacitors 10% low and ramp current 10% high at the reset trim give 409 ps of full scale against the 420 ps needed at 2.38 GHz. K saturates, and nothing moves the trim after reset.
      - The sequencer steps trim toward lower ramp current when K reaches its limit, then resumes LMS. The lock-time model starts from the reset trim.
-     - rtl/lms.sv steps the trim when K has pushed 16 steps more past a limit than it moved, and raises a calibration error with no trim left. logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): a DTC 10% short at the reset trim steps trim to 2 and locks with K within 2 codes (case short_dtc_trim_step); a DTC short at every trim raises the calibration error and parks (case calibration_error).
+     - rtl/lms.sv steps the trim when K has pushed 16 steps more past a limit than it moved, and raises a calibration error with no trim left. logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): a DTC 10% short at the reset trim steps trim to 2 and locks with K within 2 codes (case short_dtc_trim_step); a DTC short at every trim raises the calibration error and parks (case calibration_error).
    * - S3
      - high
      - A channel write between band search and lock moves the target 120 MHz away, and acquire has no exit.
      - Band search reruns on any channel write while enabled, and when acquire exceeds a timeout above its slowest valid lock.
-     - Band search reruns on a channel write while enabled, on an acquisition over 1500 cycles and on loss of lock. logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): a channel write during acquire (case channel_write_in_acquire) and a frequency jump after lock (case frequency_jump: loss of lock, one new search, lock again).
+     - Band search reruns on a channel write while enabled, on an acquisition over 1500 cycles and on loss of lock. logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): a channel write during acquire (case channel_write_in_acquire) and a frequency jump after lock (case frequency_jump: loss of lock, one new search, lock again).
    * - S4
      - high
      - In lock the words are only +-1, so the TDC acts as a bang-bang detector with about four times the linear gain, and the bandwidth moves near 6 MHz.
      - Lower kp and ki after lock. Bandwidth and noise transfer from the time model's response to a sub-picosecond reference modulation, with noise included.
-     - kp_lock and ki_lock (3/8 and 3/1024 at 16 fine codes a MHz) take over at lock. logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): bandwidth from a small reference phase modulation in lock within 0.8 to 1.3 MHz (case bandwidth). model.bandwidth_mhz comes with the phase-domain model.
+     - kp_lock and ki_lock (3/8 and 3/1024 at 16 fine codes a MHz) take over at lock. logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): bandwidth from a small reference phase modulation in lock within 0.8 to 1.3 MHz (case bandwidth). model.bandwidth_mhz comes with the phase-domain model.
 
 Review of the first landing
 ---------------------------
@@ -180,7 +180,7 @@ Review of the changed plan
      - high
      - Sign-sign LMS on the regressor (1 - r), which is never negative, reduces to K += mu sign(e) and runs away on every channel.
      - LMS on the zero-mean regressor (1/2 - r), frozen as R7 says.
-     - rtl/lms.sv votes the word's jump against the residue's where the accumulator wraps (a coarse step sized by the jump, then a fine gear), with the 8 words after a wrap against the 8 before on fractions within 6 of an integer and each change of the word against the change of the residue on the others, so the recovery after a pull-in does not walk K (doc/notes.rst, Controller). logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): K seeded 10% high and low ends within one code of the K of least RMS DTC error on channels 1, 21, 50 and 99 and from the low seed on 19 (cases k_seed_*; channel 19 from the high seed ends 1.19 codes off, a listed miss), and lock from reset on channels 0, 1, 20, 50, 99, 119 and 120 holds the time error within one TDC step over 200 cycles (cases lock_channel_*).
+     - rtl/lms.sv votes the word's jump against the residue's where the accumulator wraps (a coarse step sized by the jump, then a fine gear), with the 8 words after a wrap against the 8 before on fractions within 6 of an integer and each change of the word against the change of the residue on the others, so the recovery after a pull-in does not walk K (doc/notes.rst, Controller). logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): K seeded 10% high and low ends within one code of the K of least RMS DTC error on channels 1, 21, 50 and 99 and from the low seed on 19 (cases k_seed_*; channel 19 from the high seed ends 1.19 codes off, a listed miss), and lock from reset on channels 0, 1, 20, 50, 99, 119 and 120 holds the time error within one TDC step over 200 cycles (cases lock_channel_*).
    * - P2
      - high
      - A settling deck of 96 cycles took 21 minutes at tt, and its own measurements would take the bench past 30.
@@ -258,7 +258,7 @@ Review of the plan changed for V1 to V5
      - high
      - The PI filter handed over from fine to tracking with a fixed 32 fine codes, but the built fine step spreads 30 to 134 kHz over corners (84 kHz at tt against a tracking step of 1.18 MHz), so a handover jumped about 1.5 MHz at tt. The loop benches rescaled kp and ki to each corner's fine step, which the product cannot do.
      - The controller measures the fine codes in one tracking unit and in one MHz in closed loop after its first settle, and uses them as the handover span and to normalise the PI gains (rtl/dco_gain.sv, rtl/pi_filter.sv). The loop benches use the controller's reset gains and normalisation.
-     - logic bench (bench logic, cocotb on Icarus against the cycle model's tt tables): targets moved across tracking handovers on tables with fine steps of 30 and 134 kHz, with no loss of lock and no full-scale word, and fine_per_mhz and fine_per_track read back within 10% of the table (cases handover_fine_30k, handover_fine_134k). The loop and cycles benches run on the controller's reset gains.
+     - logic bench (bench logic, cocotb on Verilator against the cycle model's tt tables): targets moved across tracking handovers on tables with fine steps of 30 and 134 kHz, with no loss of lock and no full-scale word, and fine_per_mhz and fine_per_track read back within 10% of the table (cases handover_fine_30k, handover_fine_134k). The loop and cycles benches run on the controller's reset gains.
    * - P7
      - high
      - The model's lock time, LMS time, spur and jitter would come from a copy of the controller in Python that no case checks against the RTL cycle by cycle.
@@ -308,4 +308,4 @@ Only W1, X2 and X3 of this review and W10 of the review of landings five to seve
      - high
      - CI runs eight runs at a time on 8 cores, so a run gets about one core.
      - Every run at most 25 deck-minutes, so that it ends inside 30 minutes on one core.
-     - Partly. Every bench now runs one ngspice process at a time but the loop benches' preparation (two at times). In the CI run on 0203e1f (88 minutes in all) every run but the tdc bench's ended within 25 minutes; the tdc bench took 36.1 to 45.7 (W1), so it does not yet end inside 30 minutes (pending row run_minutes). The minutes of every run are in the README. The mismatch draws' TDC tables are not yet committed for the logic bench.
+     - Partly. Every bench now runs one ngspice process at a time but the loop benches' preparation (two at times). In the CI run on 0203e1f (88 minutes in all) every run but the tdc bench's ended within 25 minutes; the tdc bench took 36.1 to 45.7 (W1), so it does not yet end inside 30 minutes (pending row run_minutes). The minutes of every run are in the README. In the CI run on 832ddad the logic bench failed, most likely past its 10 minutes, as its fault run took 237 s there against 114 s here; it now runs on Verilator, 2.3 minutes alone here against 6.7 on Icarus and 3.4 by signoff sim on 2079c6d beside seven other simulations, with every case's checks, failures, figures and cycle counts the same as in the Icarus run of the CI run on 0203e1f. The mismatch draws' TDC tables are not yet committed for the logic bench.

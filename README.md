@@ -39,7 +39,7 @@ The TDC's rows come from the run of `.ci/run` on a clean clone at commit 52b948f
 | cycles.correct | cycles_typical | 1 at tt | 1 (counts 32 19 23 23 24 x6, every one expected; 7 of 7 corrections right) | cycles, tt | schematic, simulation |
 | cycles.correct | cycles_corners | 1 at every corner | 1 at tt, ss and ff | cycles, tt ss ff | schematic, simulation |
 | cycles.power_mw | power | at most 30 mW at tt | 6.97 at tt | cycles, tt ss ff | schematic, simulation |
-| logic.failures | logic_bench | 0 | 0 (63 cases, about 6 minutes on one core; k_seed_channel_19_high, lock_ff_gain_channel_19_phase_1of8, _3of8 and _5of8, and lock_ff_gain_channel_21_phase_0of8, _1of8, _5of8 and _6of8 fail and are listed misses, not counted) | logic, no corner (run by hand on 2ddc776, 23 December 2026) | RTL, cocotb on Icarus against the cycle model's tt tables, and those tables scaled to the ss and ff DTC full scale at trim 4 |
+| logic.failures | logic_bench | 0 | 0 (63 cases, 2.3 minutes alone on one core, 3.4 beside seven other simulations; k_seed_channel_19_high, lock_ff_gain_channel_19_phase_1of8, _3of8 and _5of8, and lock_ff_gain_channel_21_phase_0of8, _1of8, _5of8 and _6of8 fail and are listed misses, not counted) | logic, no corner (run by hand on 2ddc776 on Icarus, 23 December 2026; signoff sim on 2079c6d on Verilator gave the same checks, failures, figures and cycle counts in every case) | RTL, cocotb on Verilator against the cycle model's tt tables, and those tables scaled to the ss and ff DTC full scale at trim 4 |
 | logic.reset_unknowns | logic_reset | 0 | 0 (105 output bits in each of two cases, inputs known and inputs unknown through reset, sampled every 0.5 ns from reset to 16 cycles after release) | logic, no corner | RTL, Icarus simulation |
 
 The settling run (bench loop) starts 50 ps late on channel 1 (N = 23.81) from codes written into the controller's registers in its direct mode, with the controller's own reset gains, runs 64 reference cycles with the controller of rtl/ in the loop through ngspice's d_cosim on Icarus, and prints locked = 1 when abs(w) <= 1 over the last 32. The ten-cycle run (bench cycles) runs every analog block as transistors through spice/pll.sp for ten reference cycles, started in lock on channel 19 (N = 23.99), whose residues reach the DTC's shortest code. It judges the count of all ten divider periods (the first two are the start's) and the sign of the seven corrections that the controller makes within the run, and gives the supply power over cycles 3 to 10. signoff/pending lists every row, cell and part that is not met or not built, with its reason, and doc/notes.rst the failures met on the way.
@@ -57,7 +57,9 @@ In the CI run on 84d9d75 the spec check ran up to 20 ngspice processes on the 8 
 | tdc (one core, so equal to its deck-minutes) | 37.2 | 36.1 | 45.7 | 39.9, 40.9, 43.0 |
 | loop (whole run; preparation + deck) | 23.9 (2.6 + 21.3) | 23.0 (3.9 + 19.1) | 24.9 (4.8 + 20.1) |  |
 | cycles (whole run; preparation + deck) | 21.9 (4.5 + 17.3) | 18.6 (5.2 + 13.5) | 20.4 (5.0 + 15.4) |  |
-| logic (no corner) | 6.2 |  |  |  |
+| logic (no corner; Icarus) | 6.2 |  |  |  |
+
+The logic bench failed in the CI run on 832ddad, most likely past its 10 minutes: its fault run there took 237 s against 114 s here. It now runs its cases on Verilator: 2.3 minutes alone here (`python3 -m measure.logic` with the code of 2079c6d) against 6.7 on Icarus, and 3.4 minutes by signoff sim on 2079c6d beside seven other simulations (doc/notes.rst, Controller).
 
 ## Controller
 
@@ -124,7 +126,7 @@ Every package that the specification names is served here (NumPy, SciPy, cocotb,
 | benches/ | block benches as plain ngspice decks |
 | measure/ | bench scripts: the block benches' measurement scripts (*_post.py, waveform.py), the tdc bench's decks and runner (measure/tdc_bench.py, measure/tdc_decks.py), the dtc deck's generator (measure/dtc_deck.py), the check of the TDC's count-0 bin over a sign-off's tdc runs (measure/zero_bin_check.py), the loop benches (command measure/run.py, deck pieces and runner measure/sim.py, controller co-simulation measure/cosim.py, DCO fit and DTC trim measure/prep.py, settling run measure/loop.py, ten-cycle run measure/cycles_start.py and measure/cycles.py) and their co-simulated Verilog (measure/verilog/), and the logic bench's runner (measure/logic.py) |
 | model/ | the cycle model of the analog side (model/cycle.py) and its tables (model/cycle_tables.py); the phase-domain model comes here |
-| rtl/, rtl/tb/ | controller; its self-checking Icarus bench, reset test and the logic bench's cocotb cases |
+| rtl/, rtl/tb/ | controller; its self-checking Icarus bench, reset test (Icarus) and the logic bench's cocotb cases (Verilator) |
 | sizing/ | gm/ID and inverter delay tables from the kit's models (`make tables`) |
 | signoff/ | pll.toml, the locked pll.limits.toml and pending |
 | tests/ | known-answer tests of the measurement code and the cycle model; tests/cases holds the generated tables |
