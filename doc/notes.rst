@@ -138,7 +138,7 @@ Controller
 - Acquisition at a 30 kHz fine step wound the PFD's phase up to 2 ns while fine sat at its end, and the loop overshot the frequency to unwind it, so the first settle took over 1500 cycles. After 32 full-scale words in a row the divider is realigned with the bank codes kept.
 - With kp_lock 1/2 the bandwidth from the reference modulation read 1.31 to 1.36 MHz once the lock words were carried below a code. kp_lock is 3/8, which reads 0.96 MHz.
 - From reset with the reset seed and trim, against the DTC gain of ss and ff (the tt tables scaled to the dtc bench's full scale at trim 4, 606.9 ps at ss and 365.3 ps at ff, against 499.4 ps at tt), the logic bench's new cases on the RTL before this change did not lock within 30 us on channels 19 and 21 at ff and on channel 19 at ss, and on channel 21 at ss they read locked with errors up to 80.3 ps at the wraps. The seed scaled to the channel is 212 codes, where the end-point K is 175 at ss and 291 at ff, so at ff LMS must also walk the trim down by two or three steps. LMS acted only on a change of the word with abs(w) <= 7, in steps of 1/4 code. On fractions 1 and 99 a wrap comes every 100 cycles, its jump was gated out while K was far, and in lock the words stay on one side of the sign's threshold for tens of cycles around each wrap, so few changes voted. Lock detection judged 64 cycles, which fit between two wraps. LMS now acts only where the accumulator wraps: a coarse step sized by the jump, then a fine gear, with a window vote on fractions within 6 of an integer. Lock needs 128 cycles, LMS runs during the gain measurement, and the trim keeps K between 136 and 248 codes so that it is set before lock. The attempts are in doc/attempts/lock_time-1.rst to lock_time-3.rst.
-- In the CI run on 832ddad spec:logic_bench failed (its faults check says so; the part of that run's output kept for us does not give the reason). With the 32 lock cases from eight start phases the bench took 6.7 minutes alone here on Icarus, and on the CI machine it runs about twice as long (the fault run took 237 s there against 114 s here), so it most likely ran past its 10 minutes. Icarus spent about 440 us of a reference cycle on the controller, where Verilator spends about 14 us, and the harness wrote four pins a cycle. The bench now builds the RTL with Verilator (one make job), writes the register bus only when it changes and reuses one Timer: 2.3 minutes alone here, 79 s of it in the cases, and 3.4 minutes by signoff sim on 2079c6d beside seven other simulations, and every case's checks, failures, figures and cycle counts are the same as on Icarus. A build at -O0 saved 4 s of its 48 s and doubled the cases' time, so it stays at Verilator's default. The reset test stays on Icarus, as it counts unknown bits.
+- In the CI run on 832ddad spec:logic_bench failed (its faults check says so; the part of that run's output kept for us does not give the reason). With the 32 lock cases from eight start phases the bench took 6.7 minutes alone here on Icarus, and on the CI machine it runs about twice as long (the fault run took 237 s there against 114 s here), so it most likely ran past its 10 minutes. A bare reference cycle of the controller (one Timer wait) cost about 440 us in Icarus and 14 us in Verilator here, and the harness wrote four pins a cycle. The bench now builds the RTL with Verilator (one make job), writes the register bus only when it changes and reuses one Timer: 2.3 minutes alone here, 79 s of it in the cases against 395 s on Icarus, and 3.4 minutes by signoff sim on 2079c6d beside seven other simulations, and every case's checks, failures, figures and cycle counts are the same as on Icarus. A build at -O0 saved 4 s of its 48 s and doubled the cases' time, so it stays at Verilator's default. The reset test stays on Icarus, as it counts unknown bits.
 
 Co-simulation and loop benches
 ------------------------------

@@ -201,8 +201,8 @@ def logic_bench(rtl, work, tables, cases=None):
     if cases:
         environment["LOGIC_CASES"] = cases
 
-    # Verilator: a reference cycle costs the simulator about 14 us against 440 us in Icarus, which keeps
-    # the bench inside its minutes on one core. Its C++ is built with one make job, as a run gets one core.
+    # Verilator: the cases took 79 s alone against 395 s in Icarus, which keeps the bench inside its
+    # minutes on one core. Its C++ is built with one make job, as a run gets one core.
     runner_module.MAX_PARALLEL_BUILD_JOBS = 1
     runner = runner_module.get_runner("verilator")
     try:
